@@ -1,0 +1,129 @@
+.. ============================================================================
+.. design_review.rst   HOORF design review findings and their coverage
+.. ============================================================================
+
+=====================
+HOORF design review
+=====================
+
+1. Findings on the plan
+=======================
+
+The plan was reviewed against the HOORF specification before design work
+started, by hand calculation on concrete cases. Each finding below was fixed in
+the architecture, and the table names the bench or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A divider of diode-connected sg13_hv PMOS sits 0.5 V below threshold,
+       so its current spreads over three decades across the corners. Sized for
+       ff_hot leakage, its tap lags VSTORE by milliseconds at ss_cold and the
+       load is never enabled or is released near 0.8 V.
+     - serious
+     - Each element is bypassed by an equal cap_cmim, so the capacitors set
+       the ratio for fast changes, and ctrl selects one of two taps so no
+       capacitor is discharged on a switch.
+     - cycle at every corner, leakage at ff_hot
+   * - R2
+     - A comparator biased while vref still rises trips at 1.2 V, turns the
+       load on during power-up, and the hysteresis keeps it on. A threshold
+       between 1.13 V and 1.2 V meets its own row but fails the start-up row.
+     - serious
+     - The reference raises ready only once vref has settled, and until then
+       the load stays off and the upper tap stays selected. The upper
+       threshold is centred at 1.29 V.
+     - startup at every corner (load_peak_ua)
+   * - R3
+     - An amplifier biased at a few nA puts its pole beside the 1 nF node
+       pole, leaving about 3 degrees of phase margin, and a bench that holds
+       VSTORE with a source cannot see it.
+     - serious
+     - Adaptive bias with a gain near 25 keeps the node pole dominant. The
+       stability bench feeds VSTORE from a Norton equivalent measured in the
+       same deck and breaks the loop for AC only.
+     - stability and limiter at every corner
+   * - R4
+     - sg13_hv NMOS on the substrate in the upper stages gain 0.25 V of
+       threshold from body effect and starve at ss_cold. sg13_lv on the
+       substrate breaks its gate rating and leaks 115 to 450 nA at ff_hot.
+     - serious
+     - Every rectifier device is sg13_lv with its body tied to its source,
+       NMOS in isolated p-wells. Magic was shown to give the isolated body a
+       net of its own on one drawn device.
+     - rectifier_drive and soa at every corner, leakage at ff_hot,
+       ``make isobody``
+   * - R5
+     - At a held 1.2 V both PMU states and a dead reference are DC solutions,
+       so an operating point can start the quiescent and leakage benches
+       load-on or with no reference.
+     - serious
+     - Both benches reach 1.2 V by a ramp from 0 V and print only if ready is
+       asserted, vref agrees with a settled value from the same deck and the
+       load switch is off.
+     - quiescent and leakage, and tests/test_no_figure.py, which starts both
+       load-on by .ic and finds no figure
+   * - R6
+     - The L-section efficiency left out the match's own Q, so a model coded
+       from it is 0.7 to 2.1 dB optimistic.
+     - serious
+     - The loss is 1/(1 + (Qrec + Qm)/30) with Qm = sqrt(Rp/50 - 1), and the
+       model solves the L-section with the bench's element values.
+     - model bench (not built yet)
+   * - R7
+     - The simulation-time budget had no total, and the model rows would
+       miss the 30 minute target.
+     - minor
+     - The plan carries a tally of RF runs, and RF runs start near steady
+       state and last at most 3 us.
+     - the CI wall time, recorded at each release
+   * - R8
+     - 1 nF of MIM takes 3.8 times the recommended MIM area per chip.
+     - minor
+     - The storage is mostly sg13_hv MOS capacitance with MIM above it.
+     - circuits/storage.spice, leakage at ff_hot
+
+2. Cases from a second reading of the plan
+==========================================
+
+These cases were found by reading the plan and the specification without
+simulation. The table gives what each became.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - A strong field charges VSTORE past 1.6 V in about 180 us, before the
+       reference that biases the limiter has settled.
+     - A start-up clamp in the limiter that needs neither vref nor vbias.
+     - powerup (project row)
+   * - S2
+     - In a weak field the load switch conducts in weak inversion before the
+       comparator has flipped the tap, so the load takes all the harvested
+       current and VSTORE stalls at the threshold.
+     - The load switch is driven through a stage that turns on only after
+       the tap has changed.
+     - slow_charge (project row)
+   * - S3
+     - A reference that never starts meets the start-up, quiescent and
+       leakage rows against its own dead final value.
+     - Those benches also require ready and a vref that agrees within 2%
+       with a settled value reached from 1.5 V in the same deck.
+     - startup, quiescent, leakage
+   * - S4
+     - A threshold difference of NMOS against PMOS cancels at ss and ff but
+       not at the skewed corners, which no crossing runs.
+     - See signoff/pending.
+     - not run in CI

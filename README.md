@@ -1,0 +1,70 @@
+# HOORF
+
+HOORF is a 915 MHz RF energy-harvesting front end for a battery-free UHF sensor
+tag on IHP SG13G2. An eight-stage cross-coupled differential-drive rectifier,
+fed from the antenna through an L-match, charges a 1 nF on-chip storage node
+(VSTORE). A nanowatt power-management unit keeps the tag's 1 Mohm sensor load
+off until VSTORE reaches its upper threshold, then connects it until VSTORE
+falls to the lower threshold. A shunt limiter holds VSTORE below 1.6 V up to
+-8 dBm available. Every block runs from VSTORE alone.
+
+In each rectifier stage the gates of the NMOS and PMOS pairs are driven by the
+opposite RF phase, so a conducting device sees twice the RF amplitude on its
+gate and a blocking device is driven hard off. Every rectifier device is
+sg13_lv with its body tied to its own source (NMOS in isolated p-wells), so no
+stage suffers body effect.
+
+```
+ antp o--||--+--------------+                    VSTORE
+          Cs |   Lext (off  |  +-----------+        |        +-----------+
+             |   chip, Q=30)+--| rectifier |--out---+--------| limiter   |
+ antn o--||--+--------------+--| 8 stages  |        |        +-----------+
+          Cs    rfp / rfn      +-----------+     storage 1 nF
+                                                     |
+            +-----------+  vref  +------------+  vtap  +------------+
+            | reference |------->| comparator |<-------| divider    |
+            | + start-up|--ready>+-----+------+  ctrl->| (two taps) |
+            +-----------+              | loadoff       +------------+
+                                       v
+                                 +-------------+  vload
+                                 | load_switch |------> 1 Mohm sensor load
+                                 +-------------+
+```
+
+## 1. Results
+
+RESULTS_TABLE
+
+## 2. Set-up and use
+
+On a fresh machine two commands do all the set-up:
+
+    make         # Python environment, gm/ID tables, whole-circuit cycle at tt
+    make test    # unit tests, signoff run on every configuration in signoff/, pending list
+
+The project needs these tools on the machine: ngspice, KLayout, Magic, the IHP
+SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `make test`
+runs `signoff run` on every configuration in `signoff/`. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failing item stands in `signoff/pending`, which `make test` prints last.
+
+Other targets are listed in the following table.
+
+| Target | What it does |
+|---|---|
+| `make tables` | gm/ID tables of the sg13_lv and sg13_hv devices in build/tables |
+| `make cycle` | the whole-circuit cycle bench at tt |
+| `make isobody` | draws one isolated-body sg13_lv NMOS and extracts it |
+| `make lock` | compares the locked files with their source |
+
+## 3. Files
+
+| Path | Content |
+|---|---|
+| circuits/ | one subcircuit a leaf cell, plus pmu.spice and harvester.spice |
+| benches/ | ngspice testbenches, one a bench of signoff/hoorf.toml |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| hoorf/ | gm/ID tables and bench measurements in Python |
+| layout/ | KLayout scripts |
+| doc/ | design review and design log |
+| tests/ | unit tests (cases in tests/cases, planted faults in tests/faults) |
