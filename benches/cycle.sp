@@ -26,10 +26,13 @@ HOORF cycle: one -8 dBm charge through the upper threshold, then the load
 Xdut   antp antn rfp rfn vstore vload vref ready 0  harvester
 Xant   antp antn rfp rfn env                        antenna pdbm=-8
 Rload  vload 0  1Meg
+Cload  vload 0  10p    $ sensor capacitance estimate
 
 * ----------------------------------------------------------------------------
 * Charging source
 * ----------------------------------------------------------------------------
+* The step is held to 0.1 us because the reference start-up stops larger steps
+* with "timestep too small".
 * The source reaches VSTORE through a bench switch that opens when the RF
 * starts, so the rectifier alone then charges the node.
 Vcharge  charge 0  pwl(0 0 100u {level} {tramp} {level} {tend} {vend} 9 {vend})
@@ -46,13 +49,14 @@ Vconnect connect 0  pwl(0 1 {trf} 1 {trf+1n} 0)
 Vgate_on  gate_on 0  pwl(0 0 {trf} 0 {trf+5n} 1)
 Bdone     0 done  I = (v(vstore) > vstop && v(done) < 1.2) ? 100u : 0
 Cdone     done 0  1p
+Rdone     done 0  1e12
 Benv      env 0   V = v(gate_on) * max(0, 1 - v(done))
 
 .control
 save v(vstore) v(vload) v(ready) v(done)
 
 * Pass 1: the corner's upper threshold from a slow ramp, RF off
-tran 2u 6.5m
+tran 2u 6.5m 0 0.1u
 meas tran t_upper when v(vload)=0.5 rise=1
 meas tran upper_v find v(vstore) at=t_upper
 if upper_v > 1.0
@@ -65,12 +69,14 @@ end
 * Pass 2: charge to 5 mV below it, wait for ready, RF on to 10 mV above
 let start = upper_v - 0.005
 let stop  = upper_v + 0.010
-alterparam level = $&start
-alterparam vend  = $&start
-alterparam vstop = $&stop
+set start = $&start
+set stop  = $&stop
+alterparam level = $start
+alterparam vend  = $start
+alterparam vstop = $stop
 alterparam trf   = 2.5m
 reset
-tran 2u 3.1m
+tran 2u 3.1m 0 0.1u
 meas tran ready_at_rf find v(ready) at=2.49m
 meas tran t_rf_off when v(done)=0.5 rise=1
 meas tran peak_v max v(vstore) from=2.5m to=3.1m
@@ -82,8 +88,7 @@ let enable_us  = (t_enable - t_rf_off) * 1e6
 let discharge_us = (t_release - t_enable) * 1e6
 echo "* ready at RF start $&ready_at_rf V, RF on for $&charge_us us"
 echo "* load enabled $&enable_us us after the RF, released after $&discharge_us us"
-if ready_at_rf > 0.5 * start
-  echo "peak_v = $&peak_v"
+if ready_at_rf > 0.5 * $start
   echo "release_v = $&release_at"
 else
   echo "* ready was low when the RF started, so no figure"

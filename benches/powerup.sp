@@ -1,0 +1,104 @@
+HOORF power-up at -8 dBm from an empty node
+
+* ============================================================================
+* powerup.sp   VSTORE peak and ready during a strong-field start
+* ============================================================================
+
+.include circuits/rectifier.spice
+.include circuits/storage.spice
+.include circuits/reference.spice
+.include circuits/divider.spice
+.include circuits/comparator.spice
+.include circuits/load_switch.spice
+.include circuits/limiter.spice
+.include circuits/pmu.spice
+.include benches/antenna.inc
+
+.param rfon    = 1
+.param vhold   = 1.6
+.param inorton = 0
+.param rnorton = 100k
+
+* ----------------------------------------------------------------------------
+* Rectifier at -8 dBm, output held
+* ----------------------------------------------------------------------------
+Xant     antp   antn   rfp    rfn    env    antenna  pdbm=-8
+Xrect    antp   antn   rfp    rfn    rout   0        rectifier
+
+Venv     env    0      pwl(0 0 1n 0 5n {rfon})
+Vrect    rhold  0      {vhold}
+Rrect    rout   rhold  10
+
+.ic
++ v(xrect.a1)={1*vhold/16}  v(xrect.b1)={1*vhold/16}  v(xrect.n1)={2*vhold/16}
++ v(xrect.a2)={3*vhold/16}  v(xrect.b2)={3*vhold/16}  v(xrect.n2)={4*vhold/16}
++ v(xrect.a3)={5*vhold/16}  v(xrect.b3)={5*vhold/16}  v(xrect.n3)={6*vhold/16}
++ v(xrect.a4)={7*vhold/16}  v(xrect.b4)={7*vhold/16}  v(xrect.n4)={8*vhold/16}
++ v(xrect.a5)={9*vhold/16}  v(xrect.b5)={9*vhold/16}  v(xrect.n5)={10*vhold/16}
++ v(xrect.a6)={11*vhold/16} v(xrect.b6)={11*vhold/16} v(xrect.n6)={12*vhold/16}
++ v(xrect.a7)={13*vhold/16} v(xrect.b7)={13*vhold/16} v(xrect.n7)={14*vhold/16}
++ v(xrect.a8)={15*vhold/16} v(xrect.b8)={15*vhold/16}
+
+* ----------------------------------------------------------------------------
+* Node: Norton feed, storage, PMU, limiter and sensor load
+* ----------------------------------------------------------------------------
+* The field arrives at t = 0 with a 1 us edge, node and reference empty.
+In       0      vst    pwl(0 0 1u {inorton})
+Rn       vst    0      {rnorton}
+Xstore   vst    0      storage
+Xpmu     vst    vload  vref   vbias  ready  0  pmu
+Xlim     vst    vref   vbias  0      limiter
+Rload    vload  0      1meg
+
+Cw_vst   vst    0      120f      $ wire load estimate
+Cw_vref  vref   0      15f       $ wire load estimate
+Cw_vbias vbias  0      15f       $ wire load estimate
+
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+.control
+let period = 1/915e6
+let tstop  = 1400*period
+let tfrom  = 760*period
+
+* Norton equivalent from short RF runs at 0.8 V and 1.6 V
+alterparam vhold = 0.8
+reset
+save i(vrect)
+tran 5p $&tstop 0 10p
+meas tran ilo avg i(vrect) from=$&tfrom to=$&tstop
+set i080 = $&ilo
+alterparam vhold = 1.6
+reset
+save i(vrect)
+tran 5p $&tstop 0 10p
+meas tran ihi avg i(vrect) from=$&tfrom to=$&tstop
+set i160 = $&ihi
+let i080 = $i080
+let i160 = $i160
+let rn   = 0.8/(i080 - i160)
+let in   = i160 + 1.6/rn
+let isc_ua  = in*1e6
+let rn_kohm = rn/1k
+echo "isc_ua = $&isc_ua"
+echo "rnorton_kohm = $&rn_kohm"
+set in = $&in
+set rn = $&rn
+
+* Power-up, RF part off
+alterparam rfon = 0
+alterparam inorton = $in
+alterparam rnorton = $rn
+reset
+save v(vst) v(ready) v(vref)
+tran 0.2u 1.5m
+meas tran peak_v max v(vst)
+meas tran vst_end find v(vst) at=1.5m
+meas tran ready_v find v(ready) at=1.5m
+echo "peak_v = $&peak_v"
+echo "vstore_end_v = $&vst_end"
+echo "ready_v = $&ready_v"
+.endc
+
+.end

@@ -1,0 +1,54 @@
+HOORF PMU quiescent current at VSTORE, load off
+
+.include circuits/reference.spice
+.include circuits/divider.spice
+.include circuits/comparator.spice
+.include circuits/load_switch.spice
+.include circuits/pmu.spice
+
+* ----------------------------------------------------------------------------
+* Stimulus
+* ----------------------------------------------------------------------------
+* First run ramps straight to {vdd}. The second goes to 1.5 V first, where
+* the reference surely starts, and comes back to {vdd} for the settled vref.
+* VSTORE is driven directly (see thresholds.sp).
+.param vpeak = {vdd}
+Vstore   vstore  0  pwl(0 0 100u {vpeak} 1m {vpeak} 1.2m {vdd})
+Rload    vload   0  1Meg
+Cload    vload   0  10p
+Xpmu     vstore  vload  vref  vbias  ready  0  pmu
+
+.control
+save v(vstore) v(vload) v(vref) v(ready) i(Vstore)
+
+* run under test
+tran 2u 6m
+let vref_end = -1
+let ready_end = -1
+let vload_max = 10
+let isupply = 1
+meas tran vref_end find v(vref) at=6m
+meas tran ready_end find v(ready) at=6m
+meas tran vload_max max v(vload) from=4m to=6m
+meas tran isupply avg i(Vstore) from=4m to=6m
+set vref_end = $&vref_end
+set ready_end = $&ready_end
+set vload_max = $&vload_max
+set isupply = $&isupply
+
+* settled reference
+alterparam vpeak = 1.5
+reset
+tran 2u 6m
+let vref_settled = -1
+meas tran vref_settled find v(vref) at=6m
+
+* Dead reference or latched load gives no figure
+let vref_error = abs($vref_end - vref_settled)/vref_settled
+if (vref_settled > 0) & (vref_error < 0.02) & ($ready_end > 0.9) & ($vload_max < 0.05)
+  let iq_na = -1e9*$isupply
+  echo "iq_na = $&iq_na"
+end
+.endc
+
+.end

@@ -1,0 +1,57 @@
+HOORF PMU thresholds, slow VSTORE ramp with the sensor load
+
+.include circuits/reference.spice
+.include circuits/divider.spice
+.include circuits/comparator.spice
+.include circuits/load_switch.spice
+.include circuits/pmu.spice
+
+* ----------------------------------------------------------------------------
+* Stimulus
+* ----------------------------------------------------------------------------
+* Power-up to 1.15 V, settle 5 ms for ready, then 50 mV/ms up to 1.40 V and
+* down to 1.00 V. At ten times this rate both thresholds move out by 6 to
+* 10 mV, which is the comparator's delay.
+* VSTORE is driven directly, because a source resistance on this node makes
+* the transient stop with 'timestep too small' at random switching events.
+* The sensor is 1 Mohm with an estimated 10 pF across it. A bare 1 Mohm on
+* vload stops the transient the same way.
+.param rate  = 50
+.param vstart = 1.15  vtop = 1.40  vbottom = 1.00
+.param tsettle = 5m
+.param trise = {tsettle + (vtop - vstart)/rate}
+.param tfall = {trise + (vtop - vbottom)/rate}
+
+Vstore   vstore  0  pwl(0 0 100u {vstart} {tsettle} {vstart} {trise} {vtop} {tfall} {vbottom})
+Rload    vload   0  1Meg
+Cload    vload   0  10p
+Xpmu     vstore  vload  vref  vbias  ready  0  pmu
+
+.control
+save v(vstore) v(vload) v(ready) v(xpmu.gate)
+tran 2u 18m
+
+* Thresholds are read where the switch gate crosses half of VSTORE, which
+* keeps the sensor's own 10 us time constant out of them.
+let ready_level = -1
+let load_on = -1
+let load_off = -1
+let load_full = -1
+let gate_level = v(xpmu.gate) - 0.5*v(vstore)
+meas tran ready_level find v(ready) at=4.9m
+meas tran load_on find v(vstore) when gate_level=0 fall=1
+meas tran load_off find v(vstore) when gate_level=0 rise=1 td=5m
+meas tran load_full max v(vload)
+
+* Print only after a clean power-up with a full on and off transition
+if (ready_level > 1.0) & (load_on > 0) & (load_off > 0) & (load_full > 1.1)
+  let upper_v = load_on
+  let lower_v = load_off
+  let hysteresis_mv = (upper_v - lower_v)*1000
+  echo "upper_v = $&upper_v"
+  echo "lower_v = $&lower_v"
+  echo "hysteresis_mv = $&hysteresis_mv"
+end
+.endc
+
+.end

@@ -1,0 +1,45 @@
+* ============================================================================
+* comparator.spice   Nanowatt threshold comparator with ready gating
+* ============================================================================
+
+.subckt comparator vdd inp inn vbias ready out gnd
+
+* ----------------------------------------------------------------------------
+* Input stage
+* ----------------------------------------------------------------------------
+* The inputs sit near 0.96 V while vdd can be as low as 1.1 V, so the
+* mirror runs at low density to leave the pair some drain headroom.
+XMI1     o1         inp        tail       gnd   sg13_hv_nmos  w=2u l=4u               $ gm/ID 28/V at 1.3 nA/um, L=5u
+XMI2     mirror     inn        tail       gnd   sg13_hv_nmos  w=2u l=4u
+XML1     o1         mirror     vdd        vdd   sg13_hv_pmos  w=4u l=2u               $ gm/ID 25/V at 0.65 nA/um, L=2u
+XML2     mirror     mirror     vdd        vdd   sg13_hv_pmos  w=4u l=2u
+XMT1     tail       vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u               $ two units, 5 nA at tt
+XMT2     tail       vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u
+
+* ----------------------------------------------------------------------------
+* Second stage and ready gating
+* ----------------------------------------------------------------------------
+* ready_b holds o2 low while the reference is not ready. XMO1 is long so
+* that it loses that contest, and it still beats the one-unit sink.
+XMO1     o2         o1         vdd        vdd   sg13_hv_pmos  w=0.45u l=4u
+XMO2     o2         vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u               $ one unit
+XMO3     o2         ready_b    gnd        gnd   sg13_hv_nmos  w=1u l=0.5u
+XRB1     ready_b    ready      vdd        vdd   sg13_hv_pmos  w=0.45u l=0.5u
+XRB2     ready_b    ready      gnd        gnd   sg13_hv_nmos  w=0.45u l=0.5u
+XIA1     out_b      o2         vdd        vdd   sg13_hv_pmos  w=0.45u l=0.5u
+XIA2     out_b      o2         gnd        gnd   sg13_hv_nmos  w=0.45u l=0.5u
+XIB1     out        out_b      vdd        vdd   sg13_hv_pmos  w=0.45u l=0.5u
+XIB2     out        out_b      gnd        gnd   sg13_hv_nmos  w=0.45u l=0.5u
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+Cw_o1    o1         gnd        2f                                                     $ wire load estimate
+Cw_mir   mirror     gnd        2f                                                     $ wire load estimate
+Cw_tail  tail       gnd        2f                                                     $ wire load estimate
+Cw_o2    o2         gnd        2f                                                     $ wire load estimate
+Cw_outb  out_b      gnd        2f                                                     $ wire load estimate
+Cw_rdyb  ready_b    gnd        2f                                                     $ wire load estimate
+Cw_out   out        gnd        2f                                                     $ wire load estimate
+
+.ends comparator

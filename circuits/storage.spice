@@ -1,0 +1,61 @@
+* ============================================================================
+* storage.spice   1 nF storage node
+* ============================================================================
+
+.subckt storage top gnd
+
+* 1.00 nF at 1.2 V (tt, 27 C). The MOS part is sg13_hv NMOS in inversion
+* (4.2 fF/um2 at 1.2 V), so the total falls by about 46% to 0.54 nF at
+* 0.5 V, below threshold. MIM sits above the MOS array.
+
+* ----------------------------------------------------------------------------
+* MOS capacitance, 20 x 42 pF
+* ----------------------------------------------------------------------------
+* Source, drain and body sit on gnd, so no junction is biased.
+XCmos1   gnd   top   gnd   gnd   sg13_hv_nmos  w=1000u  l=10u  ng=100  $ 100 fingers of 10u x 10u
+XCmos2   gnd   top   gnd   gnd   sg13_hv_nmos  w=1000u  l=10u  ng=100
+XCmos3   gnd   top   gnd   gnd   sg13_hv_nmos  w=1000u  l=10u  ng=100
+XCmos4   gnd   top   gnd   gnd   sg13_hv_nmos  w=1000u  l=10u  ng=100
+XCmos5   gnd   top   gnd   gnd   sg13_hv_nmos  w=1000u  l=10u  ng=100
+XCmos6   gnd   top   gnd   gnd   sg13_hv_nmos  w=1000u  l=10u  ng=100
+XCmos7   gnd   top   gnd   gnd   sg13_hv_nmos  w=1000u  l=10u  ng=100
+XCmos8   gnd   top   gnd   gnd   sg13_hv_nmos  w=1000u  l=10u  ng=100
+XCmos9   gnd   top   gnd   gnd   sg13_hv_nmos  w=1000u  l=10u  ng=100
+XCmos10  gnd   top   gnd   gnd   sg13_hv_nmos  w=1000u  l=10u  ng=100
+XCmos11  gnd   top   gnd   gnd   sg13_hv_nmos  w=1000u  l=10u  ng=100
+XCmos12  gnd   top   gnd   gnd   sg13_hv_nmos  w=1000u  l=10u  ng=100
+XCmos13  gnd   top   gnd   gnd   sg13_hv_nmos  w=1000u  l=10u  ng=100
+XCmos14  gnd   top   gnd   gnd   sg13_hv_nmos  w=1000u  l=10u  ng=100
+XCmos15  gnd   top   gnd   gnd   sg13_hv_nmos  w=1000u  l=10u  ng=100
+XCmos16  gnd   top   gnd   gnd   sg13_hv_nmos  w=1000u  l=10u  ng=100
+XCmos17  gnd   top   gnd   gnd   sg13_hv_nmos  w=1000u  l=10u  ng=100
+XCmos18  gnd   top   gnd   gnd   sg13_hv_nmos  w=1000u  l=10u  ng=100
+XCmos19  gnd   top   gnd   gnd   sg13_hv_nmos  w=1000u  l=10u  ng=100
+XCmos20  gnd   top   gnd   gnd   sg13_hv_nmos  w=1000u  l=10u  ng=100
+
+* ----------------------------------------------------------------------------
+* MIM capacitance, 19 x 8.4 pF
+* ----------------------------------------------------------------------------
+* Each is the largest MIM device (MIM.g). Bottom plates sit on gnd, so
+* their substrate capacitance is shorted.
+XCmim1   top   gnd   cap_cmim  w=75u  l=75u
+XCmim2   top   gnd   cap_cmim  w=75u  l=75u
+XCmim3   top   gnd   cap_cmim  w=75u  l=75u
+XCmim4   top   gnd   cap_cmim  w=75u  l=75u
+XCmim5   top   gnd   cap_cmim  w=75u  l=75u
+XCmim6   top   gnd   cap_cmim  w=75u  l=75u
+XCmim7   top   gnd   cap_cmim  w=75u  l=75u
+XCmim8   top   gnd   cap_cmim  w=75u  l=75u
+XCmim9   top   gnd   cap_cmim  w=75u  l=75u
+XCmim10  top   gnd   cap_cmim  w=75u  l=75u
+XCmim11  top   gnd   cap_cmim  w=75u  l=75u
+XCmim12  top   gnd   cap_cmim  w=75u  l=75u
+XCmim13  top   gnd   cap_cmim  w=75u  l=75u
+XCmim14  top   gnd   cap_cmim  w=75u  l=75u
+XCmim15  top   gnd   cap_cmim  w=75u  l=75u
+XCmim16  top   gnd   cap_cmim  w=75u  l=75u
+XCmim17  top   gnd   cap_cmim  w=75u  l=75u
+XCmim18  top   gnd   cap_cmim  w=75u  l=75u
+XCmim19  top   gnd   cap_cmim  w=75u  l=75u
+
+.ends storage

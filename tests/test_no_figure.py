@@ -1,0 +1,71 @@
+# ============================================================================
+# test_no_figure.py   Latched load gives quiescent and leakage no figure
+# ============================================================================
+"""Start the quiescent and leakage benches with the node already at 1.2 V and
+the PMU latched load-on by .ic. Both must print no figure (design review R5)."""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+LOAD_ON_QUIESCENT = ".ic v(xpmu.decision)=1.2 v(xpmu.ctrl)=1.2 v(xpmu.gate)=0 v(vload)=1.2\n"
+LOAD_ON_LEAKAGE = ".ic v(xdut.xpmu.decision)=1.2 v(xdut.xpmu.ctrl)=1.2 v(xdut.xpmu.gate)=0 v(vload)=1.2\n"
+
+
+def project_copy(tmp_path):
+    copy = tmp_path / "project"
+    for folder in ("circuits", "benches", "signoff", "hoorf"):
+        shutil.copytree(ROOT / folder, copy / folder)
+    return copy
+
+
+def start_latched(deck: Path, source_pattern: str, constant: str, initial: str):
+    text = deck.read_text()
+    text, count = re.subn(source_pattern, constant, text, flags=re.MULTILINE)
+    assert count == 1, f"{deck.name}: the node source was not found, so the case can't be built"
+    text = text.replace("\n.control", "\n" + initial + ".control", 1)
+    deck.write_text(text)
+
+
+def run_bench(project: Path, bench: str):
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not installed, so the case can't run")
+    run = subprocess.run(
+        ["signoff", "sim", "signoff/hoorf.toml", bench, "--corner", "tt"],
+        cwd=project, capture_output=True, text=True, timeout=900,
+    )
+    return run.stdout + run.stderr
+
+
+def figures(output: str, bench: str) -> dict:
+    line = next((line for line in output.splitlines() if line.startswith(f"{bench} tt:")), None)
+    assert line is not None, f"no result line for {bench}:\n{output}"
+    assert "ngspice:" not in line, f"{bench} did not run cleanly:\n{line}"
+    return {key: float(value) for key, value in re.findall(r"(\w+)=([-+0-9.eE]+)", line)}
+
+
+def test_quiescent_latched_load_prints_nothing(tmp_path):
+    project = project_copy(tmp_path)
+    start_latched(
+        project / "benches" / "quiescent.sp",
+        r"^Vstore\s+vstore\s+0\s+pwl\(.*\)$", "Vstore   vstore  0  {vdd}", LOAD_ON_QUIESCENT,
+    )
+    values = figures(run_bench(project, "quiescent"), "quiescent")
+    assert values["vload_max"] > 0.05, "the case did not start load-on"
+    assert "iq_na" not in values
+
+
+def test_leakage_latched_load_prints_nothing(tmp_path):
+    project = project_copy(tmp_path)
+    start_latched(
+        project / "benches" / "leakage.sp",
+        r"^Vhold\s+hold\s+0\s+pwl\(.*\)$", "Vhold  hold 0  {vdd}", LOAD_ON_LEAKAGE,
+    )
+    values = figures(run_bench(project, "leakage"), "leakage")
+    assert values["vload_1"] > 0.01, "the case did not start load-on"
+    assert "leak_na" not in values
