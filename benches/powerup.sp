@@ -86,16 +86,17 @@ echo "rnorton_kohm = $&rn_kohm"
 set in = $&in
 set rn = $&rn
 
-* Power-up, RF part off
+* Power-up, RF part off. The ready timer runs for up to 1.9 ms after the
+* reference has started, so the run lasts 3.5 ms.
 alterparam rfon = 0
 alterparam inorton = $in
 alterparam rnorton = $rn
 reset
 save v(vst) v(ready) v(vref)
-tran 0.2u 1.5m
+tran 0.2u 3.5m
 meas tran peak_v max v(vst)
-meas tran vst_end find v(vst) at=1.5m
-meas tran ready_v find v(ready) at=1.5m
+meas tran vst_end find v(vst) at=3.5m
+meas tran ready_v find v(ready) at=3.5m
 echo "peak_v = $&peak_v"
 echo "vstore_end_v = $&vst_end"
 echo "ready_v = $&ready_v"

@@ -15,15 +15,13 @@ HOORF limiter loop phase margin while clamping near 1.6 V
 .param inorton = 0
 .param istart  = 0
 .param rnorton = 2.9meg
+.param rlink   = 1
+.param rkeep   = 1e15
 .param ns_vst=0 ns_vref=0 ns_vbias=0 ns_lim_sg=0 ns_lim_out=0 ns_lim_tap=0
 .param ns_lim_tail=0 ns_lim_md=0 ns_lim_ad=0 ns_lim_tg=0 ns_lim_en=0 ns_lim_s1=0
 .param ns_lim_s2=0 ns_lim_pu1=0 ns_lim_d1=0 ns_lim_d2=0 ns_lim_d3=0 ns_lim_d4=0
 .param ns_lim_d6=0 ns_lim_d7=0 ns_lim_d8=0 ns_lim_d9=0 ns_lim_d10=0 ns_lim_d11=0
-.param ns_lim_d12=0 ns_lim_d13=0 ns_ref_pbias=0 ns_ref_scm_gate=0 ns_ref_scm_mid=0 ns_ref_scm_t1=0
-.param ns_ref_scm_t2=0 ns_ref_scm_b1=0 ns_ref_scm_b2=0 ns_ref_step1=0 ns_ref_step2=0 ns_ref_step3=0
-.param ns_ref_step4=0 ns_ref_ptat1=0 ns_ref_ptat2=0 ns_ref_ptat3=0 ns_ref_ptat4=0 ns_ref_sk1_1=0
-.param ns_ref_sk2_1=0 ns_ref_sk3_1=0 ns_ref_sk4_1=0 ns_ref_po_1=0 ns_ref_po_2=0 ns_ref_po_3=0
-.param ns_ref_pr_1=0 ns_ref_pr_2=0 ns_ref_pr_3=0 ns_ref_start_b=0
+.param ns_lim_d12=0 ns_lim_d13=0
 
 * ----------------------------------------------------------------------------
 * Rectifier at -8 dBm, output held
@@ -54,20 +52,33 @@ Rrect    rout   rhold  10
 In       0      vst    dc {inorton} pwl(0 {istart} 100u {inorton})
 Rn       vst    0      {rnorton}
 Xstore   vst    0      storage
-Xref     vst    vref   vbias  ready  0  reference
+Xref     vsup   vref_r vbias_r ready 0  reference
 Xlim     vst    vref   vbias  0      limiter
 
 Cw_vst   vst    0      120f      $ wire load estimate
 Cw_vref  vref   0      15f       $ wire load estimate
 Cw_vbias vbias  0      15f       $ wire load estimate
 
+* Reference links. The operating point does not converge with the reference
+* on the loop, so for the linearisation (rlink = 1e15, rkeep = 1) the
+* reference is unpowered and vref and vbias are held at the values the real
+* reference settled to. The loop still sets VSTORE itself.
+Rl_sup   vst    vsup    {rlink}
+Rl_ref   vref_r vref    {rlink}
+Rl_bias  vbias_r vbias  {rlink}
+Vh_sup   h_sup  0       0
+Vh_ref   h_ref  0       {ns_vref}
+Vh_bias  h_bias 0       {ns_vbias}
+Rh_sup   h_sup  vsup    {rkeep}
+Rh_ref   h_ref  vref    {rkeep}
+Rh_bias  h_bias vbias   {rkeep}
+
 * Double injection at the shunt gate. The voltage source sits across the
 * limiter's own test resistor, so the DC point is untouched.
 Vinj     xlim.sg  xlim.out  dc 0 ac 0
 Iinj     0        xlim.sg   dc 0 ac 0
 
-* Operating point seeded from the end of the settling run. The ready timer is
-* still ramping there, so its nodes are seeded with their DC values.
+* Operating point seeded from the end of the settling run
 .nodeset
 + v(vst)={ns_vst}
 + v(vref)={ns_vref}
@@ -95,33 +106,6 @@ Iinj     0        xlim.sg   dc 0 ac 0
 + v(xlim.d11)={ns_lim_d11}
 + v(xlim.d12)={ns_lim_d12}
 + v(xlim.d13)={ns_lim_d13}
-+ v(xref.pbias)={ns_ref_pbias}
-+ v(xref.scm_gate)={ns_ref_scm_gate}
-+ v(xref.scm_mid)={ns_ref_scm_mid}
-+ v(xref.scm_t1)={ns_ref_scm_t1}
-+ v(xref.scm_t2)={ns_ref_scm_t2}
-+ v(xref.scm_b1)={ns_ref_scm_b1}
-+ v(xref.scm_b2)={ns_ref_scm_b2}
-+ v(xref.step1)={ns_ref_step1}
-+ v(xref.step2)={ns_ref_step2}
-+ v(xref.step3)={ns_ref_step3}
-+ v(xref.step4)={ns_ref_step4}
-+ v(xref.ptat1)={ns_ref_ptat1}
-+ v(xref.ptat2)={ns_ref_ptat2}
-+ v(xref.ptat3)={ns_ref_ptat3}
-+ v(xref.ptat4)={ns_ref_ptat4}
-+ v(xref.sk1_1)={ns_ref_sk1_1}
-+ v(xref.sk2_1)={ns_ref_sk2_1}
-+ v(xref.sk3_1)={ns_ref_sk3_1}
-+ v(xref.sk4_1)={ns_ref_sk4_1}
-+ v(xref.po_1)={ns_ref_po_1}
-+ v(xref.po_2)={ns_ref_po_2}
-+ v(xref.po_3)={ns_ref_po_3}
-+ v(xref.pr_1)={ns_ref_pr_1}
-+ v(xref.pr_2)={ns_ref_pr_2}
-+ v(xref.pr_3)={ns_ref_pr_3}
-+ v(xref.start_b)={ns_ref_start_b}
-+ v(xref.timer)={ns_vst} v(ready)={ns_vst} v(xref.ready_b)=0 v(xref.start)=0
 
 * ----------------------------------------------------------------------------
 * Run
@@ -173,9 +157,11 @@ alterparam rnorton = $rn
 * ----------------------------------------------------------------------------
 alterparam inorton = $in_high
 alterparam istart = 0
+alterparam rlink = 1
+alterparam rkeep = 1e15
 reset
-save v(vst) v(vref) v(vbias) v(xlim.sg) v(xlim.out) v(xlim.tap) v(xlim.tail) v(xlim.md) v(xlim.ad) v(xlim.tg) v(xlim.en) v(xlim.s1) v(xlim.s2) v(xlim.pu1) v(xlim.d1) v(xlim.d2) v(xlim.d3) v(xlim.d4) v(xlim.d6) v(xlim.d7) v(xlim.d8) v(xlim.d9) v(xlim.d10) v(xlim.d11) v(xlim.d12) v(xlim.d13) v(xref.pbias) v(xref.scm_gate) v(xref.scm_mid) v(xref.scm_t1) v(xref.scm_t2) v(xref.scm_b1) v(xref.scm_b2) v(xref.step1) v(xref.step2) v(xref.step3) v(xref.step4) v(xref.ptat1) v(xref.ptat2) v(xref.ptat3) v(xref.ptat4) v(xref.sk1_1) v(xref.sk2_1) v(xref.sk3_1) v(xref.sk4_1) v(xref.po_1) v(xref.po_2) v(xref.po_3) v(xref.pr_1) v(xref.pr_2) v(xref.pr_3) v(xref.start_b)
-tran 0.2u 1.5m
+save v(vst) v(vref) v(vbias) v(xlim.sg) v(xlim.out) v(xlim.tap) v(xlim.tail) v(xlim.md) v(xlim.ad) v(xlim.tg) v(xlim.en) v(xlim.s1) v(xlim.s2) v(xlim.pu1) v(xlim.d1) v(xlim.d2) v(xlim.d3) v(xlim.d4) v(xlim.d6) v(xlim.d7) v(xlim.d8) v(xlim.d9) v(xlim.d10) v(xlim.d11) v(xlim.d12) v(xlim.d13)
+tran 0.2u 1.5m uic
 let last = length(time) - 1
 let ns_vst = v(vst)[last]
 let ns_vref = v(vref)[last]
@@ -203,32 +189,6 @@ let ns_lim_d10 = v(xlim.d10)[last]
 let ns_lim_d11 = v(xlim.d11)[last]
 let ns_lim_d12 = v(xlim.d12)[last]
 let ns_lim_d13 = v(xlim.d13)[last]
-let ns_ref_pbias = v(xref.pbias)[last]
-let ns_ref_scm_gate = v(xref.scm_gate)[last]
-let ns_ref_scm_mid = v(xref.scm_mid)[last]
-let ns_ref_scm_t1 = v(xref.scm_t1)[last]
-let ns_ref_scm_t2 = v(xref.scm_t2)[last]
-let ns_ref_scm_b1 = v(xref.scm_b1)[last]
-let ns_ref_scm_b2 = v(xref.scm_b2)[last]
-let ns_ref_step1 = v(xref.step1)[last]
-let ns_ref_step2 = v(xref.step2)[last]
-let ns_ref_step3 = v(xref.step3)[last]
-let ns_ref_step4 = v(xref.step4)[last]
-let ns_ref_ptat1 = v(xref.ptat1)[last]
-let ns_ref_ptat2 = v(xref.ptat2)[last]
-let ns_ref_ptat3 = v(xref.ptat3)[last]
-let ns_ref_ptat4 = v(xref.ptat4)[last]
-let ns_ref_sk1_1 = v(xref.sk1_1)[last]
-let ns_ref_sk2_1 = v(xref.sk2_1)[last]
-let ns_ref_sk3_1 = v(xref.sk3_1)[last]
-let ns_ref_sk4_1 = v(xref.sk4_1)[last]
-let ns_ref_po_1 = v(xref.po_1)[last]
-let ns_ref_po_2 = v(xref.po_2)[last]
-let ns_ref_po_3 = v(xref.po_3)[last]
-let ns_ref_pr_1 = v(xref.pr_1)[last]
-let ns_ref_pr_2 = v(xref.pr_2)[last]
-let ns_ref_pr_3 = v(xref.pr_3)[last]
-let ns_ref_start_b = v(xref.start_b)[last]
 set vst_tran = $&ns_vst
 set vref_tran = $&ns_vref
 alterparam ns_vst = $&ns_vst
@@ -257,39 +217,19 @@ alterparam ns_lim_d10 = $&ns_lim_d10
 alterparam ns_lim_d11 = $&ns_lim_d11
 alterparam ns_lim_d12 = $&ns_lim_d12
 alterparam ns_lim_d13 = $&ns_lim_d13
-alterparam ns_ref_pbias = $&ns_ref_pbias
-alterparam ns_ref_scm_gate = $&ns_ref_scm_gate
-alterparam ns_ref_scm_mid = $&ns_ref_scm_mid
-alterparam ns_ref_scm_t1 = $&ns_ref_scm_t1
-alterparam ns_ref_scm_t2 = $&ns_ref_scm_t2
-alterparam ns_ref_scm_b1 = $&ns_ref_scm_b1
-alterparam ns_ref_scm_b2 = $&ns_ref_scm_b2
-alterparam ns_ref_step1 = $&ns_ref_step1
-alterparam ns_ref_step2 = $&ns_ref_step2
-alterparam ns_ref_step3 = $&ns_ref_step3
-alterparam ns_ref_step4 = $&ns_ref_step4
-alterparam ns_ref_ptat1 = $&ns_ref_ptat1
-alterparam ns_ref_ptat2 = $&ns_ref_ptat2
-alterparam ns_ref_ptat3 = $&ns_ref_ptat3
-alterparam ns_ref_ptat4 = $&ns_ref_ptat4
-alterparam ns_ref_sk1_1 = $&ns_ref_sk1_1
-alterparam ns_ref_sk2_1 = $&ns_ref_sk2_1
-alterparam ns_ref_sk3_1 = $&ns_ref_sk3_1
-alterparam ns_ref_sk4_1 = $&ns_ref_sk4_1
-alterparam ns_ref_po_1 = $&ns_ref_po_1
-alterparam ns_ref_po_2 = $&ns_ref_po_2
-alterparam ns_ref_po_3 = $&ns_ref_po_3
-alterparam ns_ref_pr_1 = $&ns_ref_pr_1
-alterparam ns_ref_pr_2 = $&ns_ref_pr_2
-alterparam ns_ref_pr_3 = $&ns_ref_pr_3
-alterparam ns_ref_start_b = $&ns_ref_start_b
 alterparam istart = $in_high
+alterparam rlink = 1e15
+alterparam rkeep = 1
 reset
 op
 let vst_err  = abs(v(vst) - $vst_tran)
 let vref_err = abs(v(vref) - $vref_tran)/$vref_tran
 let vst_high_v = v(vst)
+let vst_err_high_mv = 1000*vst_err
 echo "vst_high_v = $&vst_high_v"
+echo "vst_err_high_mv = $&vst_err_high_mv"
+echo "vst_settled_high_v = $vst_tran"
+echo "vref_settled_high_v = $vref_tran"
 if vst_err > 5m
   set ok = 0
 end
@@ -322,11 +262,41 @@ set pm_high = $&pm_high
 * ----------------------------------------------------------------------------
 * Feed low: settle from 0 V, then linearise at the settled point
 * ----------------------------------------------------------------------------
+* The node charges at about 1 V/ms on this feed, so it settles for 3 ms.
+* The seeds steer the start of a settling run as well, so they are cleared.
+alterparam ns_vst = 0
+alterparam ns_vref = 0
+alterparam ns_vbias = 0
+alterparam ns_lim_sg = 0
+alterparam ns_lim_out = 0
+alterparam ns_lim_tap = 0
+alterparam ns_lim_tail = 0
+alterparam ns_lim_md = 0
+alterparam ns_lim_ad = 0
+alterparam ns_lim_tg = 0
+alterparam ns_lim_en = 0
+alterparam ns_lim_s1 = 0
+alterparam ns_lim_s2 = 0
+alterparam ns_lim_pu1 = 0
+alterparam ns_lim_d1 = 0
+alterparam ns_lim_d2 = 0
+alterparam ns_lim_d3 = 0
+alterparam ns_lim_d4 = 0
+alterparam ns_lim_d6 = 0
+alterparam ns_lim_d7 = 0
+alterparam ns_lim_d8 = 0
+alterparam ns_lim_d9 = 0
+alterparam ns_lim_d10 = 0
+alterparam ns_lim_d11 = 0
+alterparam ns_lim_d12 = 0
+alterparam ns_lim_d13 = 0
 alterparam inorton = $in_low
 alterparam istart = 0
+alterparam rlink = 1
+alterparam rkeep = 1e15
 reset
-save v(vst) v(vref) v(vbias) v(xlim.sg) v(xlim.out) v(xlim.tap) v(xlim.tail) v(xlim.md) v(xlim.ad) v(xlim.tg) v(xlim.en) v(xlim.s1) v(xlim.s2) v(xlim.pu1) v(xlim.d1) v(xlim.d2) v(xlim.d3) v(xlim.d4) v(xlim.d6) v(xlim.d7) v(xlim.d8) v(xlim.d9) v(xlim.d10) v(xlim.d11) v(xlim.d12) v(xlim.d13) v(xref.pbias) v(xref.scm_gate) v(xref.scm_mid) v(xref.scm_t1) v(xref.scm_t2) v(xref.scm_b1) v(xref.scm_b2) v(xref.step1) v(xref.step2) v(xref.step3) v(xref.step4) v(xref.ptat1) v(xref.ptat2) v(xref.ptat3) v(xref.ptat4) v(xref.sk1_1) v(xref.sk2_1) v(xref.sk3_1) v(xref.sk4_1) v(xref.po_1) v(xref.po_2) v(xref.po_3) v(xref.pr_1) v(xref.pr_2) v(xref.pr_3) v(xref.start_b)
-tran 0.2u 1.5m
+save v(vst) v(vref) v(vbias) v(xlim.sg) v(xlim.out) v(xlim.tap) v(xlim.tail) v(xlim.md) v(xlim.ad) v(xlim.tg) v(xlim.en) v(xlim.s1) v(xlim.s2) v(xlim.pu1) v(xlim.d1) v(xlim.d2) v(xlim.d3) v(xlim.d4) v(xlim.d6) v(xlim.d7) v(xlim.d8) v(xlim.d9) v(xlim.d10) v(xlim.d11) v(xlim.d12) v(xlim.d13)
+tran 0.2u 3m uic
 let last = length(time) - 1
 let ns_vst = v(vst)[last]
 let ns_vref = v(vref)[last]
@@ -354,32 +324,6 @@ let ns_lim_d10 = v(xlim.d10)[last]
 let ns_lim_d11 = v(xlim.d11)[last]
 let ns_lim_d12 = v(xlim.d12)[last]
 let ns_lim_d13 = v(xlim.d13)[last]
-let ns_ref_pbias = v(xref.pbias)[last]
-let ns_ref_scm_gate = v(xref.scm_gate)[last]
-let ns_ref_scm_mid = v(xref.scm_mid)[last]
-let ns_ref_scm_t1 = v(xref.scm_t1)[last]
-let ns_ref_scm_t2 = v(xref.scm_t2)[last]
-let ns_ref_scm_b1 = v(xref.scm_b1)[last]
-let ns_ref_scm_b2 = v(xref.scm_b2)[last]
-let ns_ref_step1 = v(xref.step1)[last]
-let ns_ref_step2 = v(xref.step2)[last]
-let ns_ref_step3 = v(xref.step3)[last]
-let ns_ref_step4 = v(xref.step4)[last]
-let ns_ref_ptat1 = v(xref.ptat1)[last]
-let ns_ref_ptat2 = v(xref.ptat2)[last]
-let ns_ref_ptat3 = v(xref.ptat3)[last]
-let ns_ref_ptat4 = v(xref.ptat4)[last]
-let ns_ref_sk1_1 = v(xref.sk1_1)[last]
-let ns_ref_sk2_1 = v(xref.sk2_1)[last]
-let ns_ref_sk3_1 = v(xref.sk3_1)[last]
-let ns_ref_sk4_1 = v(xref.sk4_1)[last]
-let ns_ref_po_1 = v(xref.po_1)[last]
-let ns_ref_po_2 = v(xref.po_2)[last]
-let ns_ref_po_3 = v(xref.po_3)[last]
-let ns_ref_pr_1 = v(xref.pr_1)[last]
-let ns_ref_pr_2 = v(xref.pr_2)[last]
-let ns_ref_pr_3 = v(xref.pr_3)[last]
-let ns_ref_start_b = v(xref.start_b)[last]
 set vst_tran = $&ns_vst
 set vref_tran = $&ns_vref
 alterparam ns_vst = $&ns_vst
@@ -408,39 +352,19 @@ alterparam ns_lim_d10 = $&ns_lim_d10
 alterparam ns_lim_d11 = $&ns_lim_d11
 alterparam ns_lim_d12 = $&ns_lim_d12
 alterparam ns_lim_d13 = $&ns_lim_d13
-alterparam ns_ref_pbias = $&ns_ref_pbias
-alterparam ns_ref_scm_gate = $&ns_ref_scm_gate
-alterparam ns_ref_scm_mid = $&ns_ref_scm_mid
-alterparam ns_ref_scm_t1 = $&ns_ref_scm_t1
-alterparam ns_ref_scm_t2 = $&ns_ref_scm_t2
-alterparam ns_ref_scm_b1 = $&ns_ref_scm_b1
-alterparam ns_ref_scm_b2 = $&ns_ref_scm_b2
-alterparam ns_ref_step1 = $&ns_ref_step1
-alterparam ns_ref_step2 = $&ns_ref_step2
-alterparam ns_ref_step3 = $&ns_ref_step3
-alterparam ns_ref_step4 = $&ns_ref_step4
-alterparam ns_ref_ptat1 = $&ns_ref_ptat1
-alterparam ns_ref_ptat2 = $&ns_ref_ptat2
-alterparam ns_ref_ptat3 = $&ns_ref_ptat3
-alterparam ns_ref_ptat4 = $&ns_ref_ptat4
-alterparam ns_ref_sk1_1 = $&ns_ref_sk1_1
-alterparam ns_ref_sk2_1 = $&ns_ref_sk2_1
-alterparam ns_ref_sk3_1 = $&ns_ref_sk3_1
-alterparam ns_ref_sk4_1 = $&ns_ref_sk4_1
-alterparam ns_ref_po_1 = $&ns_ref_po_1
-alterparam ns_ref_po_2 = $&ns_ref_po_2
-alterparam ns_ref_po_3 = $&ns_ref_po_3
-alterparam ns_ref_pr_1 = $&ns_ref_pr_1
-alterparam ns_ref_pr_2 = $&ns_ref_pr_2
-alterparam ns_ref_pr_3 = $&ns_ref_pr_3
-alterparam ns_ref_start_b = $&ns_ref_start_b
 alterparam istart = $in_low
+alterparam rlink = 1e15
+alterparam rkeep = 1
 reset
 op
 let vst_err  = abs(v(vst) - $vst_tran)
 let vref_err = abs(v(vref) - $vref_tran)/$vref_tran
 let vst_low_v = v(vst)
+let vst_err_low_mv = 1000*vst_err
 echo "vst_low_v = $&vst_low_v"
+echo "vst_err_low_mv = $&vst_err_low_mv"
+echo "vst_settled_low_v = $vst_tran"
+echo "vref_settled_low_v = $vref_tran"
 if vst_err > 5m
   set ok = 0
 end

@@ -39,45 +39,66 @@ XMD      start      vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u         
 * ----------------------------------------------------------------------------
 * PTAT ladder
 * ----------------------------------------------------------------------------
-* Four source-follower steps, each 1:40 in density at equal current. Body
-* effect takes about a quarter of each step. Mirrors are stacks of unit
-* devices so the branch ratios hold at every corner.
+* Four source-follower steps, each about 1:40 in density. The diode side
+* carries I/8 and the follower the rest of a unit sink, so a mismatch of
+* the two mirrors moves the follower current by little. Body effect takes
+* about a quarter of each step.
 * step 1
-XPA11    pa1_1      pbias      vdd        vdd   sg13_hv_pmos  w=1u l=4u               $ I/4, stack of four units
+XPA11    pa1_1      pbias      vdd        vdd   sg13_hv_pmos  w=1u l=4u               $ I/8, stack of eight units
 XPA12    pa1_2      pbias      pa1_1      vdd   sg13_hv_pmos  w=1u l=4u
 XPA13    pa1_3      pbias      pa1_2      vdd   sg13_hv_pmos  w=1u l=4u
-XPA14    step1      pbias      pa1_3      vdd   sg13_hv_pmos  w=1u l=4u
-XMA1     step1      step1      gnd        gnd   sg13_hv_nmos  w=1u l=4u               $ gm/ID 28/V at 0.65 nA/um, L=5u
-XMB1     vdd        step1      ptat1      gnd   sg13_hv_nmos  w=40u l=4u ng=4         $ gm/ID 28/V at 16 pA/um, L=5u
-XSK11    ptat1      vbias      sk1_1      gnd   sg13_hv_nmos  w=1u l=4u               $ I/2, stack of two units
-XSK12    sk1_1      vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u
+XPA14    pa1_4      pbias      pa1_3      vdd   sg13_hv_pmos  w=1u l=4u
+XPA15    pa1_5      pbias      pa1_4      vdd   sg13_hv_pmos  w=1u l=4u
+XPA16    pa1_6      pbias      pa1_5      vdd   sg13_hv_pmos  w=1u l=4u
+XPA17    pa1_7      pbias      pa1_6      vdd   sg13_hv_pmos  w=1u l=4u
+XPA18    step1      pbias      pa1_7      vdd   sg13_hv_pmos  w=1u l=4u
+XMA1a    step1      step1      step1_1    gnd   sg13_hv_nmos  w=1u l=10u              $ gm/ID 28/V at 0.33 nA/um, L=5u
+XMA1b    step1_1    step1      step1_2    gnd   sg13_hv_nmos  w=1u l=10u
+XMA1c    step1_2    step1      gnd        gnd   sg13_hv_nmos  w=1u l=10u
+XMB1     vdd        step1      ptat1      gnd   sg13_hv_nmos  w=40u l=4u ng=4         $ gm/ID 28/V at 57 pA/um, L=5u
+XSK1     ptat1      vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u               $ one unit, I
 * step 2
 XPA21    pa2_1      pbias      vdd        vdd   sg13_hv_pmos  w=1u l=4u
 XPA22    pa2_2      pbias      pa2_1      vdd   sg13_hv_pmos  w=1u l=4u
 XPA23    pa2_3      pbias      pa2_2      vdd   sg13_hv_pmos  w=1u l=4u
-XPA24    step2      pbias      pa2_3      vdd   sg13_hv_pmos  w=1u l=4u
-XMA2     step2      step2      ptat1      gnd   sg13_hv_nmos  w=1u l=4u
+XPA24    pa2_4      pbias      pa2_3      vdd   sg13_hv_pmos  w=1u l=4u
+XPA25    pa2_5      pbias      pa2_4      vdd   sg13_hv_pmos  w=1u l=4u
+XPA26    pa2_6      pbias      pa2_5      vdd   sg13_hv_pmos  w=1u l=4u
+XPA27    pa2_7      pbias      pa2_6      vdd   sg13_hv_pmos  w=1u l=4u
+XPA28    step2      pbias      pa2_7      vdd   sg13_hv_pmos  w=1u l=4u
+XMA2a    step2      step2      step2_1    gnd   sg13_hv_nmos  w=1u l=10u
+XMA2b    step2_1    step2      step2_2    gnd   sg13_hv_nmos  w=1u l=10u
+XMA2c    step2_2    step2      ptat1      gnd   sg13_hv_nmos  w=1u l=10u
 XMB2     vdd        step2      ptat2      gnd   sg13_hv_nmos  w=40u l=4u ng=4
-XSK21    ptat2      vbias      sk2_1      gnd   sg13_hv_nmos  w=1u l=4u
-XSK22    sk2_1      vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u
+XSK2     ptat2      vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u
 * step 3
 XPA31    pa3_1      pbias      vdd        vdd   sg13_hv_pmos  w=1u l=4u
 XPA32    pa3_2      pbias      pa3_1      vdd   sg13_hv_pmos  w=1u l=4u
 XPA33    pa3_3      pbias      pa3_2      vdd   sg13_hv_pmos  w=1u l=4u
-XPA34    step3      pbias      pa3_3      vdd   sg13_hv_pmos  w=1u l=4u
-XMA3     step3      step3      ptat2      gnd   sg13_hv_nmos  w=1u l=4u
+XPA34    pa3_4      pbias      pa3_3      vdd   sg13_hv_pmos  w=1u l=4u
+XPA35    pa3_5      pbias      pa3_4      vdd   sg13_hv_pmos  w=1u l=4u
+XPA36    pa3_6      pbias      pa3_5      vdd   sg13_hv_pmos  w=1u l=4u
+XPA37    pa3_7      pbias      pa3_6      vdd   sg13_hv_pmos  w=1u l=4u
+XPA38    step3      pbias      pa3_7      vdd   sg13_hv_pmos  w=1u l=4u
+XMA3a    step3      step3      step3_1    gnd   sg13_hv_nmos  w=1u l=10u
+XMA3b    step3_1    step3      step3_2    gnd   sg13_hv_nmos  w=1u l=10u
+XMA3c    step3_2    step3      ptat2      gnd   sg13_hv_nmos  w=1u l=10u
 XMB3     vdd        step3      ptat3      gnd   sg13_hv_nmos  w=40u l=4u ng=4
-XSK31    ptat3      vbias      sk3_1      gnd   sg13_hv_nmos  w=1u l=4u
-XSK32    sk3_1      vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u
+XSK3     ptat3      vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u
 * step 4
 XPA41    pa4_1      pbias      vdd        vdd   sg13_hv_pmos  w=1u l=4u
 XPA42    pa4_2      pbias      pa4_1      vdd   sg13_hv_pmos  w=1u l=4u
 XPA43    pa4_3      pbias      pa4_2      vdd   sg13_hv_pmos  w=1u l=4u
-XPA44    step4      pbias      pa4_3      vdd   sg13_hv_pmos  w=1u l=4u
-XMA4     step4      step4      ptat3      gnd   sg13_hv_nmos  w=1u l=4u
+XPA44    pa4_4      pbias      pa4_3      vdd   sg13_hv_pmos  w=1u l=4u
+XPA45    pa4_5      pbias      pa4_4      vdd   sg13_hv_pmos  w=1u l=4u
+XPA46    pa4_6      pbias      pa4_5      vdd   sg13_hv_pmos  w=1u l=4u
+XPA47    pa4_7      pbias      pa4_6      vdd   sg13_hv_pmos  w=1u l=4u
+XPA48    step4      pbias      pa4_7      vdd   sg13_hv_pmos  w=1u l=4u
+XMA4a    step4      step4      step4_1    gnd   sg13_hv_nmos  w=1u l=10u
+XMA4b    step4_1    step4      step4_2    gnd   sg13_hv_nmos  w=1u l=10u
+XMA4c    step4_2    step4      ptat3      gnd   sg13_hv_nmos  w=1u l=10u
 XMB4     vdd        step4      ptat4      gnd   sg13_hv_nmos  w=40u l=4u ng=4
-XSK41    ptat4      vbias      sk4_1      gnd   sg13_hv_nmos  w=1u l=4u
-XSK42    sk4_1      vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u
+XSK4     ptat4      vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u
 
 * ----------------------------------------------------------------------------
 * Output

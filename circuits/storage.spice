@@ -36,26 +36,30 @@ XCmos20  gnd   top   gnd   gnd   sg13_hv_nmos  w=1000u  l=10u  ng=100
 * ----------------------------------------------------------------------------
 * MIM capacitance, 19 x 8.4 pF
 * ----------------------------------------------------------------------------
-* Each is the largest MIM device (MIM.g). Bottom plates sit on gnd, so
-* their substrate capacitance is shorted.
-XCmim1   top   gnd   cap_cmim  w=75u  l=75u
-XCmim2   top   gnd   cap_cmim  w=75u  l=75u
-XCmim3   top   gnd   cap_cmim  w=75u  l=75u
-XCmim4   top   gnd   cap_cmim  w=75u  l=75u
-XCmim5   top   gnd   cap_cmim  w=75u  l=75u
-XCmim6   top   gnd   cap_cmim  w=75u  l=75u
-XCmim7   top   gnd   cap_cmim  w=75u  l=75u
-XCmim8   top   gnd   cap_cmim  w=75u  l=75u
-XCmim9   top   gnd   cap_cmim  w=75u  l=75u
-XCmim10  top   gnd   cap_cmim  w=75u  l=75u
-XCmim11  top   gnd   cap_cmim  w=75u  l=75u
-XCmim12  top   gnd   cap_cmim  w=75u  l=75u
-XCmim13  top   gnd   cap_cmim  w=75u  l=75u
-XCmim14  top   gnd   cap_cmim  w=75u  l=75u
-XCmim15  top   gnd   cap_cmim  w=75u  l=75u
-XCmim16  top   gnd   cap_cmim  w=75u  l=75u
-XCmim17  top   gnd   cap_cmim  w=75u  l=75u
-XCmim18  top   gnd   cap_cmim  w=75u  l=75u
-XCmim19  top   gnd   cap_cmim  w=75u  l=75u
+* Each is the largest MIM device (MIM.g). The top plates (PLUS) sit on gnd,
+* because the series resistor of cap_cmim on a free node stops the transient
+* with "timestep too small". The bottom plates on top add their substrate
+* capacitance to the node.
+XCmim1   gnd   top   cap_cmim  w=75u  l=75u
+XCmim2   gnd   top   cap_cmim  w=75u  l=75u
+XCmim3   gnd   top   cap_cmim  w=75u  l=75u
+XCmim4   gnd   top   cap_cmim  w=75u  l=75u
+XCmim5   gnd   top   cap_cmim  w=75u  l=75u
+XCmim6   gnd   top   cap_cmim  w=75u  l=75u
+XCmim7   gnd   top   cap_cmim  w=75u  l=75u
+XCmim8   gnd   top   cap_cmim  w=75u  l=75u
+XCmim9   gnd   top   cap_cmim  w=75u  l=75u
+XCmim10  gnd   top   cap_cmim  w=75u  l=75u
+XCmim11  gnd   top   cap_cmim  w=75u  l=75u
+XCmim12  gnd   top   cap_cmim  w=75u  l=75u
+XCmim13  gnd   top   cap_cmim  w=75u  l=75u
+XCmim14  gnd   top   cap_cmim  w=75u  l=75u
+XCmim15  gnd   top   cap_cmim  w=75u  l=75u
+XCmim16  gnd   top   cap_cmim  w=75u  l=75u
+XCmim17  gnd   top   cap_cmim  w=75u  l=75u
+XCmim18  gnd   top   cap_cmim  w=75u  l=75u
+XCmim19  gnd   top   cap_cmim  w=75u  l=75u
+
+Cbp_mim  top   gnd   1.1p    $ bottom-plate estimate, 19 plates of 75u x 75u
 
 .ends storage

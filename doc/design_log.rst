@@ -21,3 +21,163 @@ extracted only as a capacitance (0.59 fF from b to the ring at this size) and
 the ring to substrate as another (0.78 fF), with no diode, so the junction
 leakage of the isolation is not simulated after extraction. No 'tool:' row was
 needed. The rectifier keeps its isolated-body schematic.
+
+2. Rectifier input resistance too high
+======================================
+
+The first rectifier sizing (4 um devices) had a parallel input resistance of
+134 kohm at 0.4 V, where the L-section with an inductor Q of 30 is only about
+12% efficient. Wider devices of two fingers were swept from 4 um to 32 um, and
+8 um brought the 1.2 uA point to about 26 kohm, which the 68 nH shunt inductor
+and 0.52 pF series capacitors match.
+
+3. Wide rectifier devices delivered less current
+================================================
+
+32 um devices with 1.6 pF coupling capacitors gave 0.14 uA where 16 um gave
+2.9 uA, and their two averaging windows disagreed, so the coupling capacitors
+had not settled within the run and the added capacitance detuned the match.
+The optimum lies at 6 um to 10 um, so the wide devices were not pursued.
+
+4. Wire loads detuned the match
+===============================
+
+Adding 2 fF wire loads on every coupled node raised the rectifier's parallel
+capacitance from 0.183 pF to 0.19 pF. The series capacitors were retuned from
+18.7 um to 18.5 um square, for 0.03 dB of sensitivity.
+
+5. Transient stops at PMU switching events
+==========================================
+
+The whole-circuit cycle stopped with "timestep too small" when the reference
+started near VSTORE = 0.9 V and again when the load switched, with the node
+fed through a bench resistance instead of an ideal source. The step before
+the event was 2 us. Holding the maximum step to 0.1 us in the cycle and
+leakage benches let every event resolve. The PMU benches drive VSTORE
+directly and put an estimated 10 pF of sensor capacitance across the 1 Mohm
+load for the same reason.
+
+6. Latch node of the cycle bench had no DC path
+===============================================
+
+The bench latch that removes the RF (a behavioural current into 1 pF) left
+its node singular at the operating point. A 1e12 ohm resistor to ground gives
+it a DC path and keeps its charge for about a second.
+
+7. Threshold cancellation with like devices
+===========================================
+
+A reference that cancels the threshold by a difference of like sg13_hv NMOS
+(two densities, two lengths or a body-effect step) was tried first. Every
+such difference measured here rises with temperature: the body-effect step
+by about 0.12 mV/K, and the length difference follows the kit's corner
+parameter for short-channel threshold (17 mV, 45 mV and 71 mV at ss, tt and
+ff). A reference with a flat temperature curve must therefore carry one NMOS
+threshold. The reference puts one threshold on top of a PTAT ladder and lands
+near 0.95 V, with a process spread of about 4% (about 50 mV at VSTORE). The
+divider taps moved to 6/8 and 7/8 to keep the upper threshold near 1.27 V.
+
+8. Reference ladder headroom and mirror drift
+=============================================
+
+The PTAT ladder stacked above the threshold diode needed gates above VSTORE,
+so the ladder was moved down to gnd with the diode on top. Mirrors of PMOS at
+10 um length against NMOS at 4 um drifted with temperature, and were replaced
+by stacks of identical unit devices.
+
+9. Mismatch of the reference ladder
+===================================
+
+The first ladder took each step's follower current as the difference of an
+NMOS and a PMOS copy, which doubled the mirror mismatch, and the same core
+mismatch reached all four steps. The upper threshold had a sigma of 35 mV to
+41 mV over 30 samples. The diode side of each step now carries I/8 and the
+follower the rest of one unit sink, for a sigma of 24 mV to 27 mV. This is
+still above the plan's budget of 25 mV for three sigma, and the ss_cold
+maximum sits at the 1.37 V limit.
+
+10. False ready at ss_cold
+==========================
+
+At ss_cold ready rose while the bias core was still dead, because the pull-up
+of ready_b carried no current. A pull-up driven by the start-up node now
+holds ready_b high until the core runs.
+
+11. Divider capacitive ratio
+============================
+
+The MIM bottom plates and the comparator input pulled the capacitive tap
+ratio 5% below the device count. Each tap now has its own pair of MIMs to
+vdd and gnd in the tap's ratio, with the bottom-plate load subtracted, and
+the DC and capacitive ratios agree within 0.05%.
+
+12. cap_cmim series resistor on a free node
+===========================================
+
+The kit's cap_cmim has a 55 mohm resistor in series with its top plate
+(PLUS). With PLUS on a node that no source holds, transients stopped with
+"timestep too small", and removing the resistor in a diagnostic copy let the
+same run pass. Every MIM in the PMU has PLUS on a rail, which is why each
+divider tap has a capacitor pair rather than one bypass capacitor per element
+as the plan drew it. The storage MIMs were turned the same way, PLUS on gnd.
+
+13. Floating nodes and free VSTORE in the PMU transients
+========================================================
+
+Other PMU transients stopped with "timestep too small" for three more causes:
+internal nodes of series stacks whose devices are all off (the series logic
+was removed), VSTORE fed through any impedance (the PMU benches drive it
+directly), and long steps across the start-up of the bias core (a bench
+source places a breakpoint every 0.25 us through the first 400 us). A bare
+1 Mohm load did the same, and 10 pF of sensor capacitance is placed across
+it. About one in eight mismatch samples of the thresholds bench still stops
+this way at a comparator decision, mostly at ss_cold.
+
+14. Limiter sense stack at femtoamps
+====================================
+
+The limiter's sense stack of 4 um diode-connected PMOS carried femtoamps at
+0.1 V each, and no operating point converged. The elements were widened to
+80 um, which carries tens of picoamps at tt.
+
+15. Limiter common-mode loop
+============================
+
+The first limiter fed its tail from a replica of the shunt, while the shunt
+itself mirrors the amplifier's diode load. That common-mode loop had a gain of
+0.5 to 0.8 at the 1 uA feed, flattened the loop gain near -0.55 up to about
+10 MHz and left 13 degrees to 20 degrees of phase margin. The replica is now
+1/267 of the shunt and feeds a long diode with a 3.4 pF MOS capacitor to gnd,
+which puts that loop's pole near 6 kHz at 1 uA and 45 kHz at 19 uA, below the
+main crossover (38 kHz and 440 kHz). A MOS filter capacitor to vdd was tried
+first and coupled VSTORE into the tail.
+
+16. Limiter leakage and clamp polarity
+======================================
+
+An NMOS shunt leaked through its off-state gate, which sat at the tail
+voltage of about 0.4 V, tens of nA at ff_hot. A PMOS shunt held off at VSTORE
+replaced it. The reference detector of the start-up clamp leaked 30 nA at
+1.4 V through a 0.5/5 um pull-up and is now a stack of 0.3/10 um devices. A
+PMOS that held the shunt gate high beat the 3 nA tail at ff_hot, so the clamp
+never engaged. It was removed, and vref now gates the whole tail.
+
+17. Stability bench operating point
+===================================
+
+A plain operating point of the limiter loop fails (gmin and source stepping
+both fail) and the transient operating point lands on false states. The
+stability bench settles each feed from 0 V in a transient, seeds the
+operating point with the settled values and prints a margin only if VSTORE
+lands within 5 mV of the settled value. With the reference on the loop the
+operating point never converged, so during the AC analysis vref and vbias are
+held by sources at the values that the real reference settled to, and the
+loop gain leaves out the reference's own response to VSTORE. At ss_cold the
+operating point still lands at a false state and no margin is printed.
+
+18. Sign of the rectifier current in the limiter benches
+========================================================
+
+The first limiter run printed a sink ratio of -9.9 because the limiter,
+stability and power-up benches read the rectifier current with the wrong
+sign. The sign was corrected in all three.

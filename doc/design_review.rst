@@ -28,9 +28,11 @@ the architecture, and the table names the bench or run that now covers it.
        ff_hot leakage, its tap lags VSTORE by milliseconds at ss_cold and the
        load is never enabled or is released near 0.8 V.
      - serious
-     - Each element is bypassed by an equal cap_cmim, so the capacitors set
-       the ratio for fast changes, and ctrl selects one of two taps so no
-       capacitor is discharged on a switch.
+     - Each tap is held by a pair of cap_cmim to vdd and gnd in the tap's
+       ratio, so the capacitors set the ratio for fast changes, and ctrl
+       selects one of two taps so no capacitor is discharged on a switch. The
+       pair replaces the plan's bypass capacitor per element because a MIM
+       between two free nodes stops the transient.
      - cycle at every corner, leakage at ff_hot
    * - R2
      - A comparator biased while vref still rises trips at 1.2 V, turns the
@@ -46,10 +48,11 @@ the architecture, and the table names the bench or run that now covers it.
        pole, leaving about 3 degrees of phase margin, and a bench that holds
        VSTORE with a source cannot see it.
      - serious
-     - Adaptive bias with a gain near 25 keeps the node pole dominant. The
-       stability bench feeds VSTORE from a Norton equivalent measured in the
-       same deck and breaks the loop for AC only.
-     - stability and limiter at every corner
+     - Adaptive bias through a filtered replica keeps the node pole dominant.
+       The stability bench feeds VSTORE from a Norton equivalent measured in
+       the same deck and breaks the loop for AC only.
+     - stability and limiter at every corner (stability is open at ss_cold,
+       see signoff/pending)
    * - R4
      - sg13_hv NMOS on the substrate in the upper stages gain 0.25 V of
        threshold from body effect and starve at ss_cold. sg13_lv on the
@@ -94,7 +97,8 @@ the architecture, and the table names the bench or run that now covers it.
 ==========================================
 
 These cases were found by reading the plan and the specification without
-simulation. The table gives what each became.
+simulation. Each was checked with the shortest bench that shows it, and the
+table gives what it became.
 
 .. list-table::
    :header-rows: 1
@@ -106,16 +110,20 @@ simulation. The table gives what each became.
      - Covered by
    * - S1
      - A strong field charges VSTORE past 1.6 V in about 180 us, before the
-       reference that biases the limiter has settled.
-     - A start-up clamp in the limiter that needs neither vref nor vbias.
-     - powerup (project row)
+       reference that biases the limiter has settled, and a biased amplifier
+       with a low vref would clamp the node too low for the reference to
+       start.
+     - A start-up clamp in the limiter that needs neither vref nor vbias,
+       and a tail that passes only once vref is up.
+     - powerup (project rows powerup_peak and powerup_ready)
    * - S2
      - In a weak field the load switch conducts in weak inversion before the
        comparator has flipped the tap, so the load takes all the harvested
        current and VSTORE stalls at the threshold.
-     - The load switch is driven through a stage that turns on only after
-       the tap has changed.
-     - slow_charge (project row)
+     - The load switch is driven through an inverter that trips late, after
+       the tap has changed and the comparator has regenerated.
+     - slow_charge (project rows slow_charge_load_on and
+       slow_charge_partial)
    * - S3
      - A reference that never starts meets the start-up, quiescent and
        leakage rows against its own dead final value.
@@ -125,5 +133,6 @@ simulation. The table gives what each became.
    * - S4
      - A threshold difference of NMOS against PMOS cancels at ss and ff but
        not at the skewed corners, which no crossing runs.
-     - See signoff/pending.
-     - not run in CI
+     - The reference cancels no NMOS against PMOS difference. It carries one
+       NMOS threshold over a PTAT ladder (design log, section 7).
+     - signoff/pending (skewed_corners)
