@@ -64,7 +64,7 @@ XRtest out   sg    gnd   rppd w=0.5u l=0.5u
 * the ratio of their gm/ID (0.5 to 0.8). The replica current is therefore
 * low-passed on ad, about 6 kHz at a 1 uA feed and 45 kHz at 19 uA, well
 * below the loop crossover, so that loop only adds DC gain.
-XMfl   tg    vbias gnd   gnd   sg13_hv_nmos w=1u l=4u        $ one unit, gm/ID 27/V at 2.6 nA/um, sg13_hv_nmos L=4u
+XMfl   tg    vbias gnd   gnd   sg13_hv_nmos w=1u l=4u        $ one unit, gm/ID 27/V at 2.5 nA/um, sg13_hv_nmos L=5u
 XMrep  ad    sg    vdd   vdd   sg13_hv_pmos w=0.3u l=0.45u   $ 1/267 of the shunt
 XMad   ad    ad    gnd   gnd   sg13_hv_nmos w=0.3u l=20u     $ gm/ID 6/V at 1 uA/um, sg13_hv_nmos L=5u, scaled to L=20u
 XMat   tg    ad    gnd   gnd   sg13_hv_nmos w=3.9u l=20u     $ 13 x XMad, tail near 1/20 of the shunt

@@ -49,23 +49,19 @@ def figures(output: str, bench: str) -> dict:
     return {key: float(value) for key, value in re.findall(r"(\w+)=([-+0-9.eE]+)", line)}
 
 
-def test_quiescent_latched_load_prints_nothing(tmp_path):
-    project = project_copy(tmp_path)
-    start_latched(
-        project / "benches" / "quiescent.sp",
-        r"^Vstore\s+vstore\s+0\s+pwl\(.*\)$", "Vstore   vstore  0  {vdd}", LOAD_ON_QUIESCENT,
-    )
-    values = figures(run_bench(project, "quiescent"), "quiescent")
-    assert values["vload_max"] > 0.05, "the case did not start load-on"
-    assert "iq_na" not in values
+CASES = [
+    # bench, node source to replace, constant source, load-on state, load figure and its floor, figure
+    ("quiescent", r"^Vstore\s+vstore\s+0\s+pwl\(.*\)$", "Vstore   vstore  0  {vdd}", LOAD_ON_QUIESCENT,
+     "vload_max", 0.05, "iq_na"),
+    ("leakage", r"^Vhold\s+hold\s+0\s+pwl\(.*\)$", "Vhold  hold 0  {vdd}", LOAD_ON_LEAKAGE,
+     "vload_1", 0.01, "leak_na"),
+]
 
 
-def test_leakage_latched_load_prints_nothing(tmp_path):
+@pytest.mark.parametrize("bench, source, constant, initial, load, floor, figure", CASES, ids=[c[0] for c in CASES])
+def test_latched_load_prints_nothing(tmp_path, bench, source, constant, initial, load, floor, figure):
     project = project_copy(tmp_path)
-    start_latched(
-        project / "benches" / "leakage.sp",
-        r"^Vhold\s+hold\s+0\s+pwl\(.*\)$", "Vhold  hold 0  {vdd}", LOAD_ON_LEAKAGE,
-    )
-    values = figures(run_bench(project, "leakage"), "leakage")
-    assert values["vload_1"] > 0.01, "the case did not start load-on"
-    assert "leak_na" not in values
+    start_latched(project / "benches" / f"{bench}.sp", source, constant, initial)
+    values = figures(run_bench(project, bench), bench)
+    assert values[load] > floor, "the case did not start load-on"
+    assert figure not in values
