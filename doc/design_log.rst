@@ -7,9 +7,10 @@ HOORF design log
 ==================
 
 Each entry records a failure met while designing, its cause and its fix.
-The figures in these entries come from runs of the benches, or of scratch
-copies of them, made while designing, at tt unless a corner is named. They
-are not figures of the sign-off run, which README.md gives.
+The figures in these entries come from ngspice runs of the benches, or of
+scratch copies of them, made while designing on the schematic netlists, at tt
+unless a corner is named. They are not figures of the sign-off run, which
+README.md gives.
 
 1. Isolated NMOS body in extraction
 ===================================
