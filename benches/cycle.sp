@@ -31,8 +31,6 @@ Cload  vload 0  10p    $ sensor capacitance estimate
 * ----------------------------------------------------------------------------
 * Charging source
 * ----------------------------------------------------------------------------
-* The step is held to 0.1 us because the reference start-up stops larger steps
-* with "timestep too small".
 * The source reaches VSTORE through a bench switch that opens when the RF
 * starts, so the rectifier alone then charges the node.
 Vcharge  charge 0  pwl(0 0 100u {level} {tramp} {level} {tend} {vend} 9 {vend})
@@ -54,6 +52,9 @@ Benv      env 0   V = v(gate_on) * max(0, 1 - v(done))
 
 .control
 save v(vstore) v(vload) v(ready) v(done)
+
+* The step is held to 0.1 us in both passes, because longer steps across the
+* reference start-up and the load switching stop with "timestep too small".
 
 * Pass 1: the corner's upper threshold from a slow ramp, RF off
 tran 2u 6.5m 0 0.1u

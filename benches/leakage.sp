@@ -35,6 +35,9 @@ Rhold  hold vstore  100
 .control
 save v(vstore) v(vload) v(ready) v(vref) i(vhold)
 
+* The step is held to 0.5 us, because longer steps across the reference
+* start-up stop with "timestep too small".
+
 * Pass 1: ramp to 1.2 V and settle
 tran 5u 4m 0 0.5u
 meas tran leak_a avg i(vhold) from=3.5m to=4m

@@ -33,7 +33,8 @@ Rhold    out    hold   10
 .control
 let period = 1/915e6
 let tstop  = 1400*period
-let tfrom  = 1000*period    $ post step starts at 1.09e-6 too
+* the post step in signoff/hoorf.toml starts at the same 1.09e-6 s
+let tfrom  = 1000*period
 
 save v(xdut.a1) v(xdut.b1) v(xdut.a2) v(xdut.b2) v(xdut.a3) v(xdut.b3) v(xdut.a4) v(xdut.b4)
 save v(xdut.a5) v(xdut.b5) v(xdut.a6) v(xdut.b6) v(xdut.a7) v(xdut.b7) v(xdut.a8) v(xdut.b8)

@@ -185,3 +185,31 @@ operating point still lands at a false state and no margin is printed.
 The first limiter run printed a sink ratio of -9.9 because the limiter,
 stability and power-up benches read the rectifier current with the wrong
 sign. The sign was corrected in all three.
+
+19. Leakage bench control script
+================================
+
+The first leakage bench printed no figure at ff_hot for two script faults.
+Measurements of the first pass were read after ``reset``, which leaves them
+in the previous plot, and a comparison written with ``>`` in a ``let`` line
+was taken as an output redirection. The first pass now stores its results
+in control variables before ``reset``, and ``let`` comparisons use ``gt`` and
+``lt``.
+
+20. Planted divider fault stopped the simulator
+===============================================
+
+A first planted fault wired the divider's lower-threshold switch to the wrong
+tap. The PMU then oscillated between the taps and the thresholds bench
+stopped with "timestep too small" at tt, which is a crash and not a caught
+fault. The planted fault was moved to the storage array (thin-oxide MOS
+capacitors), which fails node_leakage cleanly (339 uA at ff_hot in a patched
+copy).
+
+21. Breakpoint source for the bias-core start-up
+================================================
+
+The 800-point PWL that places a breakpoint every 0.5 us through the first
+400 us of the PMU benches was replaced by a PULSE source with a breakpoint
+every 0.25 us. With it, 17 of 30 ss_cold mismatch samples of the thresholds
+bench stopped at the start-up instead of 10, so the PWL was restored.
