@@ -9,7 +9,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all env tables cycle test unit signoff pending isobody crossings lock clean
+.PHONY: all env tables cycle test unit signoff pending layout isobody crossings results lock clean
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -40,7 +40,7 @@ test: unit signoff pending
 unit: env
 	$(PY) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@set -e; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config; \
@@ -57,15 +57,28 @@ lock:
 # Layout and long sweeps
 # ----------------------------------------------------------------------------
 
+layout:
+	mkdir -p build/layout doc
+	klayout -zz -r layout/rectifier.py -rd out=build/layout/rectifier.gds -rd png=doc/rectifier_layout.png
+
 isobody:
 	mkdir -p build/layout
 	klayout -zz -r layout/iso_nmos.py -rd out=build/layout/iso_nmos.gds
 	signoff extract layout/iso_nmos.toml iso_nmos
 	cat build/extracted/iso_nmos.spice
 
-crossings:
-	@echo "crossings: not built yet, see signoff/pending" >&2
-	@exit 1
+# Every row of the crossings is stretch, so the run ends OPEN or PASS and
+# the table records the failures too.
+crossings: env layout
+	signoff run signoff/crossings/crossings.toml --out build/crossings/crossings
+	$(PY) -m hoorf.results build/crossings --rst --title "HOORF crossings" \
+		--run "signoff run signoff/crossings/crossings.toml on commit $$(git rev-parse --short HEAD)" \
+		> doc/crossings.rst
+
+results: env
+	$(PY) -m hoorf.results build/signoff \
+		--run "signoff run of every configuration in signoff/ on commit $$(git rev-parse --short HEAD)" \
+		> doc/results.md
 
 clean:
 	rm -rf build

@@ -7,31 +7,24 @@ HOORF rectifier sensitivity for 1.2 uA into a held 1.2 V
 .include circuits/rectifier.spice
 .include benches/antenna.inc
 
+.param vrect = 1.2
+
 .param pin_dbm = -19
 
 * ----------------------------------------------------------------------------
 * Stimulus and load
 * ----------------------------------------------------------------------------
 Xant     antp   antn   rfp    rfn    env    antenna  pdbm={pin_dbm}
-Xdut     antp   antn   rfp    rfn    out    0        rectifier
+Xrect    antp   antn   rfp    rfn    out    0        rectifier
 
 Venv     env    0      pwl(0 0 1n 0 5n 1)
-Vhold    hold   0      1.2
+Vhold    hold   0      {vrect}
 Rhold    out    hold   10
 
 * ----------------------------------------------------------------------------
 * Start near steady state
 * ----------------------------------------------------------------------------
-* Stage outputs at equal steps of the held output, coupled nodes midway.
-.ic
-+ v(xdut.a1)=0.0750 v(xdut.b1)=0.0750 v(xdut.n1)=0.1500
-+ v(xdut.a2)=0.2250 v(xdut.b2)=0.2250 v(xdut.n2)=0.3000
-+ v(xdut.a3)=0.3750 v(xdut.b3)=0.3750 v(xdut.n3)=0.4500
-+ v(xdut.a4)=0.5250 v(xdut.b4)=0.5250 v(xdut.n4)=0.6000
-+ v(xdut.a5)=0.6750 v(xdut.b5)=0.6750 v(xdut.n5)=0.7500
-+ v(xdut.a6)=0.8250 v(xdut.b6)=0.8250 v(xdut.n6)=0.9000
-+ v(xdut.a7)=0.9750 v(xdut.b7)=0.9750 v(xdut.n7)=1.0500
-+ v(xdut.a8)=1.1250 v(xdut.b8)=1.1250
+.include benches/rectifier.ic
 
 * ----------------------------------------------------------------------------
 * Secant search

@@ -213,3 +213,58 @@ The 800-point PWL that places a breakpoint every 0.5 us through the first
 400 us of the PMU benches was replaced by a PULSE source with a breakpoint
 every 0.25 us. With it, 17 of 30 ss_cold mismatch samples of the thresholds
 bench stopped at the start-up instead of 10, so the PWL was restored.
+
+22. Figures that differ from the plan
+=====================================
+
+Sizing the first cut gave these figures where the plan budgets others. They
+were listed as open items before, and are kept here because none is an
+unmet row.
+
+* The plan's L-section efficiency 1/(1 + (Qrec + Qm)/30) is first order. At
+  the rectifier's match point it gives 37%, where the L-section solved with
+  the 68 nH inductor of Q 30 gives 31%, so the model solves the L-section
+  exactly.
+* RF runs at a 10 ps maximum step cost 45 s to 55 s per simulated
+  microsecond on one core, not the 20 s of the plan's first tally.
+* The first reference drew about 20 nA at tt against the plan's 15 nA. The
+  PMU total of 24.7 nA met its 60 nA row (the first cut's CI run).
+* sg13_hv NMOS in inversion gives 4.2 fF/um2 at 1.2 V rather than the plan's
+  4.7, and the storage falls to 0.54 nF at 0.5 V.
+* Each divider tap is held by its own pair of MIMs to vdd and gnd, not by a
+  bypass capacitor per element, because a MIM with its top plate on a free
+  node stops the transient (entry 12).
+
+23. Rectifier layout: split PMOS and a loose capacitor strap
+============================================================
+
+The first LVS of the drawn rectifier found 24 PMOS where the schematic has
+16. The PMOS source bar stopped at x = 16.65 um, short of the second
+device's outer source finger, so that finger floated and each two-finger
+device split in two. The bar now reaches 16.95 um. The same run found the
+top plate of the antn series capacitor apart from rfn, because the
+TopMetal1 strap overlapped the plate by only 0.14 um and Magic did not join
+them. The strap now overlaps it by 2.5 um.
+
+24. Rectifier layout: minimum-area pads
+=======================================
+
+DRC of the first drawn rectifier found 32 M1.d, 16 M2.d and 2 TM1.a
+errors. The gate-contact pads were under minimum area (0.072 um2 of Metal1
+against 0.09 um2, 0.084 um2 of Metal2 against 0.144 um2), and the strap of
+the antn capacitor left a TopMetal1 neck under 1.64 um. The pads are now
+0.3 um x 0.32 um (Metal1) and 0.3 um x 0.5 um (Metal2), and the strap is
+taller.
+
+25. Extracted against schematic rectifier current
+=================================================
+
+Once drawn, the rectifier schematic lost its wire-load estimates, and the
+extraction bench compares the extracted netlist with that bare schematic.
+It gives 13.1% at tt (9.429 uA extracted, 8.336 uA schematic), 12.4% at
+ss_cold and 36.9% at ff_hot (signoff sim of the extraction bench at each
+corner). With the first cut's estimates still in, the schematic gave
+9.392 uA at tt, within 0.4% of the extracted figure. The extracted
+capacitance on the RF lines is what the 68 nH match was tuned with, so the
+bare schematic is detuned, most at ff_hot. The circuit was not changed, and
+the stretch row extracted_current_change stays unmet.
