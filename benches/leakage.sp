@@ -35,8 +35,8 @@ Rhold  hold vstore  100
 .control
 save v(vstore) v(vload) v(ready) v(vref) i(vhold)
 
-* The step is held to 0.5 us, because longer steps across the reference
-* start-up stop with "timestep too small".
+* The step is held to 0.5 us, because without it the RF-off rectifier
+* stops with "timestep too small" at xdut.xrect.xs3_b.
 
 * Pass 1: ramp to 1.2 V and settle
 tran 5u 4m 0 0.5u

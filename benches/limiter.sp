@@ -10,39 +10,36 @@ HOORF limiter sink against rectifier current at a held 1.6 V, -8 dBm
 .include benches/antenna.inc
 
 .param rfon  = 1
-.param vhold = 1.6
+.param vrect = 1.6
+
+.if (rfon == 1)
 
 * ----------------------------------------------------------------------------
 * Rectifier at -8 dBm, output held
 * ----------------------------------------------------------------------------
 Xant     antp   antn   rfp    rfn    env    antenna  pdbm=-8
-Xrect    antp   antn   rfp    rfn    rout   0        rectifier
+xrect    antp   antn   rfp    rfn    rout   0        rectifier
 
-Venv     env    0      pwl(0 0 1n 0 5n {rfon})
-Vrect    rhold  0      {vhold}
+Venv     env    0      pwl(0 0 1n 0 5n 1)
+Vrect    rhold  0      {vrect}
 Rrect    rout   rhold  10
 
-* Stage outputs at equal steps of the held output, coupled nodes midway
-.ic
-+ v(xrect.a1)={1*vhold/16}  v(xrect.b1)={1*vhold/16}  v(xrect.n1)={2*vhold/16}
-+ v(xrect.a2)={3*vhold/16}  v(xrect.b2)={3*vhold/16}  v(xrect.n2)={4*vhold/16}
-+ v(xrect.a3)={5*vhold/16}  v(xrect.b3)={5*vhold/16}  v(xrect.n3)={6*vhold/16}
-+ v(xrect.a4)={7*vhold/16}  v(xrect.b4)={7*vhold/16}  v(xrect.n4)={8*vhold/16}
-+ v(xrect.a5)={9*vhold/16}  v(xrect.b5)={9*vhold/16}  v(xrect.n5)={10*vhold/16}
-+ v(xrect.a6)={11*vhold/16} v(xrect.b6)={11*vhold/16} v(xrect.n6)={12*vhold/16}
-+ v(xrect.a7)={13*vhold/16} v(xrect.b7)={13*vhold/16} v(xrect.n7)={14*vhold/16}
-+ v(xrect.a8)={15*vhold/16} v(xrect.b8)={15*vhold/16}
+.include benches/rectifier.ic
+
+.else
 
 * ----------------------------------------------------------------------------
 * Limiter and reference, node ramped from 0 V and held
 * ----------------------------------------------------------------------------
-Vlim     vlim   0      pwl(0 0 100u {vhold})
-Vsup     vsup   0      pwl(0 0 100u {vhold})
+Vlim     vlim   0      pwl(0 0 100u {vrect})
+Vsup     vsup   0      pwl(0 0 100u {vrect})
 Xref     vsup   vref   vbias  ready  0  reference
-Xlim     vlim   vref   vbias  0      limiter
+Xlim     vlim   vlim   vref   vbias  gate   gate   0  limiter
 
 Cw_vref  vref   0      15f       $ wire load estimate
 Cw_vbias vbias  0      15f       $ wire load estimate
+
+.endif
 
 * ----------------------------------------------------------------------------
 * Run

@@ -15,29 +15,25 @@ HOORF power-up at -8 dBm from an empty node
 .include benches/antenna.inc
 
 .param rfon    = 1
-.param vhold   = 1.6
+.param vrect   = 1.6
 .param inorton = 0
 .param rnorton = 100k
+
+.if (rfon == 1)
 
 * ----------------------------------------------------------------------------
 * Rectifier at -8 dBm, output held
 * ----------------------------------------------------------------------------
 Xant     antp   antn   rfp    rfn    env    antenna  pdbm=-8
-Xrect    antp   antn   rfp    rfn    rout   0        rectifier
+xrect    antp   antn   rfp    rfn    rout   0        rectifier
 
-Venv     env    0      pwl(0 0 1n 0 5n {rfon})
-Vrect    rhold  0      {vhold}
+Venv     env    0      pwl(0 0 1n 0 5n 1)
+Vrect    rhold  0      {vrect}
 Rrect    rout   rhold  10
 
-.ic
-+ v(xrect.a1)={1*vhold/16}  v(xrect.b1)={1*vhold/16}  v(xrect.n1)={2*vhold/16}
-+ v(xrect.a2)={3*vhold/16}  v(xrect.b2)={3*vhold/16}  v(xrect.n2)={4*vhold/16}
-+ v(xrect.a3)={5*vhold/16}  v(xrect.b3)={5*vhold/16}  v(xrect.n3)={6*vhold/16}
-+ v(xrect.a4)={7*vhold/16}  v(xrect.b4)={7*vhold/16}  v(xrect.n4)={8*vhold/16}
-+ v(xrect.a5)={9*vhold/16}  v(xrect.b5)={9*vhold/16}  v(xrect.n5)={10*vhold/16}
-+ v(xrect.a6)={11*vhold/16} v(xrect.b6)={11*vhold/16} v(xrect.n6)={12*vhold/16}
-+ v(xrect.a7)={13*vhold/16} v(xrect.b7)={13*vhold/16} v(xrect.n7)={14*vhold/16}
-+ v(xrect.a8)={15*vhold/16} v(xrect.b8)={15*vhold/16}
+.include benches/rectifier.ic
+
+.else
 
 * ----------------------------------------------------------------------------
 * Node: Norton feed, storage, PMU, limiter and sensor load
@@ -47,12 +43,15 @@ In       0      vst    pwl(0 0 1u {inorton})
 Rn       vst    0      {rnorton}
 Xstore   vst    0      storage
 Xpmu     vst    vload  vref   vbias  ready  0  pmu
-Xlim     vst    vref   vbias  0      limiter
+Xlim     vst    vst    vref   vbias  gate   gate   0  limiter
 Rload    vload  0      1meg
+Cload    vload  0      10p       $ sensor capacitance
 
 Cw_vst   vst    0      120f      $ wire load estimate
 Cw_vref  vref   0      15f       $ wire load estimate
 Cw_vbias vbias  0      15f       $ wire load estimate
+
+.endif
 
 * ----------------------------------------------------------------------------
 * Run
@@ -63,13 +62,13 @@ let tstop  = 1400*period
 let tfrom  = 760*period
 
 * Norton equivalent from short RF runs at 0.8 V and 1.6 V
-alterparam vhold = 0.8
+alterparam vrect = 0.8
 reset
 save i(vrect)
 tran 5p $&tstop 0 10p
 meas tran ilo avg i(vrect) from=$&tfrom to=$&tstop
 set i080 = $&ilo
-alterparam vhold = 1.6
+alterparam vrect = 1.6
 reset
 save i(vrect)
 tran 5p $&tstop 0 10p
@@ -92,7 +91,7 @@ alterparam rfon = 0
 alterparam inorton = $in
 alterparam rnorton = $rn
 reset
-save v(vst) v(ready) v(vref)
+save v(vst) v(ready) v(vref) v(gate) v(xlim.s1) v(xlim.s2) v(xlim.en)
 tran 0.2u 3.5m
 meas tran peak_v max v(vst)
 meas tran vst_end find v(vst) at=3.5m
@@ -100,6 +99,23 @@ meas tran ready_v find v(ready) at=3.5m
 echo "peak_v = $&peak_v"
 echo "vstore_end_v = $&vst_end"
 echo "ready_v = $&ready_v"
+
+* Terminal stress of the sg13_hv shunt and start-up clamp
+let shunt_gs = abs(v(vst) - v(gate))
+let shunt_gd = abs(v(gate))
+let shunt_ds = abs(v(vst))
+let clamp_top = abs(v(vst) - v(xlim.s1))
+let clamp_mid = abs(v(xlim.s1) - v(xlim.s2))
+let clamp_gb  = abs(v(xlim.s1))
+let switch_gs = abs(v(xlim.en))
+let switch_gd = abs(v(xlim.en) - v(xlim.s2))
+let hv_stress_v = vecmax(shunt_gs)
+foreach stress shunt_gd shunt_ds clamp_top clamp_mid clamp_gb switch_gs switch_gd
+  if vecmax($stress) gt hv_stress_v
+    let hv_stress_v = vecmax($stress)
+  end
+end
+echo "hv_stress_v = $&hv_stress_v"
 .endc
 
 .end

@@ -19,11 +19,12 @@ XMT2     tail       vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u
 * ----------------------------------------------------------------------------
 * Second stage and ready gating
 * ----------------------------------------------------------------------------
-* ready_b holds o2 low while the reference is not ready. XMO1 is long so
-* that it loses that contest, and it still beats the one-unit sink.
-XMO1     o2         o1         vdd        vdd   sg13_hv_pmos  w=0.45u l=4u
-XMO2     o2         vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u               $ one unit
-XMO3     o2         ready_b    gnd        gnd   sg13_hv_nmos  w=1u l=0.5u
+* ready_b holds o2 low while the reference is not ready. The second stage
+* sinks four units rather than one, so a small overdrive decides in
+* microseconds and o2 never rests long near the inverter's trip point.
+XMO1     o2         o1         vdd        vdd   sg13_hv_pmos  w=2u l=2u               $ about 1 nA at balance, gm/ID 25/V
+XMO2     o2         vbias      gnd        gnd   sg13_hv_nmos  w=4u l=4u               $ four units, 10 nA at tt
+XMO3     o2         ready_b    gnd        gnd   sg13_hv_nmos  w=2u l=0.5u
 XRB1     ready_b    ready      vdd        vdd   sg13_hv_pmos  w=0.45u l=0.5u
 XRB2     ready_b    ready      gnd        gnd   sg13_hv_nmos  w=0.45u l=0.5u
 XIA1     out_b      o2         vdd        vdd   sg13_hv_pmos  w=0.45u l=0.5u

@@ -2,59 +2,60 @@
 * limiter.spice   Shunt limiter with adaptive bias and start-up clamp
 * ============================================================================
 
-.subckt limiter vdd vref vbias gnd
+.subckt limiter vdd sense vref vbias ctrl gate gnd
 
 * ----------------------------------------------------------------------------
 * Sense divider
 * ----------------------------------------------------------------------------
-* The tap sits at 9/14 of vdd, so the knee is vref x 14/9 (1.43 V to 1.55 V
-* for vref from 0.92 V to 0.99 V). Each element drops about 0.11 V and runs
-* deep in weak inversion. The elements are wide so the stack carries tens of
-* picoamps at tt, because at 4 um its nodes fell below gmin and the operating
-* point would not converge. The capacitors hold the ratio in transients.
-* Every PMOS has its own n-well tied to its source.
-XMd1   d1    d1    vdd   vdd   sg13_hv_pmos w=80u l=0.45u ng=8
-XMd2   d2    d2    d1    d1    sg13_hv_pmos w=80u l=0.45u ng=8
-XMd3   d3    d3    d2    d2    sg13_hv_pmos w=80u l=0.45u ng=8
-XMd4   d4    d4    d3    d3    sg13_hv_pmos w=80u l=0.45u ng=8
-XMd5   tap   tap   d4    d4    sg13_hv_pmos w=80u l=0.45u ng=8
-XMd6   d6    d6    tap   tap   sg13_hv_pmos w=80u l=0.45u ng=8
-XMd7   d7    d7    d6    d6    sg13_hv_pmos w=80u l=0.45u ng=8
-XMd8   d8    d8    d7    d7    sg13_hv_pmos w=80u l=0.45u ng=8
-XMd9   d9    d9    d8    d8    sg13_hv_pmos w=80u l=0.45u ng=8
-XMd10  d10   d10   d9    d9    sg13_hv_pmos w=80u l=0.45u ng=8
-XMd11  d11   d11   d10   d10   sg13_hv_pmos w=80u l=0.45u ng=8
-XMd12  d12   d12   d11   d11   sg13_hv_pmos w=80u l=0.45u ng=8
-XMd13  d13   d13   d12   d12   sg13_hv_pmos w=80u l=0.45u ng=8
-XMd14  gnd   gnd   d13   d13   sg13_hv_pmos w=80u l=0.45u ng=8
+* Three long sg13_lv PMOS diodes, tap at 2/3 of sense. Each drops about
+* 0.5 V near the knee, close to threshold, so the stack current spreads only
+* from 2 nA (ss_cold, 1.47 V) to 8 nA (ff_hot, 1.40 V). A longer stack of hv
+* elements ran deep in weak inversion and spread three decades, with
+* picoamps at ss_cold and no operating point. Each n-well is on its source.
+XMd1   tap   tap   sense sense sg13_lv_pmos w=0.3u l=80u   $ about 4 nA at tt near the knee
+XMd2   d2    d2    tap   tap   sg13_lv_pmos w=0.3u l=80u
+XMd3   gnd   gnd   d2    d2    sg13_lv_pmos w=0.3u l=80u
 
-* Capacitive ratio 9:5, bottom plates on vdd and gnd to keep the tap clean
-XCt1   tap   vdd   cap_cmim w=8u l=8u
-XCt2   tap   vdd   cap_cmim w=8u l=8u
-XCt3   tap   vdd   cap_cmim w=8u l=8u
-XCt4   tap   vdd   cap_cmim w=8u l=8u
-XCt5   tap   vdd   cap_cmim w=8u l=8u
-XCt6   tap   vdd   cap_cmim w=8u l=8u
-XCt7   tap   vdd   cap_cmim w=8u l=8u
-XCt8   tap   vdd   cap_cmim w=8u l=8u
-XCt9   tap   vdd   cap_cmim w=8u l=8u
-XCb1   tap   gnd   cap_cmim w=8u l=8u
-XCb2   tap   gnd   cap_cmim w=8u l=8u
-XCb3   tap   gnd   cap_cmim w=8u l=8u
-XCb4   tap   gnd   cap_cmim w=8u l=8u
-XCb5   tap   gnd   cap_cmim w=8u l=8u
-Cbp_top  vdd   gnd   18f       $ bottom-plate estimate, nine units
+* Capacitive ratio 2:1 above the stack's own pole, the bottom side counting
+* the input gate and the bottom plates. Top plates on the rails.
+XCt1   sense tap   cap_cmim w=8u l=8u
+XCt2   sense tap   cap_cmim w=8u l=8u
+XCt3   sense tap   cap_cmim w=8u l=8u
+XCt4   sense tap   cap_cmim w=8u l=8u
+XCt5   sense tap   cap_cmim w=8u l=8u
+XCt6   sense tap   cap_cmim w=8u l=8u
+XCt7   sense tap   cap_cmim w=8u l=8u
+XCt8   sense tap   cap_cmim w=8u l=8u
+XCt9   sense tap   cap_cmim w=8u l=8u
+XCt10  sense tap   cap_cmim w=8u l=8u
+XCt11  sense tap   cap_cmim w=8u l=8u
+XCt12  sense tap   cap_cmim w=8u l=8u
+XCt13  sense tap   cap_cmim w=8u l=8u
+XCt14  sense tap   cap_cmim w=8u l=8u
+XCt15  sense tap   cap_cmim w=8u l=8u
+XCt16  sense tap   cap_cmim w=8u l=8u
+XCb1   gnd   tap   cap_cmim w=8u l=8u
+XCb2   gnd   tap   cap_cmim w=8u l=8u
+XCb3   gnd   tap   cap_cmim w=8u l=8u
+XCb4   gnd   tap   cap_cmim w=8u l=8u
+XCb5   gnd   tap   cap_cmim w=8u l=8u
+XCb6   gnd   tap   cap_cmim w=8u l=8u
+Cbp_tap  tap   gnd   45f       $ bottom-plate estimate, 22 units
 
 * ----------------------------------------------------------------------------
 * Amplifier
 * ----------------------------------------------------------------------------
-XMip   out   tap   tail  gnd   sg13_hv_nmos w=4u l=0.45u     $ gm/ID 26/V at 94 nA/um, sg13_hv_nmos L=0.45u
-XMin   md    vref  tail  gnd   sg13_hv_nmos w=4u l=0.45u
-XMmd   md    md    vdd   vdd   sg13_hv_pmos w=2u l=1u        $ gm/ID 13/V at 190 nA/um, sg13_hv_pmos L=1u
-XMmo   out   md    vdd   vdd   sg13_hv_pmos w=2u l=1u
-
-* Loop injection point of the stability testbench, a short at loop frequencies
-XRtest out   sg    gnd   rppd w=0.5u l=0.5u
+* The amplifier output (ctrl) and the shunt gate (gate) are separate ports,
+* joined at the instance, so a testbench can break the loop between them.
+* The vref side is twice as wide, so the tap balances about nUt x ln 2
+* (21 mV to 27 mV) above vref, which puts the knee near 1.55 x vref. Wide
+* devices cut the amplifier's offset, but their lengths stay short because
+* longer ones raised the gain at ctrl and left 17 to 23 degrees of margin.
+XMip   ctrl  tap   tail  gnd   sg13_hv_nmos w=20u l=1u        $ gm/ID 26/V at 25 nA/um, sg13_hv_nmos L=1u
+XMin   md    vref  tail  gnd   sg13_hv_nmos w=40u l=1u ng=2   $ two units of XMip
+XMmd   md    md    vdd   vdd   sg13_hv_pmos w=4u l=2u         $ W/L 2, 1/89 of the shunt, gm/ID 13/V at 190 nA/um
+XMmo   ctrl  md    vdd   vdd   sg13_hv_pmos w=4u l=2u
+Cw_ctl ctrl  gnd   5f        $ wire load estimate
 
 * ----------------------------------------------------------------------------
 * Tail and adaptive bias
@@ -65,7 +66,7 @@ XRtest out   sg    gnd   rppd w=0.5u l=0.5u
 * low-passed on ad, about 6 kHz at a 1 uA feed and 45 kHz at 19 uA, well
 * below the loop crossover, so that loop only adds DC gain.
 XMfl   tg    vbias gnd   gnd   sg13_hv_nmos w=1u l=4u        $ one unit, gm/ID 27/V at 2.5 nA/um, sg13_hv_nmos L=5u
-XMrep  ad    sg    vdd   vdd   sg13_hv_pmos w=0.3u l=0.45u   $ 1/267 of the shunt
+XMrep  ad    gate  vdd   vdd   sg13_hv_pmos w=0.3u l=0.45u   $ 1/267 of the shunt
 XMad   ad    ad    gnd   gnd   sg13_hv_nmos w=0.3u l=20u     $ gm/ID 6/V at 1 uA/um, sg13_hv_nmos L=5u, scaled to L=20u
 XMat   tg    ad    gnd   gnd   sg13_hv_nmos w=3.9u l=20u     $ 13 x XMad, tail near 1/20 of the shunt
 XCf    gnd   ad    gnd   gnd   sg13_hv_nmos w=40u l=20u      $ MOS capacitor, about 3.4 pF in inversion
@@ -77,7 +78,7 @@ XMg    tail  vref  tg    gnd   sg13_hv_nmos w=2u l=0.45u
 * ----------------------------------------------------------------------------
 * Shunt
 * ----------------------------------------------------------------------------
-XMsh   gnd   sg    vdd   vdd   sg13_hv_pmos w=8u l=0.45u ng=10   $ gm/ID 8/V at 1.9 uA/um, sg13_hv_pmos L=0.45u
+XMsh   gnd   gate  vdd   vdd   sg13_hv_pmos w=8u l=0.45u ng=10   $ gm/ID 8/V at 1.9 uA/um, sg13_hv_pmos L=0.45u
 
 * ----------------------------------------------------------------------------
 * Reference detect

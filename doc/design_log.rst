@@ -268,3 +268,63 @@ corner). With the first cut's estimates still in, the schematic gave
 capacitance on the RF lines is what the 68 nH match was tuned with, so the
 bare schematic is detuned, most at ff_hot. The circuit was not changed, and
 the stretch row extracted_current_change stays unmet.
+
+26. Reference stacks without a defined current
+==============================================
+
+With the breakpoint source removed, the thresholds bench stopped with
+"timestep too small" at xpmu.xref.pbias (tt, mismatch sample 1, 15.56 ms).
+The internal nodes of the unit PMOS stacks of the reference had no defined
+current while pbias sat at vdd during the core's start. Each stack is now
+one long device, and no PMU deck carries a breakpoint source. The single
+devices put vref 40 mV low, which the output diode (0.5 um x 8 um) restored
+to 0.956 V at tt. All 30 mismatch samples at tt and at ss_cold then gave a
+figure (signoff sim of the thresholds bench with 30 samples at each corner).
+
+27. Start-up that senses the core current
+=========================================
+
+The start-up capacitor injected about 2.4 nA on a 100 us ramp, which
+depends on the ramp rate, and one ss_cold sample settled to only 34.8%.
+Node running is now pulled up by one unit of core current and down by half
+a unit, and while it is low the start-up injects into pbias, resets the
+ready timer and clears ready. vbias carries 2 pF, so it holds during a dip
+while pbias collapses. With it, 10 mismatch samples at ss_cold settled
+within 0.35%, and a 10 ms ramp settled within 0.0005% (signoff sim of the
+startup bench).
+
+28. Brown-out with ready held high
+==================================
+
+In a dip of VSTORE to 0.5 V the ready timer kept its charge and vref fell
+to 0.53 V, so the load turned on at 1.02 V during the restore. A first
+detector on vref alone lost to its sink because vbias held 0.4 V. The
+core-current detector of entry 27 now clears ready, and the brownout bench
+passes at tt and ss_cold. At ff_hot it still fails (1.163 uA of load
+current), because at 0.5 V the one-unit PMOS copy still beats half a unit
+of sink. A sink of 0.6 to 0.75 unit passed at all three corners, but at 0.6
+two tt mismatch samples of the thresholds bench held running near the trip
+of the start-up inverter, where the injection closes a loop, and crawled
+without finishing. The ratio went back to 0.5. Hysteresis on the start-up
+inverter is the fix still to make.
+
+29. Threshold spread over process and temperature
+=================================================
+
+The threshold follows one sg13_hv NMOS threshold, so process alone spans
+about 131 mV at the node (upper 1.1956 V at ff and 0 C, 1.3593 V at ss and
+70 C), against a window of 150 mV. vref rises about 0.32 mV/K at tt. Every
+sizing of the ladder tried (mirror lengths, follower width, core ratio,
+output diode) moved vref and its drift together, and nulling the drift
+pulled vref 35 mV or more below the 0.95 V that the limiter knee needs.
+The mismatch sigma at the node is still about 27 mV over 30 samples, since
+no device was enlarged. A reference with a smaller process spread, or
+larger matched devices, is still needed.
+
+30. Leakage bench stop in the rectifier
+=======================================
+
+Without its 0.5 us step limit the leakage bench stopped with "timestep too
+small" at xdut.xrect.xs3_b (ff_hot, 0.93 ms), a coupled node of a rectifier
+stage whose only DC paths with the RF off are devices in deep cut-off. The
+step limit stays in that deck until the stage has a defined DC path there.

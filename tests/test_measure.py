@@ -106,6 +106,17 @@ def test_short_row_fails(tmp_path):
         measure.read_loop(path)
 
 
+def test_command_prints_worst_of_two_feeds(tmp_path, monkeypatch, capsys):
+    write_loop(tmp_path / "loop_high.txt", two_pole(1000, 10, 1e5))
+    write_loop(tmp_path / "loop_low.txt", two_pole(1000, 10, 1e3))
+    expected, _ = analytic_margin(1000, 10, 1e3)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["phase-margin", "loop_high.txt", "loop_low.txt"]) == 0
+    line = capsys.readouterr().out.splitlines()[0]
+    assert line.startswith("phase_margin_deg = ")
+    assert float(line.split("=")[1]) == pytest.approx(expected, abs=0.5)
+
+
 def test_command_fails_without_data(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["phase-margin", "loop_missing.txt"]) == 1

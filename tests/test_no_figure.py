@@ -14,7 +14,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 
 LOAD_ON_QUIESCENT = ".ic v(xpmu.decision)=1.2 v(xpmu.ctrl)=1.2 v(xpmu.gate)=0 v(vload)=1.2\n"
-LOAD_ON_LEAKAGE = ".ic v(xdut.xpmu.decision)=1.2 v(xdut.xpmu.ctrl)=1.2 v(xdut.xpmu.gate)=0 v(vload)=1.2\n"
+LOAD_ON_LEAKAGE = (".ic v(xdut.xpmu.decision)=1.2 v(xdut.xpmu.ctrl)=1.2 v(xdut.xpmu.gate)=0 v(vload)=1.2"
+                   " v(xdut.xpmu.xref.timer)=1.2 v(xdut.xpmu.xref.ready_b)=0 v(xdut.xpmu.xref.running)=1.2\n")
 
 
 def project_copy(tmp_path):
@@ -36,7 +37,7 @@ def run_bench(project: Path, bench: str):
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not installed, so the case can't run")
     run = subprocess.run(
-        ["signoff", "sim", "signoff/hoorf.toml", bench, "--corner", "tt"],
+        ["signoff", "sim", "signoff/hoorf.toml", bench, "--corner", "tt", "--schematic", "--samples", "0"],
         cwd=project, capture_output=True, text=True, timeout=900,
     )
     return run.stdout + run.stderr

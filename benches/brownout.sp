@@ -1,0 +1,51 @@
+HOORF PMU brown-out, VSTORE dip to 0.5 V after power-up
+
+.include circuits/reference.spice
+.include circuits/divider.spice
+.include circuits/comparator.spice
+.include circuits/load_switch.spice
+.include circuits/pmu.spice
+
+* ----------------------------------------------------------------------------
+* Stimulus
+* ----------------------------------------------------------------------------
+* Power-up to 1.2 V, below every upper threshold, and ready by 3 ms. VSTORE
+* then falls to 0.5 V in 10 us, stays there 100 us and is back at 1.2 V in
+* 40 us, and is held until ready has come back. VSTORE is driven directly
+* (see thresholds.sp).
+.param vhold = 1.2  vdip = 0.5
+.param tdip = 3m  tend = 8m
+Vstore   vstore  0  pwl(0 0 100u {vhold} {tdip} {vhold} {tdip+10u} {vdip}
++                       {tdip+110u} {vdip} {tdip+150u} {vhold} {tend} {vhold})
+Rload    vload   0  1Meg
+Cload    vload   0  10p
+Xpmu     vstore  vload  vref  vbias  ready  0  pmu
+
+.control
+save v(vstore) v(vload) v(vref) v(ready)
+tran 2u 8m
+
+* Load current in uA is v(vload) in V across the 1 Mohm load
+let ready_before = -1
+let ready_after = 10
+let ready_end = -1
+let vref_end = -1
+let vload_peak = 10
+meas tran ready_before find v(ready) at=2.99m
+meas tran ready_after find v(ready) at=3.16m
+meas tran ready_end find v(ready) at=8m
+meas tran vref_end find v(vref) at=8m
+meas tran vload_peak max v(vload) from=3m to=8m
+
+* Print only when ready was up before the dip and has come back after it
+if (ready_before > 1.0) & (ready_end > 1.0)
+  let brownout_load_peak_ua = vload_peak
+  let brownout_vref_v = vref_end
+  let brownout_ready_dip_v = ready_after
+  echo "brownout_load_peak_ua = $&brownout_load_peak_ua"
+  echo "brownout_vref_v = $&brownout_vref_v"
+  echo "brownout_ready_dip_v = $&brownout_ready_dip_v"
+end
+.endc
+
+.end
