@@ -9,7 +9,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all env tables cycle test unit signoff pending layout isobody crossings results lock clean
+.PHONY: all env tables cycle test unit signoff pending layout layout-png isobody crossings results lock clean
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -40,11 +40,13 @@ test: unit signoff pending
 unit: env
 	$(PY) -m pytest -q tests
 
+# Every configuration runs, and the target fails at the end if any failed.
 signoff: layout
-	@set -e; for config in $(CONFIGS); do \
+	@failed=""; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config; \
-	done
+		signoff run $$config || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "== signoff failed:$$failed"; exit 1; fi
 
 pending:
 	@echo "== signoff/pending"
@@ -58,6 +60,10 @@ lock:
 # ----------------------------------------------------------------------------
 
 layout:
+	mkdir -p build/layout
+	klayout -zz -r layout/rectifier.py -rd out=build/layout/rectifier.gds
+
+layout-png:
 	mkdir -p build/layout doc
 	klayout -zz -r layout/rectifier.py -rd out=build/layout/rectifier.gds -rd png=doc/rectifier_layout.png
 

@@ -75,16 +75,16 @@ set stop  = $&stop
 alterparam level = $start
 alterparam vend  = $start
 alterparam vstop = $stop
-alterparam trf   = 2.5m
+alterparam trf   = 3.5m
 reset
-tran 2u 3.1m 0 0.1u
-meas tran ready_at_rf find v(ready) at=2.49m
+tran 2u 4.1m 0 0.1u
+meas tran ready_at_rf find v(ready) at=3.49m
 meas tran t_rf_off when v(done)=0.5 rise=1
-meas tran peak_v max v(vstore) from=2.5m to=3.1m
-meas tran t_enable when v(vload)=0.5 rise=1 from=2.5m
-meas tran t_release when v(vload)=0.5 fall=1 from=2.5m
+meas tran peak_v max v(vstore) from=3.5m to=4.1m
+meas tran t_enable when v(vload)=0.5 rise=1 from=3.5m
+meas tran t_release when v(vload)=0.5 fall=1 from=3.5m
 meas tran release_at find v(vstore) at=t_release
-let charge_us  = (t_rf_off - 2.5m) * 1e6
+let charge_us  = (t_rf_off - 3.5m) * 1e6
 let enable_us  = (t_enable - t_rf_off) * 1e6
 let discharge_us = (t_release - t_enable) * 1e6
 echo "* ready at RF start $&ready_at_rf V, RF on for $&charge_us us"

@@ -39,8 +39,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata stress.txt v(xrect.xs1.a) v(xrect.xs1.b) v(xrect.xs2.a) v(xrect.xs2.b) v(xrect.xs3.a) v(xrect.xs3.b) v(xrect.xs4.a) v(xrect.xs4.b) v(xrect.xs5.a) v(xrect.xs5.b) v(xrect.xs6.a) v(xrect.xs6.b) v(xrect.xs7.a) v(xrect.xs7.b) v(xrect.xs8.a) v(xrect.xs8.b) v(xrect.n1) v(xrect.n2) v(xrect.n3) v(xrect.n4) v(xrect.n5) v(xrect.n6) v(xrect.n7) v(out)
 
-* Every sg13_hv device sits between VSTORE and gnd, so the node bounds its stress.
-meas tran hv_stress_v max v(out) from=$&tfrom to=$&tstop
 meas tran iavg avg i(vhold) from=$&tfrom to=$&tstop
 let iout_ua = iavg*1e6
 echo "* rectifier current into 1.6 V: $&iout_ua uA"

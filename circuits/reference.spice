@@ -34,7 +34,10 @@ Cw_scm   scm_mid    gnd        2f                                               
 * While running is low, starved injects into the core through XMS, resets
 * the ready timer and clears ready. It turns itself off once the core
 * current is established, whatever the ramp rate of vdd.
-XPK      vref_low   vref       vdd        vdd   sg13_hv_pmos  w=0.45u l=10u           $ pA with vref settled, nA with vref low
+* XPK is narrow and long so that at ff_hot with vdd at 1.6 V its current,
+* with vref settled, stays well below XNK's four units. At 0.45u/10u it
+* won there and the core relaxed at about 6 kHz through the start-up.
+XPK      vref_low   vref       vdd        vdd   sg13_hv_pmos  w=0.3u l=40u            $ pA with vref settled, nA with vref low
 XNK      vref_low   vbias      gnd        gnd   sg13_hv_nmos  w=4u l=4u               $ four units of core current
 XPS      running    pbias      vdd        vdd   sg13_hv_pmos  w=1u l=4u               $ one unit of core current
 XNS      running    vbias      gnd        gnd   sg13_hv_nmos  w=1u l=8u               $ half a unit

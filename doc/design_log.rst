@@ -328,3 +328,19 @@ Without its 0.5 us step limit the leakage bench stopped with "timestep too
 small" at xdut.xrect.xs3_b (ff_hot, 0.93 ms), a coupled node of a rectifier
 stage whose only DC paths with the RF off are devices in deep cut-off. The
 step limit stays in that deck until the stage has a defined DC path there.
+
+31. Reference relaxing at 1.6 V
+===============================
+
+At ff_hot the limiter bench printed no sink ratio, because vref wandered
+between 0.924 V and 0.974 V with a period near 170 us. The reference alone,
+with its supply ramped to 1.6 V, did the same. The vref detector of the
+start-up (XPK, 0.45 um x 10 um, source on vdd) saw a source-gate voltage
+of 0.67 V there and beat its four-unit sink, so running fell, the start-up
+injected, and the core relaxed. XPK is now 0.3 um x 40 um. The reference
+alone then held vref at 0.9200 V to 0.9201 V from 1 ms to 3 ms (ff_hot,
+1.6 V), the limiter bench gave a sink ratio of 9.72 at ff_hot, and the
+startup bench settled within 0.25% on every one of 30 mismatch samples at
+tt, ss_cold and ff_hot (signoff sim of each bench). A first try that put a
+diode drop in series with XPK left too little drive at 1.2 V, and the core
+settled to only 60% at ss_cold.

@@ -135,4 +135,101 @@ table gives what it became.
        not at the skewed corners, which no crossing runs.
      - The reference cancels no NMOS against PMOS difference. It carries one
        NMOS threshold over a PTAT ladder (design log, section 7).
-     - signoff/pending (skewed_corners)
+     - signoff/skewed.toml, rows on the threshold and start-up benches at
+       the sf and fs corners
+
+3. Cases from a review of the first cut
+=======================================
+
+The first cut met its rows only at the three locked corners on nominal
+devices. A review of the landed netlists, with short runs of the project's
+own benches on the schematic, found the cases below. The design log holds
+each fix with the run that showed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The upper threshold leaves its window at crossed corners and with
+       mismatch (1.193 V at ff and 0 C, 1.337 V at ss and 70 C, sigma 24 to
+       26 mV), and at ff and 0 C the load turns on during start-up.
+     - serious
+     - @V1@
+     - upper_threshold_crossed, upper_threshold_mismatch,
+       startup_load_off_crossed, signoff/skewed.toml
+   * - V2
+     - The limiter knee passes 1.6 V on mismatch samples, with about 30 mV
+       sigma of the limiter's own offset on top of the spread of vref.
+     - serious
+     - A sense divider of three sg13_lv diodes with a capacitive 2:1 ratio
+       and a wider input pair bring the limiter's own share to about 4 mV
+       sigma. @V2@
+     - limiter_knee (30 samples a corner, no RF run)
+   * - V3
+     - The reference settles to only 34.8% on one ss_cold mismatch sample,
+       because the start-up capacitor injects a charge that depends on the
+       ramp rate.
+     - serious
+     - The start-up senses the core current and injects until it is
+       established. Its vref detector is narrow and long, so that it stays
+       off at 1.6 V at ff_hot.
+     - reference_startup_mismatch, startup at a 10 ms ramp in make
+       crossings
+   * - V4
+     - After a brown-out to 0.5 V ready stays high and the load turns on at
+       0.99 V.
+     - serious
+     - The core-current sense resets the ready timer and clears ready
+       whenever the core current is absent. @V4@
+     - brownout_load_off at every corner
+   * - V5
+     - Transients stop numerically at floating stack nodes of the reference,
+       in the comparator's second stage and in a limiter loop with no
+       operating point.
+     - serious
+     - Each unit stack is one long device, the comparator's second stage
+       runs on four units, the limiter's sense divider carries a defined
+       current, and no deck has a breakpoint source. @V5@
+     - every mismatch sample of the thresholds, startup and knee benches
+       gives a figure
+   * - V6
+     - The thresholds bench ramps down only to 1.00 V, so a lower threshold
+       near 0.99 V gives no figure.
+     - serious
+     - The bench ramps down to 0.90 V, the bottom of the PMU's range.
+     - thresholds, lower_threshold_crossed
+   * - V7
+     - One make test took 2272 s on 8 cores and 189 CPU-minutes.
+     - serious
+     - Each RF run carries the rectifier alone through .if on a parameter,
+       and every bench run stays under 8 minutes. @V7@
+     - the run times of make test
+   * - V8
+     - soa printed hv_stress_v as the maximum of its own held 1.6 V.
+     - minor
+     - The power-up bench takes the stress from the terminals of the shunt,
+       the start-up clamp and its switch, and the hv_stress row reads it.
+     - hv_stress
+   * - V9
+     - The stability bench held vref and vbias by ideal sources, and a test
+       resistor sat inside the product limiter.
+     - minor
+     - The reference stays in the loop, and the loop is broken in the bench
+       between the limiter's ctrl and gate ports by double injection.
+     - limiter_phase_margin
+   * - V10
+     - Repeated breakpoint sources, node lists, rectifier .ic blocks and
+       stage copies, a phase margin computed twice, a README table typed by
+       hand and plan notes in the pending list.
+     - minor
+     - One rectifier_stage subcircuit, benches/rectifier.ic, a loop over the
+       two feeds in stability.sp, the phase margin from hoorf/measure.py as
+       a post step, the results table written by hoorf/results.py (make
+       results), and plan notes moved to the design log.
+     - tests/test_results.py, tests/test_measure.py

@@ -33,45 +33,17 @@ stage suffers body effect.
 
 ## 1. Results
 
-The figures below come from the CI run of commit 7258ad2 (`signoff run
-signoff/hoorf.toml`, kind models, corners tt at 27 C, ss_cold at 0 C and
-ff_hot at 70 C, every netlist schematic with estimated wire loads). The worst
-corner is named beside each figure. That run ended SIGNOFF OPEN: every item
-that failed stands in `signoff/pending`. Locked rows come first, then the
-project's own rows.
+The results table is written by `make results` from the report.json of each
+configuration of the last `make test`, and committed as doc/results.md,
+whose first lines name the run that made it. Every figure there names its
+worst corner. Rows that are not met yet stand in `signoff/pending`, each
+with its best figure and reason, and the design log holds the attempts
+behind them. The crossed corners of the specification's ranges are run by
+`make crossings`, outside CI, and recorded in doc/crossings.rst.
 
-| Row | Limit | Figure | Status |
-|---|---|---|---|
-| rectifier_current | at least 1.25 uA | 7.58 uA (ss_cold) | met, schematic (the row asks for extracted) |
-| sensitivity (stretch, tt) | at most -18 dBm | -19.27 dBm | met |
-| extracted_current_change (stretch) | at most 10% | none | pending: no layout or extraction bench yet |
-| cycle_typical (tt) | at least 0.90 V | 1.068 V | met |
-| cycle | at least 0.90 V | 1.028 V (ff_hot) | met |
-| upper_threshold | 1.13 V to 1.37 V | 1.216 V (ff_hot) to 1.313 V (ss_cold) | met |
-| hysteresis | at least 150 mV | 177.3 mV (ff_hot) | met |
-| lower_threshold | at least 0.94 V | 1.038 V (ff_hot) | met |
-| upper_threshold_mismatch | 1.13 V to 1.37 V | 1.177 V to 1.370 V over the samples that finish | pending: 11 of 90 samples stop numerically |
-| hysteresis_mismatch | at least 150 mV | 170.2 mV over the samples that finish | pending: same samples |
-| lower_threshold_mismatch | at least 0.94 V | 1.005 V over the samples that finish | pending: same samples |
-| pmu_quiescent (tt) | at most 60 nA | 24.7 nA | met |
-| reference_startup | at most 2% | 0.066% (ss_cold) | met |
-| startup_load_off | at most 0.12 uA | 2.6e-5 uA (ss_cold) | met |
-| limiter_sink | at least 1.0 | 8.20 (ss_cold) | met |
-| limiter_phase_margin | at least 45 deg | 65.0 deg (ff_hot), none at ss_cold | pending: no operating point at ss_cold |
-| node_leakage (ff_hot) | at most 200 nA | 46.0 nA | met |
-| model_agreement | at most 1 dB | none | pending: the model is not built yet |
-| lv_gate_stress | at most 1.65 V | 0.604 V (ss_cold) | met |
-| lv_ds_stress | at most 1.5 V | 0.497 V (ss_cold) | met |
-| hv_stress | at most 3.3 V | 1.601 V | met |
-| powerup_peak | at most 1.6 V | 1.481 V (tt), none at ss_cold | pending: the ss_cold run stops numerically |
-| powerup_ready | at least 1.0 V | 1.413 V (ff_hot), none at ss_cold | pending: same run |
-| slow_charge_load_on | at least 1.1 uA | 1.171 uA (ff_hot) | met |
-| slow_charge_partial | at most 10 us | 0.423 us (ss_cold) | met |
+The drawn rectifier core is shown below (`make layout`, 13,734 um2).
 
-The planted fault (storage MOS capacitors in thin oxide) turned node_leakage
-from met to failing in the same run. That CI run took 2343 s for `make test`
-on 8 cores, longer than the 30 minute aim, because the stability and power-up
-benches each run 13 to 25 minutes at one corner.
+![Rectifier core layout](doc/rectifier_layout.png)
 
 ## 2. Set-up and use
 
@@ -92,8 +64,11 @@ Other targets are listed in the following table.
 |---|---|
 | `make tables` | gm/ID tables of the sg13_lv and sg13_hv devices in build/tables |
 | `make cycle` | the whole-circuit cycle bench at tt |
+| `make layout` | draws the rectifier core into build/layout/rectifier.gds |
+| `make layout-png` | redraws doc/rectifier_layout.png from the layout script |
 | `make isobody` | draws one isolated-body sg13_lv NMOS and extracts it |
-| `make crossings` | not built yet: fails and names signoff/pending |
+| `make results` | writes doc/results.md from the reports in build/signoff |
+| `make crossings` | runs signoff/crossings/crossings.toml and writes doc/crossings.rst |
 | `make lock` | compares the locked files with their source |
 
 ## 3. Files
@@ -101,9 +76,13 @@ Other targets are listed in the following table.
 | Path | Content |
 |---|---|
 | circuits/ | one subcircuit a leaf cell, plus pmu.spice and harvester.spice |
-| benches/ | ngspice testbenches, one a bench of signoff/hoorf.toml |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| hoorf/ | gm/ID tables and bench measurements in Python |
+| benches/ | ngspice testbenches and the extraction bench, one a bench of the configurations |
+| signoff/hoorf.toml | the whole-front-end configuration (kind models, corners tt, ss_cold, ff_hot) |
+| signoff/rectifier.toml | the drawn rectifier core (kind analog: DRC, LVS, extracted rows, planted layout fault) |
+| signoff/skewed.toml | threshold and start-up rows at the kit's sf and fs corners |
+| signoff/crossings/ | the crossings of the specification's ranges, run by `make crossings` |
+| signoff/pending | rows not met yet and parts not built yet |
+| hoorf/ | gm/ID tables, bench measurements and the results table in Python |
 | layout/ | KLayout scripts |
-| doc/ | design review and design log |
+| doc/ | design review, design log, results and crossings tables |
 | tests/ | unit tests (cases in tests/cases, planted faults in tests/faults) |
