@@ -67,10 +67,12 @@ Iinj     0      gate   dc 0 ac 0
 * ----------------------------------------------------------------------------
 .control
 let period = 1/915e6
-let tstop  = 1400*period
-let tfrom  = 760*period
+let tstop  = 1000*period
+let tfrom  = 600*period
 
-* Norton equivalent from two short RF runs around 1.6 V
+* Norton equivalent from two short RF runs around 1.6 V. The window is
+* later than the settling of 400 periods, because the output resistance
+* comes from a difference of only 0.2% between the two currents.
 alterparam vrect = 1.55
 reset
 save i(vrect)

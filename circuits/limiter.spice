@@ -97,4 +97,11 @@ XMs1   s1    s1    vdd   vdd   sg13_hv_pmos w=40u l=0.45u ng=4   $ gm/ID 15/V at
 XMs2   s1    s1    s2    gnd   sg13_hv_nmos w=40u l=0.45u ng=4   $ gm/ID 24/V at 250 nA/um, sg13_hv_nmos L=0.45u
 XMsw   s2    en    gnd   gnd   sg13_hv_nmos w=10u l=0.45u ng=2
 
+* s1 and s2 are tied to vdd while the clamp is off. Held by leakage alone,
+* the off stack had no usable operating point at a 1 uA feed and stalled
+* the transient when ready switched. The pull-ups are weak and draw at most
+* about 45 nA while en falls.
+XMso1  s1    en    vdd   vdd   sg13_hv_pmos w=0.3u l=4u     $ weak, off while en is high
+XMso2  s2    en    vdd   vdd   sg13_hv_pmos w=0.3u l=4u
+
 .ends limiter

@@ -344,3 +344,35 @@ startup bench settled within 0.25% on every one of 30 mismatch samples at
 tt, ss_cold and ff_hot (signoff sim of each bench). A first try that put a
 diode drop in series with XPK left too little drive at 1.2 V, and the core
 settled to only 60% at ss_cold.
+
+32. Start-up clamp left floating after hand-over
+================================================
+
+The powerup bench at tt stopped at 1.583 ms with "timestep too small" at
+vst, the moment ready switched, and the stability bench at tt found no
+operating point at the 1 uA feed even when seeded from the full feed. It
+fell back to VSTORE at 0.053 V and a loop gain of 0.000153. Once en falls,
+XMs1, XMs2 and XMsw of the start-up clamp are all off, and s1 and s2 were
+held only by leakage (s2 still drifted from 1.10 V to 1.18 V after 3.5 ms).
+Two weak sg13_hv PMOS pull-ups (0.3 um x 4 um, gate en) now tie s1 and s2
+to VSTORE while the clamp is off, and draw at most about 45 nA while en
+falls. The stability bench then gave 59.7 deg at tt, 63.3 deg at ss_cold
+and 46.3 deg at ff_hot, and the powerup bench a peak of 1.480 V, 1.535 V
+and 1.429 V (signoff sim of each bench at each corner). The ff_hot margin
+is the same as before the pull-ups.
+
+33. Power-up and stability run times
+====================================
+
+The powerup bench at ff_hot ran past its 8 minutes. With the reference of
+entry 31 not yet fixed, vref rose to 1.69 V, running relaxed, and the
+limiter kept its shunt off while VSTORE reached 2.45 V, so 0.5 ms of the
+transient took 110 s. With entry 31 the 3.5 ms transient takes about 20 s.
+Most of the rest was the two RF runs of 1400 periods that give the Norton
+equivalent. The rectifier settles from its held charge within 400
+periods, so powerup now averages over periods 400 to 700, which moves the
+currents by less than 0.01% and the Norton resistance by less than 0.2%.
+stability averages over periods 600 to 1000, later because its output
+resistance comes from a 0.2% difference of two currents, and its Norton
+resistance is unchanged to five digits. powerup now takes 146 s to 154 s
+a corner and stability 183 s to 187 s (signoff sim, one run a corner).
