@@ -73,10 +73,10 @@ isobody:
 	signoff extract layout/iso_nmos.toml iso_nmos
 	cat build/extracted/iso_nmos.spice
 
-# Every row of the crossings is stretch, so the run ends OPEN or PASS and
-# the table records the failures too.
+# A failing row still gives its figure, so the verdict is recorded in the
+# table rather than stopping the target. A run without a report still fails.
 crossings: env layout
-	signoff run signoff/crossings/crossings.toml --out build/crossings/crossings
+	-signoff run signoff/crossings/crossings.toml --out build/crossings/crossings
 	$(PY) -m hoorf.results build/crossings --rst --title "HOORF crossings" \
 		--run "signoff run signoff/crossings/crossings.toml on commit $$(git rev-parse --short HEAD)" \
 		> doc/crossings.rst

@@ -15,7 +15,7 @@ HOORF cycle: one -8 dBm charge through the upper threshold, then the load
 
 .param level  = 1.0
 .param tramp  = 2m
-.param tend   = 6.5m
+.param tend   = 5m
 .param vend   = 1.45
 .param trf    = 9
 .param vstop  = 2.0
@@ -53,11 +53,13 @@ Benv      env 0   V = v(gate_on) * max(0, 1 - v(done))
 .control
 save v(vstore) v(vload) v(ready) v(done)
 
-* The step is held to 0.1 us in both passes, because longer steps across the
-* reference start-up and the load switching stop with "timestep too small".
+* The step is held to 0.5 us with the RF off and to 0.25 us once it has
+* come on, because longer steps stop with "timestep too small" at the rectifier's
+* coupled nodes (xdut.xrect.xs3_b), whose only DC paths with the RF off are
+* devices in cut-off.
 
 * Pass 1: the corner's upper threshold from a slow ramp, RF off
-tran 2u 6.5m 0 0.1u
+tran 2u 5m 0 0.5u
 meas tran t_upper when v(vload)=0.5 rise=1
 meas tran upper_v find v(vstore) at=t_upper
 if upper_v > 1.0
@@ -67,24 +69,24 @@ else
   quit 1
 end
 
-* Pass 2: charge to 5 mV below it, wait for ready, RF on to 10 mV above
+* Pass 2: charge to 5 mV below it, wait for ready, RF on to 5 mV above
 let start = upper_v - 0.005
-let stop  = upper_v + 0.010
+let stop  = upper_v + 0.005
 set start = $&start
 set stop  = $&stop
 alterparam level = $start
 alterparam vend  = $start
 alterparam vstop = $stop
-alterparam trf   = 3.5m
+alterparam trf   = 3m
 reset
-tran 2u 4.1m 0 0.1u
-meas tran ready_at_rf find v(ready) at=3.49m
+tran 2u 3.6m 0 0.25u
+meas tran ready_at_rf find v(ready) at=2.99m
 meas tran t_rf_off when v(done)=0.5 rise=1
-meas tran peak_v max v(vstore) from=3.5m to=4.1m
-meas tran t_enable when v(vload)=0.5 rise=1 from=3.5m
-meas tran t_release when v(vload)=0.5 fall=1 from=3.5m
+meas tran peak_v max v(vstore) from=3m to=3.6m
+meas tran t_enable when v(vload)=0.5 rise=1 from=3m
+meas tran t_release when v(vload)=0.5 fall=1 from=3m
 meas tran release_at find v(vstore) at=t_release
-let charge_us  = (t_rf_off - 3.5m) * 1e6
+let charge_us  = (t_rf_off - 3m) * 1e6
 let enable_us  = (t_enable - t_rf_off) * 1e6
 let discharge_us = (t_release - t_enable) * 1e6
 echo "* ready at RF start $&ready_at_rf V, RF on for $&charge_us us"

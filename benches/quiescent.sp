@@ -29,10 +29,12 @@ let vload_max = 10
 let isupply = 1
 meas tran vref_end find v(vref) at=6m
 meas tran ready_end find v(ready) at=6m
+meas tran vstore_end find v(vstore) at=6m
 meas tran vload_max max v(vload) from=4m to=6m
 meas tran isupply avg i(Vstore) from=4m to=6m
 set vref_end = $&vref_end
 set ready_end = $&ready_end
+set vstore_end = $&vstore_end
 set vload_max = $&vload_max
 set isupply = $&isupply
 
@@ -45,7 +47,7 @@ meas tran vref_settled find v(vref) at=6m
 
 * Dead reference or latched load gives no figure
 let vref_error = abs($vref_end - vref_settled)/vref_settled
-if (vref_settled > 0) & (vref_error < 0.02) & ($ready_end > 0.9) & ($vload_max < 0.05)
+if (vref_settled > 0) & (vref_error < 0.02) & ($ready_end > 0.75*$vstore_end) & ($vload_max < 0.05)
   let iq_na = -1e9*$isupply
   echo "iq_na = $&iq_na"
 end

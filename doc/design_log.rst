@@ -376,3 +376,134 @@ stability averages over periods 600 to 1000, later because its output
 resistance comes from a 0.2% difference of two currents, and its Norton
 resistance is unchanged to five digits. powerup now takes 146 s to 154 s
 a corner and stability 183 s to 187 s (signoff sim, one run a corner).
+
+34. Hysteresis on the start-up inverter
+=======================================
+
+A Schmitt inverter was tried in place of XSB1 and XSB2, with trips near
+0.79 V rising and 0.37 V falling at 1.2 V. The lower falling trip made the
+brown-out harder to see, and with half a unit of sink, or with 1 um x
+6.67 um, the ff_hot brownout bench still gave 1.1886 uA. A sink of 1 um x
+5.33 um detected the dip at every corner (3.0e-05 to 3.3e-05 uA, signoff
+sim of the brownout bench at tt, ss_cold and ff_hot), but the start-up then
+failed. At tt the core entered a limit cycle near 250 kHz with vref at
+1.10 V, and two startup samples did not finish in 9 minutes. The injection
+pulses pump vbias on its 2 pF above its running value, so the sink beats
+the one-unit copy, running falls and the injection fires again. The change
+was reverted, and brownout_load_off at ff_hot stays at 1.1886 uA.
+
+35. Sink ratio of the core sense
+================================
+
+The ratio of the core-sense sink does not follow W/L. With pbias and vbias
+at their tt values, a 1 um x 8 um sink carries 0.59 of the 1 um x 4 um unit,
+1 um x 5.33 um carries 0.81, 3 um x 16 um carries 1.20 and 2 um x 8 um 1.36,
+because the narrow unit loses current at its channel edges. A sink of 3 um
+x 16 um held running low, and ready never rose at any corner. With one
+unit copy against one sink the ratio has a mismatch sigma near 10%, which
+leaves little room between the 0.75 unit that the ff_hot brown-out needs
+and the vbias overshoot during start-up (scratch copies of the brownout
+bench). The sink stayed at 1 um x 8 um.
+
+36. Current-limited start-up injection
+======================================
+
+A diode-connected NMOS under XMS, so that the injection fades as pbias
+nears its running value, started the core cleanly at tt and ff_hot with a
+1 um x 4 um diode. At ss_cold the injection then reached only about the
+running current, starved was held until 2.1 ms, and ready came after the
+2.99 ms at which the brownout bench reads it. Two diodes in series did not
+start the core, and a 10 um x 1 um diode gave the limit cycle of entry 34
+at ff_hot. The change was reverted. Entries 28 and 34 to 36 are the
+attempts on brownout_load_off at ff_hot, which stays open.
+
+37. Matching of the threshold chain
+===================================
+
+A split of the mismatch at ss_cold over 30 seeds, one device group at a
+time, gave these contributions to the 27.0 mV sigma of the upper
+threshold at the node.
+
+========================================  ===========
+Group                                     Sigma (mV)
+========================================  ===========
+Core (XN3 10.6, XP1 6.4, XP3 5.9)         16.6
+Ladder sinks XSK1 to XSK4                 11.5
+Output diode and source XMO, XPO          5.9
+Comparator input pair                     4.1
+Ladder diodes XMA                         3.8
+Comparator mirror                         2.25
+Ladder sources XPA                        2.2
+Followers XMB                             1.2
+Divider                                   0.1
+========================================  ===========
+
+The core dominates, because a mismatch of XN3, or of XP1 against XP3,
+reaches all four ladder steps alike. The core was then built as four unit
+cores in parallel, XMO as 2 um x 50 um, and the comparator pair and mirror
+with four times the area. The sigma fell to 13.6 mV at ss_cold (1.3118 V to
+1.3651 V) and 13.4 mV at tt, at 44.2 nA of quiescent current. The upper
+threshold at ss and 70 C rose to 1.3716 V, and the ss_cold reference
+start-up error went to 19.6% (35.1% on one sample), and with the old
+output diode it was still 5.3% (signoff sim of the thresholds, quiescent
+and startup benches). The change was reverted. Entries 29 and 37 and the
+sizings of entry 29 are the attempts on the threshold window, which stays
+open with the figures of entry 29.
+
+38. Limiter sense stack of sg13_hv elements
+===========================================
+
+The limiter loop had no operating point at ss_cold with any gmin or source
+stepping, because its long sense stack of sg13_hv elements carried only
+0.86 pA at 1.47 V there and ran three decades apart over the corners. The
+stack is now three long sg13_lv PMOS diodes, each near threshold at the
+knee, so its current spreads only from about 2 nA (ss_cold) to 8 nA
+(ff_hot), and the operating point converges at every corner.
+
+39. Limiter loop broken at the wrong point
+==========================================
+
+A loop broken at the sense port left the limiter's own supply path closed,
+which gave VSTORE a negative local resistance and the open loop a
+right-half-plane pole. The amplifier output (ctrl) and the shunt gate
+(gate) are now separate ports of the limiter, joined at the instance, and
+the stability bench injects between them by double injection. A
+capacitive ratio at the tap first built as 8:12, the wrong way round, was
+turned to 16:6 so that the tap follows two thirds of VSTORE above the
+stack's own pole.
+
+40. Limiter amplifier lengths and margin
+========================================
+
+Long amplifier devices, chosen to cut the offset, raised the gain at ctrl
+and left 17 to 23 deg of phase margin. The pair now has L = 1 um (XMip 20 um
+wide, XMin 40 um) and the mirror L = 2 um, which gives 46 deg to 63 deg
+(entry 32), and the limiter's own offset is about 4 mV sigma at the tap.
+
+41. Knee spread with vref
+=========================
+
+The knee sits near 1.55 times vref, so it carries the process spread and
+the mismatch of the reference (about 19 mV sigma at vref). On the whole
+sign-off run the knee spans 1.3715 V to 1.6040 V over 90 samples, with 24
+outside 1.42 V to 1.55 V, and nominal devices give 1.536 V at ss_cold and
+1.424 V at ff_hot. The work on the limiter's own offset (entries 38 to 40)
+leaves about 4 mV sigma of it, so the knee waits for the reference of the
+threshold window (entries 29 and 37), and limiter_knee stays open.
+
+42. Cycle bench at ss_cold
+==========================
+
+With the current-sensing start-up, ready comes later at ss_cold, and the
+cycle bench there printed no figure, because ready was still low when the
+RF started at 2.5 ms. The RF now starts at 3 ms. The run at ss_cold then
+took 8.4 minutes in the whole sign-off run, over the 8 minutes that a
+single run may take. The threshold search now ramps at 0.15 V/ms instead
+of 0.1 V/ms, and its pass, with the RF off, holds the step to 0.5 us
+instead of 0.1 us. Without any step limit the bench stopped at
+xdut.xrect.xs3_b (tt, 69 us into the second pass), and with 0.5 us also in
+the second pass it stopped there once the RF had come on (tt, 3.011 ms),
+so the second pass holds 0.25 us, and the RF stops 5 mV above the
+threshold found in the first pass instead of 10 mV. The bench then took
+3.4 minutes at tt and 5.6 minutes at ss_cold, and gave 1.0707 V and
+1.1081 V at load release (signoff sim of the cycle bench, one run a corner).

@@ -160,7 +160,11 @@ each fix with the run that showed it.
        mismatch (1.193 V at ff and 0 C, 1.337 V at ss and 70 C, sigma 24 to
        26 mV), and at ff and 0 C the load turns on during start-up.
      - serious
-     - @V1@
+     - Not fixed yet. Sizings of the ladder and output diode (design log
+       entry 29), and a core of four parallel units with a larger output
+       diode and comparator (entry 37, sigma 27 mV down to 13.6 mV), each
+       broke the crossed threshold or the start-up and were reverted. The
+       rows stay open in signoff/pending.
      - upper_threshold_crossed, upper_threshold_mismatch,
        startup_load_off_crossed, signoff/skewed.toml
    * - V2
@@ -169,7 +173,8 @@ each fix with the run that showed it.
      - serious
      - A sense divider of three sg13_lv diodes with a capacitive 2:1 ratio
        and a wider input pair bring the limiter's own share to about 4 mV
-       sigma. @V2@
+       sigma. The spread of vref still moves the knee, so
+       limiter_knee stays open.
      - limiter_knee (30 samples a corner, no RF run)
    * - V3
      - The reference settles to only 34.8% on one ss_cold mismatch sample,
@@ -186,7 +191,9 @@ each fix with the run that showed it.
        0.99 V.
      - serious
      - The core-current sense resets the ready timer and clears ready
-       whenever the core current is absent. @V4@
+       whenever the core current is absent. At ff_hot the sense still misses the
+       dip (1.19 uA of load current) after the attempts of design log
+       entries 34 to 36, so brownout_load_off stays open there.
      - brownout_load_off at every corner
    * - V5
      - Transients stop numerically at floating stack nodes of the reference,
@@ -195,7 +202,9 @@ each fix with the run that showed it.
      - serious
      - Each unit stack is one long device, the comparator's second stage
        runs on four units, the limiter's sense divider carries a defined
-       current, and no deck has a breakpoint source. @V5@
+       current, and no deck has a breakpoint source. Three benches still keep step limits, because the
+       rectifier's coupled nodes have only subthreshold paths with the RF
+       off (design log entry 30).
      - every mismatch sample of the thresholds, startup and knee benches
        gives a figure
    * - V6
