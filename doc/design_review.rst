@@ -217,7 +217,9 @@ each fix with the run that showed it.
      - One make test took 2272 s on 8 cores and 189 CPU-minutes.
      - serious
      - Each RF run carries the rectifier alone through .if on a parameter,
-       and every bench run stays under 8 minutes. @V7@
+       and every bench run stays under 8 minutes. The make test of commit 7bd5c9e
+       took 14.2 minutes on 8 cores and 88.0 CPU-minutes over 273 run
+       folders, and its longest run was 7.2 minutes (sensitivity at tt).
      - the run times of make test
    * - V8
      - soa printed hv_stress_v as the maximum of its own held 1.6 V.
