@@ -39,7 +39,7 @@ set tfrom   = 0.437158e-6
 save i(vhold)
 
 set pa = -19
-set pb = -17.5
+set pb = -19.5
 set pnext = $pa
 set runs = 0
 set done = 0
