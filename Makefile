@@ -9,7 +9,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all env tables cycle test unit signoff pending layout layout-png isobody crossings results lock clean
+.PHONY: all env tables cycle test unit signoff pending layout layout-png isobody crossings results datasheet lock clean
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -22,7 +22,7 @@ env: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install --quiet --upgrade pip
-	$(PY) -m pip install --quiet -e '.[test]'
+	$(PY) -m pip install --quiet -e '.[test,plot]'
 	touch $@
 
 tables: env
@@ -85,6 +85,12 @@ results: env
 	$(PY) -m hoorf.results build/signoff \
 		--run "signoff run of every configuration in signoff/ on commit $$(git rev-parse --short HEAD)" \
 		> doc/results.md
+
+# Reads the reports and run folders of the last make test
+datasheet: env
+	$(PY) -m hoorf.datasheet build/signoff \
+		--run "signoff run of every configuration in signoff/ on commit $$(git rev-parse --short HEAD)" \
+		--out doc
 
 clean:
 	rm -rf build

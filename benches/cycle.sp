@@ -69,9 +69,9 @@ else
   quit 1
 end
 
-* Pass 2: charge to 5 mV below it, wait for ready, RF on to 5 mV above
+* Pass 2: charge to 5 mV below it, wait for ready, RF on to 10 mV above
 let start = upper_v - 0.005
-let stop  = upper_v + 0.005
+let stop  = upper_v + 0.010
 set start = $&start
 set stop  = $&stop
 alterparam level = $start
@@ -89,12 +89,18 @@ meas tran release_at find v(vstore) at=t_release
 let charge_us  = (t_rf_off - 3m) * 1e6
 let enable_us  = (t_enable - t_rf_off) * 1e6
 let discharge_us = (t_release - t_enable) * 1e6
-echo "* ready at RF start $&ready_at_rf V, RF on for $&charge_us us"
-echo "* load enabled $&enable_us us after the RF, released after $&discharge_us us"
+echo "* ready at RF start $&ready_at_rf V"
 if ready_at_rf > 0.5 * $start
   echo "release_v = $&release_at"
+  echo "charge_us = $&charge_us"
+  echo "enable_us = $&enable_us"
+  echo "discharge_us = $&discharge_us"
 else
   echo "* ready was low when the RF started, so no figure"
 end
+
+* Waveform for the datasheet, on a 2 us grid
+linearize v(vstore) v(vload)
+wrdata cycle_wave.txt v(vstore) v(vload)
 .endc
 .end

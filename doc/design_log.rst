@@ -507,3 +507,27 @@ so the second pass holds 0.25 us, and the RF stops 5 mV above the
 threshold found in the first pass instead of 10 mV. The bench then took
 3.4 minutes at tt and 5.6 minutes at ss_cold, and gave 1.0707 V and
 1.1081 V at load release (signoff sim of the cycle bench, one run a corner).
+
+43. Model stage relation between powers
+=======================================
+
+The first model held a Thevenin stage (open-circuit voltage and output
+resistance, from the two held outputs at each power) and interpolated it
+linearly in the RF amplitude between the characterised powers of -22, -18,
+-14 and -8 dBm. Rp falls from 114 kohm to 2.4 kohm over that range, so
+the fixed-point iteration for the amplitude also swung between two values
+and never settled at -18 dBm. With bisection in its place the model gave
+-19.57 dBm at tt, 0.33 dB below the transistors' -19.24 dBm, because the
+open-circuit voltage bends sharply between -22 and -18 dBm. The model now
+interpolates the log of the current at 1.2 V, the log of the stage
+resistance and the log of Rp along parabolas through neighbouring points,
+and gives -19.19 dBm from the same block runs (scratch runs of the model
+bench at tt).
+
+44. Cycle bench RF stop
+=======================
+
+Entry 42 stopped the RF 5 mV above the threshold found in the first pass.
+The specification's cycle removes the RF once the node is 10 mV above the
+threshold, so the bench stops there again. The RF is then on for 0.88 us at
+tt, and the run took 2.3 minutes (signoff sim of the cycle bench at tt).

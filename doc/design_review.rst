@@ -79,7 +79,9 @@ the architecture, and the table names the bench or run that now covers it.
      - serious
      - The loss is 1/(1 + (Qrec + Qm)/30) with Qm = sqrt(Rp/50 - 1), and the
        model solves the L-section with the bench's element values.
-     - model bench (not built yet)
+     - model bench at every corner (model_agreement); tests/test_model.py
+       holds the exact L-section against an .ac run of the same network and
+       the first-order loss within 0.3 dB
    * - R7
      - The simulation-time budget had no total, and the model rows would
        miss the 30 minute target.

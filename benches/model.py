@@ -1,0 +1,407 @@
+# ============================================================================
+# model.py   Model bench: block runs, model and transistor search
+# ============================================================================
+"""Feeds hoorf.model from block simulations at one corner and checks its
+sensitivity against a transistor search that brackets the prediction.
+
+    command = "python3 benches/model.py"   (a signoff command bench)
+"""
+
+from __future__ import annotations
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT))
+
+from hoorf import model  # noqa: E402
+
+DECKS     = ROOT / "benches/model"
+LIMITS    = ROOT / "signoff/hoorf.limits.toml"
+LAYOUT    = ROOT / "build/layout/rectifier.gds"
+PMU_LEVEL = ROOT / "circuits/pmu.spice"
+PMU_CELLS = ("reference", "divider", "comparator", "load_switch", "load_driver")
+CELLS     = ("rectifier", "storage", "reference", "divider", "comparator", "load_switch", "limiter")
+PERIOD    = 1 / model.F_RF
+
+# Characterisation grid: three powers across the corners' sensitivities and
+# the -8 dBm of the whole-circuit cycle, each at two held output voltages.
+GRID = ((-22.0, 1.2, 1.0), (-18.0, 1.2, 1.0), (-14.0, 1.2, 1.0), (-8.0, 1.2, 0.6))
+SETTLE, AVERAGE = 80, 150
+SEARCH_STEP = 0.25
+SENSITIVITY_CURRENT, SENSITIVITY_VOLTAGE = 1.2e-6, 1.2
+LOAD_OHMS = 1e6
+CHARGE_POWERS = (-8.0, -12.0, -16.0)
+DISCHARGE_POWERS = (None, -26.0, -23.0)
+
+# The mismatch samples take the first ten of the fixed seeds that the
+# sign-off's mismatch rows run, so each repeats one of their upper thresholds.
+MISMATCH_SEEDS = tuple(range(1, 11))
+CYCLE_BELOW, CYCLE_ABOVE = 0.005, 0.010
+
+
+class BenchError(RuntimeError):
+    """A block run that failed or printed no usable figure."""
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def deck_text(name: str, values: dict[str, object], header: str) -> str:
+    """A deck of benches/model (or benches) with the corner's header and cells."""
+    path = DECKS / name if (DECKS / name).is_file() else ROOT / "benches" / name
+    lines = path.read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        include = re.match(r"(?i)\.include\s+(\S+)", line)
+        if include and re.fullmatch(r"circuits/(%s)\.spice" % "|".join(CELLS), include[1]):
+            continue
+        if include:
+            line = f'.include "{ROOT / include[1]}"'
+        body.append(line)
+    text = "\n".join(body)
+    for key, value in values.items():
+        pattern = re.compile(r"(?im)^(\.param\s+%s\s*=\s*)\S+|^(\s*let\s+%s\s*=\s*)\S+" % (key, key))
+        text, count = pattern.subn(lambda match: (match[1] or match[2]) + str(value), text, count=1)
+        if not count:
+            raise BenchError(f"{path.name} has no .param or let named {key}")
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    return "\n".join([lines[0], header, f'.include "{netlist}"', text]) + "\n"
+
+
+def mismatch_header(header: str, seed: int) -> str:
+    """The corner's header with the kit's mismatch sections and another seed."""
+    mos = re.findall(r"(?im)^\.lib\s+\S+\s+mos_[a-z]+\s*$", header)
+    if len(mos) < 2:
+        raise BenchError("the corner's header lacks the sg13_lv and sg13_hv MOS library sections")
+    text = re.sub(r"(?im)^(\.lib\s+\S+\s+(?:mos|res|cap|hbt)_[a-z]+)\s*$", r"\1_mismatch", header)
+    text, count = re.subn(r"(?i)\bseed\s*=\s*\d+", f"seed={seed}", text)
+    if not count:
+        raise BenchError("the corner's header sets no seed")
+    return text
+
+
+def run(folder: Path, name: str, deck: str, values: dict[str, object], header: str) -> str:
+    """Runs one deck and returns its log, or raises on any simulator error."""
+    path = folder / f"{name}.sp"
+    path.write_text(deck_text(deck, values, header))
+    log = folder / f"{name}.log"
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", str(path)], stdout=output, stderr=subprocess.STDOUT, cwd=folder)
+    text = log.read_text()
+    failed = re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                       r"doAnalyses:|unknown model type", text)
+    if done.returncode or failed:
+        raise BenchError(f"the {name} run failed, see {log}")
+    return text
+
+
+def figure(text: str, name: str, source: str) -> float:
+    found = re.findall(r"(?m)^%s\s*=\s*(\S+)\s*$" % re.escape(name), text)
+    if len(found) != 1:
+        raise BenchError(f"the {source} run printed {len(found)} lines '{name} = number'")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise BenchError(f"the {source} run printed '{name} = {found[0]}'") from None
+    if not math.isfinite(value):
+        raise BenchError(f"the {source} run printed '{name} = {found[0]}'")
+    return value
+
+
+# ----------------------------------------------------------------------------
+# Rectifier runs
+# ----------------------------------------------------------------------------
+
+def rectifier_points(folder: Path, name: str, header: str, pdbm: float,
+                     voltages: tuple[float, ...]) -> list[model.RectifierPoint]:
+    length = (SETTLE + AVERAGE) * PERIOD
+    values = {"pin_dbm": pdbm, "vrect": voltages[0], "vsecond": voltages[-1],
+              "tstep": f"{length:.6e}" if len(voltages) > 1 else 1,
+              "segments": len(voltages), "nsettle": SETTLE, "naverage": AVERAGE}
+    text = run(folder, name, "rectifier.sp", values, header)
+    return parse_points(text, name, pdbm, voltages)
+
+
+def parse_points(text: str, name: str, pdbm: float, voltages: tuple[float, ...]) -> list[model.RectifierPoint]:
+    """Operating points from the 'point' lines of a rectifier run.
+
+    Each line holds the segment, the mean output current and the cosine and
+    sine averages of the differential input voltage and of the core current.
+    """
+    rows = re.findall(r"(?m)^point\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", text)
+    if len(rows) != len(voltages):
+        raise BenchError(f"the {name} run printed {len(rows)} operating points, not {len(voltages)}")
+    points = []
+    for (index, iout, vcos, vsin, icos, isin), vout in zip(rows, voltages):
+        try:
+            iout, vcos, vsin, icos, isin = map(float, (iout, vcos, vsin, icos, isin))
+        except ValueError:
+            raise BenchError(f"the {name} run printed an unreadable operating point") from None
+        voltage = 2 * complex(vcos, -vsin)
+        current = 2 * complex(icos, -isin)
+        if abs(voltage) == 0:
+            raise BenchError(f"the {name} run shows no RF at the rectifier")
+        admittance = current / voltage
+        if admittance.real <= 0 or admittance.imag <= 0:
+            raise BenchError(f"the {name} run gives an input admittance of {admittance:.4g} S")
+        points.append(model.RectifierPoint(pdbm, vout, iout, abs(voltage), 1 / admittance.real,
+                                           admittance.imag / (2 * math.pi * model.F_RF)))
+    return points
+
+
+def transistor_sensitivity(folder: Path, header: str, predicted: float) -> tuple[float, list[tuple[float, float]]]:
+    """Searches on the transistors from both sides of the model's answer."""
+    runs: dict[float, float] = {}
+
+    def current(pdbm: float) -> float:
+        if pdbm not in runs:
+            point = rectifier_points(folder, f"search_{len(runs) + 1}", header, pdbm, (SENSITIVITY_VOLTAGE,))
+            runs[pdbm] = point[0].iout
+        return runs[pdbm]
+
+    low, high = predicted - SEARCH_STEP, predicted + SEARCH_STEP
+    for _ in range(3):
+        if current(low) >= SENSITIVITY_CURRENT:
+            low, high = low - 2 * SEARCH_STEP, low
+        elif current(high) < SENSITIVITY_CURRENT:
+            low, high = high, high + 2 * SEARCH_STEP
+        else:
+            break
+    else:
+        raise BenchError(f"no bracket of {SENSITIVITY_CURRENT:.3g} A near {predicted:.2f} dBm")
+    if current(low) <= 0 or current(high) < SENSITIVITY_CURRENT or current(low) >= SENSITIVITY_CURRENT:
+        raise BenchError(f"no bracket of {SENSITIVITY_CURRENT:.3g} A near {predicted:.2f} dBm")
+
+    # ln I is close to linear in dBm over half a dB
+    slope = (math.log(current(high)) - math.log(current(low))) / (high - low)
+    answer = low + (math.log(SENSITIVITY_CURRENT) - math.log(current(low))) / slope
+    return answer, sorted(runs.items())
+
+
+# ----------------------------------------------------------------------------
+# Match, storage and PMU runs
+# ----------------------------------------------------------------------------
+
+def series_capacitor(netlist: str) -> tuple[str, str, float]:
+    """Drawn size of the series capacitor and any extracted capacitance beside it."""
+    body = re.search(r"(?ims)^\.subckt\s+rectifier\s.*?^\.ends", netlist)
+    if not body:
+        raise BenchError("the cells have no rectifier")
+    found = re.search(r"(?im)^x\S*\s+(?:rfp\s+antp|antp\s+rfp)\s+cap_cmim\s+(.*)$", body[0])
+    if not found:
+        raise BenchError("the rectifier has no cap_cmim between antp and rfp")
+    sizes = dict(re.findall(r"(\w+)\s*=\s*(\S+)", found[1]))
+    if "w" not in sizes or "l" not in sizes:
+        raise BenchError(f"the series capacitor has no w and l ({found[0].strip()})")
+    beside = 0.0
+    for value in re.findall(r"(?im)^c\S*\s+(?:rfp\s+antp|antp\s+rfp)\s+(\S+)", body[0]):
+        beside += model.si_value(value)
+    return sizes["w"], sizes["l"], beside
+
+
+def elements(folder: Path, header: str, netlist: str) -> tuple[model.LSection, list[tuple[float, float]]]:
+    width, length, beside = series_capacitor(netlist)
+    text = run(folder, "elements", "elements.sp", {"cs_w": width, "cs_l": length}, header)
+    shunt = 1 / complex(figure(text, "shunt_re", "elements"), figure(text, "shunt_im", "elements"))
+    omega = 2 * math.pi * model.F_RF
+    match = model.LSection(c_series=figure(text, "series_f", "elements"), l_shunt=shunt.imag / omega,
+                           r_shunt=shunt.real, c_bypass=beside)
+    storage = [(float(bias), float(value)) for bias, value in
+               re.findall(r"(?m)^storage\s+(\S+)\s+(\S+)\s*$", text)]
+    if len(storage) < 2 or any(value <= 0 for _, value in storage):
+        raise BenchError("the elements run gave no storage capacitance")
+    return match, storage
+
+
+def thresholds(folder: Path, header: str) -> tuple[float, float]:
+    text = run(folder, "thresholds", "thresholds.sp", {}, header)
+    return figure(text, "upper_v", "thresholds"), figure(text, "lower_v", "thresholds")
+
+
+def mismatch_uppers(folder: Path, header: str) -> list[float]:
+    values = []
+    for seed in MISMATCH_SEEDS:
+        text = run(folder, f"upper_{seed}", "upper.sp", {}, mismatch_header(header, seed))
+        values.append(figure(text, "upper_v", f"upper_{seed}"))
+    return values
+
+
+def comparator(folder: Path, header: str) -> dict[str, float]:
+    text = run(folder, "comparator", "comparator.sp", {}, header)
+    return {key: figure(text, key, "comparator")
+            for key in ("vref_v", "vbias_v", "pbias_v", "offset_mv", "delay_us")}
+
+
+def noise(folder: Path, header: str, bias: dict[str, float]) -> dict[str, float]:
+    values = {"vbal": f"{bias['offset_mv'] * 1e-3:.6g}", "vref0": bias["vref_v"],
+              "vbias0": bias["vbias_v"], "pbias0": bias["pbias_v"]}
+    text = run(folder, "noise", "noise.sp", values, header)
+    vref = figure(text, "op_vref", "noise")
+    if abs(vref - bias["vref_v"]) > 0.02 * bias["vref_v"]:
+        raise BenchError(f"the noise run's operating point has vref {vref:.4g} V, "
+                         f"not the {bias['vref_v']:.4g} V of the comparator run")
+    gain = figure(text, "cmp_gain", "noise")
+    if gain < 10:
+        raise BenchError(f"the comparator's first stage has a gain of {gain:.3g} at its trip")
+    return {"vref_noise_v": figure(text, "vref_noise", "noise"),
+            "comparator_noise_v": figure(text, "cmp_out_noise", "noise") / gain}
+
+
+def quiescent(folder: Path, header: str) -> float:
+    return figure(run(folder, "quiescent", "quiescent.sp", {}, header), "iq_na", "quiescent") * 1e-9
+
+
+# ----------------------------------------------------------------------------
+# Area
+# ----------------------------------------------------------------------------
+
+def layout_area(folder: Path) -> float:
+    if not LAYOUT.is_file():
+        raise BenchError(f"{LAYOUT} is missing, run make layout")
+    script = folder / "area.py"
+    script.write_text("import pya\n"
+                      "layout = pya.Layout()\n"
+                      f"layout.read({str(LAYOUT)!r})\n"
+                      "box = layout.top_cell().dbbox()\n"
+                      "print(f'area_um2 = {box.width() * box.height():.6g}')\n")
+    done = subprocess.run(["klayout", "-b", "-r", str(script)], capture_output=True, text=True)
+    if done.returncode:
+        raise BenchError(f"klayout could not read {LAYOUT}: {done.stderr.strip()}")
+    return figure(done.stdout, "area_um2", "layout area")
+
+
+# ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
+
+def window() -> model.Window:
+    rows = {row["name"]: row for row in tomllib.loads(LIMITS.read_text()).get("spec", [])}
+    try:
+        return model.Window(upper_min=rows["upper_threshold"]["min"], upper_max=rows["upper_threshold"]["max"],
+                            hysteresis_min=rows["hysteresis"]["min"] * 1e-3,
+                            lower_min=rows["lower_threshold"]["min"])
+    except KeyError as missing:
+        raise BenchError(f"{LIMITS} has no threshold limit {missing}") from None
+
+
+def main() -> int:
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+
+    # Block runs
+    match, storage = elements(folder, header, netlist)
+    points = []
+    for index, (pdbm, *voltages) in enumerate(GRID):
+        points += rectifier_points(folder, f"rectifier_{index + 1}", header, pdbm, tuple(voltages))
+    upper, lower = thresholds(folder, header)
+    uppers = mismatch_uppers(folder, header)
+    bias = comparator(folder, header)
+    noises = noise(folder, header, bias)
+    iq = quiescent(folder, header)
+
+    # Rectifier
+    rectifier = model.Rectifier(model.stages_from_points(points))
+    predicted = rectifier.sensitivity(match, SENSITIVITY_CURRENT, SENSITIVITY_VOLTAGE,
+                                      low=GRID[0][0], high=GRID[-1][0])
+    measured, search = transistor_sensitivity(folder, header, predicted)
+    error = abs(predicted - measured)
+
+    # Node timing
+    capacitance = model.Storage(storage).capacitance
+
+    def rectifier_current(pdbm, volts):
+        return 0.0 if pdbm is None else rectifier.output_current(pdbm, volts, match)
+
+    charge = []
+    for pdbm in CHARGE_POWERS:
+        empty = model.node_time(0.0, upper, capacitance, lambda v, p=pdbm: rectifier_current(p, v) - iq)
+        cycle = model.node_time(upper - CYCLE_BELOW, upper + CYCLE_ABOVE, capacitance,
+                                lambda v, p=pdbm: rectifier_current(p, v) - iq)
+        charge.append({"pdbm": pdbm, "empty_us": empty * 1e6, "cycle_us": cycle * 1e6})
+    # The load is released one comparator delay after the node crosses the
+    # lower threshold. The cycle bench enables it with the node 10 mV above
+    # the upper one.
+    discharge = []
+    for pdbm in DISCHARGE_POWERS:
+        def load(volts, pdbm=pdbm):
+            return rectifier_current(pdbm, volts) - volts / LOAD_OHMS - iq
+
+        delay = bias["delay_us"] * 1e-6
+        time = model.node_time(upper, lower, capacitance, load) + delay
+        cycle = model.node_time(upper + CYCLE_ABOVE, lower, capacitance, load) + delay
+        discharge.append({"pdbm": pdbm, "us": time * 1e6, "cycle_us": cycle * 1e6})
+
+    # Threshold yield
+    tap = bias["vref_v"] / upper
+    sigma_mismatch = model.sample_sigma(uppers)
+    sigma_noise = math.hypot(noises["vref_noise_v"], noises["comparator_noise_v"]) / tap
+    sigma = model.threshold_sigma(sigma_mismatch, sigma_noise)
+    threshold_yield = model.threshold_yield(upper, lower, sigma, window())
+
+    # Area
+    cells = model.device_areas(netlist, exclude=("rectifier",))
+    cells.update(model.device_areas(PMU_LEVEL.read_text(), exclude=("pmu",)))
+    try:
+        areas = {"rectifier": layout_area(folder), "storage": cells["storage"], "limiter": cells["limiter"],
+                 "pmu": sum(cells[name] for name in PMU_CELLS)}
+    except KeyError as missing:
+        raise BenchError(f"no device area for {missing}") from None
+    areas["total"] = sum(areas.values())
+
+    # Figures
+    curve = [{"pdbm": p / 4, "iout_ua": rectifier.output_current(p / 4, SENSITIVITY_VOLTAGE, match) * 1e6}
+             for p in range(-100, -31)]
+    record = {
+        "corner": corner, "process": os.environ.get("SIGNOFF_PROCESS"), "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "netlist": {"rectifier": "extracted", "pmu": "schematic"},
+        "match": {"c_series_ff": match.c_series * 1e15, "c_bypass_ff": match.c_bypass * 1e15,
+                  "l_shunt_nh": match.l_shunt * 1e9, "r_shunt_ohm": match.r_shunt},
+        "rectifier_points": [{"pdbm": p.pdbm, "vout": p.vout, "iout_ua": p.iout * 1e6, "vrec_v": p.vrec,
+                              "rp_kohm": p.rp * 1e-3, "cp_ff": p.cp * 1e15} for p in points],
+        "curve": curve,
+        "search": [{"pdbm": p, "iout_ua": i * 1e6} for p, i in search],
+        "sensitivity": {"model_dbm": predicted, "transistor_dbm": measured, "error_db": error},
+        "charge_us": charge, "discharge_us": discharge,
+        "thresholds": {"upper_v": upper, "lower_v": lower, "sigma_mismatch_mv": sigma_mismatch * 1e3,
+                       "sigma_noise_mv": sigma_noise * 1e3, "yield": threshold_yield,
+                       "samples": len(uppers), "mismatch_upper_v": uppers},
+        "pmu": {"iq_na": iq * 1e9, "offset_mv": bias["offset_mv"], "delay_us": bias["delay_us"],
+                "vref_noise_uv": noises["vref_noise_v"] * 1e6,
+                "comparator_noise_uv": noises["comparator_noise_v"] * 1e6, "noise_is_estimate": True},
+        "area_um2": areas,
+    }
+    (folder / "model.json").write_text(json.dumps(record, indent=1) + "\n")
+
+    print(f"sensitivity_error_db = {error:.4g}")
+    print(f"sensitivity_dbm = {predicted:.4f}")
+    print(f"transistor_sensitivity_dbm = {measured:.4f}")
+    for entry in charge:
+        print(f"charge_{-entry['pdbm']:.0f}dbm_us = {entry['empty_us']:.4g}")
+    print(f"cycle_charge_us = {charge[0]['cycle_us']:.4g}")
+    for entry in discharge:
+        label = "off" if entry["pdbm"] is None else f"{-entry['pdbm']:.0f}dbm"
+        print(f"discharge_{label}_us = {entry['us']:.4g}")
+    print(f"cycle_discharge_us = {discharge[0]['cycle_us']:.4g}")
+    print(f"threshold_yield = {threshold_yield:.6g}")
+    print(f"upper_sigma_mv = {sigma * 1e3:.4g}")
+    print(f"area_mm2 = {areas['total'] * 1e-6:.4g}")
+    print("* model figures; rectifier extracted, PMU schematic; noise terms are estimates from .noise")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, model.ModelError) as error:
+        sys.exit(f"model: {error}")

@@ -1,0 +1,1111 @@
+# ============================================================================
+# datasheet.py   HOORF datasheet from one sign-off run
+# ============================================================================
+"""Write doc/datasheet.rst and its plots from one sign-off run.
+
+    python -m hoorf.datasheet build/signoff --run "signoff run of ... on commit 1234abc" --out doc
+"""
+
+from __future__ import annotations
+
+import argparse
+import csv
+import json
+import math
+import os
+import re
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+
+from hoorf import results
+
+ROOT = Path(__file__).resolve().parents[1]
+GENERATOR = "hoorf/datasheet.py (make datasheet)"
+CONFIGURATIONS = ("hoorf", "rectifier", "skewed")
+NETLISTS = ("schematic", "extracted")
+# values.csv says "configured" (kind models) or "layout" (kind analog) where the
+# extracted netlist of a drawn cell was simulated.
+VALUE_NETLISTS = {"schematic": "schematic", "extracted": "extracted", "configured": "extracted", "layout": "extracted"}
+CYCLE_FIGURES = ("release_v", "charge_us", "enable_us", "discharge_us")
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+
+
+class DatasheetError(RuntimeError):
+    """An input that can't give the datasheet."""
+
+
+# ----------------------------------------------------------------------------
+# Checked access
+# ----------------------------------------------------------------------------
+
+def need(mapping, key: str, path: Path, where: str = ""):
+    label = f"{where}.{key}" if where else key
+    if not isinstance(mapping, dict):
+        raise DatasheetError(f"{path}: '{where or 'top level'}' is not an object")
+    if key not in mapping:
+        raise DatasheetError(f"{path}: no key '{label}'")
+    return mapping[key]
+
+
+def number(value, path: Path, label: str) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DatasheetError(f"{path}: '{label}' is not a finite number ({value!r})")
+    return float(value)
+
+
+def need_number(mapping, key: str, path: Path, where: str = "") -> float:
+    return number(need(mapping, key, path, where), path, f"{where}.{key}" if where else key)
+
+
+def need_list(mapping, key: str, path: Path, where: str = "") -> list:
+    value = need(mapping, key, path, where)
+    label = f"{where}.{key}" if where else key
+    if not isinstance(value, list) or not value:
+        raise DatasheetError(f"{path}: '{label}' is not a list with entries")
+    return value
+
+
+def read_json(path: Path) -> dict:
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path}: not JSON ({error.msg}, line {error.lineno})") from None
+
+
+def run_folder(folder: Path, bench: str, corner: str) -> Path:
+    path = folder / "hoorf" / "spec" / bench / corner
+    if not path.is_dir():
+        found = sorted(item.name for item in path.parent.glob("*") if item.is_dir())
+        raise DatasheetError(f"{path}: no run folder of bench {bench} at {corner} "
+                             f"(found: {', '.join(found) or 'none'})")
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Configuration
+# ----------------------------------------------------------------------------
+
+def read_toml(path: Path) -> dict:
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such configuration")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: not TOML ({error})") from None
+
+
+def read_configuration(path: Path, root: Path) -> tuple[dict, list[dict]]:
+    """Spec rows by name and the corners, with the included limits file merged."""
+    top = read_toml(path)
+    parts = [(path, top)]
+    if "include" in top:
+        included = root / top["include"]
+        parts.insert(0, (included, read_toml(included)))
+
+    rows, corners = {}, []
+    for source, body in parts:
+        for spec in body.get("spec", []):
+            for key in ("name", "figure", "about"):
+                need(spec, key, source, "spec")
+            rows[spec["name"]] = spec
+        for corner in body.get("corner", []):
+            need(corner, "name", source, "corner")
+            need_number(corner, "temp", source, f"corner {corner['name']}")
+            corners.append(corner)
+    if not rows:
+        raise DatasheetError(f"{path}: no [[spec]] rows")
+    if not corners:
+        raise DatasheetError(f"{path}: no [[corner]] entries")
+    return rows, corners
+
+
+def read_ports(path: Path, subcircuit: str) -> list[str]:
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such netlist")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == subcircuit:
+            return [word for word in words[2:] if "=" not in word]
+    raise DatasheetError(f"{path}: no .subckt {subcircuit}")
+
+
+# ----------------------------------------------------------------------------
+# values.csv
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Value:
+    row: str
+    corner: str
+    sample: int | None
+    at: tuple
+    value: float
+    unit: str
+    netlist: str
+
+
+def parse_where(where: str, path: Path, line: int) -> tuple[str, int | None, tuple]:
+    words = where.split()
+    if not words:
+        raise DatasheetError(f"{path}, line {line}: empty 'where'")
+    corner, rest = words[0], words[1:]
+    if len(rest) == 2 and rest[0] == "sample" and rest[1].isdigit():
+        return corner, int(rest[1]), ()
+    at = []
+    for word in rest:
+        key, equals, setting = word.partition("=")
+        if not equals or not key or not setting:
+            raise DatasheetError(f"{path}, line {line}: can't read where '{where}'")
+        at.append((key, setting))
+    return corner, None, tuple(at)
+
+
+def read_values(path: Path) -> list[Value]:
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file")
+    with path.open(newline="") as stream:
+        reader = csv.reader(stream)
+        header = next(reader, None)
+        if header != VALUES_HEADER:
+            raise DatasheetError(f"{path}: header is {header}, not {','.join(VALUES_HEADER)}")
+        values = []
+        for line, fields in enumerate(reader, start=2):
+            if not fields:
+                continue
+            if len(fields) != len(VALUES_HEADER):
+                raise DatasheetError(f"{path}, line {line}: {len(fields)} fields, not {len(VALUES_HEADER)}")
+            row, where, text, unit, netlist = fields
+            try:
+                value = float(text)
+            except ValueError:
+                raise DatasheetError(f"{path}, line {line}: value '{text}' of {row} is not a number") from None
+            if not math.isfinite(value):
+                raise DatasheetError(f"{path}, line {line}: value '{text}' of {row} is not finite")
+            if netlist not in VALUE_NETLISTS:
+                raise DatasheetError(f"{path}, line {line}: netlist '{netlist}' is not one of "
+                                     f"{', '.join(VALUE_NETLISTS)}")
+            corner, sample, at = parse_where(where, path, line)
+            values.append(Value(row, corner, sample, at, value, unit, VALUE_NETLISTS[netlist]))
+    if not values:
+        raise DatasheetError(f"{path}: no values")
+    return values
+
+
+def values_of(values: list[Value], row: str) -> list[Value]:
+    return [value for value in values if value.row == row]
+
+
+def nominal(values: list[Value], row: str, corner: str, path: Path) -> float:
+    for value in values:
+        if value.row == row and value.corner == corner and value.sample is None and not value.at:
+            return value.value
+    raise DatasheetError(f"{path}: no value of {row} at {corner}")
+
+
+def samples(values: list[Value], row: str, corner: str) -> dict[int, float]:
+    return {value.sample: value.value for value in values
+            if value.row == row and value.corner == corner and value.sample is not None}
+
+
+# ----------------------------------------------------------------------------
+# Window yield
+# ----------------------------------------------------------------------------
+
+def in_window(value: float, spec: dict) -> bool:
+    if "min" in spec and value < spec["min"]:
+        return False
+    if "max" in spec and value > spec["max"]:
+        return False
+    return True
+
+
+def window_yield(values: list[Value], rows: dict, names: tuple[str, ...], corner: str,
+                 path: Path) -> tuple[int, int]:
+    """Samples at a corner that meet every named row, and the number of samples."""
+    by_row = {name: samples(values, name, corner) for name in names}
+    numbers = set().union(*(set(found) for found in by_row.values()))
+    if not numbers:
+        raise DatasheetError(f"{path}: no mismatch samples of {', '.join(names)} at {corner}")
+    for name, found in by_row.items():
+        missing = sorted(numbers - set(found))
+        if missing:
+            raise DatasheetError(f"{path}: {name} has no value for {corner} sample {missing[0]}")
+    met = sum(1 for sample in numbers
+              if all(in_window(by_row[name][sample], rows[name]) for name in names))
+    return met, len(numbers)
+
+
+# ----------------------------------------------------------------------------
+# Model bench
+# ----------------------------------------------------------------------------
+
+def read_points(model: dict, key: str, fields: tuple[str, ...], path: Path) -> list[dict]:
+    points = []
+    for index, point in enumerate(need_list(model, key, path)):
+        where = f"{key}[{index}]"
+        points.append({name: need_number(point, name, path, where) for name in fields})
+    return points
+
+
+def read_model(path: Path) -> dict:
+    model = read_json(path)
+    netlist = need(model, "netlist", path)
+    for block in ("rectifier", "pmu"):
+        if need(netlist, block, path, "netlist") not in NETLISTS:
+            raise DatasheetError(f"{path}: 'netlist.{block}' is neither schematic nor extracted")
+
+    charge = read_points(model, "charge_us", ("pdbm", "empty_us", "cycle_us"), path)
+    discharge = []
+    for index, point in enumerate(need_list(model, "discharge_us", path)):
+        where = f"discharge_us[{index}]"
+        pdbm = need(point, "pdbm", path, where)
+        discharge.append({"pdbm": None if pdbm is None else number(pdbm, path, f"{where}.pdbm"),
+                          "us": need_number(point, "us", path, where),
+                          "cycle_us": need_number(point, "cycle_us", path, where)})
+
+    sensitivity = need(model, "sensitivity", path)
+    thresholds = need(model, "thresholds", path)
+    pmu = need(model, "pmu", path)
+    area = need(model, "area_um2", path)
+    estimate = need(pmu, "noise_is_estimate", path, "pmu")
+    if not isinstance(estimate, bool):
+        raise DatasheetError(f"{path}: 'pmu.noise_is_estimate' is not true or false")
+    return {
+        "corner": str(need(model, "corner", path)),
+        "temp": need_number(model, "temp", path),
+        "netlist": dict(netlist),
+        "rectifier_points": read_points(model, "rectifier_points",
+                                        ("pdbm", "vout", "iout_ua", "vrec_v", "rp_kohm", "cp_ff"), path),
+        "curve": read_points(model, "curve", ("pdbm", "iout_ua"), path),
+        "search": read_points(model, "search", ("pdbm", "iout_ua"), path),
+        "sensitivity": {key: need_number(sensitivity, key, path, "sensitivity")
+                        for key in ("model_dbm", "transistor_dbm", "error_db")},
+        "charge_us": charge,
+        "discharge_us": discharge,
+        "thresholds": {key: need_number(thresholds, key, path, "thresholds")
+                       for key in ("upper_v", "lower_v", "sigma_mismatch_mv", "sigma_noise_mv", "yield", "samples")},
+        "pmu": {**{key: need_number(pmu, key, path, "pmu")
+                   for key in ("iq_na", "offset_mv", "delay_us", "vref_noise_uv", "comparator_noise_uv")},
+                "noise_is_estimate": estimate},
+        "area_um2": {key: need_number(area, key, path, "area_um2")
+                     for key in ("rectifier", "storage", "pmu", "limiter", "total")},
+    }
+
+
+def model_charge(model: dict, pdbm: float, path: Path) -> dict:
+    for point in model["charge_us"]:
+        if abs(point["pdbm"] - pdbm) < 1e-6:
+            return point
+    raise DatasheetError(f"{path}: 'charge_us' has no entry at {pdbm:g} dBm, the cycle bench's power")
+
+
+def model_discharge(model: dict, path: Path) -> float:
+    for point in model["discharge_us"]:
+        if point["pdbm"] is None:
+            return point["cycle_us"]
+    raise DatasheetError(f"{path}: 'discharge_us' has no entry with the RF off (pdbm null)")
+
+
+# ----------------------------------------------------------------------------
+# Cycle and sensitivity run folders
+# ----------------------------------------------------------------------------
+
+def read_log_figures(path: Path, names: tuple[str, ...]) -> dict[str, float]:
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such run log")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise DatasheetError(f"{path}: {match.group(1)} = '{match.group(2)}' is not a number") from None
+    for name in names:
+        if name not in found:
+            raise DatasheetError(f"{path}: no line '{name} = number'")
+    return found
+
+
+def read_wave(path: Path) -> tuple[list[float], list[float], list[float]]:
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such waveform")
+    time, vstore, vload = [], [], []
+    for line, text in enumerate(path.read_text().splitlines(), start=1):
+        if not text.strip():
+            continue
+        try:
+            columns = [float(word) for word in text.split()]
+        except ValueError:
+            raise DatasheetError(f"{path}, line {line}: not four numbers") from None
+        if len(columns) != 4:
+            raise DatasheetError(f"{path}, line {line}: {len(columns)} columns, not 4")
+        if abs(columns[0] - columns[2]) > 1e-12:
+            raise DatasheetError(f"{path}, line {line}: the two time columns differ")
+        time.append(columns[0])
+        vstore.append(columns[1])
+        vload.append(columns[3])
+    if len(time) < 2:
+        raise DatasheetError(f"{path}: fewer than two samples")
+    return time, vstore, vload
+
+
+def deck_setting(path: Path, pattern: str, label: str) -> float:
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such deck")
+    match = re.search(pattern, path.read_text(), flags=re.MULTILINE | re.IGNORECASE)
+    if match is None:
+        raise DatasheetError(f"{path}: no {label} in the deck")
+    return float(match.group(1))
+
+
+NUMBER = r"([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)"
+
+
+# ----------------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Inputs:
+    folder: Path
+    reports: dict
+    rows: dict
+    corners: list
+    values: list
+    values_path: Path
+    models: dict
+    model_paths: dict
+    cycles: dict
+    cycle_pdbm: float
+    powerup_pdbm: float
+    wave: tuple
+    target_ua: float
+    target_v: float
+    ports: list
+    layout: Path
+    status: dict = field(default_factory=dict)
+
+
+def collect(folder: Path, root: Path = ROOT, layout: Path | None = None) -> Inputs:
+    folder = Path(folder)
+    reports = {}
+    for name in CONFIGURATIONS:
+        try:
+            report = results.read_report(folder / name / "report.json")
+            results.spec_rows(report)
+        except results.ResultsError as error:
+            raise DatasheetError(str(error)) from None
+        reports[name] = report
+    status = {item_name: status for item_name, status, _ in results.spec_rows(reports["hoorf"])}
+
+    rows, corners = read_configuration(root / "signoff" / "hoorf.toml", root)
+    values_path = folder / "hoorf" / "spec" / "values.csv"
+    values = read_values(values_path)
+
+    models, model_paths, cycles = {}, {}, {}
+    for corner in corners:
+        name = corner["name"]
+        path = run_folder(folder, "model", name) / "model.json"
+        models[name] = read_model(path)
+        model_paths[name] = path
+        if models[name]["corner"] != name:
+            raise DatasheetError(f"{path}: 'corner' is {models[name]['corner']}, not {name}")
+        cycles[name] = read_log_figures(run_folder(folder, "cycle", name) / "run.log", CYCLE_FIGURES)
+
+    typical = corners[0]["name"]
+    cycle_tt = run_folder(folder, "cycle", typical)
+    antenna = rf"^Xant\b.*\bpdbm\s*=\s*{NUMBER}"
+    cycle_pdbm = deck_setting(cycle_tt / "run.sp", antenna, "antenna pdbm")
+    powerup_pdbm = deck_setting(run_folder(folder, "powerup", typical) / "run.sp", antenna, "antenna pdbm")
+    wave = read_wave(cycle_tt / "cycle_wave.txt")
+    sensitivity = run_folder(folder, "sensitivity", typical) / "run.sp"
+    target_ua = deck_setting(sensitivity, rf"^set\s+itarget\s*=\s*{NUMBER}", "'set itarget'") * 1e6
+    target_v = deck_setting(sensitivity, rf"^\.param\s+vrect\s*=\s*{NUMBER}", "'.param vrect'")
+
+    layout = Path(layout) if layout else root / "doc" / "rectifier_layout.png"
+    if not layout.is_file():
+        raise DatasheetError(f"{layout}: no layout picture (make layout-png draws it)")
+    ports = read_ports(root / "circuits" / "harvester.spice", "harvester")
+    return Inputs(folder, reports, rows, corners, values, values_path, models, model_paths, cycles,
+                  cycle_pdbm, powerup_pdbm, wave, target_ua, target_v, ports, layout, status)
+
+
+# ----------------------------------------------------------------------------
+# Figures for the tables
+# ----------------------------------------------------------------------------
+
+def figure(value: float | None) -> str:
+    if value is None:
+        return ""
+    if value != 0 and abs(value) < 1e-3:
+        return f"{value:.2e}"
+    return f"{value:.4g}"
+
+
+def limit_text(spec: dict) -> str:
+    low, high = spec.get("min"), spec.get("max")
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    if low is not None:
+        return f"at least {low:g}"
+    if high is not None:
+        return f"at most {high:g}"
+    return ""
+
+
+def words(items: list[str]) -> str:
+    items = list(items)
+    if len(items) < 2:
+        return "".join(items)
+    return ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def in_order(found: set, corners: list[dict]) -> list[str]:
+    order = [corner["name"] for corner in corners]
+    return sorted(found, key=lambda name: (order.index(name) if name in order else len(order), name))
+
+
+def condition(found: list[Value], corners: list[dict]) -> str:
+    names = in_order({value.corner for value in found}, corners)
+    count = {}
+    for value in found:
+        if value.sample is not None:
+            count[value.corner] = count.get(value.corner, 0) + 1
+    settings = sorted({value.at for value in found if value.at})
+    place = f"at {words(names)}" if len(names) < 2 else f"at each of {words(names)}"
+    if count:
+        sizes = sorted(set(count.values()))
+        size = str(sizes[0]) if len(sizes) == 1 else f"{sizes[0]} to {sizes[-1]}"
+        return f"{size} mismatch samples {place}"
+    if settings:
+        parts = []
+        for setting in settings:
+            parts.append(" ".join(f"{value} C" if key == "temp" else f"{key} {value}" for key, value in setting))
+        return f"{words(parts)} {place}"
+    return place
+
+
+def summary(found: list[Value], corners: list[dict]) -> tuple[float, float | None, float]:
+    """Least, typical and greatest value of a row."""
+    typical_corner = corners[0]["name"]
+    numbers = [value.value for value in found]
+    typical = None
+    plain = [value.value for value in found if value.corner == typical_corner and value.sample is None and not value.at]
+    drawn = [value.value for value in found if value.corner == typical_corner and value.sample is not None]
+    if plain:
+        typical = plain[0]
+    elif drawn:
+        typical = sum(drawn) / len(drawn)
+    return min(numbers), typical, max(numbers)
+
+
+@dataclass
+class Line:
+    parameter: str
+    condition: str
+    low: str
+    typical: str
+    high: str
+    unit: str
+    limit: str
+    status: str
+    source: str
+    run: str
+
+
+def spec_line(inputs: Inputs, name: str) -> Line:
+    spec = inputs.rows[name]
+    if name not in inputs.status:
+        raise DatasheetError(f"{inputs.folder / 'hoorf' / 'report.json'}: no spec item for row {name}")
+    status = inputs.status[name]
+    bench = spec["figure"].split(".")[0]
+    found = values_of(inputs.values, name)
+    if not found:
+        if status == "met":
+            raise DatasheetError(f"{inputs.values_path}: no value of {name}, which the report marks met")
+        return Line(spec["about"], "", "", "no figure", "", spec.get("unit", ""), limit_text(spec), status,
+                    "", f"hoorf, {bench}")
+    units = {value.unit for value in found}
+    if len(units) != 1:
+        raise DatasheetError(f"{inputs.values_path}: {name} is given in {', '.join(sorted(units))}")
+    low, typical, high = summary(found, inputs.corners)
+    netlists = [netlist for netlist in NETLISTS if any(value.netlist == netlist for value in found)]
+    source = "model" if bench == "model" else ", ".join(netlists)
+    return Line(spec["about"], condition(found, inputs.corners), figure(low), figure(typical), figure(high),
+                units.pop(), limit_text(spec), status, source, f"hoorf, {bench}")
+
+
+GROUPS = [
+    ("Rectifier", ["rectifier_current", "sensitivity", "extracted_current_change", "model_agreement",
+                   "lv_gate_stress", "lv_ds_stress"]),
+    ("Thresholds", ["upper_threshold", "lower_threshold", "hysteresis",
+                    "upper_threshold_mismatch", "lower_threshold_mismatch", "hysteresis_mismatch",
+                    "upper_threshold_crossed", "lower_threshold_crossed", "hysteresis_crossed"]),
+    ("Reference, start-up and load switch", ["pmu_quiescent", "reference_startup", "reference_startup_crossed",
+                                             "reference_startup_mismatch", "startup_load_off",
+                                             "startup_load_off_crossed", "brownout_load_off",
+                                             "slow_charge_load_on", "slow_charge_partial"]),
+    ("Whole circuit", ["cycle_typical", "cycle", "powerup_peak", "powerup_ready"]),
+    ("Limiter and leakage", ["limiter_knee", "limiter_sink", "limiter_phase_margin", "hv_stress",
+                             "node_leakage"]),
+]
+
+
+def grouped_rows(rows: dict) -> list[tuple[str, list[str]]]:
+    placed = []
+    for title, names in GROUPS:
+        for name in names:
+            if name not in rows:
+                raise DatasheetError(f"row {name} of the datasheet is not a row of signoff/hoorf.toml")
+        placed += names
+    others = [name for name in rows if name not in placed]
+    return GROUPS + ([("Other rows", others)] if others else [])
+
+
+def model_lines(inputs: Inputs) -> list[Line]:
+    names = [corner["name"] for corner in inputs.corners]
+    typical = names[0]
+    models = inputs.models
+    netlist = models[typical]["netlist"]
+    run = "hoorf, model"
+
+    def across(parameter, condition_text, unit, pick, source):
+        numbers = [pick(models[name]) for name in names]
+        return Line(parameter, f"{condition_text}at each of {words(names)}", figure(min(numbers)),
+                    figure(pick(models[typical])), figure(max(numbers)), unit, "", "", source, run)
+
+    estimate = "estimate from .noise, " if models[typical]["pmu"]["noise_is_estimate"] else ""
+    lines = [
+        across("Sensitivity, model", f"{figure(inputs.target_ua)} uA into a held {figure(inputs.target_v)} V, ",
+               "dBm", lambda model: model["sensitivity"]["model_dbm"], "model"),
+        across("Sensitivity, transistors", "search bracketing the model, ", "dBm",
+               lambda model: model["sensitivity"]["transistor_dbm"], netlist["rectifier"]),
+        across("PMU quiescent current", "", "nA", lambda model: model["pmu"]["iq_na"], netlist["pmu"]),
+        across("Comparator offset", "", "mV", lambda model: model["pmu"]["offset_mv"], netlist["pmu"]),
+        across("Comparator delay", "", "us", lambda model: model["pmu"]["delay_us"], netlist["pmu"]),
+        across("Reference noise", estimate, "uV", lambda model: model["pmu"]["vref_noise_uv"], netlist["pmu"]),
+        across("Comparator noise", estimate, "uV", lambda model: model["pmu"]["comparator_noise_uv"], netlist["pmu"]),
+        across("Threshold mismatch, sigma", "", "mV", lambda model: model["thresholds"]["sigma_mismatch_mv"], "model"),
+        across("Threshold noise, sigma", estimate, "mV", lambda model: model["thresholds"]["sigma_noise_mv"], "model"),
+    ]
+    powers = sorted({point["pdbm"] for point in models[typical]["charge_us"]}, reverse=True)
+    for pdbm in powers:
+        lines.append(across("Charge time, empty node to upper threshold", f"{pdbm:g} dBm available, ", "us",
+                            lambda model, pdbm=pdbm: model_charge(model, pdbm, inputs.model_paths[model["corner"]])["empty_us"],
+                            "model"))
+    lines.append(across("Discharge time, upper to lower threshold", "RF off, load on, ", "us",
+                        lambda model: model_discharge(model, inputs.model_paths[model["corner"]]), "model"))
+    return lines
+
+
+# ----------------------------------------------------------------------------
+# Model against transistors
+# ----------------------------------------------------------------------------
+
+THRESHOLD_ROWS = ("upper_threshold_mismatch", "lower_threshold_mismatch", "hysteresis_mismatch")
+
+
+def agreement(inputs: Inputs) -> list[dict]:
+    limit = inputs.rows["model_agreement"].get("max")
+    table = []
+    for corner in inputs.corners:
+        name = corner["name"]
+        model = inputs.models[name]
+        path = inputs.model_paths[name]
+        cycle = inputs.cycles[name]
+        # cycle_us models the cycle testbench's RF-on time through the threshold
+        # and its discharge from 10 mV above it, so these are compared with
+        # that bench rather than empty_us and us.
+        charge = model_charge(model, inputs.cycle_pdbm, path)["cycle_us"]
+        discharge = model_discharge(model, path)
+        met, count = window_yield(inputs.values, inputs.rows, THRESHOLD_ROWS, name, inputs.values_path)
+        table.append({
+            "corner": name,
+            "temp": corner["temp"],
+            "model_dbm": model["sensitivity"]["model_dbm"],
+            "transistor_dbm": model["sensitivity"]["transistor_dbm"],
+            "error_db": model["sensitivity"]["error_db"],
+            "limit_db": limit,
+            "charge_model_us": charge,
+            "charge_bench_us": cycle["charge_us"],
+            "charge_change_pct": 100 * (charge - cycle["charge_us"]) / cycle["charge_us"],
+            "discharge_model_us": discharge,
+            "discharge_bench_us": cycle["discharge_us"],
+            "discharge_change_pct": 100 * (discharge - cycle["discharge_us"]) / cycle["discharge_us"],
+            "yield_model": model["thresholds"]["yield"],
+            "samples_met": met,
+            "samples": count,
+            "yield_samples": met / count,
+        })
+    return table
+
+
+# ----------------------------------------------------------------------------
+# reStructuredText
+# ----------------------------------------------------------------------------
+
+def cell(text) -> str:
+    text = str(text).replace("\n", " ").strip()
+    for mark in ("\\", "|", "*", "`"):
+        text = text.replace(mark, "\\" + mark)
+    return text or " "
+
+
+def list_table(header: list[str], body: list[list], widths: list[int] | None = None) -> str:
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append("   :widths: " + " ".join(str(width) for width in widths))
+    lines.append("")
+    for row in [header] + body:
+        lines.append(f"   * - {cell(row[0])}")
+        lines += [f"     - {cell(entry)}" for entry in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def heading(text: str, mark: str, over: bool = False) -> str:
+    rule = mark * len(text)
+    return (f"{rule}\n{text}\n{rule}\n" if over else f"{text}\n{rule}\n")
+
+
+LINE_HEADER = ["Parameter", "Condition", "Min", "Typ", "Max", "Unit", "Limit", "Status", "Source", "Run"]
+LINE_WIDTHS = [26, 20, 7, 7, 7, 5, 9, 7, 9, 9]
+
+
+def line_table(lines: list[Line]) -> str:
+    body = [[line.parameter, line.condition, line.low, line.typical, line.high, line.unit,
+             line.limit, line.status, line.source, line.run] for line in lines]
+    return list_table(LINE_HEADER, body, LINE_WIDTHS)
+
+
+PINS = {
+    "antp":   ("RF input", "Antenna, positive side, through an on-chip series capacitor"),
+    "antn":   ("RF input", "Antenna, negative side, through an on-chip series capacitor"),
+    "rfp":    ("RF", "Rectifier input, positive phase, and one end of the off-chip shunt inductor"),
+    "rfn":    ("RF", "Rectifier input, negative phase, and the other end of the shunt inductor"),
+    "vstore": ("Supply", "Storage node, charged by the rectifier and supplying every block"),
+    "vload":  ("Output", "Switched supply of the sensor load"),
+    "vref":   ("Output", "Reference voltage, for test"),
+    "ready":  ("Output", "High once the reference has settled"),
+    "gnd":    ("Ground", "Ground"),
+}
+
+BLOCK_DIAGRAM = r"""
+ antp o--||--+--------------+                    VSTORE
+          Cs |   Lext (off  |  +-----------+        |        +-----------+
+             |   chip, Q=30)+--| rectifier |--out---+--------| limiter   |
+ antn o--||--+--------------+--| 8 stages  |        |        +-----------+
+          Cs    rfp / rfn      +-----------+     storage 1 nF
+                                                     |
+            +-----------+  vref  +------------+  vtap  +------------+
+            | reference |------->| comparator |<-------| divider    |
+            | + start-up|--ready>+-----+------+  ctrl->| (two taps) |
+            +-----------+              | loadoff       +------------+
+                                       v
+                                 +-------------+  vload
+                                 | load_switch |------> 1 Mohm sensor load
+                                 +-------------+
+"""
+
+DESIGN = Template("""\
+HOORF is a 915 MHz RF energy-harvesting front end for a battery-free UHF
+sensor tag in IHP SG13G2. An eight-stage cross-coupled differential-drive
+rectifier is fed from the antenna through an L-match, which is an off-chip
+shunt inductor (68 nH, Q of 30) with on-chip series MIM capacitors. The
+rectifier charges a 1 nF on-chip storage node (VSTORE). A nanowatt power
+management unit (PMU) keeps the 1 Mohm sensor load off until VSTORE reaches
+its upper threshold, then connects it until VSTORE falls to the lower
+threshold. Every block runs from VSTORE alone, and there is no other supply.
+
+In each rectifier stage the gates are driven by the opposite RF phase, so a
+conducting device sees twice the RF amplitude on its gate and a blocking
+device is driven hard off. Every rectifier device is sg13_lv with its body
+tied to its own source, and the NMOS sit in isolated p-wells. At the typical
+corner the rectifier delivers $target_ua uA into a held $target_v V at
+$sensitivity dBm available ($sensitivity_source).
+
+The PMU contains a self-biased sg13_hv reference with its start-up circuit
+and a ready flag, a stacked diode-connected divider whose tap the comparator
+output selects, a nanowatt comparator and an sg13_hv PMOS load switch. The
+thresholds are untrimmed. At the typical corner the load is connected at
+$upper V and released at $lower V. A shunt limiter referred to the same
+reference holds VSTORE below $clamp V.
+""")
+
+OPERATION = Template("""\
+2.1 Power-up
+------------
+
+When the RF arrives with VSTORE empty, the rectifier charges the storage
+node and the reference starts from the node. The ready flag stays low until
+vref has settled, and until then the comparator holds the load off and keeps
+the upper threshold selected. In the power-up testbench the node peaked at
+$powerup_peak V. The start-up figures are given in the electrical
+characteristics.
+
+2.2 Charge
+----------
+
+With the load off, the rectifier current charges the 1 nF node, less the PMU
+quiescent current ($iq nA typical) and the leakage of the node. The model
+puts the charge of an empty node to the upper threshold at $empty_us us at
+$pdbm dBm available (typical corner).
+
+2.3 Load enable and release
+---------------------------
+
+Once VSTORE passes the upper threshold, the comparator turns the load switch
+on and the divider selects the lower tap. In the cycle testbench the RF is
+removed just above the threshold, and the load is enabled $enable_us us later
+(typical corner). The load then discharges the node, and it is released
+$discharge_us us after it was enabled, with VSTORE at $release_v V. The
+comparator then selects the upper tap again, and the next charge starts.
+
+2.4 Limiting
+------------
+
+Above its knee ($knee V typical) the limiter sinks the rectifier current in
+excess of the load, so VSTORE stays below $clamp V with up to $limit_pdbm dBm
+available. Below its knee the limiter draws only a small part of the node
+leakage.
+""")
+
+
+def generated_text(run: str) -> str:
+    return f"Generated by {GENERATOR} from {run}. Do not edit."
+
+
+PLOTS = {
+    "rectifier": "datasheet_rectifier.png",
+    "model": "datasheet_model.png",
+    "cycle": "datasheet_cycle.png",
+    "thresholds": "datasheet_thresholds.png",
+}
+
+
+def figure_block(path: str, caption: str, run: str) -> str:
+    return (f".. figure:: {path}\n   :width: 600px\n\n"
+            f"   {caption} {generated_text(run)}\n")
+
+
+def prose_figures(inputs: Inputs) -> dict:
+    typical = inputs.corners[0]["name"]
+    model = inputs.models[typical]
+    path = inputs.model_paths[typical]
+    cycle = inputs.cycles[typical]
+    peaks = [value.value for value in values_of(inputs.values, "powerup_peak")]
+    if not peaks:
+        raise DatasheetError(f"{inputs.values_path}: no value of powerup_peak")
+    knee = None
+    if values_of(inputs.values, "limiter_knee"):
+        _, knee, _ = summary(values_of(inputs.values, "limiter_knee"), inputs.corners)
+    if knee is None:
+        raise DatasheetError(f"{inputs.values_path}: no value of limiter_knee at {typical}")
+    clamp = inputs.rows["powerup_peak"].get("max")
+    if clamp is None:
+        raise DatasheetError("row powerup_peak of signoff/hoorf.toml has no max")
+    return {
+        "target_ua": figure(inputs.target_ua),
+        "target_v": figure(inputs.target_v),
+        "sensitivity": figure(model["sensitivity"]["transistor_dbm"]),
+        "sensitivity_source": f"{model['netlist']['rectifier']} rectifier",
+        "upper": figure(nominal(inputs.values, "upper_threshold", typical, inputs.values_path)),
+        "lower": figure(nominal(inputs.values, "lower_threshold", typical, inputs.values_path)),
+        "clamp": f"{clamp:g}",
+        "powerup_peak": figure(max(peaks)),
+        "iq": figure(model["pmu"]["iq_na"]),
+        "empty_us": figure(model_charge(model, inputs.cycle_pdbm, path)["empty_us"]),
+        "pdbm": f"{inputs.cycle_pdbm:g}",
+        "limit_pdbm": f"{inputs.powerup_pdbm:g}",
+        "enable_us": figure(cycle["enable_us"]),
+        "discharge_us": figure(cycle["discharge_us"]),
+        "release_v": figure(cycle["release_v"]),
+        "knee": figure(knee),
+    }
+
+
+def document(inputs: Inputs, run: str, layout: str = "rectifier_layout.png") -> str:
+    typical = inputs.corners[0]["name"]
+    names = [corner["name"] for corner in inputs.corners]
+    numbers = prose_figures(inputs)
+    for port in inputs.ports:
+        if port not in PINS:
+            raise DatasheetError(f"harvester port {port} has no description in the pin table")
+
+    parts = [f".. {generated_text(run)}", "", heading("HOORF datasheet", "=", over=True),
+             "915 MHz RF energy harvester with power management, IHP SG13G2", "",
+             f"Every figure in this datasheet comes from {run}.", ""]
+
+    # design
+    parts += [heading("1. Design", "="), DESIGN.substitute(numbers)]
+    parts += ["The blocks are connected as follows.", "", "::", BLOCK_DIAGRAM]
+    parts += ["The top level (harvester) has the pins listed in the following table.", ""]
+    parts.append(list_table(["Pin", "Type", "Function"],
+                            [[port, *PINS[port]] for port in inputs.ports], [10, 12, 60]))
+
+    # operation
+    parts += [heading("2. Operation", "="), OPERATION.substitute(numbers)]
+
+    # electrical characteristics
+    parts += [heading("3. Electrical characteristics", "="),
+              "Min, Typ and Max are the least, typical and greatest figures of the run "
+              f"over the conditions given. Typ is the {typical} corner "
+              f"({inputs.corners[0]['temp']:g} C), or the mean of its mismatch samples. "
+              "Limit is the specification's, and Status says whether the row met it. "
+              "Source says whether a figure comes from the model, the schematic or the "
+              "netlist extracted from the layout, and Run names the configuration and "
+              "testbench that made it.", ""]
+    for number, (title, rows) in enumerate(grouped_rows(inputs.rows), start=1):
+        parts += [heading(f"3.{number} {title}", "-"),
+                  f"The {title.lower()} figures are given in the following table.", "",
+                  line_table([spec_line(inputs, name) for name in rows])]
+    number = len(grouped_rows(inputs.rows)) + 1
+    parts += [heading(f"3.{number} Model", "-"),
+              "The model takes its parameters from block testbenches at the same corner "
+              f"({words(names)}). Its figures are given in the following table.", "",
+              line_table(model_lines(inputs))]
+
+    table = agreement(inputs)
+    parts += [heading(f"3.{number + 1} Model against transistors", "-"),
+              "The model's sensitivity is compared with a transistor search on the same netlist "
+              "in the following table.", ""]
+    parts.append(list_table(
+        ["Corner", "Temp (C)", "Model (dBm)", "Transistors (dBm)", "Error (dB)", "Limit (dB)", "Status"],
+        [[row["corner"], f"{row['temp']:g}", figure(row["model_dbm"]), figure(row["transistor_dbm"]),
+          figure(row["error_db"]), limit_text(inputs.rows["model_agreement"]),
+          inputs.status["model_agreement"]] for row in table]))
+    parts += ["", f"The model's charge time through the upper threshold at {inputs.cycle_pdbm:g} dBm "
+              "and its discharge time through the load are compared with the cycle testbench "
+              "in the following table.", ""]
+    parts.append(list_table(
+        ["Corner", "Time", "Model (us)", "Cycle testbench (us)", "Difference (%)"],
+        [row for entry in table for row in (
+            [entry["corner"], "charge, RF on", figure(entry["charge_model_us"]),
+             figure(entry["charge_bench_us"]), f"{entry['charge_change_pct']:+.1f}"],
+            [entry["corner"], "discharge, RF off", figure(entry["discharge_model_us"]),
+             figure(entry["discharge_bench_us"]), f"{entry['discharge_change_pct']:+.1f}"])]))
+    window = ", ".join(f"{name} {limit_text(inputs.rows[name])} {inputs.rows[name].get('unit', '')}".strip()
+                       for name in THRESHOLD_ROWS)
+    parts += ["", "The model's threshold yield is compared with the fraction of mismatch samples "
+              f"that meet every threshold row ({window}) in the following table.", ""]
+    parts.append(list_table(
+        ["Corner", "Model yield (%)", "Samples in window", "Fraction (%)"],
+        [[row["corner"], f"{100 * row['yield_model']:.1f}", f"{row['samples_met']} of {row['samples']}",
+          f"{100 * row['yield_samples']:.1f}"] for row in table]))
+
+    area = inputs.models[typical]["area_um2"]
+    parts += ["", heading(f"3.{number + 2} Area", "-"),
+              "The model reports the area of each block in the following table.", ""]
+    parts.append(list_table(["Block", "Area (um2)", "Source"],
+                            [[block, f"{area[block]:,.0f}", "model"]
+                             for block in ("rectifier", "storage", "pmu", "limiter", "total")]))
+
+    parts += ["", heading(f"3.{number + 3} Sign-off status", "-"),
+              "Each configuration of the run ended with the verdict given in the following table, "
+              "with the rows that did not meet their limit.", ""]
+    body = []
+    for name, report in inputs.reports.items():
+        unmet = [item for item, status, _ in results.spec_rows(report) if status != "met"]
+        body.append([name, f"SIGNOFF {report['verdict']}", ", ".join(unmet) or "none"])
+    parts.append(list_table(["Configuration", "Verdict", "Rows not met"], body, [14, 16, 60]))
+
+    # curves
+    parts += ["", heading("4. Typical characteristics", "="),
+              heading("4.1 Rectifier output current", "-"),
+              figure_block(PLOTS["rectifier"],
+                           f"Rectifier output current into a held {figure(inputs.target_v)} V against available "
+                           f"power, model and transistors, with the {figure(inputs.target_ua)} uA of the "
+                           "sensitivity marked.", run), "",
+              heading("4.2 Model against transistors", "-"),
+              figure_block(PLOTS["model"], "Model sensitivity against transistor sensitivity at each corner.", run),
+              "", heading("4.3 Charge and discharge cycle", "-"),
+              figure_block(PLOTS["cycle"],
+                           f"VSTORE and the load voltage in the cycle testbench at {typical}, "
+                           f"{inputs.cycle_pdbm:g} dBm available.", run),
+              "", heading("4.4 Thresholds", "-"),
+              figure_block(PLOTS["thresholds"],
+                           "Upper and lower thresholds at each corner, at both ends of the temperature "
+                           "range and over the mismatch samples.", run),
+              "", heading("4.5 Rectifier layout", "-"),
+              f".. figure:: {layout}\n   :width: 600px\n\n"
+              f"   Rectifier core layout ({area['rectifier']:,.0f} um2).\n"]
+    return "\n".join(parts)
+
+
+# ----------------------------------------------------------------------------
+# Plots
+# ----------------------------------------------------------------------------
+
+MARKERS = {"tt": "o", "ss_cold": "v", "ff_hot": "^"}
+
+
+def new_figure():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+    chart, axes = pyplot.subplots(figsize=(6, 3.5), dpi=100)
+    return pyplot, chart, axes
+
+
+def save(pyplot, chart, path: Path, run: str) -> Path:
+    chart.tight_layout()
+    chart.savefig(path, dpi=100, metadata={"Description": generated_text(run), "Software": GENERATOR})
+    pyplot.close(chart)
+    return path
+
+
+def plot_rectifier(inputs: Inputs, path: Path, run: str) -> Path:
+    pyplot, chart, axes = new_figure()
+    for number, corner in enumerate(inputs.corners):
+        name = corner["name"]
+        model = inputs.models[name]
+        colour = f"C{number}"
+        curve = sorted(model["curve"], key=lambda point: point["pdbm"])
+        axes.plot([point["pdbm"] for point in curve], [point["iout_ua"] for point in curve],
+                  color=colour, label=f"{name}, model")
+        points = [point for point in model["rectifier_points"] if abs(point["vout"] - inputs.target_v) < 1e-6]
+        points += model["search"]
+        axes.plot([point["pdbm"] for point in points], [point["iout_ua"] for point in points],
+                  MARKERS.get(name, "s"), color=colour, fillstyle="none", label=f"{name}, transistors")
+        axes.axvline(model["sensitivity"]["transistor_dbm"], color=colour, linestyle=":", linewidth=0.8)
+    axes.axhline(inputs.target_ua, color="k", linestyle="--", linewidth=0.8)
+    axes.annotate(f"{figure(inputs.target_ua)} uA", (axes.get_xlim()[0], inputs.target_ua),
+                  textcoords="offset points", xytext=(4, 4), fontsize=8)
+    axes.set_yscale("log")
+    axes.set_xlabel("Available power (dBm)")
+    axes.set_ylabel(f"Output current at {figure(inputs.target_v)} V (uA)")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    return save(pyplot, chart, path, run)
+
+
+def plot_model(inputs: Inputs, path: Path, run: str) -> Path:
+    pyplot, chart, axes = new_figure()
+    limit = inputs.rows["model_agreement"].get("max")
+    found = []
+    for number, corner in enumerate(inputs.corners):
+        name = corner["name"]
+        sensitivity = inputs.models[name]["sensitivity"]
+        found += [sensitivity["transistor_dbm"], sensitivity["model_dbm"]]
+        axes.plot(sensitivity["transistor_dbm"], sensitivity["model_dbm"], MARKERS.get(name, "s"),
+                  color=f"C{number}", label=f"{name} ({sensitivity['error_db']:+.2f} dB)")
+    low, high = min(found) - 1.5, max(found) + 1.5
+    axes.plot([low, high], [low, high], color="k", linewidth=0.8, label="equal")
+    if limit is not None:
+        axes.fill_between([low, high], [low - limit, high - limit], [low + limit, high + limit],
+                          color="0.85", label=f"within {limit:g} dB")
+    axes.set_xlim(low, high)
+    axes.set_ylim(low, high)
+    axes.set_aspect("equal")
+    axes.set_xlabel("Transistor sensitivity (dBm)")
+    axes.set_ylabel("Model sensitivity (dBm)")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7, loc="upper left")
+    return save(pyplot, chart, path, run)
+
+
+def plot_cycle(inputs: Inputs, path: Path, run: str) -> Path:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+    time, vstore, vload = inputs.wave
+    typical = inputs.corners[0]["name"]
+    chart, (whole, close) = pyplot.subplots(1, 2, figsize=(6, 3.5), dpi=100, sharey=True,
+                                              gridspec_kw={"width_ratios": [1, 1]})
+    milliseconds = [value * 1e3 for value in time]
+    # close-up over the time the load is on
+    peak = max(vload)
+    on = [index for index, value in enumerate(vload) if value > 0.5 * peak] if peak > 0 else []
+    for axes in (whole, close):
+        axes.plot(milliseconds, vstore, label="VSTORE")
+        axes.plot(milliseconds, vload, label="vload")
+        for row, style in (("upper_threshold", "--"), ("lower_threshold", ":")):
+            level = nominal(inputs.values, row, typical, inputs.values_path)
+            axes.axhline(level, color="0.4", linestyle=style, linewidth=0.8)
+        axes.grid(True, linewidth=0.3)
+        axes.set_xlabel("Time (ms)")
+    if on:
+        start, stop = milliseconds[on[0]], milliseconds[on[-1]]
+        span = max(stop - start, milliseconds[1] - milliseconds[0])
+        close.set_xlim(start - 0.3 * span, stop + 0.3 * span)
+        close.set_title("load on", fontsize=8)
+    whole.set_title("whole run", fontsize=8)
+    whole.set_ylabel("Voltage (V)")
+    whole.legend(fontsize=7, loc="lower right")
+    return save(pyplot, chart, path, run)
+
+
+def plot_thresholds(inputs: Inputs, path: Path, run: str) -> Path:
+    pyplot, chart, axes = new_figure()
+    names = [corner["name"] for corner in inputs.corners]
+    for row, crossed, drawn, colour, label in (
+            ("upper_threshold", "upper_threshold_crossed", "upper_threshold_mismatch", "C0", "upper"),
+            ("lower_threshold", "lower_threshold_crossed", "lower_threshold_mismatch", "C1", "lower")):
+        for position, name in enumerate(names):
+            spread = sorted(samples(inputs.values, drawn, name).values())
+            if not spread:
+                raise DatasheetError(f"{inputs.values_path}: no samples of {drawn} at {name}")
+            offsets = [position - 0.15 + 0.3 * index / max(len(spread) - 1, 1) for index in range(len(spread))]
+            axes.plot(offsets, spread, ".", color=colour, alpha=0.4, markersize=3,
+                      label=f"{label}, mismatch" if position == 0 else None)
+            axes.plot(position, nominal(inputs.values, row, name, inputs.values_path), "s", color=colour,
+                      label=f"{label}, corner" if position == 0 else None)
+            ends = [value for value in values_of(inputs.values, crossed) if value.corner == name]
+            if not ends:
+                raise DatasheetError(f"{inputs.values_path}: no value of {crossed} at {name}")
+            for value in ends:
+                temp = dict(value.at).get("temp", "")
+                axes.plot(position + 0.3, value.value, "<", color=colour, fillstyle="none")
+                axes.annotate(f"{temp} C", (position + 0.3, value.value), textcoords="offset points",
+                              xytext=(4, -3), fontsize=6)
+    for row in ("upper_threshold", "lower_threshold"):
+        for key in ("min", "max"):
+            if key in inputs.rows[row]:
+                axes.axhline(inputs.rows[row][key], color="0.5", linestyle="--", linewidth=0.7)
+    axes.set_xticks(range(len(names)))
+    axes.set_xticklabels([f"{corner['name']}\n{corner['temp']:g} C" for corner in inputs.corners], fontsize=8)
+    axes.set_xlim(-0.5, len(names) - 0.2)
+    axes.set_ylabel("Threshold at VSTORE (V)")
+    axes.grid(True, axis="y", linewidth=0.3)
+    axes.legend(fontsize=7, ncol=4, loc="upper center", bbox_to_anchor=(0.5, -0.2))
+    return save(pyplot, chart, path, run)
+
+
+def plot_all(inputs: Inputs, out: Path, run: str) -> list[Path]:
+    makers = {"rectifier": plot_rectifier, "model": plot_model, "cycle": plot_cycle,
+              "thresholds": plot_thresholds}
+    return [makers[key](inputs, out / name, run) for key, name in PLOTS.items()]
+
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m hoorf.datasheet")
+    parser.add_argument("folder", type=Path, help="the sign-off output folder (build/signoff)")
+    parser.add_argument("--run", required=True, help="the run that made the folder, in words")
+    parser.add_argument("--out", type=Path, default=Path("doc"), help="folder for datasheet.rst and its plots")
+    parser.add_argument("--layout", type=Path, default=ROOT / "doc" / "rectifier_layout.png",
+                        help="the rectifier layout picture that the datasheet shows")
+    args = parser.parse_args(argv)
+    try:
+        inputs = collect(args.folder, ROOT, args.layout)
+        layout = os.path.relpath(inputs.layout.resolve(), args.out.resolve())
+        text = document(inputs, args.run, layout)
+        args.out.mkdir(parents=True, exist_ok=True)
+        plot_all(inputs, args.out, args.run)
+        (args.out / "datasheet.rst").write_text(text)
+    except DatasheetError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

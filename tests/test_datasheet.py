@@ -1,0 +1,296 @@
+# ============================================================================
+# test_datasheet.py   Datasheet from one sign-off run
+# ============================================================================
+
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from hoorf import datasheet
+
+CASE = Path(__file__).parent / "cases" / "datasheet" / "signoff"
+ROOT = Path(__file__).resolve().parents[1]
+HEADER = "row,where,value,unit,netlist\n"
+
+
+@pytest.fixture(scope="module")
+def inputs():
+    return datasheet.collect(CASE)
+
+
+@pytest.fixture
+def broken(tmp_path):
+    copy = tmp_path / "signoff"
+    shutil.copytree(CASE, copy)
+    return copy
+
+
+def write_values(path: Path, lines: list[str]) -> Path:
+    path.write_text(HEADER + "".join(line + "\n" for line in lines))
+    return path
+
+
+def edit_model(folder: Path, corner: str, change) -> Path:
+    path = folder / "hoorf" / "spec" / "model" / corner / "model.json"
+    model = json.loads(path.read_text())
+    change(model)
+    path.write_text(json.dumps(model))
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Computed figures
+# ----------------------------------------------------------------------------
+
+def test_window_yield_per_corner(inputs):
+    table = {row["corner"]: (row["samples_met"], row["samples"]) for row in datasheet.agreement(inputs)}
+    assert table == {"tt": (2, 3), "ss_cold": (2, 3), "ff_hot": (3, 3)}
+
+
+WINDOW_LINES = [
+    "upper_threshold_mismatch,tt sample 1,1.25,V,schematic",
+    "upper_threshold_mismatch,tt sample 2,1.40,V,schematic",
+    "lower_threshold_mismatch,tt sample 1,1.08,V,schematic",
+    "lower_threshold_mismatch,tt sample 2,1.10,V,schematic",
+    "hysteresis_mismatch,tt sample 1,170,mV,schematic",
+    "hysteresis_mismatch,tt sample 2,300,mV,schematic",
+]
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["forward", "reversed"])
+def test_window_yield_counts_a_sample_out_in_either_order(tmp_path, inputs, order):
+    path = write_values(tmp_path / "values.csv", WINDOW_LINES[::order])
+    values = datasheet.read_values(path)
+    assert datasheet.window_yield(values, inputs.rows, datasheet.THRESHOLD_ROWS, "tt", path) == (1, 2)
+
+
+def test_window_yield_needs_every_row_of_a_sample(tmp_path, inputs):
+    path = write_values(tmp_path / "values.csv", WINDOW_LINES[:-1])
+    values = datasheet.read_values(path)
+    with pytest.raises(datasheet.DatasheetError, match="hysteresis_mismatch has no value for tt sample 2"):
+        datasheet.window_yield(values, inputs.rows, datasheet.THRESHOLD_ROWS, "tt", path)
+
+
+SUMMARY_LINES = [
+    "upper_threshold,ss_cold,1.21,V,schematic",
+    "upper_threshold,tt,1.28,V,schematic",
+    "upper_threshold,ff_hot,1.33,V,schematic",
+]
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["forward", "reversed"])
+def test_summary_takes_extremes_and_typical_corner(tmp_path, inputs, order):
+    values = datasheet.read_values(write_values(tmp_path / "values.csv", SUMMARY_LINES[::order]))
+    assert datasheet.summary(values, inputs.corners) == (1.21, 1.28, 1.33)
+
+
+def test_mismatch_row_is_typical_at_its_mean(inputs):
+    line = datasheet.spec_line(inputs, "upper_threshold_mismatch")
+    assert (line.low, line.typical, line.high) == ("1.24", "1.31", "1.38")
+    assert line.condition == "3 mismatch samples at each of tt, ss_cold and ff_hot"
+    assert (line.limit, line.status, line.source) == ("1.13 to 1.37", "not met", "schematic")
+
+
+def test_crossed_row_names_its_temperatures(inputs):
+    line = datasheet.spec_line(inputs, "lower_threshold_crossed")
+    assert line.condition == "0 C and 70 C at each of tt, ss_cold and ff_hot"
+    assert (line.low, line.typical, line.high) == ("1.021", "", "1.137")
+
+
+def test_model_row_is_labelled_model(inputs):
+    assert datasheet.spec_line(inputs, "model_agreement").source == "model"
+    assert datasheet.spec_line(inputs, "rectifier_current").source == "extracted"
+
+
+def test_model_against_cycle_bench(inputs):
+    tt = datasheet.agreement(inputs)[0]
+    assert tt["corner"] == "tt"
+    assert (tt["charge_model_us"], tt["charge_bench_us"]) == (0.9, 0.883)
+    assert tt["charge_change_pct"] == pytest.approx(100 * (0.9 - 0.883) / 0.883)
+    assert tt["discharge_model_us"] == 185.4
+    assert tt["discharge_change_pct"] == pytest.approx(100 * (185.4 - 173.852) / 173.852)
+    assert (tt["model_dbm"], tt["transistor_dbm"], tt["error_db"]) == (-19.3, -19.24, 0.06)
+
+
+def test_run_folder_settings(inputs):
+    assert inputs.cycle_pdbm == -8
+    assert inputs.powerup_pdbm == -8
+    assert inputs.target_ua == pytest.approx(1.2)
+    assert inputs.target_v == 1.2
+    assert inputs.cycles["tt"]["release_v"] == 1.07074
+
+
+def test_wave_columns(inputs):
+    time, vstore, vload = inputs.wave
+    assert len(time) == len(vstore) == len(vload) == 39
+    assert max(vload) == pytest.approx(1.283)
+
+
+def test_top_level_ports():
+    ports = datasheet.read_ports(ROOT / "circuits" / "harvester.spice", "harvester")
+    assert ports == ["antp", "antn", "rfp", "rfn", "vstore", "vload", "vref", "ready", "gnd"]
+
+
+# ----------------------------------------------------------------------------
+# Document
+# ----------------------------------------------------------------------------
+
+def test_document_names_generator_and_run(inputs):
+    text = datasheet.document(inputs, "run X")
+    assert text.splitlines()[0] == ".. Generated by hoorf/datasheet.py (make datasheet) from run X. Do not edit."
+    assert text.count("Generated by hoorf/datasheet.py (make datasheet) from run X.") == 5
+    for title in ("1. Design", "2. Operation", "2.4 Limiting", "3. Electrical characteristics",
+                  "4. Typical characteristics", "4.5 Rectifier layout"):
+        assert f"\n{title}\n" in text
+
+
+def test_document_figures_come_from_inputs(inputs):
+    text = datasheet.document(inputs, "run X")
+    assert "load is connected at\n1.275 V and released at 1.09 V" in text
+    assert "enabled 11.08 us later" in text
+    assert "with VSTORE at 1.071 V" in text
+    assert "below 1.6 V with up to -8 dBm" in text
+
+
+def test_table_cells_escape_rst_marks():
+    assert datasheet.cell("Largest |Vgs| * 2") == r"Largest \|Vgs\| \* 2"
+    assert datasheet.cell("") == " "
+
+
+def test_row_without_figure_is_written_down(inputs):
+    line = datasheet.spec_line(inputs, "slow_charge_partial")
+    assert (line.typical, line.status) == ("no figure", "not met")
+
+
+def test_met_row_without_figure_fails(inputs):
+    values = [value for value in inputs.values if value.row != "hysteresis"]
+    bare = datasheet.Inputs(**{**inputs.__dict__, "values": values})
+    with pytest.raises(datasheet.DatasheetError, match="no value of hysteresis, which the report marks met"):
+        datasheet.spec_line(bare, "hysteresis")
+
+
+# ----------------------------------------------------------------------------
+# Missing and garbled inputs
+# ----------------------------------------------------------------------------
+
+def test_missing_report_fails(broken):
+    (broken / "skewed" / "report.json").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="skewed/report.json: no such report"):
+        datasheet.collect(broken)
+
+
+def test_missing_model_folder_fails(broken):
+    shutil.rmtree(broken / "hoorf" / "spec" / "model" / "ss_cold")
+    with pytest.raises(datasheet.DatasheetError, match="no run folder of bench model at ss_cold"):
+        datasheet.collect(broken)
+
+
+def test_missing_model_key_fails(broken):
+    edit_model(broken, "ff_hot", lambda model: model["sensitivity"].pop("error_db"))
+    with pytest.raises(datasheet.DatasheetError, match=r"ff_hot/model.json: no key 'sensitivity.error_db'"):
+        datasheet.collect(broken)
+
+
+def test_garbled_model_value_fails(broken):
+    edit_model(broken, "tt", lambda model: model["curve"][2].update(iout_ua="1.3 uA"))
+    with pytest.raises(datasheet.DatasheetError, match=r"'curve\[2\].iout_ua' is not a finite number"):
+        datasheet.collect(broken)
+
+
+def test_model_of_wrong_corner_fails(broken):
+    edit_model(broken, "ss_cold", lambda model: model.update(corner="tt"))
+    with pytest.raises(datasheet.DatasheetError, match="'corner' is tt, not ss_cold"):
+        datasheet.collect(broken)
+
+
+def test_model_without_cycle_power_fails(broken):
+    edit_model(broken, "tt", lambda model: model.update(charge_us=[model["charge_us"][1]]))
+    with pytest.raises(datasheet.DatasheetError, match="no entry at -8 dBm"):
+        datasheet.agreement(datasheet.collect(broken))
+
+
+def test_truncated_model_fails(broken):
+    path = broken / "hoorf" / "spec" / "model" / "tt" / "model.json"
+    path.write_text(path.read_text()[:200])
+    with pytest.raises(datasheet.DatasheetError, match="not JSON"):
+        datasheet.collect(broken)
+
+
+def test_garbled_value_fails(tmp_path):
+    path = write_values(tmp_path / "values.csv", ["upper_threshold,tt,1.2x,V,schematic"])
+    with pytest.raises(datasheet.DatasheetError, match="line 2: value '1.2x' of upper_threshold is not a number"):
+        datasheet.read_values(path)
+
+
+def test_unknown_netlist_fails(tmp_path):
+    path = write_values(tmp_path / "values.csv", ["upper_threshold,tt,1.2,V,drawn"])
+    with pytest.raises(datasheet.DatasheetError, match="netlist 'drawn' is not one of"):
+        datasheet.read_values(path)
+
+
+def test_configured_netlist_is_extracted(tmp_path):
+    path = write_values(tmp_path / "values.csv", ["rectifier_current,tt,9.4,uA,configured",
+                                                  "rectifier_current,ss_cold,8.1,uA,layout"])
+    assert [value.netlist for value in datasheet.read_values(path)] == ["extracted", "extracted"]
+
+
+def test_wrong_header_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,value\nupper_threshold,1.2\n")
+    with pytest.raises(datasheet.DatasheetError, match="header"):
+        datasheet.read_values(path)
+
+
+def test_cycle_log_without_figure_fails(broken):
+    log = broken / "hoorf" / "spec" / "cycle" / "ff_hot" / "run.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith("discharge_us")))
+    with pytest.raises(datasheet.DatasheetError, match="ff_hot/run.log: no line 'discharge_us = number'"):
+        datasheet.collect(broken)
+
+
+def test_garbled_wave_fails(broken):
+    wave = broken / "hoorf" / "spec" / "cycle" / "tt" / "cycle_wave.txt"
+    wave.write_text(wave.read_text() + " 4e-3 1.07 4e-3\n")
+    with pytest.raises(datasheet.DatasheetError, match="3 columns, not 4"):
+        datasheet.collect(broken)
+
+
+def test_missing_wave_fails(broken):
+    (broken / "hoorf" / "spec" / "cycle" / "tt" / "cycle_wave.txt").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="cycle_wave.txt: no such waveform"):
+        datasheet.collect(broken)
+
+
+def test_deck_without_power_fails(broken):
+    (broken / "hoorf" / "spec" / "powerup" / "tt" / "run.sp").write_text("HOORF power-up\n.end\n")
+    with pytest.raises(datasheet.DatasheetError, match="no antenna pdbm in the deck"):
+        datasheet.collect(broken)
+
+
+def test_missing_layout_picture_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no layout picture"):
+        datasheet.collect(CASE, layout=tmp_path / "rectifier_layout.png")
+
+
+def test_main_exits_nonzero_naming_the_path(broken, tmp_path, capsys):
+    (broken / "hoorf" / "spec" / "values.csv").unlink()
+    assert datasheet.main([str(broken), "--run", "none", "--out", str(tmp_path / "doc")]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("datasheet: ") and "values.csv: no such file" in error
+    assert not (tmp_path / "doc" / "datasheet.rst").exists()
+
+
+# ----------------------------------------------------------------------------
+# Plots
+# ----------------------------------------------------------------------------
+
+def test_plots_are_small_and_say_where_they_come_from(inputs, tmp_path):
+    paths = datasheet.plot_all(inputs, tmp_path, "run Z")
+    assert [path.name for path in paths] == list(datasheet.PLOTS.values())
+    for path in paths:
+        data = path.read_bytes()
+        assert data.startswith(b"\x89PNG")
+        assert len(data) < 80_000
+        assert b"Generated by hoorf/datasheet.py (make datasheet) from run Z. Do not edit." in data

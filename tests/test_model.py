@@ -1,0 +1,787 @@
+# ============================================================================
+# test_model.py   Known answers of the harvester model and its bench
+# ============================================================================
+
+import importlib.util
+import math
+import random
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hoorf import model
+from hoorf.model import ModelError
+
+ROOT   = Path(__file__).resolve().parents[1]
+CASES  = Path(__file__).resolve().parent / "cases/model"
+OMEGA  = 2 * math.pi * model.F_RF
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+bench = load_bench()
+BenchError = bench.BenchError
+
+
+def conjugate_match(rp, cp, r_source=50.0):
+    """Lossless L-section that presents r_source to the source.
+
+    The inductor takes out the rectifier's susceptance and leaves the net
+    inductive susceptance G * Qm, which turns Rp into r_source in series with
+    +j r_source * Qm. The two series capacitors cancel that reactance.
+    """
+    conductance = 1 / rp
+    q_match = math.sqrt(rp / r_source - 1)
+    l_shunt = 1 / (OMEGA * (OMEGA * cp + conductance * q_match))
+    c_series = 2 / (OMEGA * r_source * q_match)
+    return c_series, l_shunt
+
+
+def point(pdbm, vout, iout, vrec=0.45, rp=20e3, cp=0.185e-12):
+    return model.RectifierPoint(pdbm, vout, iout, vrec, rp, cp)
+
+
+# ----------------------------------------------------------------------------
+# Source
+# ----------------------------------------------------------------------------
+
+def test_dbm_conversions():
+    assert model.dbm_to_watt(0) == pytest.approx(1e-3, rel=1e-12)
+    assert model.dbm_to_watt(30) == pytest.approx(1.0, rel=1e-12)
+    assert model.dbm_to_watt(-12) == pytest.approx(63.0957e-6, rel=1e-5)
+    assert model.watt_to_dbm(1e-6) == pytest.approx(-30.0, abs=1e-12)
+    assert model.watt_to_dbm(2e-3) == pytest.approx(3.0103, abs=1e-4)
+    for pdbm in (-40.0, -19.3, 0.0, 7.5):
+        assert model.watt_to_dbm(model.dbm_to_watt(pdbm)) == pytest.approx(pdbm, abs=1e-12)
+    with pytest.raises(ModelError):
+        model.watt_to_dbm(0.0)
+
+
+def test_source_amplitude():
+    # V_ant = sqrt(8 R_ant P_av), reference thesis section 3.2.1, eq. 3-1
+    v_ant = model.source_amplitude(model.dbm_to_watt(-12), 50)
+    assert v_ant == pytest.approx(0.159, abs=5e-4)
+    assert v_ant == pytest.approx(math.sqrt(8 * 50 * 63.0957e-6), rel=1e-5)
+    assert model.source_amplitude(1e-3, 50) == pytest.approx(math.sqrt(0.4), rel=1e-12)
+    assert model.source_amplitude(1e-3, 200) == pytest.approx(math.sqrt(1.6), rel=1e-12)
+    with pytest.raises(ModelError):
+        model.source_amplitude(-1e-6)
+    with pytest.raises(ModelError):
+        model.source_amplitude(1e-6, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# L-section
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("rp", [20.0, 150.0, 2000.0])
+def test_resistive_divider_limit(rp):
+    # 1 F series capacitors and a 1 kH inductor leave a plain divider
+    match = model.LSection(c_series=1.0, l_shunt=1e3, r_shunt=0.0)
+    power = model.dbm_to_watt(-20)
+    v_ant = model.source_amplitude(power)
+    expected = v_ant * rp / (50 + rp)
+
+    voltage = model.rectifier_voltage(power, rp, 0.0, match)
+    assert abs(voltage - expected) < 1e-6 * expected
+    assert model.match_efficiency(rp, 0.0, match) == pytest.approx(4 * 50 * rp / (50 + rp) ** 2, rel=1e-6)
+    assert model.required_power(expected, rp, 0.0, match) == pytest.approx(power, rel=1e-6)
+    assert model.required_power(2 * expected, rp, 0.0, match) == pytest.approx(4 * power, rel=1e-6)
+
+
+@pytest.mark.parametrize("rp, cp", [(1e3, 0.2e-12), (5e3, 0.1e-12), (16e3, 0.185e-12), (26e3, 0.19e-12)])
+def test_conjugate_match_delivers_available_power(rp, cp):
+    c_series, l_shunt = conjugate_match(rp, cp)
+    match = model.LSection(c_series=c_series, l_shunt=l_shunt, r_shunt=0.0)
+    power = model.dbm_to_watt(-18)
+    amplitude = math.sqrt(2 * rp * power)
+
+    assert abs(model.rectifier_voltage(power, rp, cp, match)) == pytest.approx(amplitude, rel=1e-9)
+    assert model.match_efficiency(rp, cp, match) == pytest.approx(1.0, rel=1e-9)
+    assert model.required_power(amplitude, rp, cp, match) == pytest.approx(power, rel=1e-9)
+
+
+@pytest.mark.parametrize("rp, cp", [(1e3, 0.2e-12), (2e3, 0.05e-12), (5e3, 0.1e-12)])
+def test_inductor_loss_first_order(rp, cp):
+    # The inductor's parallel loss conductance is (B + G Qm) / Q against the
+    # rectifier's G, so about 1 / (1 + (Qrec + Qm) / Q) of the power remains.
+    c_series, l_shunt = conjugate_match(rp, cp)
+    match = model.LSection.from_q(c_series, l_shunt, 30)
+    assert match.r_shunt == pytest.approx(OMEGA * l_shunt / 30, rel=1e-12)
+
+    q_rectifier = OMEGA * rp * cp
+    q_match = math.sqrt(rp / 50 - 1)
+    estimate = 1 / (1 + (q_rectifier + q_match) / 30)
+    efficiency = model.match_efficiency(rp, cp, match)
+    assert efficiency < 1
+    assert abs(10 * math.log10(efficiency / estimate)) < 0.3
+
+
+def test_l_section_has_series_capacitance():
+    with pytest.raises(ModelError):
+        model.LSection(c_series=0.0, l_shunt=68e-9, r_shunt=13.0).series_impedance()
+    with pytest.raises(ModelError):
+        model.rectifier_admittance(0.0, 0.1e-12)
+
+
+def test_l_section_against_ngspice(tmp_path):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH, the L-section can't be checked against it"
+
+    match = model.LSection.from_q(c_series=0.52e-12, l_shunt=68e-9, q=30, c_bypass=0.03e-12)
+    rp, cp, power = 20e3, 0.185e-12, model.dbm_to_watt(-20)
+    v_ant = model.source_amplitude(power)
+    deck = tmp_path / "lsection.sp"
+    deck.write_text(
+        "L-section against the model\n"
+        f"Vsrc  srcp  0     dc 0 ac {v_ant:.12e}\n"
+        "Rsrc  srcp  antp  50\n"
+        f"Csp   antp  rfp   {match.c_series:.12e}\n"
+        f"Cbp   antp  rfp   {match.c_bypass:.12e}\n"
+        f"Csn   0     rfn   {match.c_series:.12e}\n"
+        f"Cbn   0     rfn   {match.c_bypass:.12e}\n"
+        f"Lsh   rfp   lmid  {match.l_shunt:.12e}\n"
+        f"Rsh   lmid  rfn   {match.r_shunt:.12e}\n"
+        f"Rrec  rfp   rfn   {rp:.12e}\n"
+        f"Crec  rfp   rfn   {cp:.12e}\n"
+        "Rdc   rfn   0     1e15\n"
+        ".control\n"
+        f"ac lin 1 {model.F_RF:.6e} {model.F_RF:.6e}\n"
+        "let vre = real(v(rfp) - v(rfn))\n"
+        "let vim = imag(v(rfp) - v(rfn))\n"
+        'echo "vrec_re = $&vre"\n'
+        'echo "vrec_im = $&vim"\n'
+        ".endc\n"
+        ".end\n")
+    done = subprocess.run([ngspice, "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    simulated = complex(bench.figure(done.stdout, "vrec_re", "lsection"), bench.figure(done.stdout, "vrec_im", "lsection"))
+
+    predicted = model.rectifier_voltage(power, rp, cp, match)
+    assert abs(predicted) == pytest.approx(abs(simulated), rel=1e-4)
+    assert abs(predicted - simulated) < 1e-4 * abs(simulated)
+
+
+# ----------------------------------------------------------------------------
+# Chain of stages
+# ----------------------------------------------------------------------------
+
+# Single-stage differential-drive input impedance, reference thesis section
+# 3.2.3, Table 3-1 (65 nm, 130 nm and 45 nm CMOS)
+THESIS_STAGES = [60 - 29800j, 25.7 - 28410j, 428 - 59875j]
+
+
+@pytest.mark.parametrize("stage", THESIS_STAGES)
+def test_chain_impedance_is_stages_in_parallel(stage):
+    parallel = 1 / sum(1 / stage for _ in range(8))
+    chain = model.chain_impedance(stage)
+    assert abs(chain - parallel) < 1e-9 * abs(parallel)
+    assert abs(chain - stage / 8) < 1e-12 * abs(stage)
+    assert chain.imag < 0
+    assert abs(model.chain_impedance(stage, 1) - stage) == 0
+
+
+def test_chain_impedance_figures():
+    assert model.chain_impedance(60 - 29800j) == pytest.approx(7.5 - 3725j, rel=1e-12)
+    assert model.chain_impedance(25.7 - 28410j) == pytest.approx(3.2125 - 3551.25j, rel=1e-12)
+    assert model.chain_impedance(428 - 59875j) == pytest.approx(53.5 - 7484.375j, rel=1e-12)
+    with pytest.raises(ModelError):
+        model.chain_impedance(60 - 29800j, 0)
+
+
+def test_chain_thevenin_by_hand():
+    # 8 stages of 0.25 V behind 50 kohm: 2 V behind 400 kohm
+    assert model.chain_output(0.25, 50e3) == pytest.approx((2.0, 400e3), rel=1e-12)
+    assert model.chain_current(0.25, 50e3, 1.2) == pytest.approx(2e-6, rel=1e-12)
+    assert model.chain_current(0.25, 50e3, 2.4) == pytest.approx(-1e-6, rel=1e-12)
+    assert model.chain_current(0.25, 50e3, 1.2, stages=4) == pytest.approx(-1e-6, rel=1e-12)
+    with pytest.raises(ModelError):
+        model.chain_output(0.25, 50e3, 0)
+
+
+# ----------------------------------------------------------------------------
+# Stage relation
+# ----------------------------------------------------------------------------
+# A known chain whose current at 1.2 V, output resistance and Rp are
+# exponential in the RF amplitude and whose Cp is linear, so every
+# interpolation in the model reproduces it exactly.
+
+V_REF, V_LOW = 1.2, 1.0
+MATCH        = model.LSection.from_q(c_series=0.52e-12, l_shunt=68e-9, q=30)
+AMPLITUDES   = (0.36, 0.46, 0.52, 0.60)
+
+
+def true_i_ref(vrec):
+    return 2e-6 * math.exp(20 * (vrec - 0.46))
+
+
+def true_r_out(vrec):
+    return 60e3 * math.exp(-2 * (vrec - 0.46))
+
+
+def true_rp(vrec):
+    return 16e3 * math.exp(-15 * (vrec - 0.46))
+
+
+def true_cp(vrec):
+    return 0.184e-12 + 0.05e-12 * (vrec - 0.46)
+
+
+def true_current(vrec, v_out):
+    return true_i_ref(vrec) + (V_REF - v_out) / (8 * true_r_out(vrec))
+
+
+def true_pdbm(vrec):
+    return model.watt_to_dbm(model.required_power(vrec, true_rp(vrec), true_cp(vrec), MATCH))
+
+
+def known_points():
+    points = []
+    for vrec in AMPLITUDES:
+        for v_out in (V_REF, V_LOW):
+            points.append(model.RectifierPoint(true_pdbm(vrec), v_out, true_current(vrec, v_out),
+                                               vrec, true_rp(vrec), true_cp(vrec)))
+    return points
+
+
+def bisect(function, low, high):
+    for _ in range(100):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if function(middle) < 0 else (low, middle)
+    return 0.5 * (low + high)
+
+
+# One tt run of the model bench, whose ln I bends over at the top amplitude
+def tt_points():
+    points = []
+    for line in (CASES / "points_tt.txt").read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            points.append(model.RectifierPoint(*map(float, line.split())))
+    return points
+
+
+# L-section elements of the same run
+TT_MATCH = model.LSection(c_series=5.16335e-13, l_shunt=68.0e-9, r_shunt=13.0314)
+
+
+def test_stage_from_known_chain():
+    points = known_points()
+    for high, low in zip(points[0::2], points[1::2]):
+        stage = model.stage_from_points(high, low)
+        vrec = high.vrec
+        assert stage.vrec == vrec
+        assert stage.v_ref == V_REF
+        assert stage.i_ref == pytest.approx(true_i_ref(vrec), rel=1e-12)
+        assert stage.r_out == pytest.approx(true_r_out(vrec), rel=1e-9)
+        assert (stage.rp, stage.cp) == (true_rp(vrec), true_cp(vrec))
+        v_open = V_REF / 8 + true_i_ref(vrec) * true_r_out(vrec)
+        assert stage.v_open() == pytest.approx(v_open, rel=1e-9)
+        assert model.chain_current(stage.v_open(), stage.r_out, 0.6) == pytest.approx(true_current(vrec, 0.6), rel=1e-9)
+
+
+def test_stage_from_points_either_order():
+    high = point(-18.0, 1.2, 2.0e-6, vrec=0.462, rp=16.3e3, cp=0.1845e-12)
+    low = point(-18.0, 1.0, 2.4e-6, vrec=0.459, rp=15.9e3, cp=0.1846e-12)
+    forward = model.stage_from_points(high, low)
+    assert model.stage_from_points(low, high) == forward
+    assert (forward.vrec, forward.rp, forward.cp) == (0.462, 16.3e3, 0.1845e-12)
+    assert (forward.v_ref, forward.i_ref) == (1.2, 2.0e-6)
+    assert forward.r_out == pytest.approx(0.2 / 0.4e-6 / 8, rel=1e-9)
+    assert model.stage_from_points(high, low, stages=4).r_out == pytest.approx(2 * forward.r_out, rel=1e-12)
+
+
+def test_stage_from_points_errors():
+    with pytest.raises(ModelError):
+        model.stage_from_points(point(-18.0, 1.2, 2.0e-6), point(-14.0, 1.0, 2.4e-6))
+    with pytest.raises(ModelError):
+        model.stage_from_points(point(-18.0, 1.2, 2.0e-6), point(-18.0, 1.2, 2.4e-6))
+    with pytest.raises(ModelError):
+        model.stage_from_points(point(-18.0, 1.2, 2.4e-6), point(-18.0, 1.0, 2.0e-6))
+    with pytest.raises(ModelError):
+        model.stage_from_points(point(-18.0, 1.0, 2.0e-6), point(-18.0, 1.2, 2.4e-6))
+    with pytest.raises(ModelError):
+        model.stage_from_points(point(-30.0, 1.2, -1e-9), point(-30.0, 1.0, 1e-8))
+
+
+def test_stages_from_points_in_any_order():
+    points = known_points()
+    expected = model.stages_from_points(points)
+    assert [stage.vrec for stage in expected] == list(AMPLITUDES)
+    shuffler = random.Random(7)
+    for _ in range(6):
+        shuffled = points[:]
+        shuffler.shuffle(shuffled)
+        assert model.stages_from_points(shuffled) == expected
+    assert model.stages_from_points(points[::-1]) == expected
+
+
+def test_stages_from_points_errors():
+    points = known_points()
+    with pytest.raises(ModelError):
+        model.stages_from_points(points[:2])
+    with pytest.raises(ModelError):
+        model.stages_from_points(points + [points[0]])
+    with pytest.raises(ModelError):
+        model.stages_from_points(points[:-1])
+    shifted = points[:-2] + [model.RectifierPoint(p.pdbm, p.vout + 0.1, p.iout, p.vrec, p.rp, p.cp) for p in points[-2:]]
+    with pytest.raises(ModelError):
+        model.stages_from_points(shifted)
+    tied = points[:2] + [model.RectifierPoint(p.pdbm, p.vout, p.iout, points[0].vrec, p.rp, p.cp) for p in points[2:4]]
+    with pytest.raises(ModelError):
+        model.stages_from_points(tied)
+
+
+def test_stages_from_points_amplitude_falling_with_power():
+    points = known_points()
+    swapped = [model.RectifierPoint(p.pdbm, p.vout, p.iout, AMPLITUDES[1] if p.vrec == AMPLITUDES[0] else
+                                    AMPLITUDES[0] if p.vrec == AMPLITUDES[1] else p.vrec, p.rp, p.cp)
+               for p in points]
+    with pytest.raises(ModelError):
+        model.stages_from_points(swapped)
+
+
+# ----------------------------------------------------------------------------
+# Interpolation
+# ----------------------------------------------------------------------------
+
+def test_interpolate_two_points_either_side():
+    xs, ys = (1.0, 3.0), (2.0, 6.0)
+    for x, y in ((0.0, 0.0), (1.0, 2.0), (2.0, 4.0), (3.0, 6.0), (5.0, 10.0)):
+        assert model._interpolate(x, xs, ys) == pytest.approx(y, abs=1e-12)
+
+
+def test_interpolate_reproduces_a_parabola():
+    xs = (0.0, 1.0, 2.5, 4.0, 4.5)
+    ys = [3 - 2 * x + 0.5 * x * x for x in xs]
+    for x in (0.0, 0.5, 1.0, 1.7, 2.5, 3.2, 4.0, 4.2, 4.5):
+        assert model._interpolate(x, xs, ys) == pytest.approx(3 - 2 * x + 0.5 * x * x, abs=1e-12)
+
+
+def test_interpolate_straight_beyond_ends():
+    # end segments of y = 3 - 2x + x^2/2: slope -1.5 below 1, slope 2.25 above 4
+    xs = (0.0, 1.0, 2.5, 4.0, 4.5)
+    ys = [3 - 2 * x + 0.5 * x * x for x in xs]
+    assert model._interpolate(-1.0, xs, ys) == pytest.approx(3 + 1.5, abs=1e-12)
+    assert model._interpolate(6.0, xs, ys) == pytest.approx(ys[-1] + 2.25 * 1.5, abs=1e-12)
+
+
+def test_interpolate_through_points_and_continuous():
+    xs = (0.1, 0.3, 0.5, 0.7, 0.9)
+    ys = (4.2, 4.1, 5.4, 8.9, 9.6)
+    for x, y in zip(xs, ys):
+        assert model._interpolate(x, xs, ys) == pytest.approx(y, abs=1e-12)
+        below = model._interpolate(x - 1e-9, xs, ys)
+        above = model._interpolate(x + 1e-9, xs, ys)
+        assert abs(below - y) < 1e-6 and abs(above - y) < 1e-6
+    middle = model._interpolate(0.4, xs, ys)
+    assert 4.1 < middle < 5.4
+
+
+def test_interpolate_blend():
+    # a quarter into (0.3, 0.5): 3/4 of the parabola centred on 0.3 and 1/4
+    # of the one centred on 0.5
+    xs = (0.1, 0.3, 0.5, 0.7, 0.9)
+    ys = (4.2, 4.1, 5.4, 8.9, 9.6)
+    left = np.polyval(np.polyfit(xs[0:3], ys[0:3], 2), 0.35)
+    right = np.polyval(np.polyfit(xs[1:4], ys[1:4], 2), 0.35)
+    assert model._interpolate(0.35, xs, ys) == pytest.approx(0.75 * left + 0.25 * right, abs=1e-9)
+    first = np.polyval(np.polyfit(xs[0:3], ys[0:3], 2), 0.2)
+    assert model._interpolate(0.2, xs, ys) == pytest.approx(first, abs=1e-9)
+    last = np.polyval(np.polyfit(xs[2:5], ys[2:5], 2), 0.8)
+    assert model._interpolate(0.8, xs, ys) == pytest.approx(last, abs=1e-9)
+    with pytest.raises(ModelError):
+        model._interpolate(0.4, (0.1,), (1.0,))
+
+
+def test_rectifier_stage_order():
+    stages = model.stages_from_points(tt_points())
+    model.Rectifier(stages)
+    with pytest.raises(ModelError):
+        model.Rectifier(stages[::-1])
+    with pytest.raises(ModelError):
+        model.Rectifier(stages[:1])
+
+
+# ----------------------------------------------------------------------------
+# Rectifier
+# ----------------------------------------------------------------------------
+
+def test_rectifier_current_of_known_chain():
+    rectifier = model.Rectifier(model.stages_from_points(known_points()))
+    for vrec in (0.30, 0.36, 0.41, 0.50, 0.58, 0.70):
+        stage = rectifier.stage(vrec)
+        assert stage.i_ref == pytest.approx(true_i_ref(vrec), rel=1e-9)
+        assert stage.r_out == pytest.approx(true_r_out(vrec), rel=1e-9)
+        assert stage.rp == pytest.approx(true_rp(vrec), rel=1e-9)
+        assert stage.cp == pytest.approx(true_cp(vrec), rel=1e-9)
+        for v_out in (0.6, V_LOW, V_REF, 1.5):
+            assert rectifier.current(vrec, v_out) == pytest.approx(true_current(vrec, v_out), rel=1e-9)
+
+
+def test_rectifier_amplitude_fixed_point():
+    rectifier = model.Rectifier(model.stages_from_points(known_points()))
+    for vrec in AMPLITUDES:
+        power = model.dbm_to_watt(true_pdbm(vrec))
+        assert rectifier.amplitude(power, MATCH) == pytest.approx(vrec, abs=1e-7)
+        assert abs(model.rectifier_voltage(power, true_rp(vrec), true_cp(vrec), MATCH)) == pytest.approx(vrec, rel=1e-9)
+    for pdbm in (-30.0, -16.5, -5.0):
+        vrec = rectifier.amplitude(model.dbm_to_watt(pdbm), MATCH)
+        delivered = abs(model.rectifier_voltage(model.dbm_to_watt(pdbm), true_rp(vrec), true_cp(vrec), MATCH))
+        assert delivered == pytest.approx(vrec, abs=1e-7)
+
+
+@pytest.mark.parametrize("v_out", [V_REF, V_LOW])
+def test_rectifier_sensitivity_of_known_chain(v_out):
+    rectifier = model.Rectifier(model.stages_from_points(known_points()))
+    target = 1.2e-6
+    vrec = bisect(lambda a: true_current(a, v_out) - target, 0.2, 0.8)
+    if v_out == V_REF:
+        assert vrec == pytest.approx(0.46 + math.log(0.6) / 20, abs=1e-12)
+    expected = true_pdbm(vrec)
+
+    predicted = rectifier.sensitivity(MATCH, target, v_out)
+    assert predicted == pytest.approx(expected, abs=1e-4)
+    assert rectifier.output_current(expected, v_out, MATCH) == pytest.approx(target, rel=1e-5)
+    assert rectifier.sensitivity(MATCH, 2 * target, v_out) > predicted + 0.1
+
+
+def test_rectifier_sensitivity_out_of_range():
+    rectifier = model.Rectifier(model.stages_from_points(known_points()))
+    with pytest.raises(ModelError):
+        rectifier.sensitivity(MATCH, 1.2e-6, V_REF, low=-40.0, high=-30.0)
+    with pytest.raises(ModelError):
+        rectifier.sensitivity(MATCH, 1.2e-6, V_REF, low=-10.0, high=0.0)
+
+
+def test_rectifier_tt_points():
+    rectifier = model.Rectifier(model.stages_from_points(tt_points()))
+    assert -21.0 < rectifier.sensitivity(TT_MATCH) < -18.0
+    # The model's own amplitude differs from the simulated one by a few mV,
+    # which moves the exponential current by several percent.
+    for point_tt in tt_points()[0::2]:
+        vrec = rectifier.amplitude(model.dbm_to_watt(point_tt.pdbm), TT_MATCH)
+        assert vrec == pytest.approx(point_tt.vrec, rel=0.01)
+        assert rectifier.current(point_tt.vrec, V_REF) == pytest.approx(point_tt.iout, rel=1e-9)
+        current = rectifier.output_current(point_tt.pdbm, V_REF, TT_MATCH)
+        assert current == pytest.approx(point_tt.iout, rel=0.1)
+
+
+def test_rectifier_tt_current_rises_with_power():
+    rectifier = model.Rectifier(model.stages_from_points(tt_points()))
+    currents = [rectifier.output_current(pdbm, V_REF, TT_MATCH) for pdbm in range(-40, 1)]
+    assert all(a <= b for a, b in zip(currents, currents[1:]))
+
+
+# ----------------------------------------------------------------------------
+# Storage node
+# ----------------------------------------------------------------------------
+
+def test_node_time_constant():
+    # t = C dV / I, 1 nF from 0 to 1.25 V at 1.2 uA
+    time = model.node_time(0.0, 1.25, lambda v: 1e-9, lambda v: 1.2e-6)
+    assert time == pytest.approx(1e-9 * 1.25 / 1.2e-6, rel=1e-12)
+    assert model.node_time(1.25, 1.05, lambda v: 1e-9, lambda v: -2e-6) == pytest.approx(1e-9 * 0.2 / 2e-6, rel=1e-12)
+    assert model.node_time(0.7, 0.7, lambda v: 1e-9, lambda v: -1.0) == 0.0
+
+
+def test_node_time_rising_capacitance():
+    # C = C0 (1 + V) is exact under Simpson's rule
+    time = model.node_time(0.2, 1.2, lambda v: 0.5e-9 * (1 + v), lambda v: 1e-6)
+    assert time == pytest.approx(0.5e-9 * (1.0 + (1.2 ** 2 - 0.2 ** 2) / 2) / 1e-6, rel=1e-12)
+
+
+def test_node_time_resistive_discharge():
+    # t = R C ln(V1 / V2), 1 Mohm from 1.25 V to 1.05 V
+    time = model.node_time(1.25, 1.05, lambda v: 1e-9, lambda v: -v / 1e6)
+    assert time == pytest.approx(1e6 * 1e-9 * math.log(1.25 / 1.05), rel=1e-9)
+    # 1 uA in against the load: the node settles at 1 V and never reaches 0.9 V
+    assert model.node_time(1.25, 0.9, lambda v: 1e-9, lambda v: 1e-6 - v / 1e6) == math.inf
+
+
+def test_node_time_wrong_way():
+    assert model.node_time(0.0, 1.25, lambda v: 1e-9, lambda v: -1e-6) == math.inf
+    assert model.node_time(1.25, 1.05, lambda v: 1e-9, lambda v: 1e-6) == math.inf
+    assert model.node_time(0.0, 1.25, lambda v: 1e-9, lambda v: 0.6e-6 - v * 1e-6) == math.inf
+
+
+@pytest.mark.parametrize("steps", [401, 1, 0, -2])
+def test_node_time_steps(steps):
+    with pytest.raises(ModelError):
+        model.node_time(0.0, 1.25, lambda v: 1e-9, lambda v: 1e-6, steps=steps)
+
+
+def test_node_time_steps_even():
+    time = model.node_time(0.0, 1.25, lambda v: 1e-9, lambda v: 1e-6, steps=2)
+    assert time == pytest.approx(1.25e-3, rel=1e-12)
+
+
+def test_storage_capacitance():
+    storage = model.Storage([(1.0, 2e-9), (0.0, 1e-9)])
+    assert storage.capacitance(0.25) == pytest.approx(1.25e-9, rel=1e-12)
+    assert storage.capacitance(-1.0) == pytest.approx(1e-9, rel=1e-12)
+    assert storage.capacitance(3.0) == pytest.approx(2e-9, rel=1e-12)
+
+    table = [(0.5, 5.43e-10), (0.1, 4.25e-10), (1.7, 1.0235e-9), (0.9, 9.645e-10), (1.3, 1.0074e-9)]
+    storage = model.Storage(table)
+    for volts, farads in table:
+        assert storage.capacitance(volts) == pytest.approx(farads, rel=1e-12)
+    assert storage.capacitance(0.0) == pytest.approx(4.25e-10, rel=1e-12)
+    assert storage.capacitance(2.0) == pytest.approx(1.0235e-9, rel=1e-12)
+    assert 5.43e-10 < storage.capacitance(0.7) < 9.645e-10
+
+
+@pytest.mark.parametrize("table", [[(1.0, 1e-9)], [(0.5, 1e-9), (1.0, 0.0)], [(0.5, -1e-9), (1.0, 1e-9)]])
+def test_storage_errors(table):
+    with pytest.raises(ModelError):
+        model.Storage(table)
+
+
+# ----------------------------------------------------------------------------
+# Threshold yield
+# ----------------------------------------------------------------------------
+
+def test_normal_cdf():
+    assert model.normal_cdf(0.0) == 0.5
+    assert model.normal_cdf(1.0) == pytest.approx(0.8413447461, abs=1e-9)
+    assert model.normal_cdf(-1.96) == pytest.approx(0.0249978951, abs=1e-9)
+    assert model.normal_cdf(3.0) == pytest.approx(0.9986501020, abs=1e-9)
+
+
+def test_sample_sigma():
+    assert model.sample_sigma([1.0, 2.0, 3.0, 4.0]) == pytest.approx(math.sqrt(5 / 3), rel=1e-12)
+    assert model.sample_sigma([1.25, 1.26]) == pytest.approx(0.01 / math.sqrt(2), rel=1e-9)
+    assert model.sample_sigma([1.2] * 5) == 0.0
+    with pytest.raises(ModelError):
+        model.sample_sigma([1.25])
+
+
+def test_threshold_sigma():
+    assert model.threshold_sigma(3e-3, 4e-3) == pytest.approx(5e-3, rel=1e-12)
+    assert model.threshold_sigma(0.0, 2e-3) == pytest.approx(2e-3, rel=1e-12)
+    with pytest.raises(ModelError):
+        model.threshold_sigma(-1e-3, 1e-3)
+    with pytest.raises(ModelError):
+        model.threshold_sigma(1e-3, -1e-3)
+
+
+# Upper 1.15 V to 1.35 V, with the hysteresis and the lower threshold loose
+LOOSE = model.Window(upper_min=1.15, upper_max=1.35, hysteresis_min=0.05, lower_min=0.5)
+
+
+def test_threshold_yield_without_spread():
+    assert model.threshold_yield(1.25, 1.05, 0.0, LOOSE) == 1.0
+    assert model.threshold_yield(1.40, 1.20, 0.0, LOOSE) == 0.0
+    assert model.threshold_yield(1.10, 0.90, 0.0, LOOSE) == 0.0
+
+
+@pytest.mark.parametrize("k", [0.5, 1.0, 2.0, 3.0])
+def test_threshold_yield_symmetric(k):
+    sigma = 0.1 / k
+    assert model.threshold_yield(1.25, 1.05, sigma, LOOSE) == pytest.approx(2 * model.normal_cdf(k) - 1, rel=1e-12)
+
+
+def test_threshold_yield_off_centre():
+    expected = model.normal_cdf(0.05 / 0.02) - model.normal_cdf(-0.15 / 0.02)
+    assert model.threshold_yield(1.30, 1.092, 0.02, LOOSE) == pytest.approx(expected, rel=1e-12)
+
+
+def test_threshold_yield_lower_binding():
+    # lower/upper = 0.84, so a 1.0 V lower minimum asks for 1.0/0.84 V above
+    window = model.Window(upper_min=1.15, upper_max=1.35, hysteresis_min=0.05, lower_min=1.0)
+    least = 1.0 / 0.84
+    expected = model.normal_cdf(0.1 / 0.03) - model.normal_cdf((least - 1.25) / 0.03)
+    assert model.threshold_yield(1.25, 1.05, 0.03, window) == pytest.approx(expected, rel=1e-12)
+    assert model.threshold_yield(1.18, 1.18 * 0.84, 0.0, window) == 0.0
+
+
+def test_threshold_yield_hysteresis_binding():
+    # 200 mV at a ratio of 0.84 asks for 1.25 V, so half the parts fail
+    window = model.Window(upper_min=1.15, upper_max=1.35, hysteresis_min=0.2, lower_min=0.5)
+    expected = model.normal_cdf(0.1 / 0.03) - 0.5
+    assert model.threshold_yield(1.25, 1.05, 0.03, window) == pytest.approx(expected, rel=1e-9)
+    shut = model.Window(upper_min=1.15, upper_max=1.35, hysteresis_min=0.3, lower_min=0.5)
+    assert model.threshold_yield(1.25, 1.05, 0.03, shut) == 0.0
+
+
+def test_threshold_yield_order():
+    with pytest.raises(ModelError):
+        model.threshold_yield(1.05, 1.25, 0.01, LOOSE)
+    with pytest.raises(ModelError):
+        model.threshold_yield(1.25, 0.0, 0.01, LOOSE)
+
+
+# ----------------------------------------------------------------------------
+# Area
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, value", [("18.5u", 18.5e-6), ("1Meg", 1e6), ("1MEG", 1e6), ("4.6346e-15", 4.6346e-15),
+                                         ("10p", 10e-12), ("1m", 1e-3), ("2k", 2e3), ("0.13u", 0.13e-6),
+                                         (".5n", 0.5e-9), ("3", 3.0), ("-2.5E3", -2.5e3), ("5fF", 5e-15)])
+def test_si_value(text, value):
+    assert model.si_value(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["abc", "", "u5", "1.2.3", "nan", "1u,", "{w}"])
+def test_si_value_garbage(text):
+    with pytest.raises(ModelError):
+        model.si_value(text)
+
+
+AREA_NETLIST = """\
+* two cells
+.SUBCKT Storage top gnd
+XM1   gnd  top  gnd  gnd  sg13_hv_nmos  w=10u  l=5u   ng=2
+XM2   gnd  top  gnd  gnd  sg13_hv_nmos  w=10u  l=5u
+XC1   gnd  top  cap_cmim  w=8u  l=8u
+XC2   gnd  top  cap_cmim  w=8u  l=8u
+Cw    top  gnd  2f
+.ENDS Storage
+
+.subckt divider vdd tap gnd
+XM1   tap  tap  vdd  vdd  sg13_hv_pmos  w=2u  l=0.5u
+XC1   vdd  tap  cap_cmim  w=10u  l=10u
+XC2   gnd  tap  cap_cmim  w=5u   l=5u
+R1    vdd  tap  1Meg
+.ends divider
+"""
+
+
+def test_device_areas():
+    # storage: MOS 100 um2 under MIM 128 um2, divider: 1 + 125 um2
+    areas = model.device_areas(AREA_NETLIST)
+    assert set(areas) == {"storage", "divider"}
+    assert areas["storage"] == pytest.approx(128.0, rel=1e-12)
+    assert areas["divider"] == pytest.approx(126.0, rel=1e-12)
+    assert model.device_areas(AREA_NETLIST, exclude=("divider",)) == {"storage": pytest.approx(128.0, rel=1e-12)}
+
+    larger_mos = AREA_NETLIST.replace("w=8u  l=8u", "w=4u  l=4u")
+    assert model.device_areas(larger_mos)["storage"] == pytest.approx(100.0, rel=1e-12)
+    with pytest.raises(ModelError):
+        model.device_areas("* no cells\nXM1 a b c d sg13_hv_nmos w=1u l=1u\n")
+
+
+def test_device_areas_ignore_comment_sizes():
+    netlist = (".subckt comparator vdd inp tail gnd\n"
+               "XMI1  o1  inp  tail  gnd  sg13_hv_nmos  w=2u  l=4u   $ gm/ID 28/V at 1.3 nA/um, L=5u\n"
+               ".ends comparator\n")
+    assert model.device_areas(netlist)["comparator"] == pytest.approx(8.0, rel=1e-12)
+
+
+def test_device_areas_ignore_comment_words():
+    netlist = AREA_NETLIST.replace("ng=2\n", "ng=2  $ MOS capacitor\n").replace("l=5u\nXC1", "l=5u  $ MOS capacitor\nXC1")
+    assert model.device_areas(netlist)["storage"] == pytest.approx(128.0, rel=1e-12)
+
+
+# ----------------------------------------------------------------------------
+# Bench output
+# ----------------------------------------------------------------------------
+
+def test_figure():
+    text = "Circuit: thresholds\nupper_v = 1.2489\nlower_v = 1.0512\n"
+    assert bench.figure(text, "upper_v", "thresholds") == 1.2489
+    assert bench.figure(text, "lower_v", "thresholds") == 1.0512
+
+
+@pytest.mark.parametrize("text", ["lower_v = 1.05\n", "upper_v = 1.25\nupper_v = 1.26\n", "upper_v = nan\n",
+                                  "upper_v = abc\n", "upper_v = inf\n", "upper_v =\n", ""])
+def test_figure_unusable(text):
+    with pytest.raises(BenchError, match="upper_7"):
+        bench.figure(text, "upper_v", "upper_7")
+
+
+def point_line(segment, iout, voltage, current, periods=3, samples=240):
+    """A 'point' line from waveforms x(t) = Re{X exp(jwt)} averaged as the deck does."""
+    time = np.arange(periods * samples) / (samples * model.F_RF)
+    phase = OMEGA * time
+    vdiff = (voltage * np.exp(1j * phase)).real
+    icore = (current * np.exp(1j * phase)).real
+    averages = [np.mean(vdiff * np.cos(phase)), np.mean(vdiff * np.sin(phase)),
+                np.mean(icore * np.cos(phase)), np.mean(icore * np.sin(phase))]
+    return f"point {segment} {iout:.9e} " + " ".join(f"{value:.9e}" for value in averages)
+
+
+def test_parse_points_known_answer():
+    cases = [(20e3, 0.185e-12, 0.46, 0.3, 2.0e-6, 1.2), (15e3, 0.19e-12, 0.45, -2.0, 2.4e-6, 1.0)]
+    lines = ["Circuit: rectifier"]
+    for segment, (rp, cp, amplitude, angle, iout, _) in enumerate(cases):
+        voltage = amplitude * np.exp(1j * angle)
+        lines.append(point_line(segment, iout, voltage, voltage * model.rectifier_admittance(rp, cp)))
+    points = bench.parse_points("\n".join(lines) + "\n", "rectifier_2", -18.0, (1.2, 1.0))
+
+    assert len(points) == 2
+    for found, (rp, cp, amplitude, _, iout, vout) in zip(points, cases):
+        assert (found.pdbm, found.vout) == (-18.0, vout)
+        assert found.iout == pytest.approx(iout, rel=1e-8)
+        assert found.vrec == pytest.approx(amplitude, rel=1e-8)
+        assert found.rp == pytest.approx(rp, rel=1e-7)
+        assert found.cp == pytest.approx(cp, rel=1e-7)
+
+
+def test_parse_points_phasor_sign():
+    # cos(wt) is the phasor 1 and sin(wt) the phasor -j. Both lines hold an
+    # admittance of 1e-4 + 1e-3j S.
+    for line in ("point 0 1e-6 0.5 0 5e-5 -5e-4", "point 0 1e-6 0 0.5 5e-4 5e-5"):
+        found = bench.parse_points(line + "\n", "rectifier_1", -18.0, (1.2,))[0]
+        assert found.vrec == pytest.approx(1.0, rel=1e-12)
+        assert found.rp == pytest.approx(1e4, rel=1e-12)
+        assert found.cp == pytest.approx(1e-3 / OMEGA, rel=1e-12)
+
+
+GOOD_POINT = "point 0 2.0e-6 0.23 0.004 2.4e-5 -2.4e-4"
+
+
+@pytest.mark.parametrize("text, voltages", [
+    (GOOD_POINT + "\n", (1.2, 1.0)),
+    ("", (1.2,)),
+    ("point 0 2.0e-6 0.23 0.004 2.4e-5\n", (1.2,)),
+    ("point 0 2.0e-6 0.23 abc 2.4e-5 -2.4e-4\n", (1.2,)),
+    ("point 0 2.0e-6 0.23 0.004 2.4e-5 -2.4e-4x\n", (1.2,)),
+    ("point 0 2.0e-6 0 0 2.4e-5 -2.4e-4\n", (1.2,)),
+    ("point 0 2.0e-6 0.23 0.004 -2.4e-5 -2.4e-4\n", (1.2,)),
+    ("point 0 2.0e-6 0.23 0.004 2.4e-5 2.4e-4\n", (1.2,)),
+])
+def test_parse_points_unusable(text, voltages):
+    with pytest.raises(BenchError, match="rectifier_3"):
+        bench.parse_points(text, "rectifier_3", -14.0, voltages)
+
+
+HEADER = """\
+* tt
+.lib /opt/pdk/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/models/cornerMOShv.lib mos_tt
+.lib /opt/pdk/models/cornerRES.lib res_typ
+.lib /opt/pdk/models/cornerCAP.lib cap_typ
+.lib /opt/pdk/models/cornerHBT.lib hbt_typ
+.option seed=1 method=gear reltol=1e-4
+.temp 27
+"""
+
+
+def test_mismatch_header():
+    text = bench.mismatch_header(HEADER, 105)
+    assert text.count("mos_tt_mismatch\n") == 2
+    assert "res_typ_mismatch\n" in text and "cap_typ_mismatch\n" in text and "hbt_typ_mismatch\n" in text
+    assert ".option seed=105 method=gear" in text
+    assert "seed=1 " not in text
+    assert bench.mismatch_header(HEADER, 101) != text
+
+
+def test_mismatch_header_unusable():
+    with pytest.raises(BenchError, match="MOS"):
+        bench.mismatch_header("* tt\n.option seed=1\n.temp 27\n", 105)
+    with pytest.raises(BenchError, match="seed"):
+        bench.mismatch_header(HEADER.replace("seed=1 ", ""), 105)
+
+
+def test_mismatch_header_needs_mos():
+    header = "".join(line + "\n" for line in HEADER.splitlines() if "cornerMOS" not in line)
+    with pytest.raises(BenchError, match="MOS"):
+        bench.mismatch_header(header, 105)

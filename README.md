@@ -33,6 +33,11 @@ stage suffers body effect.
 
 ## 1. Results
 
+The datasheet, doc/datasheet.rst, describes HOORF as a product, with its
+electrical characteristics, the model against the transistors and its main
+curves. It is written by `make datasheet` from the reports and run folders
+of one `make test`, and its first line names that run.
+
 The results table is written by `make results` from the report.json of each
 configuration of the last `make test`, and committed as doc/results.md,
 whose first lines name the run that made it. Every figure there names its
@@ -68,6 +73,7 @@ Other targets are listed in the following table.
 | `make layout-png` | redraws doc/rectifier_layout.png from the layout script |
 | `make isobody` | draws one isolated-body sg13_lv NMOS and extracts it |
 | `make results` | writes doc/results.md from the reports in build/signoff |
+| `make datasheet` | writes doc/datasheet.rst and its plots from the reports and run folders in build/signoff |
 | `make crossings` | runs signoff/crossings/crossings.toml and writes doc/crossings.rst |
 | `make lock` | compares the locked files with their source |
 
@@ -76,13 +82,13 @@ Other targets are listed in the following table.
 | Path | Content |
 |---|---|
 | circuits/ | one subcircuit a leaf cell, plus pmu.spice and harvester.spice |
-| benches/ | ngspice testbenches and the extraction bench, one a bench of the configurations |
+| benches/ | ngspice testbenches, and the extraction and model benches with the model's decks in benches/model |
 | signoff/hoorf.toml | the whole-front-end configuration (kind models, corners tt, ss_cold, ff_hot) |
 | signoff/rectifier.toml | the drawn rectifier core (kind analog: DRC, LVS, extracted rows, planted layout fault) |
 | signoff/skewed.toml | threshold and start-up rows at the kit's sf and fs corners |
 | signoff/crossings/ | the crossings of the specification's ranges, run by `make crossings` |
 | signoff/pending | rows not met yet and parts not built yet |
-| hoorf/ | gm/ID tables, bench measurements and the results table in Python |
+| hoorf/ | gm/ID tables, bench measurements, the model, the results table and the datasheet in Python |
 | layout/ | KLayout scripts |
-| doc/ | design review, design log, results and crossings tables |
+| doc/ | datasheet and its plots, design review, design log, results and crossings tables |
 | tests/ | unit tests (cases in tests/cases, planted faults in tests/faults) |
