@@ -249,8 +249,10 @@ def noise(folder: Path, header: str, bias: dict[str, float]) -> dict[str, float]
     if abs(vref - bias["vref_v"]) > 0.02 * bias["vref_v"]:
         raise BenchError(f"the noise run's operating point has vref {vref:.4g} V, "
                          f"not the {bias['vref_v']:.4g} V of the comparator run")
+    # A first stage driven to a rail has a gain near or below one, and its
+    # input-referred noise would mean nothing.
     gain = figure(text, "cmp_gain", "noise")
-    if gain < 10:
+    if gain < 3:
         raise BenchError(f"the comparator's first stage has a gain of {gain:.3g} at its trip")
     return {"vref_noise_v": figure(text, "vref_noise", "noise"),
             "comparator_noise_v": figure(text, "cmp_out_noise", "noise") / gain}

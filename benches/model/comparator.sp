@@ -15,25 +15,31 @@ HOORF model: comparator offset and delay against the reference
 * ----------------------------------------------------------------------------
 * The comparator's own input (inp) is driven from vref through a 100 kohm
 * source, as the divider tap would be. After ready the difference ramps
-* from -30 mV to +30 mV, returns, and then steps to the overdrive.
-.param overdrive = 10m
+* from -80 mV to +80 mV, which finds the trip point. A second run steps
+* from -80 mV to the overdrive beyond that point, which gives the delay.
+.param span      = 80m
 .param tsettle   = 5m
+.param tramp     = 4m
+.param level     = 80m
 
 Vstore   vstore  0      pwl(0 0 100u {vdd})
 Xref     vstore  vref   vbias  ready  0      reference
 Xcmp     vstore  inp    vref   vbias  ready  decision  0  comparator
 Xdrv     vstore  decision  ctrl  gate  0     load_driver
 
-Vdiff    drive   vref   pwl(0 -30m {tsettle} -30m {tsettle+3m} 30m {tsettle+3.01m} -30m
-+                          {tsettle+4m} -30m {tsettle+4m+100n} {overdrive})
+Vdiff    drive   vref   pwl(0 {-span} {tsettle} {-span} {tsettle+tramp} {level})
 Rdrive   drive   inp    100k
 Cinp     inp     0      20f      $ tap wire load estimate
 
 .control
-save v(decision) v(vref) v(ready) v(vstore) v(inp) v(vbias) v(xref.pbias)
-tran 2u 10.5m
+let overdrive = 10m
+let span      = 80m
+let tsettle   = 5m
+let tramp     = 4m
 
-let tsettle = 5m
+save v(decision) v(vref) v(ready) v(vstore) v(inp) v(vbias) v(xref.pbias)
+tran 2u 9m
+
 let half = 0.5*v(vstore)
 let above = v(decision) - half
 let ready_level = -1
@@ -42,14 +48,30 @@ meas tran vref_at find v(vref) at=4.9m
 meas tran vbias_at find v(vbias) at=4.9m
 meas tran pbias_at find v(xref.pbias) at=4.9m
 meas tran t_trip when above=0 cross=1 td=5m
-meas tran t_decide when above=0 cross=1 td=9m
-let offset_mv = (-30m + (t_trip - tsettle)*(60m/3m))*1000
-let delay_us  = (t_decide - 9.00005m)*1e6
-if ready_level > 1.0
-  echo "vref_v = $&vref_at"
-  echo "vbias_v = $&vbias_at"
-  echo "pbias_v = $&pbias_at"
-  echo "offset_mv = $&offset_mv"
+let offset = -span + (t_trip - tsettle)*(2*span/tramp)
+let offset_mv = offset*1000
+set ready_level = "$&ready_level"
+set vref_v = "$&vref_at"
+set vbias_v = "$&vbias_at"
+set pbias_v = "$&pbias_at"
+set offset_mv = "$&offset_mv"
+
+* Step from -80 mV to the overdrive beyond the trip point
+let level = offset + overdrive
+alterparam level = $&level
+alterparam tramp = 100n
+reset
+tran 2u 5.5m
+let half = 0.5*v(vstore)
+let above = v(decision) - half
+meas tran t_decide when above=0 cross=1 td=5m
+let delay_us = (t_decide - 5.00005m)*1e6
+
+if $ready_level > 1.0
+  echo "vref_v = $vref_v"
+  echo "vbias_v = $vbias_v"
+  echo "pbias_v = $pbias_v"
+  echo "offset_mv = $offset_mv"
   echo "delay_us = $&delay_us"
 end
 .endc
