@@ -531,3 +531,27 @@ Entry 42 stopped the RF 5 mV above the threshold found in the first pass.
 The specification's cycle removes the RF once the node is 10 mV above the
 threshold, so the bench stops there again. The RF is then on for 0.88 us at
 tt, and the run took 2.3 minutes (signoff sim of the cycle bench at tt).
+
+45. Model mismatch samples
+==========================
+
+The model first drew its eight mismatch samples from seeds 101 to 108.
+They gave an upper-threshold sigma of 9.2 mV at tt, where the 30 samples of
+upper_threshold_mismatch gave 27.4 mV, so the model's yield would have
+been far too kind. The deck itself was not at fault, since with seeds 1 to 3
+it repeats those rows' samples to 0.1 mV. Eight samples carry a wide
+spread of sigma, so the model now takes ten samples from seeds 1 to 10, the
+first ten that the mismatch rows run, which give 36.9 mV at tt (values of
+a signoff sim of the thresholds bench at tt).
+
+46. Comparator trip beyond the model's ramp
+===========================================
+
+The model's comparator deck ramped the input difference over +/-30 mV and
+stepped to a fixed 10 mV for the delay. With the input pair drawn unequal
+(the planted model fault) the trip moves to about 51 mV, the ramp never
+crossed it, and the model stopped with no figure instead of reporting a
+moved threshold. The ramp now spans +/-80 mV, and a second run steps to
+10 mV beyond the trip point that the first found. The noise run's check
+that the first stage has gain was relaxed from 10 to 3 at the same time,
+because the unequal pair has a gain of 9.8 at its trip.

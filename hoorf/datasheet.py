@@ -599,8 +599,12 @@ def model_lines(inputs: Inputs) -> list[Line]:
         lines.append(across("Charge time, empty node to upper threshold", f"{pdbm:g} dBm available, ", "us",
                             lambda model, pdbm=pdbm: model_charge(model, pdbm, inputs.model_paths[model["corner"]])["empty_us"],
                             "model"))
-    lines.append(across("Discharge time, upper to lower threshold", "RF off, load on, ", "us",
-                        lambda model: model_discharge(model, inputs.model_paths[model["corner"]]), "model"))
+    for index, point in enumerate(models[typical]["discharge_us"]):
+        available = "RF off" if point["pdbm"] is None else f"{point['pdbm']:g} dBm available"
+        lines.append(across("Discharge time, upper threshold to load release", f"{available}, load on, ", "us",
+                            lambda model, index=index: model["discharge_us"][index]["us"], "model"))
+    lines.append(across("Threshold yield", "centre, mismatch and noise, ", "%",
+                        lambda model: 100 * model["thresholds"]["yield"], "model"))
     return lines
 
 
@@ -867,7 +871,15 @@ def document(inputs: Inputs, run: str, layout: str = "rectifier_layout.png") -> 
     number = len(grouped_rows(inputs.rows)) + 1
     parts += [heading(f"3.{number} Model", "-"),
               "The model takes its parameters from block testbenches at the same corner "
-              f"({words(names)}). Its figures are given in the following table.", "",
+              f"({words(names)}). The rectifier's output current and input admittance (Rp, Cp) "
+              "are simulated behind the L-match at a few available powers and two held output "
+              "voltages. The model solves the L-section exactly with the series capacitors and the "
+              "lossy shunt inductor of that corner, finds the RF amplitude at which the rectifier's "
+              "own Rp and Cp agree with it, and reads the current from the stage relation between "
+              "the simulated amplitudes. Charge and discharge times integrate the storage "
+              "capacitance over the net node current. The threshold yield takes the corner's "
+              "centre, the spread of ten mismatch samples and the reference and comparator noise "
+              "from .noise, which is an estimate. Its figures are given in the following table.", "",
               line_table(model_lines(inputs))]
 
     table = agreement(inputs)
@@ -900,7 +912,9 @@ def document(inputs: Inputs, run: str, layout: str = "rectifier_layout.png") -> 
 
     area = inputs.models[typical]["area_um2"]
     parts += ["", heading(f"3.{number + 2} Area", "-"),
-              "The model reports the area of each block in the following table.", ""]
+              "The model reports the area of each block in the following table. The rectifier's is "
+              "the bounding box of its layout, and the others are sums of device W x L, with the "
+              "storage's MIM counted above its MOS capacitors.", ""]
     parts.append(list_table(["Block", "Area (um2)", "Source"],
                             [[block, f"{area[block]:,.0f}", "model"]
                              for block in ("rectifier", "storage", "pmu", "limiter", "total")]))
