@@ -34,15 +34,16 @@ PERIOD    = 1 / model.F_RF
 # Characterisation grid: three powers across the corners' sensitivities and
 # the -8 dBm of the whole-circuit cycle, each at two held output voltages.
 GRID = ((-22.0, 1.2, 1.0), (-18.0, 1.2, 1.0), (-14.0, 1.2, 1.0), (-8.0, 1.2, 0.6))
-SETTLE, AVERAGE = 80, 150
+SETTLE, AVERAGE = 60, 120
 SEARCH_STEP = 0.25
 SENSITIVITY_CURRENT, SENSITIVITY_VOLTAGE = 1.2e-6, 1.2
 LOAD_OHMS = 1e6
 CHARGE_POWERS = (-8.0, -12.0, -16.0)
 DISCHARGE_POWERS = (None, -26.0, -23.0)
 
-# The mismatch samples take the first ten of the fixed seeds that the
-# sign-off's mismatch rows run, so each repeats one of their upper thresholds.
+# The mismatch samples run the thresholds bench with the first ten of the
+# fixed seeds that the sign-off's mismatch rows run, so each repeats one of
+# their samples.
 MISMATCH_SEEDS = tuple(range(1, 11))
 CYCLE_BELOW, CYCLE_ABOVE = 0.005, 0.010
 
@@ -230,8 +231,8 @@ def thresholds(folder: Path, header: str) -> tuple[float, float]:
 def mismatch_uppers(folder: Path, header: str) -> list[float]:
     values = []
     for seed in MISMATCH_SEEDS:
-        text = run(folder, f"upper_{seed}", "upper.sp", {}, mismatch_header(header, seed))
-        values.append(figure(text, "upper_v", f"upper_{seed}"))
+        text = run(folder, f"thresholds_{seed}", "thresholds.sp", {}, mismatch_header(header, seed))
+        values.append(figure(text, "upper_v", f"thresholds_{seed}"))
     return values
 
 

@@ -555,3 +555,26 @@ moved threshold. The ramp now spans +/-80 mV, and a second run steps to
 10 mV beyond the trip point that the first found. The noise run's check
 that the first stage has gain was relaxed from 10 to 3 at the same time,
 because the unequal pair has a gain of 9.8 at its trip.
+
+47. Short threshold deck for the model's samples
+================================================
+
+The model's samples first ran a shorter copy of the thresholds bench that
+stopped after the upper threshold. In the whole sign-off run of the model
+at ss_cold, seed 3 stopped with 'timestep too small' at vload (7.55 ms),
+at the load switch's turn-on, where the thresholds bench with the same seed
+ran through. The samples now run the thresholds bench itself, whose
+samples have all run through in the sign-off runs, at about 3 s more a
+sample. The cause at vload in the shorter deck was not found, and the
+load switch and its driver are unchanged.
+
+48. Model bench run time
+========================
+
+With the thresholds bench for its ten samples, the model took 6.5 minutes
+at ss_cold alone, close to the 8 minutes that one run may take once the
+whole sign-off run shares the machine. The RF runs now settle for 60
+periods and average over 120, in place of 80 and 150, and the model took
+5.7 to 6.0 minutes at the three corners run side by side, with errors of
+0.04 dB (tt), 0.07 dB (ss_cold) and 0.18 dB (ff_hot) against the
+transistor search (signoff sim of the model bench at each corner).
