@@ -521,11 +521,20 @@ class Line:
 
 def spec_line(inputs: Inputs, name: str) -> Line:
     spec = inputs.rows[name]
-    if name not in inputs.status:
-        raise DatasheetError(f"{inputs.folder / 'hoorf' / 'report.json'}: no spec item for row {name}")
-    status = inputs.status[name]
     bench = spec["figure"].split(".")[0]
     found = values_of(inputs.values, name)
+
+    # Stretch rows gate nothing and have no item in the report, so their
+    # status comes from their own figures.
+    if spec.get("stretch") and name not in inputs.status:
+        if not found:
+            raise DatasheetError(f"{inputs.values_path}: no value of the stretch row {name}")
+        met = all(in_window(value.value, spec) for value in found)
+        status = "stretch, met" if met else "stretch, missed"
+    elif name not in inputs.status:
+        raise DatasheetError(f"{inputs.folder / 'hoorf' / 'report.json'}: no spec item for row {name}")
+    else:
+        status = inputs.status[name]
     if not found:
         if status == "met":
             raise DatasheetError(f"{inputs.values_path}: no value of {name}, which the report marks met")
@@ -554,6 +563,7 @@ GROUPS = [
     ("Whole circuit", ["cycle_typical", "cycle", "powerup_peak", "powerup_ready"]),
     ("Limiter and leakage", ["limiter_knee", "limiter_sink", "limiter_phase_margin", "hv_stress",
                              "node_leakage"]),
+    ("Model rows", ["model_threshold_yield"]),
 ]
 
 

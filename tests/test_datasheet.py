@@ -104,6 +104,14 @@ def test_model_row_is_labelled_model(inputs):
     assert datasheet.spec_line(inputs, "rectifier_current").source == "extracted"
 
 
+def test_stretch_rows_take_status_from_their_figures(inputs, broken):
+    assert datasheet.spec_line(inputs, "sensitivity").status == "stretch, met"
+    assert datasheet.spec_line(inputs, "extracted_current_change").status == "stretch, met"
+    values = broken / "hoorf" / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("sensitivity,tt,-19.24,", "sensitivity,tt,-17.5,"))
+    assert datasheet.spec_line(datasheet.collect(broken), "sensitivity").status == "stretch, missed"
+
+
 def test_model_against_cycle_bench(inputs):
     tt = datasheet.agreement(inputs)[0]
     assert tt["corner"] == "tt"

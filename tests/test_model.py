@@ -66,7 +66,8 @@ def test_dbm_conversions():
 
 
 def test_source_amplitude():
-    # V_ant = sqrt(8 R_ant P_av), reference thesis section 3.2.1, eq. 3-1
+    # V_ant = sqrt(8 R_ant P_av), Design of High Sensitivity Energy Harvesters for
+    # Body Implantable Devices and IoT Applications, section 3.2.1, eq. 3-1
     v_ant = model.source_amplitude(model.dbm_to_watt(-12), 50)
     assert v_ant == pytest.approx(0.159, abs=5e-4)
     assert v_ant == pytest.approx(math.sqrt(8 * 50 * 63.0957e-6), rel=1e-5)
@@ -174,7 +175,8 @@ def test_l_section_against_ngspice(tmp_path):
 # Chain of stages
 # ----------------------------------------------------------------------------
 
-# Single-stage differential-drive input impedance, reference thesis section
+# Single-stage differential-drive input impedance, Design of High Sensitivity
+# Energy Harvesters for Body Implantable Devices and IoT Applications, section
 # 3.2.3, Table 3-1 (65 nm, 130 nm and 45 nm CMOS)
 THESIS_STAGES = [60 - 29800j, 25.7 - 28410j, 428 - 59875j]
 

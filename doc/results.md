@@ -2,7 +2,7 @@
 
 # HOORF sign-off results
 
-These tables come from signoff run of every configuration in signoff/ on commit 7bd5c9e. Rows on the drawn rectifier use the netlist extracted from its layout, and every other row the schematic.
+These tables come from signoff run of every configuration in signoff/ on commit 42639c2. Rows on the drawn rectifier use the netlist extracted from its layout, and every other row the schematic.
 ## hoorf
 
 The run ended SIGNOFF OPEN. Each row gives its worst figure and where it was found.
@@ -11,7 +11,7 @@ The run ended SIGNOFF OPEN. Each row gives its worst figure and where it was fou
 |---|---|---|
 | rectifier_current | met | 7.69922 uA (at least 1.25) at ss_cold; 3 values from 7.6992 to 9.4289 |
 | cycle_typical | met | 1.07074 V (at least 0.9) at tt |
-| cycle | met | 1.03072 V (at least 0.9) at ff_hot; 3 values from 1.0307 to 1.1081 |
+| cycle | met | 1.03073 V (at least 0.9) at ff_hot; 3 values from 1.0307 to 1.1081 |
 | upper_threshold | met | 1.32631 V (at least 1.13, at most 1.37) at ss_cold; 3 values from 1.2274 to 1.3263 |
 | hysteresis | met | 180.111 mV (at least 150) at ff_hot; 3 values from 180.11 to 199.07 |
 | lower_threshold | met | 1.04734 V (at least 0.94) at ff_hot; 3 values from 1.0473 to 1.1272 |
@@ -24,7 +24,7 @@ The run ended SIGNOFF OPEN. Each row gives its worst figure and where it was fou
 | limiter_sink | met | 7.21825 (at least 1) at ss_cold; 3 values from 7.2183 to 9.7156 |
 | limiter_phase_margin | met | 46.29 deg (at least 45) at ff_hot; 3 values from 46.29 to 63.31 |
 | node_leakage | met | 47.5622 nA (at most 200) at ff_hot |
-| model_agreement | not met | there is no [[bench]] named model yet |
+| model_agreement | met | 0.1815 dB (at most 1) at ff_hot; 3 values from 0.04224 to 0.1815 |
 | lv_gate_stress | met | 0.6064 V (at most 1.65) at ss_cold; 3 values from 0.4533 to 0.6064 |
 | lv_ds_stress | met | 0.5078 V (at most 1.5) at ss_cold; 3 values from 0.3581 to 0.5078 |
 | hv_stress | met | 1.53516 V (at most 3.3) at ss_cold; 3 values from 1.4288 to 1.5352 |
@@ -34,6 +34,7 @@ The run ended SIGNOFF OPEN. Each row gives its worst figure and where it was fou
 | slow_charge_partial | met | 0.402 us (at most 10) at ss_cold; 3 values from 0.38 to 0.402 |
 | brownout_load_off | not met | 1.18858 uA (at most 0.12) at ff_hot; 3 values from 3.0442e-05 to 1.1886, 1 outside |
 | limiter_knee | not met | 1.604011 V (at least 1.42, at most 1.55) at ss_cold sample 1; 90 values from 1.3715 to 1.604, 24 outside |
+| model_threshold_yield | met | 0.994924 (at least 0.99) at tt |
 | upper_threshold_crossed | met | 1.35942 V (at least 1.13, at most 1.37) at ss_cold temp=70; 6 values from 1.1957 to 1.3594 |
 | hysteresis_crossed | met | 174.989 mV (at least 150) at ff_hot temp=0; 6 values from 174.99 to 199.07 |
 | lower_threshold_crossed | met | 1.02074 V (at least 0.94) at ff_hot temp=0; 6 values from 1.0207 to 1.1613 |
@@ -52,7 +53,7 @@ The other checks of that configuration gave these results.
 | reference | not applicable | 0 of 0 items passed |
 | rebuilt | not applicable | 0 of 0 items passed |
 | goals | not applicable | 0 of 0 items passed |
-| faults | met | 1 of 1 items passed |
+| faults | met | 2 of 2 items passed |
 
 ## rectifier
 
