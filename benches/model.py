@@ -46,6 +46,7 @@ DISCHARGE_POWERS = (None, -26.0, -23.0)
 # their samples.
 MISMATCH_SEEDS = tuple(range(1, 11))
 CYCLE_BELOW, CYCLE_ABOVE = 0.005, 0.010
+COMPARATOR_OVERDRIVE_MV = 7.0
 
 
 class BenchError(RuntimeError):
@@ -237,7 +238,7 @@ def mismatch_uppers(folder: Path, header: str) -> list[float]:
 
 
 def comparator(folder: Path, header: str) -> dict[str, float]:
-    text = run(folder, "comparator", "comparator.sp", {}, header)
+    text = run(folder, "comparator", "comparator.sp", {"overdrive": f"{COMPARATOR_OVERDRIVE_MV}m"}, header)
     return {key: figure(text, key, "comparator")
             for key in ("vref_v", "vbias_v", "pbias_v", "offset_mv", "delay_us")}
 
@@ -380,6 +381,7 @@ def main() -> int:
                        "sigma_noise_mv": sigma_noise * 1e3, "yield": threshold_yield,
                        "samples": len(uppers), "mismatch_upper_v": uppers},
         "pmu": {"iq_na": iq * 1e9, "offset_mv": bias["offset_mv"], "delay_us": bias["delay_us"],
+                "delay_overdrive_mv": COMPARATOR_OVERDRIVE_MV,
                 "vref_noise_uv": noises["vref_noise_v"] * 1e6,
                 "comparator_noise_uv": noises["comparator_noise_v"] * 1e6, "noise_is_estimate": True},
         "area_um2": areas,
@@ -396,6 +398,7 @@ def main() -> int:
         label = "off" if entry["pdbm"] is None else f"{-entry['pdbm']:.0f}dbm"
         print(f"discharge_{label}_us = {entry['us']:.4g}")
     print(f"cycle_discharge_us = {discharge[0]['cycle_us']:.4g}")
+    print(f"comparator_delay_us = {bias['delay_us']:.4g}")
     print(f"threshold_yield = {threshold_yield:.6g}")
     print(f"upper_sigma_mv = {sigma * 1e3:.4g}")
     print(f"area_mm2 = {areas['total'] * 1e-6:.4g}")

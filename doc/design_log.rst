@@ -578,3 +578,17 @@ periods and average over 120, in place of 80 and 150, and the model took
 5.7 to 6.0 minutes at the three corners run side by side, with errors of
 0.04 dB (tt), 0.07 dB (ss_cold) and 0.18 dB (ff_hot) against the
 transistor search (signoff sim of the model bench at each corner).
+
+49. Comparator delay
+====================
+
+The comparator must decide within 20 us at about 7 mV of overdrive at
+ss_cold, the tap's share of the node's 10 mV overshoot once the RF is
+removed. It had been judged from the thresholds bench at ten times its
+ramp rate, where the thresholds moved out by 6 to 10 mV, which read as
+about 30 us. A step of the input to 7 mV beyond the comparator's own trip
+point, in the model's comparator deck, gives 14.9 us at ss_cold, 12.3 us
+at tt and 9.4 us at ff_hot (scratch runs of that deck at each corner), so
+the ramp figure holds the ramp's slow approach to the trip rather than the
+decision itself. The step is now a row of its own, comparator_delay, which
+the model bench prints at every corner.

@@ -290,7 +290,8 @@ def read_model(path: Path) -> dict:
         "thresholds": {key: need_number(thresholds, key, path, "thresholds")
                        for key in ("upper_v", "lower_v", "sigma_mismatch_mv", "sigma_noise_mv", "yield", "samples")},
         "pmu": {**{key: need_number(pmu, key, path, "pmu")
-                   for key in ("iq_na", "offset_mv", "delay_us", "vref_noise_uv", "comparator_noise_uv")},
+                   for key in ("iq_na", "offset_mv", "delay_us", "delay_overdrive_mv", "vref_noise_uv",
+                               "comparator_noise_uv")},
                 "noise_is_estimate": estimate},
         "area_um2": {key: need_number(area, key, path, "area_um2")
                      for key in ("rectifier", "storage", "pmu", "limiter", "total")},
@@ -563,7 +564,7 @@ GROUPS = [
     ("Whole circuit", ["cycle_typical", "cycle", "powerup_peak", "powerup_ready"]),
     ("Limiter and leakage", ["limiter_knee", "limiter_sink", "limiter_phase_margin", "hv_stress",
                              "node_leakage"]),
-    ("Model rows", ["model_threshold_yield"]),
+    ("Model rows", ["comparator_delay", "model_threshold_yield"]),
 ]
 
 
@@ -598,7 +599,8 @@ def model_lines(inputs: Inputs) -> list[Line]:
                lambda model: model["sensitivity"]["transistor_dbm"], netlist["rectifier"]),
         across("PMU quiescent current", "", "nA", lambda model: model["pmu"]["iq_na"], netlist["pmu"]),
         across("Comparator offset", "", "mV", lambda model: model["pmu"]["offset_mv"], netlist["pmu"]),
-        across("Comparator delay", "", "us", lambda model: model["pmu"]["delay_us"], netlist["pmu"]),
+        across("Comparator delay", f"step to {figure(models[typical]['pmu']['delay_overdrive_mv'])} mV beyond the trip, ",
+               "us", lambda model: model["pmu"]["delay_us"], netlist["pmu"]),
         across("Reference noise", estimate, "uV", lambda model: model["pmu"]["vref_noise_uv"], netlist["pmu"]),
         across("Comparator noise", estimate, "uV", lambda model: model["pmu"]["comparator_noise_uv"], netlist["pmu"]),
         across("Threshold mismatch, sigma", "", "mV", lambda model: model["thresholds"]["sigma_mismatch_mv"], "model"),

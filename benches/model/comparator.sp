@@ -16,7 +16,8 @@ HOORF model: comparator offset and delay against the reference
 * The comparator's own input (inp) is driven from vref through a 100 kohm
 * source, as the divider tap would be. After ready the difference ramps
 * from -80 mV to +80 mV, which finds the trip point. A second run steps
-* from -80 mV to the overdrive beyond that point, which gives the delay.
+* from -80 mV to 7 mV beyond that point, which gives the delay. 7 mV is
+* what the tap sees once the node is 10 mV past its threshold.
 .param span      = 80m
 .param tsettle   = 5m
 .param tramp     = 4m
@@ -32,7 +33,7 @@ Rdrive   drive   inp    100k
 Cinp     inp     0      20f      $ tap wire load estimate
 
 .control
-let overdrive = 10m
+let overdrive = 7m
 let span      = 80m
 let tsettle   = 5m
 let tramp     = 4m
