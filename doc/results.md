@@ -2,7 +2,7 @@
 
 # HOORF sign-off results
 
-These tables come from signoff run of every configuration in signoff/ on commit 42639c2. Rows on the drawn rectifier use the netlist extracted from its layout, and every other row the schematic.
+These tables come from signoff run of every configuration in signoff/ on commit 309a55f. Rows on the drawn rectifier use the netlist extracted from its layout, and every other row the schematic.
 ## hoorf
 
 The run ended SIGNOFF OPEN. Each row gives its worst figure and where it was found.
@@ -34,6 +34,7 @@ The run ended SIGNOFF OPEN. Each row gives its worst figure and where it was fou
 | slow_charge_partial | met | 0.402 us (at most 10) at ss_cold; 3 values from 0.38 to 0.402 |
 | brownout_load_off | not met | 1.18858 uA (at most 0.12) at ff_hot; 3 values from 3.0442e-05 to 1.1886, 1 outside |
 | limiter_knee | not met | 1.604011 V (at least 1.42, at most 1.55) at ss_cold sample 1; 90 values from 1.3715 to 1.604, 24 outside |
+| comparator_delay | met | 14.95 us (at most 20) at ss_cold; 3 values from 9.443 to 14.95 |
 | model_threshold_yield | met | 0.994924 (at least 0.99) at tt |
 | upper_threshold_crossed | met | 1.35942 V (at least 1.13, at most 1.37) at ss_cold temp=70; 6 values from 1.1957 to 1.3594 |
 | hysteresis_crossed | met | 174.989 mV (at least 150) at ff_hot temp=0; 6 values from 174.99 to 199.07 |
@@ -46,7 +47,7 @@ The other checks of that configuration gave these results.
 
 | Check | Status | Items |
 |---|---|---|
-| lock | met | 2 of 2 items passed |
+| lock | not applicable | 0 of 0 items passed |
 | logic | not applicable | 0 of 0 items passed |
 | liberty | not applicable | 0 of 0 items passed |
 | arcs | not applicable | 0 of 0 items passed |
@@ -68,7 +69,7 @@ The other checks of that configuration gave these results.
 
 | Check | Status | Items |
 |---|---|---|
-| lock | met | 1 of 1 items passed |
+| lock | not applicable | 0 of 0 items passed |
 | drc | met | 1 of 1 items passed |
 | lvs | met | 1 of 1 items passed |
 | pex | met | 1 of 1 items passed |
@@ -93,7 +94,7 @@ The other checks of that configuration gave these results.
 
 | Check | Status | Items |
 |---|---|---|
-| lock | met | 1 of 1 items passed |
+| lock | not applicable | 0 of 0 items passed |
 | logic | not applicable | 0 of 0 items passed |
 | liberty | not applicable | 0 of 0 items passed |
 | arcs | not applicable | 0 of 0 items passed |
