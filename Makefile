@@ -28,7 +28,7 @@ $(VENV)/.installed: pyproject.toml
 tables: env
 	$(PY) -m hoorf.gmid --out build/tables
 
-cycle:
+cycle: layout
 	signoff sim signoff/hoorf.toml cycle --corner tt
 
 # ----------------------------------------------------------------------------
@@ -59,9 +59,13 @@ lock:
 # Layout and long sweeps
 # ----------------------------------------------------------------------------
 
-layout:
+# Every target that simulates a configuration with the drawn rectifier
+# needs its GDS, so it depends on this one.
+layout: build/layout/rectifier.gds
+
+build/layout/rectifier.gds: layout/rectifier.py
 	mkdir -p build/layout
-	klayout -zz -r layout/rectifier.py -rd out=build/layout/rectifier.gds
+	klayout -zz -r layout/rectifier.py -rd out=$@
 
 layout-png:
 	mkdir -p build/layout doc
