@@ -24,6 +24,7 @@ from hoorf import results
 
 ROOT = Path(__file__).resolve().parents[1]
 GENERATOR = "hoorf/datasheet.py (make datasheet)"
+TEMPLATE  = Path(__file__).with_name("datasheet.rst.in")
 CONFIGURATIONS = ("hoorf", "rectifier", "skewed")
 NETLISTS = ("schematic", "extracted")
 # values.csv says "configured" (kind models) or "layout" (kind analog) where the
@@ -269,6 +270,7 @@ def read_model(path: Path) -> dict:
                           "cycle_us": need_number(point, "cycle_us", path, where)})
 
     sensitivity = need(model, "sensitivity", path)
+    window = need(model, "window", path)
     thresholds = need(model, "thresholds", path)
     pmu = need(model, "pmu", path)
     area = need(model, "area_um2", path)
@@ -287,6 +289,8 @@ def read_model(path: Path) -> dict:
                         for key in ("model_dbm", "transistor_dbm", "error_db")},
         "charge_us": charge,
         "discharge_us": discharge,
+        "window": {key: need_number(window, key, path, "window")
+                   for key in ("upper_min_v", "upper_max_v", "hysteresis_min_mv", "lower_min_v")},
         "thresholds": {key: need_number(thresholds, key, path, "thresholds")
                        for key in ("upper_v", "lower_v", "sigma_mismatch_mv", "sigma_noise_mv", "yield", "samples")},
         "pmu": {**{key: need_number(pmu, key, path, "pmu")
@@ -564,7 +568,7 @@ GROUPS = [
     ("Whole circuit", ["cycle_typical", "cycle", "powerup_peak", "powerup_ready"]),
     ("Limiter and leakage", ["limiter_knee", "limiter_sink", "limiter_phase_margin", "hv_stress",
                              "node_leakage"]),
-    ("Model rows", ["comparator_delay", "model_threshold_yield"]),
+    ("Model rows", ["comparator_delay", "comparator_offset", "model_threshold_yield"]),
 ]
 
 
@@ -595,7 +599,7 @@ def model_lines(inputs: Inputs) -> list[Line]:
     lines = [
         across("Sensitivity, model", f"{figure(inputs.target_ua)} uA into a held {figure(inputs.target_v)} V, ",
                "dBm", lambda model: model["sensitivity"]["model_dbm"], "model"),
-        across("Sensitivity, transistors", "search bracketing the model, ", "dBm",
+        across("Sensitivity, transistors", "sensitivity testbench's search from the model's answer, ", "dBm",
                lambda model: model["sensitivity"]["transistor_dbm"], netlist["rectifier"]),
         across("PMU quiescent current", "", "nA", lambda model: model["pmu"]["iq_na"], netlist["pmu"]),
         across("Comparator offset", "", "mV", lambda model: model["pmu"]["offset_mv"], netlist["pmu"]),
@@ -615,7 +619,7 @@ def model_lines(inputs: Inputs) -> list[Line]:
         available = "RF off" if point["pdbm"] is None else f"{point['pdbm']:g} dBm available"
         lines.append(across("Discharge time, upper threshold to load release", f"{available}, load on, ", "us",
                             lambda model, index=index: model["discharge_us"][index]["us"], "model"))
-    lines.append(across("Threshold yield", "centre, mismatch and noise, ", "%",
+    lines.append(across("Threshold yield", "usable window, from the corner's thresholds, mismatch and noise, ", "%",
                         lambda model: 100 * model["thresholds"]["yield"], "model"))
     return lines
 
@@ -711,87 +715,6 @@ PINS = {
     "gnd":    ("Ground", "Ground"),
 }
 
-BLOCK_DIAGRAM = r"""
- antp o--||--+--------------+                    VSTORE
-          Cs |   Lext (off  |  +-----------+        |        +-----------+
-             |   chip, Q=30)+--| rectifier |--out---+--------| limiter   |
- antn o--||--+--------------+--| 8 stages  |        |        +-----------+
-          Cs    rfp / rfn      +-----------+     storage 1 nF
-                                                     |
-            +-----------+  vref  +------------+  vtap  +------------+
-            | reference |------->| comparator |<-------| divider    |
-            | + start-up|--ready>+-----+------+  ctrl->| (two taps) |
-            +-----------+              | loadoff       +------------+
-                                       v
-                                 +-------------+  vload
-                                 | load_switch |------> 1 Mohm sensor load
-                                 +-------------+
-"""
-
-DESIGN = Template("""\
-HOORF is a 915 MHz RF energy-harvesting front end for a battery-free UHF
-sensor tag in IHP SG13G2. An eight-stage cross-coupled differential-drive
-rectifier is fed from the antenna through an L-match, which is an off-chip
-shunt inductor (68 nH, Q of 30) with on-chip series MIM capacitors. The
-rectifier charges a 1 nF on-chip storage node (VSTORE). A nanowatt power
-management unit (PMU) keeps the 1 Mohm sensor load off until VSTORE reaches
-its upper threshold, then connects it until VSTORE falls to the lower
-threshold. Every block runs from VSTORE alone, and there is no other supply.
-
-In each rectifier stage the gates are driven by the opposite RF phase, so a
-conducting device sees twice the RF amplitude on its gate and a blocking
-device is driven hard off. Every rectifier device is sg13_lv with its body
-tied to its own source, and the NMOS sit in isolated p-wells. At the typical
-corner the rectifier delivers $target_ua uA into a held $target_v V at
-$sensitivity dBm available ($sensitivity_source).
-
-The PMU contains a self-biased sg13_hv reference with its start-up circuit
-and a ready flag, a stacked diode-connected divider whose tap the comparator
-output selects, a nanowatt comparator and an sg13_hv PMOS load switch. The
-thresholds are untrimmed. At the typical corner the load is connected at
-$upper V and released at $lower V. A shunt limiter referred to the same
-reference holds VSTORE below $clamp V.
-""")
-
-OPERATION = Template("""\
-2.1 Power-up
-------------
-
-When the RF arrives with VSTORE empty, the rectifier charges the storage
-node and the reference starts from the node. The ready flag stays low until
-vref has settled, and until then the comparator holds the load off and keeps
-the upper threshold selected. In the power-up testbench the node peaked at
-$powerup_peak V. The start-up figures are given in the electrical
-characteristics.
-
-2.2 Charge
-----------
-
-With the load off, the rectifier current charges the 1 nF node, less the PMU
-quiescent current ($iq nA typical) and the leakage of the node. The model
-puts the charge of an empty node to the upper threshold at $empty_us us at
-$pdbm dBm available (typical corner).
-
-2.3 Load enable and release
----------------------------
-
-Once VSTORE passes the upper threshold, the comparator turns the load switch
-on and the divider selects the lower tap. In the cycle testbench the RF is
-removed just above the threshold, and the load is enabled $enable_us us later
-(typical corner). The load then discharges the node, and it is released
-$discharge_us us after it was enabled, with VSTORE at $release_v V. The
-comparator then selects the upper tap again, and the next charge starts.
-
-2.4 Limiting
-------------
-
-Above its knee ($knee V typical) the limiter sinks the rectifier current in
-excess of the load, so VSTORE stays below $clamp V with up to $limit_pdbm dBm
-available. Below its knee the limiter draws only a small part of the node
-leakage.
-""")
-
-
 def generated_text(run: str) -> str:
     return f"Generated by {GENERATOR} from {run}. Do not edit."
 
@@ -804,12 +727,8 @@ PLOTS = {
 }
 
 
-def figure_block(path: str, caption: str, run: str) -> str:
-    return (f".. figure:: {path}\n   :width: 600px\n\n"
-            f"   {caption} {generated_text(run)}\n")
-
-
 def prose_figures(inputs: Inputs) -> dict:
+    """The figures of the prose, each from the run whose table also gives it."""
     typical = inputs.corners[0]["name"]
     model = inputs.models[typical]
     path = inputs.model_paths[typical]
@@ -825,16 +744,20 @@ def prose_figures(inputs: Inputs) -> dict:
     clamp = inputs.rows["powerup_peak"].get("max")
     if clamp is None:
         raise DatasheetError("row powerup_peak of signoff/hoorf.toml has no max")
+    sensitivity = [value for value in values_of(inputs.values, "sensitivity")
+                   if value.corner == typical and value.sample is None and not value.at]
+    if len(sensitivity) != 1:
+        raise DatasheetError(f"{inputs.values_path}: {len(sensitivity)} values of sensitivity at {typical}, not one")
     return {
         "target_ua": figure(inputs.target_ua),
         "target_v": figure(inputs.target_v),
-        "sensitivity": figure(model["sensitivity"]["transistor_dbm"]),
-        "sensitivity_source": f"{model['netlist']['rectifier']} rectifier",
+        "sensitivity": figure(sensitivity[0].value),
+        "sensitivity_source": sensitivity[0].netlist,
         "upper": figure(nominal(inputs.values, "upper_threshold", typical, inputs.values_path)),
         "lower": figure(nominal(inputs.values, "lower_threshold", typical, inputs.values_path)),
         "clamp": f"{clamp:g}",
         "powerup_peak": figure(max(peaks)),
-        "iq": figure(model["pmu"]["iq_na"]),
+        "iq": figure(nominal(inputs.values, "pmu_quiescent", typical, inputs.values_path)),
         "empty_us": figure(model_charge(model, inputs.cycle_pdbm, path)["empty_us"]),
         "pdbm": f"{inputs.cycle_pdbm:g}",
         "limit_pdbm": f"{inputs.powerup_pdbm:g}",
@@ -845,122 +768,110 @@ def prose_figures(inputs: Inputs) -> dict:
     }
 
 
-def document(inputs: Inputs, run: str, layout: str = "rectifier_layout.png") -> str:
+def model_figures(inputs: Inputs) -> dict:
+    """Window and grid of the typical corner's model run, for the model's prose."""
+    typical = inputs.corners[0]["name"]
+    model = inputs.models[typical]
+    window = model["window"]
+    voltages = sorted({point["vout"] for point in model["rectifier_points"]})
+    upper = inputs.rows["upper_threshold_mismatch"]
+    if "min" not in upper:
+        raise DatasheetError("row upper_threshold_mismatch of signoff/hoorf.toml has no min")
+    return {
+        "grid_voltages": words([figure(volts) for volts in voltages]),
+        "window_low": figure(window["upper_min_v"]),
+        "window_high": figure(window["upper_max_v"]),
+        "window_hysteresis": figure(window["hysteresis_min_mv"]),
+        "window_lower": figure(window["lower_min_v"]),
+        "rows_low": figure(upper["min"]),
+    }
+
+
+def template_text(path: Path) -> Template:
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no datasheet template")
+    return Template(path.read_text())
+
+
+def document(inputs: Inputs, run: str, layout: str = "rectifier_layout.png",
+             template: Path = TEMPLATE) -> str:
     typical = inputs.corners[0]["name"]
     names = [corner["name"] for corner in inputs.corners]
-    numbers = prose_figures(inputs)
     for port in inputs.ports:
         if port not in PINS:
             raise DatasheetError(f"harvester port {port} has no description in the pin table")
 
-    parts = [f".. {generated_text(run)}", "", heading("HOORF datasheet", "=", over=True),
-             "915 MHz RF energy harvester with power management, IHP SG13G2", "",
-             f"Every figure in this datasheet comes from {run}.", ""]
-
-    # design
-    parts += [heading("1. Design", "="), DESIGN.substitute(numbers)]
-    parts += ["The blocks are connected as follows.", "", "::", BLOCK_DIAGRAM]
-    parts += ["The top level (harvester) has the pins listed in the following table.", ""]
-    parts.append(list_table(["Pin", "Type", "Function"],
-                            [[port, *PINS[port]] for port in inputs.ports], [10, 12, 60]))
-
-    # operation
-    parts += [heading("2. Operation", "="), OPERATION.substitute(numbers)]
-
     # electrical characteristics
-    parts += [heading("3. Electrical characteristics", "="),
-              "Min, Typ and Max are the least, typical and greatest figures of the run "
-              f"over the conditions given. Typ is the {typical} corner "
-              f"({inputs.corners[0]['temp']:g} C), or the mean of its mismatch samples. "
-              "Limit is the specification's, and Status says whether the row met it. "
-              "Source says whether a figure comes from the model, the schematic or the "
-              "netlist extracted from the layout, and Run names the configuration and "
-              "testbench that made it.", ""]
-    for number, (title, rows) in enumerate(grouped_rows(inputs.rows), start=1):
-        parts += [heading(f"3.{number} {title}", "-"),
-                  f"The {title.lower()} figures are given in the following table.", "",
-                  line_table([spec_line(inputs, name) for name in rows])]
-    number = len(grouped_rows(inputs.rows)) + 1
-    parts += [heading(f"3.{number} Model", "-"),
-              "The model takes its parameters from block testbenches at the same corner "
-              f"({words(names)}). The rectifier's output current and input admittance (Rp, Cp) "
-              "are simulated behind the L-match at a few available powers and two held output "
-              "voltages. The model solves the L-section exactly with the series capacitors and the "
-              "lossy shunt inductor of that corner, finds the RF amplitude at which the rectifier's "
-              "own Rp and Cp agree with it, and reads the current from the stage relation between "
-              "the simulated amplitudes. Charge and discharge times integrate the storage "
-              "capacitance over the net node current. The threshold yield takes the corner's "
-              "centre, the spread of ten mismatch samples and the reference and comparator noise "
-              "from .noise, which is an estimate. Its figures are given in the following table.", "",
-              line_table(model_lines(inputs))]
+    groups = grouped_rows(inputs.rows)
+    sections = []
+    for number, (title, rows) in enumerate(groups, start=1):
+        sections += [heading(f"3.{number} {title}", "-"),
+                     f"The {title.lower()} figures are given in the following table.", "",
+                     line_table([spec_line(inputs, name) for name in rows])]
+    number = len(groups) + 1
 
+    # model against transistors
     table = agreement(inputs)
-    parts += [heading(f"3.{number + 1} Model against transistors", "-"),
-              "The model's sensitivity is compared with a transistor search on the same netlist "
-              "in the following table.", ""]
-    parts.append(list_table(
+    agreement_table = list_table(
         ["Corner", "Temp (C)", "Model (dBm)", "Transistors (dBm)", "Error (dB)", "Limit (dB)", "Status"],
         [[row["corner"], f"{row['temp']:g}", figure(row["model_dbm"]), figure(row["transistor_dbm"]),
           figure(row["error_db"]), limit_text(inputs.rows["model_agreement"]),
-          inputs.status["model_agreement"]] for row in table]))
-    parts += ["", f"The model's charge time through the upper threshold at {inputs.cycle_pdbm:g} dBm "
-              "and its discharge time through the load are compared with the cycle testbench "
-              "in the following table.", ""]
-    parts.append(list_table(
+          inputs.status["model_agreement"]] for row in table])
+    timing_table = list_table(
         ["Corner", "Time", "Model (us)", "Cycle testbench (us)", "Difference (%)"],
         [row for entry in table for row in (
             [entry["corner"], "charge, RF on", figure(entry["charge_model_us"]),
              figure(entry["charge_bench_us"]), f"{entry['charge_change_pct']:+.1f}"],
             [entry["corner"], "discharge, RF off", figure(entry["discharge_model_us"]),
-             figure(entry["discharge_bench_us"]), f"{entry['discharge_change_pct']:+.1f}"])]))
-    window = ", ".join(f"{name} {limit_text(inputs.rows[name])} {inputs.rows[name].get('unit', '')}".strip()
-                       for name in THRESHOLD_ROWS)
-    parts += ["", "The model's threshold yield is compared with the fraction of mismatch samples "
-              f"that meet every threshold row ({window}) in the following table.", ""]
-    parts.append(list_table(
+             figure(entry["discharge_bench_us"]), f"{entry['discharge_change_pct']:+.1f}"])])
+    yield_rows = ", ".join(f"{name} {limit_text(inputs.rows[name])} {inputs.rows[name].get('unit', '')}".strip()
+                           for name in THRESHOLD_ROWS)
+    yield_table = list_table(
         ["Corner", "Model yield (%)", "Samples in window", "Fraction (%)"],
         [[row["corner"], f"{100 * row['yield_model']:.1f}", f"{row['samples_met']} of {row['samples']}",
-          f"{100 * row['yield_samples']:.1f}"] for row in table]))
+          f"{100 * row['yield_samples']:.1f}"] for row in table])
 
     area = inputs.models[typical]["area_um2"]
-    parts += ["", heading(f"3.{number + 2} Area", "-"),
-              "The model reports the area of each block in the following table. The rectifier's is "
-              "the bounding box of its layout, and the others are sums of device W x L, with the "
-              "storage's MIM counted above its MOS capacitors.", ""]
-    parts.append(list_table(["Block", "Area (um2)", "Source"],
+    area_table = list_table(["Block", "Area (um2)", "Source"],
                             [[block, f"{area[block]:,.0f}", "model"]
-                             for block in ("rectifier", "storage", "pmu", "limiter", "total")]))
-
-    parts += ["", heading(f"3.{number + 3} Sign-off status", "-"),
-              "Each configuration of the run ended with the verdict given in the following table, "
-              "with the rows that did not meet their limit.", ""]
-    body = []
+                             for block in ("rectifier", "storage", "pmu", "limiter", "total")])
+    status = []
     for name, report in inputs.reports.items():
-        unmet = [item for item, status, _ in results.spec_rows(report) if status != "met"]
-        body.append([name, f"SIGNOFF {report['verdict']}", ", ".join(unmet) or "none"])
-    parts.append(list_table(["Configuration", "Verdict", "Rows not met"], body, [14, 16, 60]))
+        unmet = [item for item, verdict, _ in results.spec_rows(report) if verdict != "met"]
+        status.append([name, f"SIGNOFF {report['verdict']}", ", ".join(unmet) or "none"])
 
-    # curves
-    parts += ["", heading("4. Typical characteristics", "="),
-              heading("4.1 Rectifier output current", "-"),
-              figure_block(PLOTS["rectifier"],
-                           f"Rectifier output current into a held {figure(inputs.target_v)} V against available "
-                           f"power, model and transistors, with the {figure(inputs.target_ua)} uA of the "
-                           "sensitivity marked.", run), "",
-              heading("4.2 Model against transistors", "-"),
-              figure_block(PLOTS["model"], "Model sensitivity against transistor sensitivity at each corner.", run),
-              "", heading("4.3 Charge and discharge cycle", "-"),
-              figure_block(PLOTS["cycle"],
-                           f"VSTORE and the load voltage in the cycle testbench at {typical}, "
-                           f"{inputs.cycle_pdbm:g} dBm available.", run),
-              "", heading("4.4 Thresholds", "-"),
-              figure_block(PLOTS["thresholds"],
-                           "Upper and lower thresholds at each corner, at both ends of the temperature "
-                           "range and over the mismatch samples.", run),
-              "", heading("4.5 Rectifier layout", "-"),
-              f".. figure:: {layout}\n   :width: 600px\n\n"
-              f"   Rectifier core layout ({area['rectifier']:,.0f} um2).\n"]
-    return "\n".join(parts)
+    fields = {
+        **prose_figures(inputs),
+        **model_figures(inputs),
+        "generated": generated_text(run),
+        "note": generated_text(run),
+        "run": run,
+        "typical": typical,
+        "typical_temp": f"{inputs.corners[0]['temp']:g}",
+        "corners": words(names),
+        "pin_table": list_table(["Pin", "Type", "Function"],
+                                [[port, *PINS[port]] for port in inputs.ports], [10, 12, 60]),
+        "characteristics": "\n".join(sections),
+        "model_heading": heading(f"3.{number} Model", "-"),
+        "model_table": line_table(model_lines(inputs)),
+        "against_heading": heading(f"3.{number + 1} Model against transistors", "-"),
+        "agreement_table": agreement_table,
+        "timing_table": timing_table,
+        "yield_rows": yield_rows,
+        "yield_table": yield_table,
+        "area_heading": heading(f"3.{number + 2} Area", "-"),
+        "area_table": area_table,
+        "status_heading": heading(f"3.{number + 3} Sign-off status", "-"),
+        "status_table": list_table(["Configuration", "Verdict", "Rows not met"], status, [14, 16, 60]),
+        "layout": layout,
+        "layout_area": f"{area['rectifier']:,.0f}",
+    }
+    try:
+        return template_text(template).substitute(fields)
+    except KeyError as missing:
+        raise DatasheetError(f"{template}: field {missing} has no value") from None
+    except ValueError as error:
+        raise DatasheetError(f"{template}: {error}") from None
 
 
 # ----------------------------------------------------------------------------
@@ -994,8 +905,7 @@ def plot_rectifier(inputs: Inputs, path: Path, run: str) -> Path:
         curve = sorted(model["curve"], key=lambda point: point["pdbm"])
         axes.plot([point["pdbm"] for point in curve], [point["iout_ua"] for point in curve],
                   color=colour, label=f"{name}, model")
-        points = [point for point in model["rectifier_points"] if abs(point["vout"] - inputs.target_v) < 1e-6]
-        points += model["search"]
+        points = sorted(model["search"], key=lambda point: point["pdbm"])
         axes.plot([point["pdbm"] for point in points], [point["iout_ua"] for point in points],
                   MARKERS.get(name, "s"), color=colour, fillstyle="none", label=f"{name}, transistors")
         axes.axvline(model["sensitivity"]["transistor_dbm"], color=colour, linestyle=":", linewidth=0.8)

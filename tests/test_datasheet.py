@@ -119,7 +119,7 @@ def test_model_against_cycle_bench(inputs):
     assert tt["charge_change_pct"] == pytest.approx(100 * (0.9 - 0.883) / 0.883)
     assert tt["discharge_model_us"] == 185.4
     assert tt["discharge_change_pct"] == pytest.approx(100 * (185.4 - 173.852) / 173.852)
-    assert (tt["model_dbm"], tt["transistor_dbm"], tt["error_db"]) == (-19.3, -19.24, 0.06)
+    assert (tt["model_dbm"], tt["transistor_dbm"], tt["error_db"]) == (-19.3, -19.23, 0.07)
 
 
 def test_run_folder_settings(inputs):
@@ -157,9 +157,44 @@ def test_document_names_generator_and_run(inputs):
 def test_document_figures_come_from_inputs(inputs):
     text = datasheet.document(inputs, "run X")
     assert "load is connected at\n1.275 V and released at 1.09 V" in text
-    assert "enabled 11.08 us later" in text
+    assert "enabled 11.08 us\nlater" in text
     assert "with VSTORE at 1.071 V" in text
     assert "below 1.6 V with up to -8 dBm" in text
+    assert "quiescent current (24.7 nA typical" in text
+
+
+def test_prose_sensitivity_is_the_tables(inputs):
+    # The model bench's own transistor search gives another figure at tt,
+    # and the prose must quote the sensitivity row's.
+    assert inputs.models["tt"]["sensitivity"]["transistor_dbm"] != -19.24
+    text = datasheet.document(inputs, "run X")
+    assert "-19.24 dBm available (sensitivity testbench, extracted" in text
+    assert datasheet.spec_line(inputs, "sensitivity").typical == "-19.24"
+
+
+def test_prose_sensitivity_needs_its_row(inputs):
+    values = [value for value in inputs.values if value.row != "sensitivity"]
+    bare = datasheet.Inputs(**{**inputs.__dict__, "values": values})
+    with pytest.raises(datasheet.DatasheetError, match="0 values of sensitivity at tt"):
+        datasheet.prose_figures(bare)
+
+
+def test_model_prose_gives_window_and_grid(inputs):
+    text = datasheet.document(inputs, "run X")
+    assert "upper\nthreshold from 1.207 V" in text
+    assert "to 1.37 V, a hysteresis of\nat least 150 mV and a lower threshold of at least\n0.94 V" in text
+
+
+def test_template_field_without_value_fails(inputs, tmp_path):
+    template = tmp_path / "datasheet.rst.in"
+    template.write_text("$run and $no_such_field\n")
+    with pytest.raises(datasheet.DatasheetError, match="field 'no_such_field' has no value"):
+        datasheet.document(inputs, "run X", template=template)
+
+
+def test_missing_template_fails(inputs, tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no datasheet template"):
+        datasheet.document(inputs, "run X", template=tmp_path / "none.rst.in")
 
 
 def test_table_cells_escape_rst_marks():
