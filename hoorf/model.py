@@ -187,6 +187,25 @@ def stage_from_points(high: RectifierPoint, low: RectifierPoint, stages: int = N
     return Stage(high.vrec, high.vout, high.iout, r_chain / stages, high.rp, high.cp)
 
 
+def check_grid(points: Sequence[RectifierPoint], v_out: float) -> None:
+    """Every power is characterised on both sides of v_out and none at it.
+
+    A point at v_out itself would make the prediction an interpolation of
+    the run that it is compared with, so the chain relation must carry it.
+    """
+    by_power: dict[float, list[float]] = {}
+    for point in points:
+        by_power.setdefault(point.pdbm, []).append(point.vout)
+    if not by_power:
+        raise ModelError("no rectifier points")
+    for pdbm, voltages in sorted(by_power.items()):
+        if any(abs(volts - v_out) < 1e-9 for volts in voltages):
+            raise ModelError(f"the point at {pdbm} dBm and {v_out} V is the compared condition itself")
+        if not (min(voltages) < v_out < max(voltages)):
+            raise ModelError(f"the points at {pdbm} dBm ({', '.join(f'{v:g}' for v in sorted(voltages))} V) "
+                             f"do not lie on both sides of {v_out} V")
+
+
 def stages_from_points(points: Sequence[RectifierPoint], stages: int = N_STAGES) -> list[Stage]:
     by_power: dict[float, list[RectifierPoint]] = {}
     for point in points:
@@ -302,6 +321,14 @@ class Rectifier:
     def output_current(self, pdbm: float, v_out: float, match: LSection) -> float:
         return self.current(self.amplitude(dbm_to_watt(pdbm), match), v_out)
 
+    def slope(self, pdbm: float, v_out: float, match: LSection, step: float = 0.1) -> float:
+        """d ln(I) / d(dBm) of the output current into a held v_out."""
+        high = self.output_current(pdbm + step, v_out, match)
+        low = self.output_current(pdbm - step, v_out, match)
+        if low <= 0 or high <= 0:
+            raise ModelError(f"no current near {pdbm:.2f} dBm at {v_out} V")
+        return (math.log(high) - math.log(low)) / (2 * step)
+
     def sensitivity(self, match: LSection, i_target: float = 1.2e-6, v_out: float = 1.2,
                     low: float = -40.0, high: float = 0.0) -> float:
         """Available power in dBm for i_target into a held v_out."""
@@ -358,6 +385,27 @@ class Window:
     upper_max:       float
     hysteresis_min:  float            # V
     lower_min:       float
+
+
+def usable_window(limits: dict, hold: float, overdrive: float) -> Window:
+    """The usable threshold window from the threshold rows of the limits.
+
+    The start-up row holds the node at hold with the load off, so the upper
+    threshold must also clear hold plus the comparator's decision overdrive.
+    limits maps row names to their [[spec]] tables.
+    """
+    try:
+        upper = limits["upper_threshold"]
+        bounds = (upper["min"], upper["max"], limits["hysteresis"]["min"], limits["lower_threshold"]["min"])
+    except KeyError as missing:
+        raise ModelError(f"the limits have no threshold row or limit {missing}") from None
+    if any(isinstance(bound, bool) or not isinstance(bound, (int, float)) for bound in bounds):
+        raise ModelError(f"a threshold limit is not a number ({bounds})")
+    window = Window(upper_min=max(bounds[0], hold + overdrive), upper_max=bounds[1],
+                    hysteresis_min=bounds[2] * 1e-3, lower_min=bounds[3])
+    if not window.upper_min < window.upper_max or window.hysteresis_min <= 0 or window.lower_min <= 0:
+        raise ModelError(f"no usable window in {window}")
+    return window
 
 
 def normal_cdf(x: float) -> float:

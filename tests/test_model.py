@@ -455,6 +455,72 @@ def test_rectifier_sensitivity_of_known_chain(v_out):
     assert rectifier.sensitivity(MATCH, 2 * target, v_out) > predicted + 0.1
 
 
+# The model bench characterises at 1.25 V and 1.15 V and never at the 1.2 V
+# of the sensitivity, so the chain relation carries the prediction.
+GRID_HIGH, GRID_LOW = 1.25, 1.15
+
+
+def grid_points(high=GRID_HIGH, low=GRID_LOW):
+    points = []
+    for vrec in AMPLITUDES:
+        for v_out in (high, low):
+            points.append(model.RectifierPoint(true_pdbm(vrec), v_out, true_current(vrec, v_out),
+                                               vrec, true_rp(vrec), true_cp(vrec)))
+    return points
+
+
+def test_sensitivity_from_a_grid_without_the_compared_point():
+    points = grid_points()
+    model.check_grid(points, 1.2)
+    rectifier = model.Rectifier(model.stages_from_points(points))
+    assert rectifier.v_ref == GRID_HIGH
+    vrec = bisect(lambda a: true_current(a, 1.2) - 1.2e-6, 0.2, 0.8)
+    expected = true_pdbm(vrec)
+    # The current at 1.25 V is not exactly exponential in the amplitude,
+    # which its interpolation between amplitudes assumes: 0.035 dB.
+    assert rectifier.sensitivity(MATCH, 1.2e-6, 1.2) == pytest.approx(expected, abs=0.05)
+    assert rectifier.output_current(expected, 1.2, MATCH) == pytest.approx(1.2e-6, rel=0.03)
+
+
+def test_grid_output_resistance_sign():
+    # A current taken at the wrong voltage of the pair would reverse the
+    # chain's output resistance, which the stage relation refuses.
+    swapped = [model.RectifierPoint(p.pdbm, GRID_HIGH + GRID_LOW - p.vout, p.iout, p.vrec, p.rp, p.cp)
+               for p in grid_points()]
+    with pytest.raises(ModelError, match="does not fall with the output voltage"):
+        model.stages_from_points(swapped)
+
+
+def test_grid_slope_of_known_chain():
+    rectifier = model.Rectifier(model.stages_from_points(grid_points()))
+    vrec = bisect(lambda a: true_current(a, 1.2) - 1.2e-6, 0.2, 0.8)
+    pdbm = true_pdbm(vrec)
+    step = 0.05
+    low = bisect(lambda a: true_pdbm(a) - (pdbm - step), 0.2, 0.8)
+    high = bisect(lambda a: true_pdbm(a) - (pdbm + step), 0.2, 0.8)
+    expected = (math.log(true_current(high, 1.2)) - math.log(true_current(low, 1.2))) / (2 * step)
+    assert rectifier.slope(pdbm, 1.2, MATCH) == pytest.approx(expected, rel=0.05)
+    assert 0.3 < expected < 3
+
+
+@pytest.mark.parametrize("voltages, message", [
+    ((1.25, 1.2), "is the compared condition itself"),
+    ((1.2, 1.15), "is the compared condition itself"),
+    ((1.3, 1.25), "do not lie on both sides"),
+    ((1.15, 1.0), "do not lie on both sides"),
+    ((1.25,), "do not lie on both sides"),
+])
+def test_check_grid_refuses(voltages, message):
+    points = [point(-18.0, volts, 2e-6) for volts in voltages] + grid_points()
+    with pytest.raises(ModelError, match=message):
+        model.check_grid(points, 1.2)
+
+
+def test_check_grid_needs_points():
+    with pytest.raises(ModelError, match="no rectifier points"):
+        model.check_grid([], 1.2)
+
+
 def test_rectifier_sensitivity_out_of_range():
     rectifier = model.Rectifier(model.stages_from_points(known_points()))
     with pytest.raises(ModelError):
@@ -611,6 +677,46 @@ def test_threshold_yield_hysteresis_binding():
     assert model.threshold_yield(1.25, 1.05, 0.03, window) == pytest.approx(expected, rel=1e-9)
     shut = model.Window(upper_min=1.15, upper_max=1.35, hysteresis_min=0.3, lower_min=0.5)
     assert model.threshold_yield(1.25, 1.05, 0.03, shut) == 0.0
+
+
+# The usable window: the start-up row's 1.2 V plus the comparator's 7 mV of
+# overdrive below, the upper threshold row's 1.37 V above.
+LIMITS = {"upper_threshold": {"min": 1.13, "max": 1.37}, "hysteresis": {"min": 150},
+          "lower_threshold": {"min": 0.94}}
+
+
+def test_usable_window_from_limits():
+    window = model.usable_window(LIMITS, 1.2, 0.007)
+    assert window.upper_min == pytest.approx(1.207, abs=1e-12)
+    assert (window.upper_max, window.hysteresis_min, window.lower_min) == (1.37, 0.15, 0.94)
+
+
+@pytest.mark.parametrize("hold, least", [(1.2, 1.207), (1.0, 1.13)])
+def test_usable_window_takes_the_higher_bound(hold, least):
+    assert model.usable_window(LIMITS, hold, 0.007).upper_min == pytest.approx(least, abs=1e-12)
+
+
+@pytest.mark.parametrize("change", [
+    lambda limits: limits.pop("hysteresis"),
+    lambda limits: limits["upper_threshold"].pop("max"),
+    lambda limits: limits["lower_threshold"].update(min="0.94"),
+    lambda limits: limits["upper_threshold"].update(max=1.2),
+])
+def test_usable_window_unusable_limits(change):
+    limits = {name: dict(row) for name, row in LIMITS.items()}
+    change(limits)
+    with pytest.raises(ModelError):
+        model.usable_window(limits, 1.2, 0.007)
+
+
+def test_threshold_yield_in_usable_window():
+    # Centred in 1.207 V to 1.37 V with sigma a quarter of its width, two
+    # sigma each side. The specification's 1.13 V bound would give 0.977.
+    window = model.usable_window(LIMITS, 1.2, 0.007)
+    centre, sigma = (1.207 + 1.37) / 2, (1.37 - 1.207) / 4
+    assert model.threshold_yield(centre, 0.85 * centre, sigma, window) == pytest.approx(0.954500, abs=1e-5)
+    assert model.threshold_yield(centre + sigma, 0.85 * (centre + sigma), sigma, window) == pytest.approx(
+        model.normal_cdf(1) - model.normal_cdf(-3), abs=1e-9)
 
 
 def test_threshold_yield_order():
