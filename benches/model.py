@@ -2,7 +2,8 @@
 # model.py   Model bench: block runs, model and transistor search
 # ============================================================================
 """Feeds hoorf.model from block simulations at one corner and checks its
-sensitivity against a transistor search that brackets the prediction.
+sensitivity against the sensitivity bench's search, started from the
+prediction.
 
     command = "python3 benches/model.py"   (a signoff command bench)
 """
@@ -16,6 +17,7 @@ import re
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path.cwd()
@@ -31,12 +33,22 @@ PMU_CELLS = ("reference", "divider", "comparator", "load_switch", "load_driver")
 CELLS     = ("rectifier", "storage", "reference", "divider", "comparator", "load_switch", "limiter")
 PERIOD    = 1 / model.F_RF
 
-# Characterisation grid: three powers across the corners' sensitivities and
-# the -8 dBm of the whole-circuit cycle, each at two held output voltages.
-GRID = ((-22.0, 1.2, 1.0), (-18.0, 1.2, 1.0), (-14.0, 1.2, 1.0), (-8.0, 1.2, 0.6))
-SETTLE, AVERAGE = 60, 120
-SEARCH_STEP = 0.25
+# Characterisation grid: two powers near the corners' sensitivities and the
+# -8 dBm of the whole-circuit cycle, each at two held output voltages on
+# either side of the sensitivity's 1.2 V, never at it. Against a grid of
+# six powers from -22 dBm to -8 dBm these three move the prediction by at
+# most 0.025 dB at any corner.
+GRID = ((-20.0, 1.25, 1.15), (-18.0, 1.25, 1.15), (-8.0, 1.25, 0.6))
+
+# A sensitivity up to this far below the grid is still predicted, along the
+# grid's end segment, so a corner that moves gives a figure to judge.
+EXTRAPOLATE_DB = 2.0
+# Each run starts near its own steady state. Against 60 and 120 periods,
+# 40 and 80 move no current of the grid by more than 0.7% and the
+# prediction by under 0.001 dB (ss_cold and ff_hot).
+SETTLE, AVERAGE = 40, 80
 SENSITIVITY_CURRENT, SENSITIVITY_VOLTAGE = 1.2e-6, 1.2
+STARTUP_DECK = ROOT / "benches/startup.sp"
 LOAD_OHMS = 1e6
 CHARGE_POWERS = (-8.0, -12.0, -16.0)
 DISCHARGE_POWERS = (None, -26.0, -23.0)
@@ -71,10 +83,10 @@ def deck_text(name: str, values: dict[str, object], header: str) -> str:
         body.append(line)
     text = "\n".join(body)
     for key, value in values.items():
-        pattern = re.compile(r"(?im)^(\.param\s+%s\s*=\s*)\S+|^(\s*let\s+%s\s*=\s*)\S+" % (key, key))
+        pattern = re.compile(r"(?im)^(\.param\s+%s\s*=\s*)\S+|^(\s*(?:let|set)\s+%s\s*=\s*)\S+" % (key, key))
         text, count = pattern.subn(lambda match: (match[1] or match[2]) + str(value), text, count=1)
         if not count:
-            raise BenchError(f"{path.name} has no .param or let named {key}")
+            raise BenchError(f"{path.name} has no .param, let or set named {key}")
     netlist = os.environ["SIGNOFF_NETLIST"]
     return "\n".join([lines[0], header, f'.include "{netlist}"', text]) + "\n"
 
@@ -125,12 +137,19 @@ def figure(text: str, name: str, source: str) -> float:
 
 def rectifier_points(folder: Path, name: str, header: str, pdbm: float,
                      voltages: tuple[float, ...]) -> list[model.RectifierPoint]:
-    length = (SETTLE + AVERAGE) * PERIOD
-    values = {"pin_dbm": pdbm, "vrect": voltages[0], "vsecond": voltages[-1],
-              "tstep": f"{length:.6e}" if len(voltages) > 1 else 1,
-              "segments": len(voltages), "nsettle": SETTLE, "naverage": AVERAGE}
-    text = run(folder, name, "rectifier.sp", values, header)
-    return parse_points(text, name, pdbm, voltages)
+    """One run for each held voltage, each started near its own steady state.
+
+    A second segment after a step of the held output keeps the stage
+    capacitors' discharge in its average for hundreds of periods, so no
+    voltage follows another in the same run.
+    """
+    points = []
+    for index, volts in enumerate(voltages):
+        values = {"pin_dbm": pdbm, "vrect": volts, "vsecond": volts, "tstep": 1,
+                  "segments": 1, "nsettle": SETTLE, "naverage": AVERAGE}
+        label = f"{name}_{index + 1}"
+        points += parse_points(run(folder, label, "rectifier.sp", values, header), label, pdbm, (volts,))
+    return points
 
 
 def parse_points(text: str, name: str, pdbm: float, voltages: tuple[float, ...]) -> list[model.RectifierPoint]:
@@ -160,33 +179,26 @@ def parse_points(text: str, name: str, pdbm: float, voltages: tuple[float, ...])
     return points
 
 
-def transistor_sensitivity(folder: Path, header: str, predicted: float) -> tuple[float, list[tuple[float, float]]]:
-    """Searches on the transistors from both sides of the model's answer."""
-    runs: dict[float, float] = {}
+def transistor_sensitivity(folder: Path, header: str, predicted: float,
+                           slope: float) -> tuple[float, list[dict[str, float]]]:
+    """The sensitivity bench's own search, started from the model's answer."""
+    text = run(folder, "search", "sensitivity.sp", {"pa": f"{predicted:.4f}", "slope": f"{slope:.4f}"}, header)
+    return figure(text, "sensitivity_dbm", "search"), parse_search(text)
 
-    def current(pdbm: float) -> float:
-        if pdbm not in runs:
-            point = rectifier_points(folder, f"search_{len(runs) + 1}", header, pdbm, (SENSITIVITY_VOLTAGE,))
-            runs[pdbm] = point[0].iout
-        return runs[pdbm]
 
-    low, high = predicted - SEARCH_STEP, predicted + SEARCH_STEP
-    for _ in range(3):
-        if current(low) >= SENSITIVITY_CURRENT:
-            low, high = low - 2 * SEARCH_STEP, low
-        elif current(high) < SENSITIVITY_CURRENT:
-            low, high = high, high + 2 * SEARCH_STEP
-        else:
-            break
-    else:
-        raise BenchError(f"no bracket of {SENSITIVITY_CURRENT:.3g} A near {predicted:.2f} dBm")
-    if current(low) <= 0 or current(high) < SENSITIVITY_CURRENT or current(low) >= SENSITIVITY_CURRENT:
-        raise BenchError(f"no bracket of {SENSITIVITY_CURRENT:.3g} A near {predicted:.2f} dBm")
-
-    # ln I is close to linear in dBm over half a dB
-    slope = (math.log(current(high)) - math.log(current(low))) / (high - low)
-    answer = low + (math.log(SENSITIVITY_CURRENT) - math.log(current(low))) / slope
-    return answer, sorted(runs.items())
+def parse_search(text: str) -> list[dict[str, float]]:
+    """The runs of a sensitivity search, each with its power and currents."""
+    rows = re.findall(r"(?m)^search run at (\S+) dBm gives (\S+) A, halves (\S+) A and (\S+) A\s*$", text)
+    if not rows:
+        raise BenchError("the search printed no runs")
+    runs = []
+    for row in rows:
+        try:
+            pdbm, iout, early, late = map(float, row)
+        except ValueError:
+            raise BenchError(f"the search printed an unreadable run ({' '.join(row)})") from None
+        runs.append({"pdbm": pdbm, "iout": iout, "early": early, "late": late})
+    return runs
 
 
 # ----------------------------------------------------------------------------
@@ -287,14 +299,17 @@ def layout_area(folder: Path) -> float:
 # Model
 # ----------------------------------------------------------------------------
 
+def startup_hold() -> float:
+    """The node voltage at which the start-up bench holds the load off."""
+    found = re.findall(r"(?im)^\.param\s+vpeak\s*=\s*(\S+)\s*$", STARTUP_DECK.read_text())
+    if len(found) != 1:
+        raise BenchError(f"{STARTUP_DECK} sets '.param vpeak' {len(found)} times, not once")
+    return model.si_value(found[0])
+
+
 def window() -> model.Window:
-    rows = {row["name"]: row for row in tomllib.loads(LIMITS.read_text()).get("spec", [])}
-    try:
-        return model.Window(upper_min=rows["upper_threshold"]["min"], upper_max=rows["upper_threshold"]["max"],
-                            hysteresis_min=rows["hysteresis"]["min"] * 1e-3,
-                            lower_min=rows["lower_threshold"]["min"])
-    except KeyError as missing:
-        raise BenchError(f"{LIMITS} has no threshold limit {missing}") from None
+    rows = {row.get("name"): row for row in tomllib.loads(LIMITS.read_text()).get("spec", [])}
+    return model.usable_window(rows, startup_hold(), COMPARATOR_OVERDRIVE_MV * 1e-3)
 
 
 def main() -> int:
@@ -303,23 +318,32 @@ def main() -> int:
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     corner = os.environ.get("SIGNOFF_CORNER", "")
 
-    # Block runs
-    match, storage = elements(folder, header, netlist)
-    points = []
-    for index, (pdbm, *voltages) in enumerate(GRID):
-        points += rectifier_points(folder, f"rectifier_{index + 1}", header, pdbm, tuple(voltages))
-    upper, lower = thresholds(folder, header)
-    uppers = mismatch_uppers(folder, header)
-    bias = comparator(folder, header)
-    noises = noise(folder, header, bias)
-    iq = quiescent(folder, header)
+    usable = window()
 
-    # Rectifier
-    rectifier = model.Rectifier(model.stages_from_points(points))
-    predicted = rectifier.sensitivity(match, SENSITIVITY_CURRENT, SENSITIVITY_VOLTAGE,
-                                      low=GRID[0][0], high=GRID[-1][0])
-    measured, search = transistor_sensitivity(folder, header, predicted)
-    error = abs(predicted - measured)
+    # The PMU runs need nothing from the RF runs, so they go beside them,
+    # two ngspice processes at a time, to keep the bench within 8 minutes.
+    def pmu_runs():
+        bias = comparator(folder, header)
+        return thresholds(folder, header), mismatch_uppers(folder, header), bias, \
+            noise(folder, header, bias), quiescent(folder, header)
+
+    with ThreadPoolExecutor(max_workers=1) as beside:
+        pmu = beside.submit(pmu_runs)
+
+        # Rectifier
+        match, storage = elements(folder, header, netlist)
+        points = []
+        for index, (pdbm, *voltages) in enumerate(GRID):
+            points += rectifier_points(folder, f"rectifier_{index + 1}", header, pdbm, tuple(voltages))
+        model.check_grid(points, SENSITIVITY_VOLTAGE)
+        rectifier = model.Rectifier(model.stages_from_points(points))
+        predicted = rectifier.sensitivity(match, SENSITIVITY_CURRENT, SENSITIVITY_VOLTAGE,
+                                          low=GRID[0][0] - EXTRAPOLATE_DB, high=GRID[-1][0])
+        slope = rectifier.slope(predicted, SENSITIVITY_VOLTAGE, match)
+        measured, search = transistor_sensitivity(folder, header, predicted, slope)
+        error = abs(predicted - measured)
+
+        (upper, lower), uppers, bias, noises, iq = pmu.result()
 
     # Node timing
     capacitance = model.Storage(storage).capacitance
@@ -351,7 +375,7 @@ def main() -> int:
     sigma_mismatch = model.sample_sigma(uppers)
     sigma_noise = math.hypot(noises["vref_noise_v"], noises["comparator_noise_v"]) / tap
     sigma = model.threshold_sigma(sigma_mismatch, sigma_noise)
-    threshold_yield = model.threshold_yield(upper, lower, sigma, window())
+    threshold_yield = model.threshold_yield(upper, lower, sigma, usable)
 
     # Area
     cells = model.device_areas(netlist, exclude=("rectifier",))
@@ -374,9 +398,13 @@ def main() -> int:
         "rectifier_points": [{"pdbm": p.pdbm, "vout": p.vout, "iout_ua": p.iout * 1e6, "vrec_v": p.vrec,
                               "rp_kohm": p.rp * 1e-3, "cp_ff": p.cp * 1e15} for p in points],
         "curve": curve,
-        "search": [{"pdbm": p, "iout_ua": i * 1e6} for p, i in search],
+        "search": [{"pdbm": entry["pdbm"], "iout_ua": entry["iout"] * 1e6, "early_ua": entry["early"] * 1e6,
+                    "late_ua": entry["late"] * 1e6} for entry in search],
+        "search_slope_per_db": slope,
         "sensitivity": {"model_dbm": predicted, "transistor_dbm": measured, "error_db": error},
         "charge_us": charge, "discharge_us": discharge,
+        "window": {"upper_min_v": usable.upper_min, "upper_max_v": usable.upper_max,
+                   "hysteresis_min_mv": usable.hysteresis_min * 1e3, "lower_min_v": usable.lower_min},
         "thresholds": {"upper_v": upper, "lower_v": lower, "sigma_mismatch_mv": sigma_mismatch * 1e3,
                        "sigma_noise_mv": sigma_noise * 1e3, "yield": threshold_yield,
                        "samples": len(uppers), "mismatch_upper_v": uppers},
@@ -399,6 +427,7 @@ def main() -> int:
         print(f"discharge_{label}_us = {entry['us']:.4g}")
     print(f"cycle_discharge_us = {discharge[0]['cycle_us']:.4g}")
     print(f"comparator_delay_us = {bias['delay_us']:.4g}")
+    print(f"comparator_offset_mv = {bias['offset_mv']:.4g}")
     print(f"threshold_yield = {threshold_yield:.6g}")
     print(f"upper_sigma_mv = {sigma * 1e3:.4g}")
     print(f"area_mm2 = {areas['total'] * 1e-6:.4g}")

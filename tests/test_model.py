@@ -893,3 +893,54 @@ def test_mismatch_header_needs_mos():
     header = "".join(line + "\n" for line in HEADER.splitlines() if "cornerMOS" not in line)
     with pytest.raises(BenchError, match="MOS"):
         bench.mismatch_header(header, 105)
+
+
+# ----------------------------------------------------------------------------
+# Transistor search and decks
+# ----------------------------------------------------------------------------
+
+SEARCH_LOG = """\
+search run at -19.4175 dBm gives 1.10297E-06 A, halves 1.10238E-06 A and 1.10347E-06 A
+search run at -19.2344 dBm gives 1.19822E-06 A, halves 1.19790E-06 A and 1.19851E-06 A
+sensitivity_dbm = -19.2329
+"""
+
+
+def test_parse_search_known_answer():
+    runs = bench.parse_search(SEARCH_LOG)
+    assert [entry["pdbm"] for entry in runs] == [-19.4175, -19.2344]
+    assert runs[0]["iout"] == pytest.approx(1.10297e-6, rel=1e-12)
+    assert (runs[1]["early"], runs[1]["late"]) == (1.1979e-6, 1.19851e-6)
+    assert bench.figure(SEARCH_LOG, "sensitivity_dbm", "search") == -19.2329
+
+
+@pytest.mark.parametrize("text", ["", "sensitivity_dbm = -19.2\n",
+                                  "search run at -19.4 dBm gives 1.1e-6 A\n",
+                                  "search run at x dBm gives 1.1e-6 A, halves 1e-6 A and 1.2e-6 A\n"])
+def test_parse_search_unusable(text):
+    with pytest.raises(BenchError):
+        bench.parse_search(text)
+
+
+def test_unsettled_search_gives_no_figure():
+    text = "search run at -19.4 dBm gives 1.1e-6 A, halves 1.0e-6 A and 1.2e-6 A\n" \
+           "search stopped, unsettled at -19.4 dBm\n"
+    with pytest.raises(BenchError, match="printed 0 lines 'sensitivity_dbm = number'"):
+        bench.figure(text, "sensitivity_dbm", "search")
+
+
+def test_deck_sets_first_search_values(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    text = bench.deck_text("sensitivity.sp", {"pa": "-17.1234", "slope": "0.4321"}, "* header")
+    assert "\nset pa = -17.1234\n" in text
+    assert "\nset slope = 0.4321\n" in text
+    # the secant's own assignments inside the loop stay as they are
+    assert "    set pa = $pb\n" in text
+    with pytest.raises(BenchError, match="has no .param, let or set named nothing"):
+        bench.deck_text("sensitivity.sp", {"nothing": 1}, "* header")
+
+
+def test_model_grid_has_no_compared_point():
+    for pdbm, *voltages in bench.GRID:
+        assert bench.SENSITIVITY_VOLTAGE not in voltages
+        assert min(voltages) < bench.SENSITIVITY_VOLTAGE < max(voltages)

@@ -28,8 +28,9 @@ Rhold    out    hold   10
 * Segments
 * ----------------------------------------------------------------------------
 * Each segment settles for nsettle RF periods and then averages over
-* naverage. The output steps from vrect to vsecond between segments, where
-* the stage voltages start from the first segment's steady state.
+* naverage. The output steps from vrect to vsecond between segments. After
+* such a step the stage capacitors discharge into the output for hundreds
+* of periods, so the model bench runs one segment a held voltage.
 .control
 let segments = 2
 let nsettle  = 100
