@@ -80,6 +80,8 @@ alterparam vstop = $stop
 alterparam trf   = 3m
 reset
 tran 2u 3.6m 0 0.25u
+let t_rf_off = 0
+let t_enable = 0
 meas tran ready_at_rf find v(ready) at=2.99m
 meas tran t_rf_off when v(done)=0.5 rise=1
 meas tran peak_v max v(vstore) from=3m to=3.6m
@@ -90,11 +92,22 @@ let charge_us  = (t_rf_off - 3m) * 1e6
 let enable_us  = (t_enable - t_rf_off) * 1e6
 let discharge_us = (t_release - t_enable) * 1e6
 echo "* ready at RF start $&ready_at_rf V"
+
+* A load enabled while the RF is still on has not waited for the threshold,
+* so that run gives no figure either.
 if ready_at_rf > 0.5 * $start
-  echo "release_v = $&release_at"
-  echo "charge_us = $&charge_us"
-  echo "enable_us = $&enable_us"
-  echo "discharge_us = $&discharge_us"
+  if t_rf_off gt 3m
+    if t_enable gt t_rf_off
+      echo "release_v = $&release_at"
+      echo "charge_us = $&charge_us"
+      echo "enable_us = $&enable_us"
+      echo "discharge_us = $&discharge_us"
+    else
+      echo "* the load was enabled before the RF was removed, so no figure"
+    end
+  else
+    echo "* the RF was never removed, so no figure"
+  end
 else
   echo "* ready was low when the RF started, so no figure"
 end

@@ -36,12 +36,27 @@ let tmid   = 750*period
 save i(vhold)
 tran 5p $&tstop 0 10p
 
-* half-window averages show settling
+* Half-window averages show settling. Settled runs of this deck differ by
+* at most 0.03% between the halves, and of the sensitivity search by at
+* most 0.14%, so a difference over 1% withholds the figure.
+let iearly = 0
+let ilate  = 0
 meas tran iearly avg i(vhold) from=$&tfrom to=$&tmid
 meas tran ilate  avg i(vhold) from=$&tmid  to=$&tstop
 meas tran iavg   avg i(vhold) from=$&tfrom to=$&tstop
 let iout_ua = iavg*1e6
-echo "iout_ua = $&iout_ua"
+let drift = 1
+if iearly gt 0
+  if ilate gt 0
+    let drift = abs(ln(ilate/iearly))
+  end
+end
+echo "* halves $&iearly A and $&ilate A"
+if drift lt 0.01
+  echo "iout_ua = $&iout_ua"
+else
+  echo "* the current has not settled, so no figure"
+end
 .endc
 
 .end
