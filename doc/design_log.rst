@@ -592,3 +592,107 @@ at tt and 9.4 us at ff_hot (scratch runs of that deck at each corner), so
 the ramp figure holds the ramp's slow approach to the trip rather than the
 decision itself. The step is now a row of its own, comparator_delay, which
 the model bench prints at every corner.
+
+65. Model characterised beside the compared point
+=================================================
+
+The model bench characterised the rectifier with the output held at the
+1.2 V of the sensitivity and at 1.0 V, and compared its prediction with a
+search that reused the model's own deck with 60 and 120 settling periods.
+The prediction at 1.2 V was then an interpolation of runs at that voltage
+between powers, and model_agreement tested little else. The rectifier is
+now held at 1.25 V and 1.15 V, so the chain relation carries the current
+to 1.2 V, and the transistor figure comes from the sensitivity bench's own
+deck (1100 periods, the last 700 averaged), started from the model's
+answer with the model's slope of ln(I) against power as its first step.
+
+The first model of this kind gave -19.42 dBm at tt, against a first search
+run at that power that gave 1.103 uA instead of 1.2 uA. Each power had held
+1.25 V for one segment and then stepped to 1.15 V in the same run, and
+after the step the stage capacitors discharged into the output for
+hundreds of periods, so the second segment's average was 15% high:
+2.309 uA at -18 dBm, against 2.013 uA with 1.15 V held from the start and
+2.004 uA at 1.2 V (scratch runs of the model's rectifier deck at tt). Each
+held voltage is now a run of its own, started near its steady state, at
+the same number of periods.
+
+66. Charge time at ss_cold
+==========================
+
+The model's charge time through the upper threshold at -8 dBm was 0.88 us
+at ss_cold against 2.43 us in the cycle bench. The cycle bench charges the
+node from a bench source while the rectifier is idle, and the rectifier's
+stage nodes are then far below their running values. A scratch deck of the
+rectifier and storage alone, charged like the cycle bench to 1.285 V and
+held there for 3 ms before -8 dBm was applied, left the stage outputs at
+0.02 V to 0.21 V at ss_cold and at 0.03 V to 0.67 V at tt. At ss_cold the
+node then did not move for about 1 us, until the RF had filled the stages
+below the top one, and charged at about 17 mV/us after that, the model's
+settled 17.7 uA into about 1 nF. At tt it started at once. The node took
+1.96 us to rise 15 mV at ss_cold and 0.87 us at tt in those runs. The
+model keeps the settled current from the start, which is the case of a
+node that the rectifier has charged itself, so it is unchanged, and the
+datasheet gives this reason beside its comparison with the cycle bench.
+
+67. Threshold yield window
+==========================
+
+model_threshold_yield took the upper threshold row's 1.13 V as the lower
+bound of the upper threshold and ran at tt only. The start-up row holds the
+node at 1.2 V with the load off, so an upper threshold must also clear
+1.2 V plus the comparator's decision overdrive. The model now reads the
+usable window from the start-up bench's hold (1.2 V), the comparator
+deck's overdrive (7 mV) and the threshold rows, which gives 1.207 V to
+1.37 V with the specification's hysteresis and lower-threshold limits, and
+the row runs at every corner. With the present thresholds it gives
+0.9627 at tt, 0.8789 at ss_cold and 0.7146 at ff_hot (signoff sim of the
+model bench at each corner), so it stands in signoff/pending until the
+threshold chain meets its budget.
+
+The planted comparator fault was caught by that row at tt alone. At every
+corner it would cost three model runs, so the fault now fails
+comparator_offset, a row held to tt on the comparator trip point that the
+model bench measures (2.1 mV to 2.8 mV at the three corners). On a copy
+with the fault applied the model bench gave 51.06 mV there, and the
+model's yield fell from 0.9627 to 0.7964 (signoff sim of the model bench
+at tt on the patched copy).
+
+68. Model bench run time
+========================
+
+A run of the sensitivity bench's deck takes 1100 periods against the 180
+of the old search, so the model bench had to save runs elsewhere. A grid
+of six powers from -22 dBm to -8 dBm was run once at each corner (signoff
+sim of the model bench with a longer time limit), and the model was solved
+again on every subset of those powers. Of the three-power grids, -20, -18
+and -8 dBm moved the prediction least, by 0.004 dB at tt and 0.025 dB at
+ss_cold and ff_hot, and the grid now holds those three. Runs of 40 and 80
+periods in place of 60 and 120 moved no current of that grid by more than
+0.7% (0.03 uA at ss_cold and -20 dBm) and the prediction by under
+0.001 dB (scratch runs at ss_cold and ff_hot). The search starts at the
+model's answer with the model's slope, and ended after one run at ss_cold
+and two at tt and ff_hot. The threshold, comparator, noise and quiescent
+runs need nothing from the RF runs, so they run beside them in a second
+ngspice process.
+
+The bench then took 5.1, 3.3 and 5.5 minutes at tt, ss_cold and ff_hot,
+with 6.9, 5.3 and 7.2 CPU-minutes, against 4.5 minutes and 4.4 CPU-minutes
+at ss_cold before (signoff sim of the model bench at each corner, one at a
+time, with other work on the machine). The sensitivity bench now starts
+at -19.2 dBm with a slope of 0.6 per dB and ended after two runs at tt
+instead of three, 3.8 CPU-minutes, which pays for part of the model's
+longer search.
+
+69. Unsettled and out-of-order bench figures
+============================================
+
+rectifier_drive and the sensitivity search measured the two halves of
+their averaging window but printed the figure whatever the halves showed,
+and the cycle bench printed its times without checking that the load came
+on after the RF was removed. Settled runs differ between the halves by at
+most 0.03% in rectifier_drive (signoff sim at ss_cold, and the sign-off
+runs at the three corners) and by at most 0.14% in the sensitivity search
+(the model bench's searches at the three corners), so both now withhold a
+figure whose halves differ by more than 1%. The cycle bench prints only if
+the RF was removed and the load enabled after that, and gave 1.0707 V at
+load release at tt as before (signoff sim of the cycle bench at tt).
