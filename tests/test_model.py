@@ -542,6 +542,31 @@ def test_rectifier_tt_points():
         assert current == pytest.approx(point_tt.iout, rel=0.1)
 
 
+# One tt run of the present model bench, held at 1.25 V and 1.15 V, and
+# the sensitivity search of the same run at 1.2 V
+def grid_tt_points():
+    points = []
+    for line in (CASES / "grid_tt.txt").read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            points.append(model.RectifierPoint(*map(float, line.split())))
+    return points
+
+
+GRID_TT_MATCH = model.LSection(c_series=5.16335e-13, l_shunt=68.0e-9, r_shunt=13.0314, c_bypass=1.46019e-15)
+GRID_TT_SEARCH = -19.2415
+
+
+def test_rectifier_tt_grid_against_search():
+    points = grid_tt_points()
+    model.check_grid(points, 1.2)
+    rectifier = model.Rectifier(model.stages_from_points(points))
+    predicted = rectifier.sensitivity(GRID_TT_MATCH, 1.2e-6, 1.2, low=-22.0, high=-8.0)
+    assert predicted == pytest.approx(-19.184, abs=0.002)
+    assert abs(predicted - GRID_TT_SEARCH) < 0.1
+    # half the current is about 1.5 dB more power
+    assert rectifier.sensitivity(GRID_TT_MATCH, 0.6e-6, 1.2, low=-24.0, high=-8.0) < predicted - 1.0
+
+
 def test_rectifier_tt_current_rises_with_power():
     rectifier = model.Rectifier(model.stages_from_points(tt_points()))
     currents = [rectifier.output_current(pdbm, V_REF, TT_MATCH) for pdbm in range(-40, 1)]
