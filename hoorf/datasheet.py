@@ -1,7 +1,8 @@
 # ============================================================================
 # datasheet.py   HOORF datasheet from one sign-off run
 # ============================================================================
-"""Write doc/datasheet.rst and its plots from one sign-off run.
+"""Write doc/datasheet.rst and its plots from one sign-off run, filling the
+fields of hoorf/datasheet.rst.in with the run's tables and figures.
 
     python -m hoorf.datasheet build/signoff --run "signoff run of ... on commit 1234abc" --out doc
 """
@@ -788,9 +789,12 @@ def model_figures(inputs: Inputs) -> dict:
 
 
 def template_text(path: Path) -> Template:
+    """The template without its own banner, which the datasheet doesn't carry."""
     if not path.is_file():
         raise DatasheetError(f"{path}: no datasheet template")
-    return Template(path.read_text())
+    text = path.read_text()
+    banner = re.match(r"(\.\. =+\n\.\. .*\n\.\. =+\n)", text)
+    return Template(text[banner.end():] if banner else text)
 
 
 def document(inputs: Inputs, run: str, layout: str = "rectifier_layout.png",
