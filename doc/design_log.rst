@@ -693,7 +693,9 @@ on after the RF was removed. Settled runs differ between the halves by at
 most 0.03% in rectifier_drive (signoff sim at ss_cold, and the sign-off
 runs at the three corners) and by at most 0.14% in the sensitivity search
 (the model bench's searches at the three corners), so both now withhold a
-figure whose halves differ by more than 1%. The cycle bench prints only if
+figure whose halves differ by more than 1%. In a copy with the tolerance
+set to 0.0001%, both printed no figure and their rows failed (signoff sim
+of each at tt on the copy). The cycle bench prints only if
 the RF was removed and the load enabled after that. It gave 1.0707 V,
 1.1081 V and 1.0307 V at load release at tt, ss_cold and ff_hot, with RF-on
 times of 0.883 us, 2.425 us and 0.833 us (signoff sim of the cycle bench at
