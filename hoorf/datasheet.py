@@ -785,6 +785,7 @@ def model_figures(inputs: Inputs) -> dict:
         "window_hysteresis": figure(window["hysteresis_min_mv"]),
         "window_lower": figure(window["lower_min_v"]),
         "rows_low": figure(upper["min"]),
+        "samples": f"{model['thresholds']['samples']:.0f}",
     }
 
 
