@@ -455,6 +455,72 @@ def test_rectifier_sensitivity_of_known_chain(v_out):
     assert rectifier.sensitivity(MATCH, 2 * target, v_out) > predicted + 0.1
 
 
+# The model bench characterises at 1.25 V and 1.15 V and never at the 1.2 V
+# of the sensitivity, so the chain relation carries the prediction.
+GRID_HIGH, GRID_LOW = 1.25, 1.15
+
+
+def grid_points(high=GRID_HIGH, low=GRID_LOW):
+    points = []
+    for vrec in AMPLITUDES:
+        for v_out in (high, low):
+            points.append(model.RectifierPoint(true_pdbm(vrec), v_out, true_current(vrec, v_out),
+                                               vrec, true_rp(vrec), true_cp(vrec)))
+    return points
+
+
+def test_sensitivity_from_a_grid_without_the_compared_point():
+    points = grid_points()
+    model.check_grid(points, 1.2)
+    rectifier = model.Rectifier(model.stages_from_points(points))
+    assert rectifier.v_ref == GRID_HIGH
+    vrec = bisect(lambda a: true_current(a, 1.2) - 1.2e-6, 0.2, 0.8)
+    expected = true_pdbm(vrec)
+    # The current at 1.25 V is not exactly exponential in the amplitude,
+    # which its interpolation between amplitudes assumes: 0.035 dB.
+    assert rectifier.sensitivity(MATCH, 1.2e-6, 1.2) == pytest.approx(expected, abs=0.05)
+    assert rectifier.output_current(expected, 1.2, MATCH) == pytest.approx(1.2e-6, rel=0.03)
+
+
+def test_grid_output_resistance_sign():
+    # A current taken at the wrong voltage of the pair would reverse the
+    # chain's output resistance, which the stage relation refuses.
+    swapped = [model.RectifierPoint(p.pdbm, GRID_HIGH + GRID_LOW - p.vout, p.iout, p.vrec, p.rp, p.cp)
+               for p in grid_points()]
+    with pytest.raises(ModelError, match="does not fall with the output voltage"):
+        model.stages_from_points(swapped)
+
+
+def test_grid_slope_of_known_chain():
+    rectifier = model.Rectifier(model.stages_from_points(grid_points()))
+    vrec = bisect(lambda a: true_current(a, 1.2) - 1.2e-6, 0.2, 0.8)
+    pdbm = true_pdbm(vrec)
+    step = 0.05
+    low = bisect(lambda a: true_pdbm(a) - (pdbm - step), 0.2, 0.8)
+    high = bisect(lambda a: true_pdbm(a) - (pdbm + step), 0.2, 0.8)
+    expected = (math.log(true_current(high, 1.2)) - math.log(true_current(low, 1.2))) / (2 * step)
+    assert rectifier.slope(pdbm, 1.2, MATCH) == pytest.approx(expected, rel=0.05)
+    assert 0.3 < expected < 3
+
+
+@pytest.mark.parametrize("voltages, message", [
+    ((1.25, 1.2), "is the compared condition itself"),
+    ((1.2, 1.15), "is the compared condition itself"),
+    ((1.3, 1.25), "do not lie on both sides"),
+    ((1.15, 1.0), "do not lie on both sides"),
+    ((1.25,), "do not lie on both sides"),
+])
+def test_check_grid_refuses(voltages, message):
+    points = [point(-18.0, volts, 2e-6) for volts in voltages] + grid_points()
+    with pytest.raises(ModelError, match=message):
+        model.check_grid(points, 1.2)
+
+
+def test_check_grid_needs_points():
+    with pytest.raises(ModelError, match="no rectifier points"):
+        model.check_grid([], 1.2)
+
+
 def test_rectifier_sensitivity_out_of_range():
     rectifier = model.Rectifier(model.stages_from_points(known_points()))
     with pytest.raises(ModelError):
@@ -474,6 +540,31 @@ def test_rectifier_tt_points():
         assert rectifier.current(point_tt.vrec, V_REF) == pytest.approx(point_tt.iout, rel=1e-9)
         current = rectifier.output_current(point_tt.pdbm, V_REF, TT_MATCH)
         assert current == pytest.approx(point_tt.iout, rel=0.1)
+
+
+# One tt run of the present model bench, held at 1.25 V and 1.15 V, and
+# the sensitivity search of the same run at 1.2 V
+def grid_tt_points():
+    points = []
+    for line in (CASES / "grid_tt.txt").read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            points.append(model.RectifierPoint(*map(float, line.split())))
+    return points
+
+
+GRID_TT_MATCH = model.LSection(c_series=5.16335e-13, l_shunt=68.0e-9, r_shunt=13.0314, c_bypass=1.46019e-15)
+GRID_TT_SEARCH = -19.2415
+
+
+def test_rectifier_tt_grid_against_search():
+    points = grid_tt_points()
+    model.check_grid(points, 1.2)
+    rectifier = model.Rectifier(model.stages_from_points(points))
+    predicted = rectifier.sensitivity(GRID_TT_MATCH, 1.2e-6, 1.2, low=-22.0, high=-8.0)
+    assert predicted == pytest.approx(-19.184, abs=0.002)
+    assert abs(predicted - GRID_TT_SEARCH) < 0.1
+    # half the current is about 1.5 dB more power
+    assert rectifier.sensitivity(GRID_TT_MATCH, 0.6e-6, 1.2, low=-24.0, high=-8.0) < predicted - 1.0
 
 
 def test_rectifier_tt_current_rises_with_power():
@@ -611,6 +702,46 @@ def test_threshold_yield_hysteresis_binding():
     assert model.threshold_yield(1.25, 1.05, 0.03, window) == pytest.approx(expected, rel=1e-9)
     shut = model.Window(upper_min=1.15, upper_max=1.35, hysteresis_min=0.3, lower_min=0.5)
     assert model.threshold_yield(1.25, 1.05, 0.03, shut) == 0.0
+
+
+# The usable window: the start-up row's 1.2 V plus the comparator's 7 mV of
+# overdrive below, the upper threshold row's 1.37 V above.
+LIMITS = {"upper_threshold": {"min": 1.13, "max": 1.37}, "hysteresis": {"min": 150},
+          "lower_threshold": {"min": 0.94}}
+
+
+def test_usable_window_from_limits():
+    window = model.usable_window(LIMITS, 1.2, 0.007)
+    assert window.upper_min == pytest.approx(1.207, abs=1e-12)
+    assert (window.upper_max, window.hysteresis_min, window.lower_min) == (1.37, 0.15, 0.94)
+
+
+@pytest.mark.parametrize("hold, least", [(1.2, 1.207), (1.0, 1.13)])
+def test_usable_window_takes_the_higher_bound(hold, least):
+    assert model.usable_window(LIMITS, hold, 0.007).upper_min == pytest.approx(least, abs=1e-12)
+
+
+@pytest.mark.parametrize("change", [
+    lambda limits: limits.pop("hysteresis"),
+    lambda limits: limits["upper_threshold"].pop("max"),
+    lambda limits: limits["lower_threshold"].update(min="0.94"),
+    lambda limits: limits["upper_threshold"].update(max=1.2),
+])
+def test_usable_window_unusable_limits(change):
+    limits = {name: dict(row) for name, row in LIMITS.items()}
+    change(limits)
+    with pytest.raises(ModelError):
+        model.usable_window(limits, 1.2, 0.007)
+
+
+def test_threshold_yield_in_usable_window():
+    # Centred in 1.207 V to 1.37 V with sigma a quarter of its width, two
+    # sigma each side. The specification's 1.13 V bound would give 0.977.
+    window = model.usable_window(LIMITS, 1.2, 0.007)
+    centre, sigma = (1.207 + 1.37) / 2, (1.37 - 1.207) / 4
+    assert model.threshold_yield(centre, 0.85 * centre, sigma, window) == pytest.approx(0.954500, abs=1e-5)
+    assert model.threshold_yield(centre + sigma, 0.85 * (centre + sigma), sigma, window) == pytest.approx(
+        model.normal_cdf(1) - model.normal_cdf(-3), abs=1e-9)
 
 
 def test_threshold_yield_order():
@@ -787,3 +918,54 @@ def test_mismatch_header_needs_mos():
     header = "".join(line + "\n" for line in HEADER.splitlines() if "cornerMOS" not in line)
     with pytest.raises(BenchError, match="MOS"):
         bench.mismatch_header(header, 105)
+
+
+# ----------------------------------------------------------------------------
+# Transistor search and decks
+# ----------------------------------------------------------------------------
+
+SEARCH_LOG = """\
+search run at -19.4175 dBm gives 1.10297E-06 A, halves 1.10238E-06 A and 1.10347E-06 A
+search run at -19.2344 dBm gives 1.19822E-06 A, halves 1.19790E-06 A and 1.19851E-06 A
+sensitivity_dbm = -19.2329
+"""
+
+
+def test_parse_search_known_answer():
+    runs = bench.parse_search(SEARCH_LOG)
+    assert [entry["pdbm"] for entry in runs] == [-19.4175, -19.2344]
+    assert runs[0]["iout"] == pytest.approx(1.10297e-6, rel=1e-12)
+    assert (runs[1]["early"], runs[1]["late"]) == (1.1979e-6, 1.19851e-6)
+    assert bench.figure(SEARCH_LOG, "sensitivity_dbm", "search") == -19.2329
+
+
+@pytest.mark.parametrize("text", ["", "sensitivity_dbm = -19.2\n",
+                                  "search run at -19.4 dBm gives 1.1e-6 A\n",
+                                  "search run at x dBm gives 1.1e-6 A, halves 1e-6 A and 1.2e-6 A\n"])
+def test_parse_search_unusable(text):
+    with pytest.raises(BenchError):
+        bench.parse_search(text)
+
+
+def test_unsettled_search_gives_no_figure():
+    text = "search run at -19.4 dBm gives 1.1e-6 A, halves 1.0e-6 A and 1.2e-6 A\n" \
+           "search stopped, unsettled at -19.4 dBm\n"
+    with pytest.raises(BenchError, match="printed 0 lines 'sensitivity_dbm = number'"):
+        bench.figure(text, "sensitivity_dbm", "search")
+
+
+def test_deck_sets_first_search_values(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    text = bench.deck_text("sensitivity.sp", {"pa": "-17.1234", "slope": "0.4321"}, "* header")
+    assert "\nset pa = -17.1234\n" in text
+    assert "\nset slope = 0.4321\n" in text
+    # the secant's own assignments inside the loop stay as they are
+    assert "    set pa = $pb\n" in text
+    with pytest.raises(BenchError, match="has no .param, let or set named nothing"):
+        bench.deck_text("sensitivity.sp", {"nothing": 1}, "* header")
+
+
+def test_model_grid_has_no_compared_point():
+    for pdbm, *voltages in bench.GRID:
+        assert bench.SENSITIVITY_VOLTAGE not in voltages
+        assert min(voltages) < bench.SENSITIVITY_VOLTAGE < max(voltages)
