@@ -93,7 +93,7 @@ alterparam rfon = 0
 alterparam inorton = $in
 alterparam rnorton = $rn
 reset
-save v(vst) v(ready) v(vref) v(gate) v(xlim.s1) v(xlim.s2) v(xlim.en)
+save v(vst) v(ready)
 tran 0.2u 3.5m
 meas tran peak_v max v(vst)
 meas tran vst_end find v(vst) at=3.5m
@@ -101,23 +101,6 @@ meas tran ready_v find v(ready) at=3.5m
 echo "peak_v = $&peak_v"
 echo "vstore_end_v = $&vst_end"
 echo "ready_v = $&ready_v"
-
-* Terminal stress of the sg13_hv shunt and start-up clamp
-let shunt_gs = abs(v(vst) - v(gate))
-let shunt_gd = abs(v(gate))
-let shunt_ds = abs(v(vst))
-let clamp_top = abs(v(vst) - v(xlim.s1))
-let clamp_mid = abs(v(xlim.s1) - v(xlim.s2))
-let clamp_gb  = abs(v(xlim.s1))
-let switch_gs = abs(v(xlim.en))
-let switch_gd = abs(v(xlim.en) - v(xlim.s2))
-let hv_stress_v = vecmax(shunt_gs)
-foreach stress shunt_gd shunt_ds clamp_top clamp_mid clamp_gb switch_gs switch_gd
-  if vecmax($stress) gt hv_stress_v
-    let hv_stress_v = vecmax($stress)
-  end
-end
-echo "hv_stress_v = $&hv_stress_v"
 .endc
 
 .end

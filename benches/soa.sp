@@ -1,46 +1,159 @@
-HOORF device stress at -8 dBm with the node at the clamp limit
+HOORF device stress at the stated maximum input power, node held by the limiter
 * ============================================================================
-* soa.sp   Rectifier device stress over the RF cycle
+* soa.sp   Rectifier and limiter device stress at 0 dBm
 * ============================================================================
 .include circuits/rectifier.spice
+.include circuits/storage.spice
+.include circuits/reference.spice
+.include circuits/limiter.spice
 .include benches/antenna.inc
 
-.param vrect = 1.6
+.param pin   = 0
+.param step  = 1
+.param vrect = 1.5
+.param ifeed = 60u
+.param seed_vref=0 seed_vbias=0 seed_pbias=0 seed_gate=0 seed_tap=0 seed_ad=0
 
 * ----------------------------------------------------------------------------
-* Stimulus and load
+* Step 1: rectifier current into a held node
 * ----------------------------------------------------------------------------
-* The limiter keeps VSTORE below 1.6 V, so holding the output at 1.6 V gives
-* the largest stress the clamped node allows.
-Xant     antp   antn   rfp    rfn    env    antenna  pdbm=-8
-Xrect    antp   antn   rfp    rfn    out    0        rectifier
-
+.if (step == 1)
+Xant     antp   antn   rfp    rfn    env    antenna  pdbm={pin}
+xrect    antp   antn   rfp    rfn    rout   0        rectifier
 Venv     env    0      pwl(0 0 1n 0 5n 1)
-Vhold    hold   0      {vrect}
-Rhold    out    hold   10
-
-* ----------------------------------------------------------------------------
-* Start near steady state
-* ----------------------------------------------------------------------------
+Vrect    rhold  0      {vrect}
+Rrect    rout   rhold  10
 .include benches/rectifier.ic
 
+* ----------------------------------------------------------------------------
+* Step 2: limiter operating point at that current, RF off
+* ----------------------------------------------------------------------------
+.elseif (step == 2)
+In       0      vst    {ifeed}
+Xstore   vst    0      storage
+Xref     vst    vref   vbias  ready  0  reference
+Xlim     vst    vst    vref   vbias  gate   gate   0  limiter
+Cw_vst   vst    0      120f      $ wire load estimate
+Cw_vref  vref   0      15f       $ wire load estimate
+Cw_vbias vbias  0      15f       $ wire load estimate
+
+* ----------------------------------------------------------------------------
+* Step 3: rectifier, storage, reference and limiter, node free
+* ----------------------------------------------------------------------------
+.else
+Xant     antp   antn   rfp    rfn    env    antenna  pdbm={pin}
+xrect    antp   antn   rfp    rfn    vst    0        rectifier
+Venv     env    0      pwl(0 0 1n 0 5n 1)
+Xstore   vst    0      storage
+Xref     vst    vref   vbias  ready  0  reference
+Xlim     vst    vst    vref   vbias  gate   gate   0  limiter
+Cw_vst   vst    0      120f      $ wire load estimate
+Cw_vref  vref   0      15f       $ wire load estimate
+Cw_vbias vbias  0      15f       $ wire load estimate
+
+* The node and the stage outputs start at the limiter's operating point of
+* step 2, which the 1 nF node would take thousands of RF periods to reach.
+.include benches/rectifier.ic
+.ic v(vst)={vrect}
+.nodeset v(vref)={seed_vref} v(vbias)={seed_vbias} v(xref.pbias)={seed_pbias}
++ v(gate)={seed_gate} v(xlim.tap)={seed_tap} v(xlim.ad)={seed_ad}
+.endif
+
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
 .control
 let period = 1/915e6
-let tstop  = 1400*period
-* the post step in signoff/hoorf.toml starts at the same 1.09e-6 s
-let tfrom  = 1000*period
 
+* Rectifier current into 1.5 V. At 0 dBm it settles within 200 periods.
+let tstop = 400*period
+let tfrom = 200*period
+save i(vrect)
+tran 5p $&tstop 0 10p
+meas tran iheld avg i(vrect) from=$&tfrom to=$&tstop
+let iheld_ua = iheld*1e6
+echo "iheld_ua = $&iheld_ua"
+set ifeed = $&iheld
+
+* The loop's operating point at that feed. Near 1.5 V the rectifier's
+* output resistance (tens of kohm) against the clamp's (below 1 kohm)
+* moves the node by well under 1 mV, so the feed is taken as constant.
+alterparam step = 2
+alterparam ifeed = $ifeed
+reset
+op
+let vnode = v(vst)
+echo "vnode_op_v = $&vnode"
+echo "vref_op_v = $&v(vref)"
+set vnode = $&vnode
+set seed_vref = $&v(vref)
+set seed_vbias = $&v(vbias)
+set seed_pbias = $&v(xref.pbias)
+set seed_gate = $&v(gate)
+set seed_tap = $&v(xlim.tap)
+set seed_ad = $&v(xlim.ad)
+
+* RF run with the node free
+alterparam step = 3
+alterparam vrect = $vnode
+alterparam seed_vref = $seed_vref
+alterparam seed_vbias = $seed_vbias
+alterparam seed_pbias = $seed_pbias
+alterparam seed_gate = $seed_gate
+alterparam seed_tap = $seed_tap
+alterparam seed_ad = $seed_ad
+reset
+let tstop = 400*period
+* the post step in signoff/hoorf.toml starts at the same 2.186e-7 s
+let tfrom = 200*period
 save v(xrect.xs1.a) v(xrect.xs1.b) v(xrect.xs2.a) v(xrect.xs2.b) v(xrect.xs3.a) v(xrect.xs3.b) v(xrect.xs4.a) v(xrect.xs4.b)
 save v(xrect.xs5.a) v(xrect.xs5.b) v(xrect.xs6.a) v(xrect.xs6.b) v(xrect.xs7.a) v(xrect.xs7.b) v(xrect.xs8.a) v(xrect.xs8.b)
-save v(xrect.n1) v(xrect.n2) v(xrect.n3) v(xrect.n4) v(xrect.n5) v(xrect.n6) v(xrect.n7) v(out) i(vhold)
+save v(xrect.n1) v(xrect.n2) v(xrect.n3) v(xrect.n4) v(xrect.n5) v(xrect.n6) v(xrect.n7) v(vst)
+save v(vref) v(vbias) v(gate) v(xlim.tap) v(xlim.d2) v(xlim.tail) v(xlim.md) v(xlim.tg) v(xlim.ad)
+save v(xlim.pu1) v(xlim.en) v(xlim.s1) v(xlim.s2)
 tran 5p $&tstop 0 10p
 
 set wr_singlescale
 set wr_vecnames
-wrdata stress.txt v(xrect.xs1.a) v(xrect.xs1.b) v(xrect.xs2.a) v(xrect.xs2.b) v(xrect.xs3.a) v(xrect.xs3.b) v(xrect.xs4.a) v(xrect.xs4.b) v(xrect.xs5.a) v(xrect.xs5.b) v(xrect.xs6.a) v(xrect.xs6.b) v(xrect.xs7.a) v(xrect.xs7.b) v(xrect.xs8.a) v(xrect.xs8.b) v(xrect.n1) v(xrect.n2) v(xrect.n3) v(xrect.n4) v(xrect.n5) v(xrect.n6) v(xrect.n7) v(out)
+wrdata stress.txt v(xrect.xs1.a) v(xrect.xs1.b) v(xrect.xs2.a) v(xrect.xs2.b) v(xrect.xs3.a) v(xrect.xs3.b) v(xrect.xs4.a) v(xrect.xs4.b) v(xrect.xs5.a) v(xrect.xs5.b) v(xrect.xs6.a) v(xrect.xs6.b) v(xrect.xs7.a) v(xrect.xs7.b) v(xrect.xs8.a) v(xrect.xs8.b) v(xrect.n1) v(xrect.n2) v(xrect.n3) v(xrect.n4) v(xrect.n5) v(xrect.n6) v(xrect.n7) v(vst)
 
-meas tran iavg avg i(vhold) from=$&tfrom to=$&tstop
-let iout_ua = iavg*1e6
-echo "* rectifier current into 1.6 V: $&iout_ua uA"
+meas tran node_v avg v(vst) from=$&tfrom to=$&tstop
+meas tran node_peak_v max v(vst)
+meas tran node_from find v(vst) at=$&tfrom
+meas tran node_to find v(vst) at=$&tstop
+let drift = (node_to - node_from)/(tstop - tfrom)
+let imbalance_ua = 1e-9*drift*1e6
+echo "node_v = $&node_v"
+echo "node_peak_v = $&node_peak_v"
+echo "* node drift over the window $&imbalance_ua uA on 1 nF"
+
+* Every terminal difference of the limiter's sg13_hv devices other than
+* the node itself (node_peak_v). The NMOS bodies sit on gnd and the PMOS
+* bodies on vst, so the differences to gnd and to vst cover them.
+let hv_stress_v = 0
+set to_gnd = ( v(gate) v(xlim.tap) v(vref) v(vbias) v(xlim.tg) v(xlim.ad) v(xlim.en) v(xlim.s1) v(xlim.s2) )
+set to_top = ( v(vst)-v(xlim.md) v(vst)-v(gate) v(vst)-v(xlim.ad) v(vst)-v(vref) v(vst)-v(xlim.pu1) v(vst)-v(xlim.en) v(vst)-v(xlim.s1) v(vst)-v(xlim.s2) )
+set amplifier = ( v(xlim.tap)-v(xlim.tail) v(xlim.tap)-v(gate) v(gate)-v(xlim.tail) v(vref)-v(xlim.tail) v(vref)-v(xlim.md) v(xlim.md)-v(xlim.tail) v(xlim.md)-v(gate) )
+set bias = ( v(vbias)-v(xlim.tg) v(gate)-v(xlim.ad) v(xlim.ad)-v(xlim.tg) v(vref)-v(xlim.tg) v(xlim.tail)-v(xlim.tg) )
+set clamp = ( v(vref)-v(xlim.pu1) v(xlim.pu1)-v(xlim.en) v(vref)-v(xlim.en) v(xlim.en)-v(xlim.s1) v(xlim.en)-v(xlim.s2) v(xlim.s1)-v(xlim.s2) )
+foreach difference $to_gnd $to_top $amplifier $bias $clamp
+  let stress = vecmax(abs($difference))
+  if stress gt hv_stress_v
+    let hv_stress_v = stress
+    set hv_worst = $difference
+  end
+end
+echo "hv_stress_v = $&hv_stress_v"
+echo "* largest sg13_hv stress across $hv_worst"
+
+* sg13_lv sense diodes of the limiter
+let limiter_lv_stress_v = 0
+foreach difference v(vst)-v(xlim.tap) v(xlim.tap)-v(xlim.d2) v(xlim.d2)
+  let stress = vecmax(abs($difference))
+  if stress gt limiter_lv_stress_v
+    let limiter_lv_stress_v = stress
+  end
+end
+echo "limiter_lv_stress_v = $&limiter_lv_stress_v"
 .endc
 .end
