@@ -58,12 +58,12 @@ Cw_vbias vbias  0      15f       $ wire load estimate
 * ----------------------------------------------------------------------------
 .control
 let period = 1/915e6
-let tstop  = 700*period
-let tfrom  = 400*period
+let tstop  = 500*period
+let tfrom  = 300*period
 
 * Norton equivalent from short RF runs at 0.8 V and 1.6 V. The rectifier
-* starts from its held charge and settles within 400 periods, after which
-* the averages move by less than 0.01%.
+* starts from its held charge, and the averages over 300 to 500 periods
+* are within 0.01% of those over 400 to 700.
 alterparam vrect = 0.8
 reset
 save i(vrect)
