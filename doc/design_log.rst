@@ -592,3 +592,187 @@ at tt and 9.4 us at ff_hot (scratch runs of that deck at each corner), so
 the ramp figure holds the ramp's slow approach to the trip rather than the
 decision itself. The step is now a row of its own, comparator_delay, which
 the model bench prints at every corner.
+
+75. Device stress at the maximum input power
+============================================
+
+The soa bench held the rectifier output at 1.6 V at -8 dBm, and hv_stress
+was taken from the power-up bench, where every terminal difference lies
+between gnd and the node, so it repeated the node's peak. No row covered
+inputs above -8 dBm. The soa bench now runs at 0 dBm available, the
+maximum input power that the datasheet can state, in three steps: one RF
+run of the rectifier into a held 1.5 V gives its current, an operating
+point of the storage, reference and limiter fed by that current gives
+the node, and a second RF run of rectifier, storage, reference and
+limiter starts there with the node free. Over the second run's window
+the node drifts by the equivalent of 0.18 uA to 0.22 uA on its 1 nF,
+against about 60 uA of rectifier current, so the operating point holds.
+hv_stress is now the largest terminal difference of the limiter's
+sg13_hv devices other than the node itself. The figures are from signoff
+sim of the soa bench at each corner (rectifier extracted).
+
+=========  ==========  ==========  ==========  ==========  ===============
+Corner     Current     Node        lv gate     lv drain    hv (limiter)
+=========  ==========  ==========  ==========  ==========  ===============
+tt         60.59 uA    1.4814 V    0.6231 V    0.5062 V    1.4815 V
+ss_cold    61.28 uA    1.5378 V    0.6980 V    0.5892 V    1.5378 V
+ff_hot     58.88 uA    1.4283 V    0.5387 V    0.4244 V    1.4283 V
+=========  ==========  ==========  ==========  ==========  ===============
+
+The largest hv difference is the gate-source voltage of the start-up
+clamp's pull-ups, whose gate (en) sits at gnd once the reference is up.
+The limiter's sg13_lv sense diodes see at most 0.51 V. The held 1.6 V at
+-8 dBm gave 0.6064 V and 0.5078 V at ss_cold (sign-off run of 309a55f), so
+0 dBm is the harder case, and the -8 dBm run was dropped. The node stays
+below 1.6 V at 0 dBm at every corner (row max_power_node).
+
+76. Weak-field power-up stops
+=============================
+
+With storage, PMU, limiter and load fed from an empty node by 1.2 uA, 2 uA
+and 4 uA through 1 Gohm, the transient stops with "timestep too small" at
+vst when the largest step is 1 us (tran 1u), in 4 of 6 runs at ss_cold and
+ff_hot and in 6 of 12 at the crossed corners. With the 0.2 us print step of
+the power-up bench every run goes through. The waveforms up to each stop
+(scratch runs of the same deck with every node saved) show two events.
+
+* The reference core's start (ss_cold at 4 uA, 125.6 us, node 0.87 V, and
+  ff and 0 C at 1.2 uA, 0.296 ms). vbias and the ladder steps rise by
+  0.14 V within the last five steps. The same stop comes at the same time
+  with the limiter removed, so its cause lies in the reference.
+* The ready edge (ss_cold at 1.2 uA, 3.168 ms; ff_hot at 2 uA, 1.396 ms,
+  and at 4 uA, 1.129 ms; ff and 0 C at 4 uA, 1.758 ms). ready_b falls
+  through the output inverter and ready starts to rise when the run stops.
+  At ss_cold and 1.2 uA the run goes through with the limiter removed.
+
+Neither stop is at the start-up clamp's hand-over, which ends long before
+the ready edge, or at the load switch's edge, which comes after it. The
+stops at the ready edge need the limiter in the circuit, but no single
+part of it is the cause. At ss_cold and 1.2 uA, scratch copies without
+the clamp's upper diode (XMs1), or without its switch and the lower
+pull-up (XMsw, XMso2), run through, while copies without the lower diode
+(XMs2), without the detector (en tied to gnd), with the detector as one
+long device, or without the amplifier's tail still stop at the ready
+edge. Without the whole clamp the ss_cold and ff_hot runs at 1.2 uA and
+4 uA go through, but the clamp is what holds the node while vref is low.
+The outcome turns on small changes anywhere on the node, so no circuit
+fix was found in the limiter, and the cause is taken to lie in the ready
+edge itself. The weak_powerup bench of make crossings runs the three
+feeds at the crossed corners with a 1 us print step and no step limit,
+and its stops are listed in signoff/pending.
+
+The same runs show that before ready the comparator draws about 1.2 uA
+once the node is above the upper threshold (1.18 uA at 1.37 V, ss_cold,
+ready low, from a scratch copy with each PMU block on its own supply
+probe). ready_b then holds o2 low through XMO3 while the first stage
+turns XMO1 fully on. At a 1.2 uA feed the node stalls at 1.371 V until
+ready rises. The quiescent row at 1.2 V is not affected, because the
+node is then below the threshold.
+
+77. Run time of the RF benches
+==============================
+
+One sign-off run sat at its budget of 150 CPU-minutes. The RF runs of the
+limiter, power-up and stability benches averaged the rectifier current
+over windows later than its settling needs. A scratch run of the
+rectifier at -8 dBm into held outputs (tt, 1400 periods at the 10 ps
+step) gave these averages.
+
+==========  ============  ============  ============  ============  ============
+Output      200 to 400    300 to 500    400 to 700    600 to 1000   760 to 1400
+==========  ============  ============  ============  ============  ============
+0.80 V      19.1047 uA    19.1068 uA    19.1085 uA    19.1097 uA    19.1101 uA
+1.55 V      18.8752 uA    18.8769 uA    18.8782 uA    18.8793 uA    18.8797 uA
+1.60 V      18.8577 uA    18.8593 uA    18.8607 uA    18.8612 uA    18.8616 uA
+1.65 V      18.8398 uA    18.8414 uA    18.8427 uA    18.8438 uA    18.8441 uA
+==========  ============  ============  ============  ============  ============
+
+Both currents of a pair drift alike while the rectifier settles, so their
+difference, which sets the Norton resistance, is the same over 300 to 500
+periods as over 600 to 1000 (35.5 nA between 1.55 V and 1.65 V). The
+limiter bench now averages over 400 to 700 periods instead of 760 to 1400,
+and the power-up and stability benches over 300 to 500 instead of 400 to
+700 and 600 to 1000. The soa bench of entry 75 replaces a run of 1400
+periods with two of 400. A 20 ps step was also tried, and moved the
+current by -0.42% for about 30% less time, so the step stays at 10 ps.
+signoff sim of each bench before and after at tt gave these figures.
+
+=========  ==========================  ==========================
+Bench      Before                      After
+=========  ==========================  ==========================
+limiter    sink_ratio 8.35403          sink_ratio 8.35429
+stability  59.74 deg (Rn 2816.9 kohm)  59.73 deg (Rn 2816.9 kohm)
+powerup    peak 1.480163 V, Rn 3229.7  peak 1.480162 V, Rn 3232.3
+           kohm, ready 1.476899 V      kohm, ready 1.476899 V
+=========  ==========================  ==========================
+
+The stability bench at ff_hot gave 46.26 deg against 46.29 deg in the
+sign-off run of 309a55f. The CPU time of one run at tt, read from the
+process table while the machine was shared, fell from 209 s to 94 s
+(stability), from 143 s to 67 s (limiter), from 159 s to 131 s (powerup)
+and from 141 s to 115 s to 126 s (soa, the new figure from ss_cold and
+ff_hot).
+
+78. Limiter knee, third attempt
+===============================
+
+The knee sits near 1.55 times vref, so it carries vref's process spread
+of about +/-5% against the +/-4.4% of its window. Diode drops at 3 nA over
+process (scratch operating points at 27 C) show that short channels move
+about twice as far as long ones.
+
+===========================  ===========  ===========  ===========
+Diode at 3 nA                ss           tt           ff
+===========================  ===========  ===========  ===========
+sg13_lv PMOS 0.3u x 80u      505.6 mV     448.0 mV     383.1 mV
+sg13_lv NMOS 0.15u x 0.13u   364.4 mV     269.0 mV     185.6 mV
+sg13_lv NMOS 0.3u x 40u      223.4 mV     179.7 mV     135.5 mV
+sg13_hv NMOS 0.3u x 0.45u    569.5 mV     488.8 mV     407.7 mV
+sg13_hv NMOS 0.3u x 4u       571.0 mV     527.5 mV     481.9 mV
+===========================  ===========  ===========  ===========
+
+A sense stack of one long sg13_hv NMOS diode (0.3 um x 3 um) above four
+short sg13_lv NMOS diodes (0.3 um x 0.13 um) was tried in a scratch copy
+of the limiter. The short diodes sit at vref plus the pair's offset, so
+the long diode's drop follows the difference of the two thresholds, and
+the knee becomes about 1.25 vref plus that drop. The knee bench gave
+these knees with the reference of this design (ss_hot and ff_cold are
+the crossed corners of make crossings).
+
+=================  ===========  ===========  ===========  ===========  ===========
+Sense stack        tt           ss_cold      ff_hot       ss_hot       ff_cold
+=================  ===========  ===========  ===========  ===========  ===========
+Three lv PMOS      1.4788 V     1.5362 V     1.4239 V     1.5773 V     1.3820 V
+NMOS, compensated  1.4898 V     1.4776 V     1.4800 V     1.5168 V     1.4377 V
+=================  ===========  ===========  ===========  ===========  ===========
+
+With 30 mismatch samples at each corner (signoff sim of the knee bench),
+3 of 90 samples fell outside 1.42 V to 1.55 V (worst 1.4175 V at ss_cold),
+against 24 of 90 with the lv PMOS stack. The limiter's own share of the
+spread rose from a knee-to-vref ratio sigma of 0.0042 to 0.013 to 0.017,
+because the short diodes match poorly, and the sink at 1.40 V reached
+25.6 nA at ff_hot (12.8 nA before) against the 20 nA of the architecture.
+
+The change failed on the loop. The elements of the new stack differ, so
+its small-signal ratio (about 0.8, from equal nUt/I per diode) is not its
+DC ratio (0.66), and the capacitive divider can follow only one of them.
+With the 2:1 capacitors the 1 uA loop at ff_hot, whose crossover (53 kHz)
+lies near the stack's pole, kept 32.5 deg (signoff sim of the stability
+bench). Capacitors from sense only gave 57.6 deg at ff_hot, 61.8 deg at tt
+and 59.5 deg at ss_cold (a scratch copy of the stability bench with its
+Norton values), but then the tap followed the 100 us ramp of the knee
+bench to 1.30 V with a gain near 0.95, reached 1.25 V, and the short
+diodes discharged it only to 1.15 V in 1.4 ms, so the limiter sank 37 uA
+to 88 uA at 1.30 V and no knee was found on any of 30 ss_cold samples. The
+limiter was left as it was.
+
+A next attempt should keep the stack's small-signal and DC ratios equal,
+for example two long diodes above four short ones of the same drop, so
+the 2:1 capacitors stay valid. With moderately short bottom diodes
+(0.15 um x 2 um moves +79 mV at ss) the process terms from the table
+cancel to within about 15 mV at ss and ff, which leaves the mismatch
+of the short diodes to be bought with area. With the reference that
+nulls vref's drift, its spread stays threshold-referred (about +/-5%), so
+the lv PMOS stack would give about 1.40 V at ff and 1.55 V at ss before
+any mismatch, and the limiter_knee row cannot be met without the knee's
+own compensation.
