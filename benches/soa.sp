@@ -65,9 +65,9 @@ Cw_vbias vbias  0      15f       $ wire load estimate
 .control
 let period = 1/915e6
 
-* Rectifier current into 1.5 V. At 0 dBm it settles within 200 periods.
-let tstop = 400*period
-let tfrom = 200*period
+* Rectifier current into 1.5 V. At 0 dBm it settles within 150 periods.
+let tstop = 300*period
+let tfrom = 150*period
 save i(vrect)
 tran 5p $&tstop 0 10p
 meas tran iheld avg i(vrect) from=$&tfrom to=$&tstop
@@ -103,9 +103,9 @@ alterparam seed_gate = $seed_gate
 alterparam seed_tap = $seed_tap
 alterparam seed_ad = $seed_ad
 reset
-let tstop = 400*period
-* the post step in signoff/hoorf.toml starts at the same 2.186e-7 s
-let tfrom = 200*period
+let tstop = 300*period
+* the post step in signoff/hoorf.toml starts at 1.64e-7 s, the same period
+let tfrom = 150*period
 save v(xrect.xs1.a) v(xrect.xs1.b) v(xrect.xs2.a) v(xrect.xs2.b) v(xrect.xs3.a) v(xrect.xs3.b) v(xrect.xs4.a) v(xrect.xs4.b)
 save v(xrect.xs5.a) v(xrect.xs5.b) v(xrect.xs6.a) v(xrect.xs6.b) v(xrect.xs7.a) v(xrect.xs7.b) v(xrect.xs8.a) v(xrect.xs8.b)
 save v(xrect.n1) v(xrect.n2) v(xrect.n3) v(xrect.n4) v(xrect.n5) v(xrect.n6) v(xrect.n7) v(vst)

@@ -604,8 +604,9 @@ maximum input power that the datasheet can state, in three steps: one RF
 run of the rectifier into a held 1.5 V gives its current, an operating
 point of the storage, reference and limiter fed by that current gives
 the node, and a second RF run of rectifier, storage, reference and
-limiter starts there with the node free. Over the second run's window
-the node drifts by the equivalent of 0.18 uA to 0.22 uA on its 1 nF,
+limiter starts there with the node free. Each RF run lasts 300 periods
+and is read over its second half (entry 77). Over that window the node
+drifts by the equivalent of 0.41 uA to 0.43 uA on its 1 nF,
 against about 60 uA of rectifier current, so the operating point holds.
 hv_stress is now the largest terminal difference of the limiter's
 sg13_hv devices other than the node itself. The figures are from signoff
@@ -614,13 +615,14 @@ sim of the soa bench at each corner (rectifier extracted).
 =========  ==========  ==========  ==========  ==========  ===============
 Corner     Current     Node        lv gate     lv drain    hv (limiter)
 =========  ==========  ==========  ==========  ==========  ===============
-tt         60.59 uA    1.4814 V    0.6231 V    0.5062 V    1.4815 V
-ss_cold    61.28 uA    1.5378 V    0.6980 V    0.5892 V    1.5378 V
-ff_hot     58.88 uA    1.4283 V    0.5387 V    0.4244 V    1.4283 V
+tt         60.59 uA    1.4814 V    0.6231 V    0.5062 V    1.4814 V
+ss_cold    61.28 uA    1.5378 V    0.6980 V    0.5893 V    1.5378 V
+ff_hot     58.87 uA    1.4283 V    0.5387 V    0.4244 V    1.4283 V
 =========  ==========  ==========  ==========  ==========  ===============
 
 The largest hv difference is the gate-source voltage of the start-up
-clamp's pull-ups, whose gate (en) sits at gnd once the reference is up.
+clamp's pull-ups, whose gate (en) sits at gnd once the reference is up
+(at ff_hot, s1 to gnd, which the pull-ups hold at the node).
 The limiter's sg13_lv sense diodes see at most 0.51 V. The held 1.6 V at
 -8 dBm gave 0.6064 V and 0.5078 V at ss_cold (sign-off run of 309a55f), so
 0 dBm is the harder case, and the -8 dBm run was dropped. The node stays
@@ -693,7 +695,9 @@ periods as over 600 to 1000 (35.5 nA between 1.55 V and 1.65 V). The
 limiter bench now averages over 400 to 700 periods instead of 760 to 1400,
 and the power-up and stability benches over 300 to 500 instead of 400 to
 700 and 600 to 1000. The soa bench of entry 75 replaces a run of 1400
-periods with two of 400. A 20 ps step was also tried, and moved the
+periods with two of 300, whose figures at tt equal those of two runs of
+400 to four digits (0.6231 V and 0.5062 V of lv stress, node 1.4814 V,
+60.59 uA held). A 20 ps step was also tried, and moved the
 current by -0.42% for about 30% less time, so the step stays at 10 ps.
 signoff sim of each bench before and after at tt gave these figures.
 
@@ -710,8 +714,8 @@ The stability bench at ff_hot gave 46.26 deg against 46.29 deg in the
 sign-off run of 309a55f. The CPU time of one run at tt, read from the
 process table while the machine was shared, fell from 209 s to 94 s
 (stability), from 143 s to 67 s (limiter), from 159 s to 131 s (powerup)
-and from 141 s to 115 s to 126 s (soa, the new figure from ss_cold and
-ff_hot).
+and from 141 s at -8 dBm to 86 s at 0 dBm (soa, 139 s with two runs of
+400 periods, and 89 s and 99 s at ss_cold and ff_hot).
 
 78. Limiter knee, third attempt
 ===============================
