@@ -73,11 +73,12 @@ tran 5p $&tstop 0 10p
 meas tran iheld avg i(vrect) from=$&tfrom to=$&tstop
 let iheld_ua = iheld*1e6
 echo "iheld_ua = $&iheld_ua"
+set iheld_ua = $&iheld_ua
 set ifeed = $&iheld
 
-* The loop's operating point at that feed. Near 1.5 V the rectifier's
-* output resistance (tens of kohm) against the clamp's (below 1 kohm)
-* moves the node by well under 1 mV, so the feed is taken as constant.
+* The loop's operating point at that feed. The rectifier's current moves
+* little between the held 1.5 V and the clamped node, so the feed is taken
+* as constant, and the node's drift in step 3 checks it.
 alterparam step = 2
 alterparam ifeed = $ifeed
 reset
@@ -113,47 +114,55 @@ save v(vref) v(vbias) v(gate) v(xlim.tap) v(xlim.d2) v(xlim.tail) v(xlim.md) v(x
 save v(xlim.pu1) v(xlim.en) v(xlim.s1) v(xlim.s2)
 tran 5p $&tstop 0 10p
 
-set wr_singlescale
-set wr_vecnames
-wrdata stress.txt v(xrect.xs1.a) v(xrect.xs1.b) v(xrect.xs2.a) v(xrect.xs2.b) v(xrect.xs3.a) v(xrect.xs3.b) v(xrect.xs4.a) v(xrect.xs4.b) v(xrect.xs5.a) v(xrect.xs5.b) v(xrect.xs6.a) v(xrect.xs6.b) v(xrect.xs7.a) v(xrect.xs7.b) v(xrect.xs8.a) v(xrect.xs8.b) v(xrect.n1) v(xrect.n2) v(xrect.n3) v(xrect.n4) v(xrect.n5) v(xrect.n6) v(xrect.n7) v(vst)
-
 meas tran node_v avg v(vst) from=$&tfrom to=$&tstop
 meas tran node_peak_v max v(vst)
 meas tran node_from find v(vst) at=$&tfrom
 meas tran node_to find v(vst) at=$&tstop
 let drift = (node_to - node_from)/(tstop - tfrom)
 let imbalance_ua = 1e-9*drift*1e6
-echo "node_v = $&node_v"
-echo "node_peak_v = $&node_peak_v"
 echo "* node drift over the window $&imbalance_ua uA on 1 nF"
+
+* A node that drifts by more than 5% of the rectifier current would show an
+* operating point that does not hold, so that run writes no figure.
+let imbalance_max = 0.05*$iheld_ua
+if abs(imbalance_ua) lt imbalance_max
+  echo "node_v = $&node_v"
+  echo "node_peak_v = $&node_peak_v"
+
+  set wr_singlescale
+  set wr_vecnames
+  wrdata stress.txt v(xrect.xs1.a) v(xrect.xs1.b) v(xrect.xs2.a) v(xrect.xs2.b) v(xrect.xs3.a) v(xrect.xs3.b) v(xrect.xs4.a) v(xrect.xs4.b) v(xrect.xs5.a) v(xrect.xs5.b) v(xrect.xs6.a) v(xrect.xs6.b) v(xrect.xs7.a) v(xrect.xs7.b) v(xrect.xs8.a) v(xrect.xs8.b) v(xrect.n1) v(xrect.n2) v(xrect.n3) v(xrect.n4) v(xrect.n5) v(xrect.n6) v(xrect.n7) v(vst)
 
 * Every terminal difference of the limiter's sg13_hv devices other than
 * the node itself (node_peak_v). The NMOS bodies sit on gnd and the PMOS
 * bodies on vst, so the differences to gnd and to vst cover them.
-let hv_stress_v = 0
-set to_gnd = ( v(gate) v(xlim.tap) v(vref) v(vbias) v(xlim.tg) v(xlim.ad) v(xlim.en) v(xlim.s1) v(xlim.s2) )
-set to_top = ( v(vst)-v(xlim.md) v(vst)-v(gate) v(vst)-v(xlim.ad) v(vst)-v(vref) v(vst)-v(xlim.pu1) v(vst)-v(xlim.en) v(vst)-v(xlim.s1) v(vst)-v(xlim.s2) )
-set amplifier = ( v(xlim.tap)-v(xlim.tail) v(xlim.tap)-v(gate) v(gate)-v(xlim.tail) v(vref)-v(xlim.tail) v(vref)-v(xlim.md) v(xlim.md)-v(xlim.tail) v(xlim.md)-v(gate) )
-set bias = ( v(vbias)-v(xlim.tg) v(gate)-v(xlim.ad) v(xlim.ad)-v(xlim.tg) v(vref)-v(xlim.tg) v(xlim.tail)-v(xlim.tg) )
-set clamp = ( v(vref)-v(xlim.pu1) v(xlim.pu1)-v(xlim.en) v(vref)-v(xlim.en) v(xlim.en)-v(xlim.s1) v(xlim.en)-v(xlim.s2) v(xlim.s1)-v(xlim.s2) )
-foreach difference $to_gnd $to_top $amplifier $bias $clamp
-  let stress = vecmax(abs($difference))
-  if stress gt hv_stress_v
-    let hv_stress_v = stress
-    set hv_worst = $difference
+  let hv_stress_v = 0
+  set to_gnd = ( v(gate) v(xlim.tap) v(vref) v(vbias) v(xlim.tg) v(xlim.ad) v(xlim.en) v(xlim.s1) v(xlim.s2) )
+  set to_top = ( v(vst)-v(xlim.md) v(vst)-v(gate) v(vst)-v(xlim.ad) v(vst)-v(vref) v(vst)-v(xlim.pu1) v(vst)-v(xlim.en) v(vst)-v(xlim.s1) v(vst)-v(xlim.s2) )
+  set amplifier = ( v(xlim.tap)-v(xlim.tail) v(xlim.tap)-v(gate) v(gate)-v(xlim.tail) v(vref)-v(xlim.tail) v(vref)-v(xlim.md) v(xlim.md)-v(xlim.tail) v(xlim.md)-v(gate) )
+  set bias = ( v(vbias)-v(xlim.tg) v(gate)-v(xlim.ad) v(xlim.ad)-v(xlim.tg) v(vref)-v(xlim.tg) v(xlim.tail)-v(xlim.tg) )
+  set clamp = ( v(vref)-v(xlim.pu1) v(xlim.pu1)-v(xlim.en) v(vref)-v(xlim.en) v(xlim.en)-v(xlim.s1) v(xlim.en)-v(xlim.s2) v(xlim.s1)-v(xlim.s2) )
+  foreach difference $to_gnd $to_top $amplifier $bias $clamp
+    let stress = vecmax(abs($difference))
+    if stress gt hv_stress_v
+      let hv_stress_v = stress
+      set hv_worst = $difference
+    end
   end
-end
-echo "hv_stress_v = $&hv_stress_v"
-echo "* largest sg13_hv stress across $hv_worst"
+  echo "hv_stress_v = $&hv_stress_v"
+  echo "* largest sg13_hv stress across $hv_worst"
 
 * sg13_lv sense diodes of the limiter
-let limiter_lv_stress_v = 0
-foreach difference v(vst)-v(xlim.tap) v(xlim.tap)-v(xlim.d2) v(xlim.d2)
-  let stress = vecmax(abs($difference))
-  if stress gt limiter_lv_stress_v
-    let limiter_lv_stress_v = stress
+  let limiter_lv_stress_v = 0
+  foreach difference v(vst)-v(xlim.tap) v(xlim.tap)-v(xlim.d2) v(xlim.d2)
+    let stress = vecmax(abs($difference))
+    if stress gt limiter_lv_stress_v
+      let limiter_lv_stress_v = stress
+    end
   end
+  echo "limiter_lv_stress_v = $&limiter_lv_stress_v"
+else
+  echo "* the node drifts, so the operating point of step 2 does not hold"
 end
-echo "limiter_lv_stress_v = $&limiter_lv_stress_v"
 .endc
 .end
