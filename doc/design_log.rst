@@ -713,7 +713,7 @@ powerup    peak 1.480163 V, Rn 3229.7  peak 1.480162 V, Rn 3232.3
 At the other corners the shortened benches gave 46.26 deg (ff_hot) and
 63.29 deg (ss_cold), sink ratios of 7.2187 (ss_cold) and 9.7158 (ff_hot),
 and power-up peaks of 1.5352 V (ss_cold) and 1.4288 V (ff_hot), against
-46.29 deg, 63.31 deg, 7.21825, 9.7156, 1.535163 V and 1.428831 V in the
+46.29 deg, 63.31 deg, 7.21825, 9.7156, 1.535163 V and 1.4288 V in the
 sign-off run of 309a55f. The CPU time of one run at tt, read from the
 process table while the machine was shared, fell from 209 s to 94 s
 (stability), from 143 s to 67 s (limiter), from 159 s to 131 s (powerup)
