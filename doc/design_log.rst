@@ -655,8 +655,9 @@ the clamp's upper diode (XMs1), or without its switch and the lower
 pull-up (XMsw, XMso2), run through, while copies without the lower diode
 (XMs2), without the detector (en tied to gnd), with the detector as one
 long device, or without the amplifier's tail still stop at the ready
-edge. Without the whole clamp the ss_cold and ff_hot runs at 1.2 uA and
-4 uA go through, but the clamp is what holds the node while vref is low.
+edge. Without the whole clamp the runs at ss_cold and 1.2 uA and at
+ff_hot and 4 uA go through, but the clamp is what holds the node while
+vref is low.
 The outcome turns on small changes anywhere on the node, so no circuit
 fix was found in the limiter, and the cause is taken to lie in the ready
 edge itself. The weak_powerup bench of make crossings runs the three
