@@ -4,6 +4,7 @@ HOORF PMU quiescent current at VSTORE, load off
 .include circuits/divider.spice
 .include circuits/comparator.spice
 .include circuits/load_switch.spice
+.include circuits/limiter.spice
 .include circuits/pmu.spice
 
 * ----------------------------------------------------------------------------
@@ -14,9 +15,15 @@ HOORF PMU quiescent current at VSTORE, load off
 * VSTORE is driven directly (see thresholds.sp).
 .param vpeak = {vdd}
 Vstore   vstore  0  pwl(0 0 100u {vpeak} 1m {vpeak} 1.2m {vdd})
+* The limiter loads vref and vbias as in the harvester but runs from its
+* own copy of the node source, which keeps its current out of i(Vstore).
+Vlim     vlim    0  pwl(0 0 100u {vpeak} 1m {vpeak} 1.2m {vdd})
 Rload    vload   0  1Meg
 Cload    vload   0  10p
 Xpmu     vstore  vload  vref  vbias  ready  0  pmu
+Xlim     vlim    vlim   vref  vbias  lim_gate  lim_gate  0  limiter
+Cw_vref  vref    0      15f                        $ wire load estimate
+Cw_vbias vbias   0      15f                        $ wire load estimate
 
 .control
 save v(vstore) v(vload) v(vref) v(ready) i(Vstore)

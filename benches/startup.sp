@@ -4,6 +4,7 @@ HOORF PMU start-up after a 100 us ramp of VSTORE to 1.2 V
 .include circuits/divider.spice
 .include circuits/comparator.spice
 .include circuits/load_switch.spice
+.include circuits/limiter.spice
 .include circuits/pmu.spice
 
 * ----------------------------------------------------------------------------
@@ -17,9 +18,15 @@ HOORF PMU start-up after a 100 us ramp of VSTORE to 1.2 V
 .param ramp  = 100u
 .csparam ramp = {ramp}
 Vstore   vstore  0  pwl(0 0 {ramp} {vpeak} {ramp+0.9m} {vpeak} {ramp+1.1m} 1.2)
+* The limiter loads vref and vbias as in the harvester but runs from its
+* own copy of the node source, which keeps its current out of i(Vstore).
+Vlim     vlim    0  pwl(0 0 {ramp} {vpeak} {ramp+0.9m} {vpeak} {ramp+1.1m} 1.2)
 Rload    vload   0  1Meg
 Cload    vload   0  10p
 Xpmu     vstore  vload  vref  vbias  ready  0  pmu
+Xlim     vlim    vlim   vref  vbias  lim_gate  lim_gate  0  limiter
+Cw_vref  vref    0      15f                        $ wire load estimate
+Cw_vbias vbias   0      15f                        $ wire load estimate
 
 .control
 save v(vstore) v(vload) v(vref) v(ready)

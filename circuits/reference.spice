@@ -50,6 +50,23 @@ Cw_run   running    gnd        3f                                               
 Cw_stv   starved    gnd        2f                                                     $ wire load estimate
 
 * ----------------------------------------------------------------------------
+* Supply-level brown-out
+* ----------------------------------------------------------------------------
+* supply_ok falls once vdd no longer drives XPL to one unit of current,
+* which puts the trip one PMOS source-gate voltage up, near 0.6 V (ff_hot)
+* to 0.8 V (ss_cold). vbias holds on its 2 pF through a dip, so the sink
+* is there whether or not the core still runs. The trip clears ready and
+* the timer directly and leaves the core and its start-up alone, because
+* holding the injection on through a slow ramp pumps vbias (entry 34 of
+* the design log).
+XPL      supply_ok  gnd        vdd        vdd   sg13_hv_pmos  w=1u l=80u              $ 1/20 of a unit's W/L, moderate inversion at the trip
+XNL      supply_ok  vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u               $ one unit
+XLI1     supply_low supply_ok  vdd        vdd   sg13_hv_pmos  w=0.45u l=2u
+XLI2     supply_low supply_ok  gnd        gnd   sg13_hv_nmos  w=0.45u l=2u
+Cw_sok   supply_ok  gnd        2f                                                     $ wire load estimate
+Cw_slow  supply_low gnd        2f                                                     $ wire load estimate
+
+* ----------------------------------------------------------------------------
 * PTAT ladder
 * ----------------------------------------------------------------------------
 * Four source-follower steps, each about 1:40 in density. The diode side
@@ -95,12 +112,14 @@ XPT      timer      pbias      vdd        vdd   sg13_hv_pmos  w=1u l=32u        
 XCt      gnd        timer      cap_cmim      w=26u l=26u                              $ 1 pF
 Cbp_t    timer      gnd        10f                                                    $ bottom plate estimate
 XMR      timer      starved    gnd        gnd   sg13_hv_nmos  w=1u l=1u               $ reset while starved
+XML      timer      supply_low gnd        gnd   sg13_hv_nmos  w=4u l=0.5u             $ reset in a brown-out, strong at a 0.5 V gate
 XMT      ready_b    timer      gnd        gnd   sg13_hv_nmos  w=1u l=4u               $ trips near 0.45 V
 XPR      ready_b    pbias      vdd        vdd   sg13_hv_pmos  w=1u l=16u              $ I/4 pull-up
 
 * A dead or starting core leaves the I/4 pull-up idle, so running holds
 * ready_b high through its own switch.
 XPU      ready_b    running    vdd        vdd   sg13_hv_pmos  w=0.45u l=0.5u
+XPB      ready_b    supply_ok  vdd        vdd   sg13_hv_pmos  w=0.45u l=0.5u
 XRI1     ready      ready_b    vdd        vdd   sg13_hv_pmos  w=0.45u l=2u            $ long, to limit crowbar current
 XRI2     ready      ready_b    gnd        gnd   sg13_hv_nmos  w=0.45u l=2u
 
