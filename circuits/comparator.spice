@@ -9,12 +9,14 @@
 * ----------------------------------------------------------------------------
 * The inputs sit near 0.96 V while vdd can be as low as 1.1 V, so the
 * mirror runs at low density to leave the pair some drain headroom.
-XMI1     o1         inp        tail       gnd   sg13_hv_nmos  w=2u l=4u               $ gm/ID 28/V at 1.3 nA/um, L=5u
-XMI2     mirror     inn        tail       gnd   sg13_hv_nmos  w=2u l=4u
-XML1     o1         mirror     vdd        vdd   sg13_hv_pmos  w=4u l=2u               $ gm/ID 25/V at 0.65 nA/um, L=2u
-XML2     mirror     mirror     vdd        vdd   sg13_hv_pmos  w=4u l=2u
-XMT1     tail       vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u               $ two units, 5 nA at tt
+XMI1     o1         inp        tail       gnd   sg13_hv_nmos  w=4u l=8u               $ gm/ID 28/V at 1.3 nA/um, L=5u
+XMI2     mirror     inn        tail       gnd   sg13_hv_nmos  w=4u l=8u
+XML1     o1         mirror     vdd        vdd   sg13_hv_pmos  w=8u l=4u               $ gm/ID 25/V at 0.65 nA/um, L=2u
+XML2     mirror     mirror     vdd        vdd   sg13_hv_pmos  w=8u l=4u
+XMT1     tail       vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u               $ four units, 8.5 nA at tt
 XMT2     tail       vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u
+XMT3     tail       vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u
+XMT4     tail       vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u
 
 * ----------------------------------------------------------------------------
 * Second stage and ready gating

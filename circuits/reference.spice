@@ -9,11 +9,11 @@
 * ----------------------------------------------------------------------------
 * The self-cascode pair runs in moderate inversion across a PTAT drop set
 * by the 1:8 pair, so the unit current follows mobility and not threshold.
-XP1      pbias      pbias      vdd        vdd   sg13_hv_pmos  w=1u l=4u               $ unit, gm/ID 23/V at 2.5 nA/um
-XP2      scm_gate   pbias      vdd        vdd   sg13_hv_pmos  w=1u l=4u
-XP3      vbias      pbias      vdd        vdd   sg13_hv_pmos  w=1u l=4u
-XN3      vbias      vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u               $ unit sink, gm/ID 27/V at 2.5 nA/um
-XN4      pbias      vbias      scm_mid    gnd   sg13_hv_nmos  w=8u l=4u               $ 1:8 density step
+XP1      pbias      pbias      vdd        vdd   sg13_hv_pmos  w=5u l=20u         $ unit, gm/ID 23/V, 25 times the area for matching
+XP2      scm_gate   pbias      vdd        vdd   sg13_hv_pmos  w=5u l=20u 
+XP3      vbias      pbias      vdd        vdd   sg13_hv_pmos  w=5u l=20u 
+XN3      vbias      vbias      gnd        gnd   sg13_hv_nmos  w=5u l=20u ng=5         $ unit sink, gm/ID 27/V, 25 times the area
+XN4      pbias      vbias      scm_mid    gnd   sg13_hv_nmos  w=40u l=20u ng=5        $ 1:8 density step
 XN2      scm_gate   scm_gate   scm_mid    gnd   sg13_hv_nmos  w=0.3u l=30u            $ self-cascode top, gm/ID 24/V
 XN1      scm_mid    scm_gate   gnd        gnd   sg13_hv_nmos  w=0.3u l=30u            $ self-cascode bottom, triode
 Cw_pb    pbias      gnd        3f                                                     $ wire load estimate
@@ -39,7 +39,7 @@ Cw_scm   scm_mid    gnd        2f                                               
 * won there and the core relaxed at about 6 kHz through the start-up.
 XPK      vref_low   vref       vdd        vdd   sg13_hv_pmos  w=0.3u l=40u            $ pA with vref settled, nA with vref low
 XNK      vref_low   vbias      gnd        gnd   sg13_hv_nmos  w=4u l=4u               $ four units of core current
-XPS      running    pbias      vdd        vdd   sg13_hv_pmos  w=1u l=4u               $ one unit of core current
+XPS      running    pbias      vdd        vdd   sg13_hv_pmos  w=1u l=6u               $ one unit of core current
 XNS      running    vbias      gnd        gnd   sg13_hv_nmos  w=1u l=8u               $ half a unit
 XND      running    vref_low   gnd        gnd   sg13_hv_nmos  w=1u l=1u
 XSB1     starved    running    vdd        vdd   sg13_hv_pmos  w=0.45u l=2u
@@ -74,32 +74,23 @@ Cw_slow  supply_low gnd        2f                                               
 * the two mirrors moves the follower current by little. Body effect takes
 * about a quarter of each step.
 XPA1     step1      pbias      vdd        vdd   sg13_hv_pmos  w=1u l=32u              $ I/8
-XMA1     step1      step1      gnd        gnd   sg13_hv_nmos  w=1u l=30u              $ gm/ID 28/V at 0.33 nA/um
+XMA1     step1      step1      gnd        gnd   sg13_hv_nmos  w=2u l=60u              $ gm/ID 28/V at 0.33 nA/um
 XMB1     vdd        step1      ptat1      gnd   sg13_hv_nmos  w=40u l=4u ng=4         $ gm/ID 28/V at 57 pA/um
-XSK1     ptat1      vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u               $ one unit, I
+XSK1     ptat1      vbias      gnd        gnd   sg13_hv_nmos  w=5u l=20u ng=5          $ one unit, I
 
 XPA2     step2      pbias      vdd        vdd   sg13_hv_pmos  w=1u l=32u
-XMA2     step2      step2      ptat1      gnd   sg13_hv_nmos  w=1u l=30u
+XMA2     step2      step2      ptat1      gnd   sg13_hv_nmos  w=2u l=60u
 XMB2     vdd        step2      ptat2      gnd   sg13_hv_nmos  w=40u l=4u ng=4
-XSK2     ptat2      vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u
+XSK2     ptat2      vbias      gnd        gnd   sg13_hv_nmos  w=5u l=20u ng=5 
 
-XPA3     step3      pbias      vdd        vdd   sg13_hv_pmos  w=1u l=32u
-XMA3     step3      step3      ptat2      gnd   sg13_hv_nmos  w=1u l=30u
-XMB3     vdd        step3      ptat3      gnd   sg13_hv_nmos  w=40u l=4u ng=4
-XSK3     ptat3      vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u
-
-XPA4     step4      pbias      vdd        vdd   sg13_hv_pmos  w=1u l=32u
-XMA4     step4      step4      ptat3      gnd   sg13_hv_nmos  w=1u l=30u
-XMB4     vdd        step4      ptat4      gnd   sg13_hv_nmos  w=40u l=4u ng=4
-XSK4     ptat4      vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u
 
 * ----------------------------------------------------------------------------
 * Output
 * ----------------------------------------------------------------------------
 * vref is one threshold above the ladder, so its drift with temperature
 * cancels the ladder's and its spread follows the NMOS threshold.
-XPO      vref       pbias      vdd        vdd   sg13_hv_pmos  w=1u l=16u              $ I/4
-XMO      vref       vref       ptat4      gnd   sg13_hv_nmos  w=0.5u l=8u             $ gm/ID 28/V at 1.3 nA/um, sets vref near 0.95 V
+XPO      vref       pbias      vdd        vdd   sg13_hv_pmos  w=2u l=16u              $ I/2
+XMO      ptat2      ptat2      vref       vref  sg13_hv_pmos  w=1u l=216u             $ moderate inversion, density sets the drift
 XCref    gnd        vref       cap_cmim      w=18u l=18u                              $ 0.5 pF
 Cbp_ref  vref       gnd        7f                                                     $ bottom plate estimate
 
@@ -108,13 +99,13 @@ Cbp_ref  vref       gnd        7f                                               
 * ----------------------------------------------------------------------------
 * timer ramps at I/8 on 1 pF once starved has fallen, about 1.4 ms at tt and
 * 1.9 ms at ss_cold, which is longer than the slowest vref settling.
-XPT      timer      pbias      vdd        vdd   sg13_hv_pmos  w=1u l=32u              $ I/8
+XPT      timer      pbias      vdd        vdd   sg13_hv_pmos  w=1u l=48u              $ I/8
 XCt      gnd        timer      cap_cmim      w=26u l=26u                              $ 1 pF
 Cbp_t    timer      gnd        10f                                                    $ bottom plate estimate
 XMR      timer      starved    gnd        gnd   sg13_hv_nmos  w=1u l=1u               $ reset while starved
 XML      timer      supply_low gnd        gnd   sg13_hv_nmos  w=4u l=0.5u             $ reset in a brown-out, strong at a 0.5 V gate
 XMT      ready_b    timer      gnd        gnd   sg13_hv_nmos  w=1u l=4u               $ trips near 0.45 V
-XPR      ready_b    pbias      vdd        vdd   sg13_hv_pmos  w=1u l=16u              $ I/4 pull-up
+XPR      ready_b    pbias      vdd        vdd   sg13_hv_pmos  w=1u l=24u              $ I/4 pull-up
 
 * A dead or starting core leaves the I/4 pull-up idle, so running holds
 * ready_b high through its own switch.
