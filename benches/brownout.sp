@@ -31,7 +31,7 @@ Cw_vbias vbias   0      15f                        $ wire load estimate
 
 .control
 save v(vstore) v(vload) v(vref) v(ready)
-tran 2u 8m
+tran 10u 8m
 
 * Load current in uA is v(vload) in V across the 1 Mohm load
 let ready_before = -1

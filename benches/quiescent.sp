@@ -29,7 +29,7 @@ Cw_vbias vbias   0      15f                        $ wire load estimate
 save v(vstore) v(vload) v(vref) v(ready) i(Vstore)
 
 * run under test
-tran 2u 6m
+tran 10u 6m
 let vref_end = -1
 let ready_end = -1
 let vload_max = 10
@@ -48,7 +48,7 @@ set isupply = $&isupply
 * settled reference
 alterparam vpeak = 1.5
 reset
-tran 2u 6m
+tran 10u 6m
 let vref_settled = -1
 meas tran vref_settled find v(vref) at=6m
 

@@ -35,7 +35,7 @@ let t_settle = ramp + 1m
 let t_end    = ramp + 8m
 
 * run under test
-tran 2u $&t_end
+tran 10u $&t_end
 let vref_1ms = -1
 let vref_end = -1
 let ready_end = -1
@@ -52,7 +52,7 @@ set vload_peak = $&vload_peak
 * settled reference
 alterparam vpeak = 1.5
 reset
-tran 2u $&t_end
+tran 10u $&t_end
 let vref_settled = -1
 meas tran vref_settled find v(vref) at=$&t_end
 

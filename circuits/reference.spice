@@ -27,10 +27,11 @@ Cw_scm   scm_mid    gnd        2f                                               
 * Start-up and core sense
 * ----------------------------------------------------------------------------
 * running is pulled up by one unit of core current from pbias and down by
-* half a unit from vbias, so it falls as soon as the core current is
-* absent. In a brown-out pbias collapses with vdd while vbias holds on its
-* 2 pF, so the sink wins. vref_low also pulls running down while vref is
-* far below its value, which covers a dead core at power-up.
+* about a third of a unit from vbias, so it falls as soon as the core
+* current is absent. vref_low also pulls running down while vref is far
+* below its value, which covers a dead core at power-up. A sink of half a
+* unit let one ss_cold mismatch sample lock into a high-current state with
+* the injection pulsing, and the brown-out no longer depends on this sense.
 * While running is low, starved injects into the core through XMS, resets
 * the ready timer and clears ready. It turns itself off once the core
 * current is established, whatever the ramp rate of vdd.
@@ -40,7 +41,7 @@ Cw_scm   scm_mid    gnd        2f                                               
 XPK      vref_low   vref       vdd        vdd   sg13_hv_pmos  w=0.3u l=40u            $ pA with vref settled, nA with vref low
 XNK      vref_low   vbias      gnd        gnd   sg13_hv_nmos  w=4u l=4u               $ four units of core current
 XPS      running    pbias      vdd        vdd   sg13_hv_pmos  w=1u l=6u               $ one unit of core current
-XNS      running    vbias      gnd        gnd   sg13_hv_nmos  w=1u l=8u               $ half a unit
+XNS      running    vbias      gnd        gnd   sg13_hv_nmos  w=1u l=12u              $ about a third of a unit
 XND      running    vref_low   gnd        gnd   sg13_hv_nmos  w=1u l=1u
 XSB1     starved    running    vdd        vdd   sg13_hv_pmos  w=0.45u l=2u
 XSB2     starved    running    gnd        gnd   sg13_hv_nmos  w=0.45u l=2u
