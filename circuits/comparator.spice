@@ -7,11 +7,13 @@
 * ----------------------------------------------------------------------------
 * Input stage
 * ----------------------------------------------------------------------------
-* The inputs sit near 0.96 V while vdd can be as low as 1.1 V, so the
-* mirror runs at low density to leave the pair some drain headroom.
-XMI1     o1         inp        tail       gnd   sg13_hv_nmos  w=4u l=8u               $ gm/ID 28/V at 1.3 nA/um, L=5u
+* The inputs sit near 0.985 V while vdd can be as low as 1.1 V, so the
+* mirror runs at low density to leave the pair some drain headroom. Pair
+* and mirror carry four times the area of the first cut for matching, and
+* the tail four units, so a 7 mV overdrive still decides within 15 us.
+XMI1     o1         inp        tail       gnd   sg13_hv_nmos  w=4u l=8u               $ gm/ID 28/V at 1 nA/um
 XMI2     mirror     inn        tail       gnd   sg13_hv_nmos  w=4u l=8u
-XML1     o1         mirror     vdd        vdd   sg13_hv_pmos  w=8u l=4u               $ gm/ID 25/V at 0.65 nA/um, L=2u
+XML1     o1         mirror     vdd        vdd   sg13_hv_pmos  w=8u l=4u               $ gm/ID 25/V at 0.5 nA/um
 XML2     mirror     mirror     vdd        vdd   sg13_hv_pmos  w=8u l=4u
 XMT1     tail       vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u               $ four units, 8.5 nA at tt
 XMT2     tail       vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u

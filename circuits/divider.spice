@@ -49,11 +49,15 @@ Cbp_l15  tap15      gnd        6f                                               
 * ----------------------------------------------------------------------------
 * Tap select
 * ----------------------------------------------------------------------------
-* ctrl low picks tap13 (upper threshold), ctrl high picks tap15
-XI1      ctrl_b     ctrl       vdd        vdd   sg13_hv_pmos  w=0.45u l=0.45u
-XI2      ctrl_b     ctrl       gnd        gnd   sg13_hv_nmos  w=0.45u l=0.45u
-XSU      vtap       ctrl       tap13      vdd   sg13_hv_pmos  w=1u l=0.45u
-XSL      vtap       ctrl_b     tap15      vdd   sg13_hv_pmos  w=1u l=0.45u
+* ctrl low picks tap13 (upper threshold), ctrl high picks tap15. The select
+* is long and slow, about 50 ns. With 0.45 um devices vtap stepped 165 mV
+* in a few nanoseconds into the comparator's input pair, and some mismatch
+* samples of the thresholds bench stopped with 'timestep too small' at
+* pbias of the reference.
+XI1      ctrl_b     ctrl       vdd        vdd   sg13_hv_pmos  w=0.45u l=4u
+XI2      ctrl_b     ctrl       gnd        gnd   sg13_hv_nmos  w=0.45u l=4u
+XSU      vtap       ctrl       tap13      vdd   sg13_hv_pmos  w=1u l=4u
+XSL      vtap       ctrl_b     tap15      vdd   sg13_hv_pmos  w=1u l=4u
 Cw_vtap  vtap       gnd        5f                                                     $ wire load estimate
 
 .ends divider

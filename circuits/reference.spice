@@ -9,16 +9,21 @@
 * ----------------------------------------------------------------------------
 * The self-cascode pair runs in moderate inversion across a PTAT drop set
 * by the 1:8 pair, so the unit current follows mobility and not threshold.
-XP1      pbias      pbias      vdd        vdd   sg13_hv_pmos  w=5u l=20u         $ unit, gm/ID 23/V, 25 times the area for matching
-XP2      scm_gate   pbias      vdd        vdd   sg13_hv_pmos  w=5u l=20u 
-XP3      vbias      pbias      vdd        vdd   sg13_hv_pmos  w=5u l=20u 
-XN3      vbias      vbias      gnd        gnd   sg13_hv_nmos  w=5u l=20u ng=5         $ unit sink, gm/ID 27/V, 25 times the area
+* XP1, XP3 and XN3 set the ratio of every ladder step, so they carry 25
+* times the area of a 1u x 4u unit at the same W/L. XN3 and XN4 are drawn
+* in fingers of the unit's width, so that the 1u x 4u vbias copies here,
+* in the comparator and in the limiter keep their current. Wide single
+* fingers cut those copies to half.
+XP1      pbias      pbias      vdd        vdd   sg13_hv_pmos  w=5u l=20u              $ unit, about 2.8 nA at tt, gm/ID 23/V
+XP2      scm_gate   pbias      vdd        vdd   sg13_hv_pmos  w=5u l=20u
+XP3      vbias      pbias      vdd        vdd   sg13_hv_pmos  w=5u l=20u
+XN3      vbias      vbias      gnd        gnd   sg13_hv_nmos  w=5u l=20u ng=5         $ unit sink, gm/ID 27/V
 XN4      pbias      vbias      scm_mid    gnd   sg13_hv_nmos  w=40u l=20u ng=5        $ 1:8 density step
 XN2      scm_gate   scm_gate   scm_mid    gnd   sg13_hv_nmos  w=0.3u l=30u            $ self-cascode top, gm/ID 24/V
 XN1      scm_mid    scm_gate   gnd        gnd   sg13_hv_nmos  w=0.3u l=30u            $ self-cascode bottom, triode
 Cw_pb    pbias      gnd        3f                                                     $ wire load estimate
 * vbias carries 2 pF so that it keeps its running value for a few hundred
-* microseconds when vdd dips, which the core sense below relies on.
+* microseconds when vdd dips, which the brown-out sink below relies on.
 XCvb     gnd        vbias      cap_cmim      w=36.5u l=36.5u                          $ 2 pF
 Cbp_vb   vbias      gnd        14f                                                    $ bottom plate estimate
 Cw_scm   scm_mid    gnd        2f                                                     $ wire load estimate
@@ -40,7 +45,7 @@ Cw_scm   scm_mid    gnd        2f                                               
 * won there and the core relaxed at about 6 kHz through the start-up.
 XPK      vref_low   vref       vdd        vdd   sg13_hv_pmos  w=0.3u l=40u            $ pA with vref settled, nA with vref low
 XNK      vref_low   vbias      gnd        gnd   sg13_hv_nmos  w=4u l=4u               $ four units of core current
-XPS      running    pbias      vdd        vdd   sg13_hv_pmos  w=1u l=6u               $ one unit of core current
+XPS      running    pbias      vdd        vdd   sg13_hv_pmos  w=1u l=6u               $ one unit, 1u x 4u copies of XP1 carry 1.25 units
 XNS      running    vbias      gnd        gnd   sg13_hv_nmos  w=1u l=12u              $ about a third of a unit
 XND      running    vref_low   gnd        gnd   sg13_hv_nmos  w=1u l=1u
 XSB1     starved    running    vdd        vdd   sg13_hv_pmos  w=0.45u l=2u
@@ -70,36 +75,40 @@ Cw_slow  supply_low gnd        2f                                               
 * ----------------------------------------------------------------------------
 * PTAT ladder
 * ----------------------------------------------------------------------------
-* Four source-follower steps, each about 1:40 in density. The diode side
+* Two source-follower steps, each about 1:40 in density. The diode side
 * carries I/8 and the follower the rest of a unit sink, so a mismatch of
 * the two mirrors moves the follower current by little. Body effect takes
 * about a quarter of each step.
 XPA1     step1      pbias      vdd        vdd   sg13_hv_pmos  w=1u l=32u              $ I/8
-XMA1     step1      step1      gnd        gnd   sg13_hv_nmos  w=2u l=60u              $ gm/ID 28/V at 0.33 nA/um
-XMB1     vdd        step1      ptat1      gnd   sg13_hv_nmos  w=40u l=4u ng=4         $ gm/ID 28/V at 57 pA/um
-XSK1     ptat1      vbias      gnd        gnd   sg13_hv_nmos  w=5u l=20u ng=5          $ one unit, I
+XMA1     step1      step1      gnd        gnd   sg13_hv_nmos  w=2u l=60u              $ gm/ID 28/V at 0.2 nA/um
+XMB1     vdd        step1      ptat1      gnd   sg13_hv_nmos  w=40u l=4u ng=4         $ gm/ID 28/V at 60 pA/um
+XSK1     ptat1      vbias      gnd        gnd   sg13_hv_nmos  w=5u l=20u ng=5         $ one unit, I, area as XN3
 
 XPA2     step2      pbias      vdd        vdd   sg13_hv_pmos  w=1u l=32u
 XMA2     step2      step2      ptat1      gnd   sg13_hv_nmos  w=2u l=60u
 XMB2     vdd        step2      ptat2      gnd   sg13_hv_nmos  w=40u l=4u ng=4
-XSK2     ptat2      vbias      gnd        gnd   sg13_hv_nmos  w=5u l=20u ng=5 
-
+XSK2     ptat2      vbias      gnd        gnd   sg13_hv_nmos  w=5u l=20u ng=5         $ two units, the second for XMO
+XSK2B    ptat2      vbias      gnd        gnd   sg13_hv_nmos  w=5u l=20u ng=5
 
 * ----------------------------------------------------------------------------
 * Output
 * ----------------------------------------------------------------------------
-* vref is one threshold above the ladder, so its drift with temperature
-* cancels the ladder's and its spread follows the NMOS threshold.
+* vref is one PMOS source-gate voltage above the ladder, so its drift with
+* temperature cancels the ladder's and its spread follows the PMOS
+* threshold. XMO runs in moderate inversion, where its own drift is small
+* and two steps of ladder cancel it. An NMOS diode nulls the drift at least
+* 70 mV lower (design log, entry 29) and four steps under the PMOS about
+* 70 mV higher, so the length of XMO sets the drift and the centre together.
 XPO      vref       pbias      vdd        vdd   sg13_hv_pmos  w=2u l=16u              $ I/2
-XMO      ptat2      ptat2      vref       vref  sg13_hv_pmos  w=1u l=216u             $ moderate inversion, density sets the drift
+XMO      ptat2      ptat2      vref       vref  sg13_hv_pmos  w=1u l=290u             $ body on source, vref near 0.985 V at tt
 XCref    gnd        vref       cap_cmim      w=18u l=18u                              $ 0.5 pF
 Cbp_ref  vref       gnd        7f                                                     $ bottom plate estimate
 
 * ----------------------------------------------------------------------------
 * Ready timer
 * ----------------------------------------------------------------------------
-* timer ramps at I/8 on 1 pF once starved has fallen, about 1.4 ms at tt and
-* 1.9 ms at ss_cold, which is longer than the slowest vref settling.
+* timer ramps at I/8 on 1 pF once starved has fallen, so ready comes well
+* after the slowest vref settling.
 XPT      timer      pbias      vdd        vdd   sg13_hv_pmos  w=1u l=48u              $ I/8
 XCt      gnd        timer      cap_cmim      w=26u l=26u                              $ 1 pF
 Cbp_t    timer      gnd        10f                                                    $ bottom plate estimate
@@ -109,7 +118,8 @@ XMT      ready_b    timer      gnd        gnd   sg13_hv_nmos  w=1u l=4u         
 XPR      ready_b    pbias      vdd        vdd   sg13_hv_pmos  w=1u l=24u              $ I/4 pull-up
 
 * A dead or starting core leaves the I/4 pull-up idle, so running holds
-* ready_b high through its own switch.
+* ready_b high through its own switch, and supply_ok does the same in a
+* brown-out.
 XPU      ready_b    running    vdd        vdd   sg13_hv_pmos  w=0.45u l=0.5u
 XPB      ready_b    supply_ok  vdd        vdd   sg13_hv_pmos  w=0.45u l=0.5u
 XRI1     ready      ready_b    vdd        vdd   sg13_hv_pmos  w=0.45u l=2u            $ long, to limit crowbar current
