@@ -19,8 +19,8 @@ XP2      scm_gate   pbias      vdd        vdd   sg13_hv_pmos  w=5u l=20u
 XP3      vbias      pbias      vdd        vdd   sg13_hv_pmos  w=5u l=20u
 XN3      vbias      vbias      gnd        gnd   sg13_hv_nmos  w=5u l=20u ng=5         $ unit sink, gm/ID 27/V
 XN4      pbias      vbias      scm_mid    gnd   sg13_hv_nmos  w=40u l=20u ng=5        $ 1:8 density step
-XN2      scm_gate   scm_gate   scm_mid    gnd   sg13_hv_nmos  w=0.3u l=30u            $ self-cascode top, gm/ID 24/V
-XN1      scm_mid    scm_gate   gnd        gnd   sg13_hv_nmos  w=0.3u l=30u            $ self-cascode bottom, triode
+XN2      scm_gate   scm_gate   scm_mid    gnd   sg13_hv_nmos  w=1.5u l=150u          $ self-cascode top, gm/ID 24/V, 25 times the first cut's area
+XN1      scm_mid    scm_gate   gnd        gnd   sg13_hv_nmos  w=1.5u l=150u          $ self-cascode bottom, triode
 Cw_pb    pbias      gnd        3f                                                     $ wire load estimate
 * vbias carries 2 pF so that it keeps its running value for a few hundred
 * microseconds when vdd dips, which the brown-out sink below relies on.
@@ -100,7 +100,7 @@ XSK2B    ptat2      vbias      gnd        gnd   sg13_hv_nmos  w=5u l=20u ng=5
 * 70 mV lower (design log, entry 29) and four steps under the PMOS about
 * 70 mV higher, so the length of XMO sets the drift and the centre together.
 XPO      vref       pbias      vdd        vdd   sg13_hv_pmos  w=2u l=16u              $ I/2
-XMO      ptat2      ptat2      vref       vref  sg13_hv_pmos  w=1u l=290u             $ body on source, vref near 0.985 V at tt
+XMO      ptat2      ptat2      vref       vref  sg13_hv_pmos  w=1u l=275u             $ body on source, vref near 0.985 V at tt
 XCref    gnd        vref       cap_cmim      w=18u l=18u                              $ 0.5 pF
 Cbp_ref  vref       gnd        7f                                                     $ bottom plate estimate
 
