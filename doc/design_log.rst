@@ -592,3 +592,165 @@ at tt and 9.4 us at ff_hot (scratch runs of that deck at each corner), so
 the ramp figure holds the ramp's slow approach to the trip rather than the
 decision itself. The step is now a row of its own, comparator_delay, which
 the model bench prints at every corner.
+
+50. Brown-out trip from the supply level
+========================================
+
+The core-current sense of entry 27 compares one unit of PMOS copy against a
+fraction of a unit of NMOS sink, and at ff_hot the core still runs at 0.5 V,
+so ready stayed high through the dip and the brownout bench gave 1.1886 uA
+(entries 28 and 34 to 36). A trip that rests on the supply level now clears
+ready. Node supply_ok is pulled up by a long sg13_hv PMOS (XPL, 1 um x
+80 um) with its gate on gnd and its source on vdd, and pulled down by one
+unit of vbias sink, which holds on its 2 pF through a dip. supply_ok
+therefore falls where vdd no longer drives one unit through XPL, one PMOS
+source-gate voltage in moderate inversion. Its inverse resets the ready
+timer through a 4 um x 0.5 um NMOS and pulls ready_b high. It does not act
+on running, because holding the start-up injection on through a slow ramp
+pumps vbias as in entry 34. The reference alone, with its supply falling
+at 9 V/ms, trips at 0.567 V (ff, 70 C) to 0.722 V (ss, 0 C), at up to
+0.795 V (ss, 0 C) in a slow fall, and re-arms at 0.586 V to 0.759 V on the
+way up (scratch runs at tt, ss, ff, sf and fs at 0 C and 70 C), so the trip
+lies between the 0.5 V of the dip and the 0.9 V bottom of the range. The
+brownout bench then passed at every corner and at 0 C and 70 C at each
+(signoff sim of the brownout bench), and the core-current sense is left for
+a dead core at power-up.
+
+51. Copies of the enlarged bias core
+====================================
+
+With XN3 and the ladder sinks drawn as single 5 um x 20 um fingers, the
+1 um x 4 um copies of vbias in the comparator, the start-up and the limiter
+carried 1.09 nA instead of 2.31 nA at tt, and the comparator took 23 us
+(ff_hot) to 39 us (ss_cold) to decide at 7 mV of overdrive (scratch runs of
+the model's comparator deck). A narrow NMOS loses current at its channel
+edges (entry 35), so XN3, XN4 and the sinks are now drawn in fingers of the
+unit's width (ng=5), which gives 2.12 nA in a 1 um x 4 um copy. PMOS copies
+of the 5 um x 20 um XP1 carry 1.25 times its current, so the copies that
+must keep their current (XPS, the timer source and the ready pull-up) are
+1.5 times longer. The comparator tail is four units instead of two, and the
+comparator then decides within 8.0 us (ff_hot), 9.6 us (tt) and 11.1 us
+(ss_cold) with the final reference of entry 54.
+
+52. High-current lock of the bias core
+======================================
+
+After entry 51, ss_cold mismatch sample 9 of the thresholds bench stopped
+with 'timestep too small' at vload at 2.45 ms. The core sat at vbias 0.69 V
+with vref at 1.14 V while running fell and rose again, so the start-up
+injection kept pulling pbias down and the core never left its high-current
+state. The core-sense sink (XNS) was half a unit, and at that current its
+NMOS copy beat the one-unit PMOS copy. XNS is now 1 um x 12 um, about a
+third of a unit, and the same sample ran through (scratch copies of the run
+with 1 um x 12 um and 1 um x 16 um). The brown-out no longer relies on
+this sense (entry 50).
+
+53. Tap select and stops at pbias
+=================================
+
+Once the comparator pair and mirror carried four times their area, three
+of 30 ss_cold mismatch samples of the thresholds bench stopped with
+'timestep too small' at xpmu.xref.pbias, at the moment the load turned on
+(9.1 ms to 9.3 ms). The divider's select then stepped vtap by 165 mV within
+a few nanoseconds into the larger pair, and the tail kicked vbias and vref.
+With longer steps (5 us and 10 us in place of 2 us) more samples stopped,
+and a 0.1 pF load on vtap moved the threshold by 30 mV. The select inverter
+and both tap switches are now 4 um long, so vtap moves in about 50 ns, and
+all 90 ss_cold samples of the threshold rows ran through (signoff sim of the
+thresholds bench with 30 samples at ss_cold). The thresholds bench keeps its
+2 us step.
+
+54. Threshold window, third attempt
+===================================
+
+This is the third recorded attempt on upper_threshold_mismatch and
+startup_load_off_crossed, after entries 29 and 37. The usable window of the
+upper threshold is 1.207 V to 1.37 V (the architecture, section 3.4), and
+the process spread alone takes about 134 mV of its 163 mV.
+
+The output diode is now an sg13_hv PMOS (1 um x 275 um, body on source) in
+moderate inversion over two PTAT steps, in place of an NMOS over four. In
+moderate inversion its own drift is small enough for two steps to cancel
+most of it near vref 0.99 V, where the NMOS output nulls its drift only
+below 0.92 V (entry 29) and four steps under the PMOS only near 1.06 V
+(scratch runs of the reference alone at tt, 0 C and 70 C). A second unit of
+sink on the upper step carries the output current, because with one unit
+the follower was left with about 0.375 of a unit. The bias core (XP1, XP2, XP3, XN3, XN4) and the ladder
+sinks carry 25 times the area of the first cut at the same W/L, and the
+self-cascode pair (XN1, XN2) as well, because once the output ran in
+moderate inversion the absolute core current reached vref, and that pair
+alone gave 7.5 mV of the 8.5 mV sigma of vref (12 seeds of the reference
+alone at ss_cold, with and without its mismatch). The ladder diodes carry
+4 times their area, the comparator pair and mirror 4 times (entry 51). The
+divider is a stack of 17 elements with its taps at 13 and 15, so the upper
+threshold is 1.3077 times vref, and vref rose from 0.956 V to 0.987 V at
+tt.
+
+The nominal upper threshold is given in the following table (signoff sim of
+the thresholds bench on signoff/hoorf.toml and signoff/skewed.toml, no
+mismatch).
+
+=========  ========  ========  ========
+Process    0 C (V)   27 C (V)  70 C (V)
+=========  ========  ========  ========
+tt         1.2983    1.2949    1.2811
+ss         1.3579              1.3401
+ff         1.2392              1.2219
+sf         1.2600    1.2559    1.2428
+fs         1.3368    1.3338    1.3200
+=========  ========  ========  ========
+
+vref drifts by -9.6 mV (ff) to -12.1 mV (ss) from 0 C to 70 C, about
+-0.15 mV/K at every corner, which is about 14 mV at the node against the
+budget of 8 mV (scratch runs of the reference alone at each corner). The
+sigma of the upper threshold at the node over 30 samples is 7.1 mV at tt,
+6.9 mV at ss_cold and 8.1 mV at ff_hot, against 27 mV before and the
+budget of 5 mV (signoff sim of the thresholds bench with 30 samples at each
+corner). The samples span 1.3440 V to 1.3706 V at ss_cold, 1.2051 V to
+1.2385 V at ff_hot and 1.2807 V to 1.3080 V at tt. The row
+upper_threshold_mismatch therefore still misses, by one ss_cold sample at
+1.3706 V. At ss and 70 C the samples span 1.3263 V to 1.3539 V and at ff
+and 0 C 1.2249 V to 1.2522 V, so the new row
+upper_threshold_crossed_mismatch misses at ss and 0 C and at ff and 70 C
+(1.2051 V), and one ff, 0 C sample stopped with 'timestep too small' at
+pbias at the load's turn-on (6.65 ms), as in entry 53. Hysteresis stays
+between 164.3 mV and 194.3 mV and the lower threshold at or above 1.0399 V
+on every sample.
+
+At ff and 0 C the upper threshold is now 1.2392 V, so the startup bench
+keeps the load off there, and startup_load_off_crossed is met with at most
+2.7e-05 uA at every corner and temperature. The reference settles within
+0.036% 1 ms after the ramp on every ss_cold sample. The quiescent current
+is 31.6 nA at tt against 22.8 nA before, and node_leakage gives 55.0 nA at
+ff_hot (signoff sim of the startup, quiescent and leakage benches). The
+knee of the limiter follows vref and moves to 1.5235 V at tt, 1.5969 V at
+ss_cold and 1.4439 V at ff_hot (signoff sim of the knee bench), so the
+limiter's own ratio must come down by about 3% to keep the knee centred.
+
+The remaining gap is about 4 mV. Nulling the drift at every corner would
+take about 8 mV off the spread, and a sigma of 5 mV another 6 mV. The
+drift follows the centre, since XMO's length sets both, so a null at the
+present centre needs a divider ratio near 1.29 with vref near 1.0 V, which
+the comparator's headroom at the lower threshold does not allow with an
+NMOS pair.
+
+55. PMU bench run times
+=======================
+
+The startup, brownout and quiescent benches now take 10 us steps in place
+of 2 us, which moves their figures by less than 1.5% (quiescent at tt) and
+their thresholds not at all. The thresholds bench keeps 2 us, because at
+10 us and at 5 us its steps were too long for the tap select (entry 53),
+and its ramp rate stays. The limiter, now connected to vref and vbias as in
+the harvester, costs the thresholds bench about 5 s of its 15 s. One run at
+tt takes the CPU times in the following table (ngspice on one thread, the
+run folder of a signoff sim, before on commit 91c8454).
+
+==========  ==========  =========
+Bench       Before (s)  After (s)
+==========  ==========  =========
+thresholds  7.3         15.1
+startup     6.2         4.1
+brownout    3.3         5.3
+quiescent   7.3         3.6
+==========  ==========  =========
