@@ -8,10 +8,10 @@
 * Diode stack
 * ----------------------------------------------------------------------------
 * Seventeen equal sg13_hv PMOS, each in its own n-well with body on source,
-* so the DC ratio is a count. At 70 mV per element they carry about 2 pA at
-* tt and 0.1 nA at ff_hot. The upper tap is 13/17, which puts the upper
+* so the DC ratio is a count. At 70 mV per element they carry about 3 pA at
+* tt and 0.2 nA at ff_hot. The upper tap is 13/17, which puts the upper
 * threshold at 1.308 times vref.
-XD1      gnd        gnd        tap1       tap1  sg13_hv_pmos  w=20u l=0.5u            $ gm/ID 25/V at 0.1 pA/um, L=0.45u
+XD1      gnd        gnd        tap1       tap1  sg13_hv_pmos  w=20u l=0.5u            $ gm/ID 25/V at 0.15 pA/um
 XD2      tap1       tap1       tap2       tap2  sg13_hv_pmos  w=20u l=0.5u
 XD3      tap2       tap2       tap3       tap3  sg13_hv_pmos  w=20u l=0.5u
 XD4      tap3       tap3       tap4       tap4  sg13_hv_pmos  w=20u l=0.5u
