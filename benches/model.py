@@ -1,11 +1,12 @@
 # ============================================================================
-# model.py   Model bench: block runs, model and transistor search
+# model.py   Model and model_yield benches: block runs and model
 # ============================================================================
 """Feeds hoorf.model from block simulations at one corner and checks its
 sensitivity against the sensitivity bench's search, started from the
-prediction.
+prediction. With the argument "yield" it gives the threshold yield instead.
 
-    command = "python3 benches/model.py"   (a signoff command bench)
+    command = "python3 benches/model.py"         (bench model)
+    command = "python3 benches/model.py yield"   (bench model_yield)
 """
 
 from __future__ import annotations
@@ -17,7 +18,6 @@ import re
 import subprocess
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path.cwd()
@@ -312,38 +312,30 @@ def window() -> model.Window:
     return model.usable_window(rows, startup_hold(), COMPARATOR_OVERDRIVE_MV * 1e-3)
 
 
-def main() -> int:
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    corner = os.environ.get("SIGNOFF_CORNER", "")
+def corner_record(corner: str) -> dict:
+    return {"corner": corner, "process": os.environ.get("SIGNOFF_PROCESS"),
+            "temp": float(os.environ["SIGNOFF_TEMP"])}
 
-    usable = window()
 
-    # The PMU runs need nothing from the RF runs, so they go beside them,
-    # two ngspice processes at a time, to keep the bench within 8 minutes.
-    def pmu_runs():
-        bias = comparator(folder, header)
-        return thresholds(folder, header), mismatch_uppers(folder, header), bias, \
-            noise(folder, header, bias), quiescent(folder, header)
+def characterise(folder: Path, header: str, netlist: str, corner: str) -> None:
+    """Rectifier, match, node timing, comparator and area, in one ngspice run at a time."""
+    # Rectifier
+    match, storage = elements(folder, header, netlist)
+    points = []
+    for index, (pdbm, *voltages) in enumerate(GRID):
+        points += rectifier_points(folder, f"rectifier_{index + 1}", header, pdbm, tuple(voltages))
+    model.check_grid(points, SENSITIVITY_VOLTAGE)
+    rectifier = model.Rectifier(model.stages_from_points(points))
+    predicted = rectifier.sensitivity(match, SENSITIVITY_CURRENT, SENSITIVITY_VOLTAGE,
+                                      low=GRID[0][0] - EXTRAPOLATE_DB, high=GRID[-1][0])
+    slope = rectifier.slope(predicted, SENSITIVITY_VOLTAGE, match)
+    measured, search = transistor_sensitivity(folder, header, predicted, slope)
+    error = abs(predicted - measured)
 
-    with ThreadPoolExecutor(max_workers=1) as beside:
-        pmu = beside.submit(pmu_runs)
-
-        # Rectifier
-        match, storage = elements(folder, header, netlist)
-        points = []
-        for index, (pdbm, *voltages) in enumerate(GRID):
-            points += rectifier_points(folder, f"rectifier_{index + 1}", header, pdbm, tuple(voltages))
-        model.check_grid(points, SENSITIVITY_VOLTAGE)
-        rectifier = model.Rectifier(model.stages_from_points(points))
-        predicted = rectifier.sensitivity(match, SENSITIVITY_CURRENT, SENSITIVITY_VOLTAGE,
-                                          low=GRID[0][0] - EXTRAPOLATE_DB, high=GRID[-1][0])
-        slope = rectifier.slope(predicted, SENSITIVITY_VOLTAGE, match)
-        measured, search = transistor_sensitivity(folder, header, predicted, slope)
-        error = abs(predicted - measured)
-
-        (upper, lower), uppers, bias, noises, iq = pmu.result()
+    # PMU
+    upper, lower = thresholds(folder, header)
+    bias = comparator(folder, header)
+    iq = quiescent(folder, header)
 
     # Node timing
     capacitance = model.Storage(storage).capacitance
@@ -370,13 +362,6 @@ def main() -> int:
         cycle = model.node_time(upper + CYCLE_ABOVE, lower, capacitance, load) + delay
         discharge.append({"pdbm": pdbm, "us": time * 1e6, "cycle_us": cycle * 1e6})
 
-    # Threshold yield
-    tap = bias["vref_v"] / upper
-    sigma_mismatch = model.sample_sigma(uppers)
-    sigma_noise = math.hypot(noises["vref_noise_v"], noises["comparator_noise_v"]) / tap
-    sigma = model.threshold_sigma(sigma_mismatch, sigma_noise)
-    threshold_yield = model.threshold_yield(upper, lower, sigma, usable)
-
     # Area
     cells = model.device_areas(netlist, exclude=("rectifier",))
     cells.update(model.device_areas(PMU_LEVEL.read_text(), exclude=("pmu",)))
@@ -391,7 +376,7 @@ def main() -> int:
     curve = [{"pdbm": p / 4, "iout_ua": rectifier.output_current(p / 4, SENSITIVITY_VOLTAGE, match) * 1e6}
              for p in range(-100, -31)]
     record = {
-        "corner": corner, "process": os.environ.get("SIGNOFF_PROCESS"), "temp": float(os.environ["SIGNOFF_TEMP"]),
+        **corner_record(corner),
         "netlist": {"rectifier": "extracted", "pmu": "schematic"},
         "match": {"c_series_ff": match.c_series * 1e15, "c_bypass_ff": match.c_bypass * 1e15,
                   "l_shunt_nh": match.l_shunt * 1e9, "r_shunt_ohm": match.r_shunt},
@@ -403,15 +388,9 @@ def main() -> int:
         "search_slope_per_db": slope,
         "sensitivity": {"model_dbm": predicted, "transistor_dbm": measured, "error_db": error},
         "charge_us": charge, "discharge_us": discharge,
-        "window": {"upper_min_v": usable.upper_min, "upper_max_v": usable.upper_max,
-                   "hysteresis_min_mv": usable.hysteresis_min * 1e3, "lower_min_v": usable.lower_min},
-        "thresholds": {"upper_v": upper, "lower_v": lower, "sigma_mismatch_mv": sigma_mismatch * 1e3,
-                       "sigma_noise_mv": sigma_noise * 1e3, "yield": threshold_yield,
-                       "samples": len(uppers), "mismatch_upper_v": uppers},
+        "thresholds": {"upper_v": upper, "lower_v": lower},
         "pmu": {"iq_na": iq * 1e9, "offset_mv": bias["offset_mv"], "delay_us": bias["delay_us"],
-                "delay_overdrive_mv": COMPARATOR_OVERDRIVE_MV,
-                "vref_noise_uv": noises["vref_noise_v"] * 1e6,
-                "comparator_noise_uv": noises["comparator_noise_v"] * 1e6, "noise_is_estimate": True},
+                "delay_overdrive_mv": COMPARATOR_OVERDRIVE_MV},
         "area_um2": areas,
     }
     (folder / "model.json").write_text(json.dumps(record, indent=1) + "\n")
@@ -428,15 +407,64 @@ def main() -> int:
     print(f"cycle_discharge_us = {discharge[0]['cycle_us']:.4g}")
     print(f"comparator_delay_us = {bias['delay_us']:.4g}")
     print(f"comparator_offset_mv = {bias['offset_mv']:.4g}")
+    print(f"area_mm2 = {areas['total'] * 1e-6:.4g}")
+    print("* model figures; rectifier extracted, PMU schematic")
+
+
+def threshold_spread(folder: Path, header: str, corner: str) -> None:
+    """Threshold yield on the usable window from mismatch samples and .noise."""
+    usable = window()
+
+    # PMU
+    upper, lower = thresholds(folder, header)
+    uppers = mismatch_uppers(folder, header)
+    bias = comparator(folder, header)
+    noises = noise(folder, header, bias)
+
+    # Threshold yield
+    tap = bias["vref_v"] / upper
+    sigma_mismatch = model.sample_sigma(uppers)
+    sigma_noise = math.hypot(noises["vref_noise_v"], noises["comparator_noise_v"]) / tap
+    sigma = model.threshold_sigma(sigma_mismatch, sigma_noise)
+    threshold_yield = model.threshold_yield(upper, lower, sigma, usable)
+
+    # Figures
+    record = {
+        **corner_record(corner),
+        "netlist": {"pmu": "schematic"},
+        "window": {"upper_min_v": usable.upper_min, "upper_max_v": usable.upper_max,
+                   "hysteresis_min_mv": usable.hysteresis_min * 1e3, "lower_min_v": usable.lower_min},
+        "thresholds": {"upper_v": upper, "lower_v": lower, "sigma_mismatch_mv": sigma_mismatch * 1e3,
+                       "sigma_noise_mv": sigma_noise * 1e3, "yield": threshold_yield,
+                       "samples": len(uppers), "mismatch_upper_v": uppers},
+        "noise": {"vref_noise_uv": noises["vref_noise_v"] * 1e6,
+                  "comparator_noise_uv": noises["comparator_noise_v"] * 1e6, "is_estimate": True},
+    }
+    (folder / "model_yield.json").write_text(json.dumps(record, indent=1) + "\n")
+
     print(f"threshold_yield = {threshold_yield:.6g}")
     print(f"upper_sigma_mv = {sigma * 1e3:.4g}")
-    print(f"area_mm2 = {areas['total'] * 1e-6:.4g}")
-    print("* model figures; rectifier extracted, PMU schematic; noise terms are estimates from .noise")
+    print("* model_yield figures; PMU schematic; noise terms are estimates from .noise")
+
+
+def main(arguments: list[str]) -> int:
+    if arguments not in ([], ["yield"]):
+        raise BenchError(f"unknown arguments '{' '.join(arguments)}', only 'yield' or none")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+
+    # Each part is a sign-off bench of its own that runs one ngspice process
+    # at a time, so the wall time of its run folder is the CPU time it took.
+    if arguments:
+        threshold_spread(folder, header, corner)
+    else:
+        characterise(folder, header, Path(os.environ["SIGNOFF_NETLIST"]).read_text(), corner)
     return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (BenchError, model.ModelError) as error:
         sys.exit(f"model: {error}")

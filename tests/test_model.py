@@ -3,6 +3,7 @@
 # ============================================================================
 
 import importlib.util
+import json
 import math
 import random
 import shutil
@@ -969,3 +970,67 @@ def test_model_grid_has_no_compared_point():
     for pdbm, *voltages in bench.GRID:
         assert bench.SENSITIVITY_VOLTAGE not in voltages
         assert min(voltages) < bench.SENSITIVITY_VOLTAGE < max(voltages)
+
+
+# ----------------------------------------------------------------------------
+# Bench parts
+# ----------------------------------------------------------------------------
+
+YIELD_LOGS = {
+    "thresholds": "upper_v = 1.28\nlower_v = 1.09\n",
+    "comparator": "vref_v = 0.6\nvbias_v = 0.4\npbias_v = 0.8\noffset_mv = 2.5\ndelay_us = 11\n",
+    "noise": "op_vref = 0.601\ncmp_gain = 20\nvref_noise = 100e-6\ncmp_out_noise = 4e-3\n",
+}
+
+
+def test_yield_part_runs_alone(tmp_path, monkeypatch, capsys):
+    runs = []
+
+    def fake_run(folder, name, deck, values, header):
+        runs.append(name)
+        if name.startswith("thresholds_"):
+            seed = int(name.split("_")[1])
+            return f"upper_v = {1.28 + 0.002 * (seed - 5.5):.4f}\nlower_v = 1.09\n"
+        return YIELD_LOGS[name]
+
+    monkeypatch.setattr(bench, "run", fake_run)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.sp"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    (tmp_path / "header.sp").write_text(HEADER)
+
+    assert bench.main(["yield"]) == 0
+    assert runs == ["thresholds"] + [f"thresholds_{seed}" for seed in range(1, 11)] + ["comparator", "noise"]
+    record = json.loads((tmp_path / "model_yield.json").read_text())
+    assert not (tmp_path / "model.json").exists()
+    uppers = [1.28 + 0.002 * (seed - 5.5) for seed in range(1, 11)]
+    assert record["thresholds"]["samples"] == 10
+    assert record["thresholds"]["sigma_mismatch_mv"] == pytest.approx(model.sample_sigma(uppers) * 1e3, rel=1e-3)
+    # 100 uV and 4 mV / 20 at the comparator, over a tap of 0.6 / 1.28
+    assert record["thresholds"]["sigma_noise_mv"] == pytest.approx(0.4770, rel=1e-3)
+    assert record["noise"]["comparator_noise_uv"] == pytest.approx(200.0)
+    printed = capsys.readouterr().out
+    assert bench.figure(printed, "threshold_yield", "yield") == pytest.approx(record["thresholds"]["yield"], rel=1e-5)
+    assert "comparator_offset_mv" not in printed and "sensitivity_error_db" not in printed
+
+
+def test_yield_part_fails_on_a_missing_figure(tmp_path, monkeypatch):
+    def fake_run(folder, name, deck, values, header):
+        return YIELD_LOGS["thresholds"].replace("upper_v = 1.28\n", "") if name == "thresholds_4" else \
+            YIELD_LOGS.get(name, YIELD_LOGS["thresholds"])
+
+    monkeypatch.setattr(bench, "run", fake_run)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.sp"))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    (tmp_path / "header.sp").write_text(HEADER)
+    with pytest.raises(BenchError, match="thresholds_4 run printed 0 lines 'upper_v"):
+        bench.main(["yield"])
+    assert not (tmp_path / "model_yield.json").exists()
+
+
+def test_unknown_part_fails():
+    with pytest.raises(BenchError, match="unknown arguments 'noise'"):
+        bench.main(["noise"])
