@@ -156,15 +156,16 @@ def parse_where(where: str, path: Path, line: int) -> tuple[str, int | None, tup
     if not words:
         raise DatasheetError(f"{path}, line {line}: empty 'where'")
     corner, rest = words[0], words[1:]
-    if len(rest) == 2 and rest[0] == "sample" and rest[1].isdigit():
-        return corner, int(rest[1]), ()
+    sample = None
+    if len(rest) >= 2 and rest[-2] == "sample" and rest[-1].isdigit():
+        sample, rest = int(rest[-1]), rest[:-2]
     at = []
     for word in rest:
         key, equals, setting = word.partition("=")
         if not equals or not key or not setting:
             raise DatasheetError(f"{path}, line {line}: can't read where '{where}'")
         at.append((key, setting))
-    return corner, None, tuple(at)
+    return corner, sample, tuple(at)
 
 
 def read_values(path: Path) -> list[Value]:
@@ -254,12 +255,17 @@ def read_points(model: dict, key: str, fields: tuple[str, ...], path: Path) -> l
     return points
 
 
-def read_model(path: Path) -> dict:
-    model = read_json(path)
+def read_netlists(model: dict, blocks: tuple[str, ...], path: Path) -> dict:
     netlist = need(model, "netlist", path)
-    for block in ("rectifier", "pmu"):
+    for block in blocks:
         if need(netlist, block, path, "netlist") not in NETLISTS:
             raise DatasheetError(f"{path}: 'netlist.{block}' is neither schematic nor extracted")
+    return dict(netlist)
+
+
+def read_model(path: Path) -> dict:
+    model = read_json(path)
+    netlist = read_netlists(model, ("rectifier", "pmu"), path)
 
     charge = read_points(model, "charge_us", ("pdbm", "empty_us", "cycle_us"), path)
     discharge = []
@@ -271,17 +277,12 @@ def read_model(path: Path) -> dict:
                           "cycle_us": need_number(point, "cycle_us", path, where)})
 
     sensitivity = need(model, "sensitivity", path)
-    window = need(model, "window", path)
-    thresholds = need(model, "thresholds", path)
     pmu = need(model, "pmu", path)
     area = need(model, "area_um2", path)
-    estimate = need(pmu, "noise_is_estimate", path, "pmu")
-    if not isinstance(estimate, bool):
-        raise DatasheetError(f"{path}: 'pmu.noise_is_estimate' is not true or false")
     return {
         "corner": str(need(model, "corner", path)),
         "temp": need_number(model, "temp", path),
-        "netlist": dict(netlist),
+        "netlist": netlist,
         "rectifier_points": read_points(model, "rectifier_points",
                                         ("pdbm", "vout", "iout_ua", "vrec_v", "rp_kohm", "cp_ff"), path),
         "curve": read_points(model, "curve", ("pdbm", "iout_ua"), path),
@@ -290,16 +291,32 @@ def read_model(path: Path) -> dict:
                         for key in ("model_dbm", "transistor_dbm", "error_db")},
         "charge_us": charge,
         "discharge_us": discharge,
+        "pmu": {key: need_number(pmu, key, path, "pmu")
+                for key in ("iq_na", "offset_mv", "delay_us", "delay_overdrive_mv")},
+        "area_um2": {key: need_number(area, key, path, "area_um2")
+                     for key in ("rectifier", "storage", "pmu", "limiter", "total")},
+    }
+
+
+def read_yield(path: Path) -> dict:
+    spread = read_json(path)
+    window = need(spread, "window", path)
+    thresholds = need(spread, "thresholds", path)
+    noise = need(spread, "noise", path)
+    estimate = need(noise, "is_estimate", path, "noise")
+    if not isinstance(estimate, bool):
+        raise DatasheetError(f"{path}: 'noise.is_estimate' is not true or false")
+    return {
+        "corner": str(need(spread, "corner", path)),
+        "temp": need_number(spread, "temp", path),
+        "netlist": read_netlists(spread, ("pmu",), path),
         "window": {key: need_number(window, key, path, "window")
                    for key in ("upper_min_v", "upper_max_v", "hysteresis_min_mv", "lower_min_v")},
         "thresholds": {key: need_number(thresholds, key, path, "thresholds")
                        for key in ("upper_v", "lower_v", "sigma_mismatch_mv", "sigma_noise_mv", "yield", "samples")},
-        "pmu": {**{key: need_number(pmu, key, path, "pmu")
-                   for key in ("iq_na", "offset_mv", "delay_us", "delay_overdrive_mv", "vref_noise_uv",
-                               "comparator_noise_uv")},
-                "noise_is_estimate": estimate},
-        "area_um2": {key: need_number(area, key, path, "area_um2")
-                     for key in ("rectifier", "storage", "pmu", "limiter", "total")},
+        "noise": {**{key: need_number(noise, key, path, "noise")
+                     for key in ("vref_noise_uv", "comparator_noise_uv")},
+                  "is_estimate": estimate},
     }
 
 
@@ -387,6 +404,7 @@ class Inputs:
     values_path: Path
     models: dict
     model_paths: dict
+    yields: dict
     cycles: dict
     cycle_pdbm: float
     powerup_pdbm: float
@@ -414,14 +432,17 @@ def collect(folder: Path, root: Path = ROOT, layout: Path | None = None) -> Inpu
     values_path = folder / "hoorf" / "spec" / "values.csv"
     values = read_values(values_path)
 
-    models, model_paths, cycles = {}, {}, {}
+    models, model_paths, yields, cycles = {}, {}, {}, {}
     for corner in corners:
         name = corner["name"]
         path = run_folder(folder, "model", name) / "model.json"
         models[name] = read_model(path)
         model_paths[name] = path
-        if models[name]["corner"] != name:
-            raise DatasheetError(f"{path}: 'corner' is {models[name]['corner']}, not {name}")
+        spread = run_folder(folder, "model_yield", name) / "model_yield.json"
+        yields[name] = read_yield(spread)
+        for found, source in ((models[name], path), (yields[name], spread)):
+            if found["corner"] != name:
+                raise DatasheetError(f"{source}: 'corner' is {found['corner']}, not {name}")
         cycles[name] = read_log_figures(run_folder(folder, "cycle", name) / "run.log", CYCLE_FIGURES)
 
     typical = corners[0]["name"]
@@ -438,7 +459,7 @@ def collect(folder: Path, root: Path = ROOT, layout: Path | None = None) -> Inpu
     if not layout.is_file():
         raise DatasheetError(f"{layout}: no layout picture (make layout-png draws it)")
     ports = read_ports(root / "circuits" / "harvester.spice", "harvester")
-    return Inputs(folder, reports, rows, corners, values, values_path, models, model_paths, cycles,
+    return Inputs(folder, reports, rows, corners, values, values_path, models, model_paths, yields, cycles,
                   cycle_pdbm, powerup_pdbm, wave, target_ua, target_v, ports, layout, status)
 
 
@@ -482,18 +503,18 @@ def condition(found: list[Value], corners: list[dict]) -> str:
     count = {}
     for value in found:
         if value.sample is not None:
-            count[value.corner] = count.get(value.corner, 0) + 1
+            count[value.corner, value.at] = count.get((value.corner, value.at), 0) + 1
     settings = sorted({value.at for value in found if value.at})
     place = f"at {words(names)}" if len(names) < 2 else f"at each of {words(names)}"
-    if count:
-        sizes = sorted(set(count.values()))
-        size = str(sizes[0]) if len(sizes) == 1 else f"{sizes[0]} to {sizes[-1]}"
-        return f"{size} mismatch samples {place}"
     if settings:
         parts = []
         for setting in settings:
             parts.append(" ".join(f"{value} C" if key == "temp" else f"{key} {value}" for key, value in setting))
-        return f"{words(parts)} {place}"
+        place = f"{words(parts)} {place}"
+    if count:
+        sizes = sorted(set(count.values()))
+        size = str(sizes[0]) if len(sizes) == 1 else f"{sizes[0]} to {sizes[-1]}"
+        return f"{size} mismatch samples {'at ' if settings else ''}{place}"
     return place
 
 
@@ -561,14 +582,16 @@ GROUPS = [
                    "lv_gate_stress", "lv_ds_stress"]),
     ("Thresholds", ["upper_threshold", "lower_threshold", "hysteresis",
                     "upper_threshold_mismatch", "lower_threshold_mismatch", "hysteresis_mismatch",
-                    "upper_threshold_crossed", "lower_threshold_crossed", "hysteresis_crossed"]),
+                    "upper_threshold_crossed", "lower_threshold_crossed", "hysteresis_crossed",
+                    "upper_threshold_crossed_mismatch"]),
     ("Reference, start-up and load switch", ["pmu_quiescent", "reference_startup", "reference_startup_crossed",
                                              "reference_startup_mismatch", "startup_load_off",
                                              "startup_load_off_crossed", "brownout_load_off",
-                                             "slow_charge_load_on", "slow_charge_partial"]),
+                                             "brownout_load_off_crossed", "slow_charge_load_on",
+                                             "slow_charge_partial"]),
     ("Whole circuit", ["cycle_typical", "cycle", "powerup_peak", "powerup_ready"]),
-    ("Limiter and leakage", ["limiter_knee", "limiter_sink", "limiter_phase_margin", "hv_stress",
-                             "node_leakage"]),
+    ("Limiter and leakage", ["limiter_knee", "limiter_sink", "limiter_phase_margin", "max_power_node",
+                             "hv_stress", "node_leakage"]),
     ("Model rows", ["comparator_delay", "comparator_offset", "model_threshold_yield"]),
 ]
 
@@ -587,16 +610,18 @@ def grouped_rows(rows: dict) -> list[tuple[str, list[str]]]:
 def model_lines(inputs: Inputs) -> list[Line]:
     names = [corner["name"] for corner in inputs.corners]
     typical = names[0]
-    models = inputs.models
+    models, yields = inputs.models, inputs.yields
     netlist = models[typical]["netlist"]
-    run = "hoorf, model"
 
-    def across(parameter, condition_text, unit, pick, source):
-        numbers = [pick(models[name]) for name in names]
+    def across(parameter, condition_text, unit, pick, source, runs=models, bench="model"):
+        numbers = [pick(runs[name]) for name in names]
         return Line(parameter, f"{condition_text}at each of {words(names)}", figure(min(numbers)),
-                    figure(pick(models[typical])), figure(max(numbers)), unit, "", "", source, run)
+                    figure(pick(runs[typical])), figure(max(numbers)), unit, "", "", source, f"hoorf, {bench}")
 
-    estimate = "estimate from .noise, " if models[typical]["pmu"]["noise_is_estimate"] else ""
+    def spread(parameter, condition_text, unit, pick, source):
+        return across(parameter, condition_text, unit, pick, source, yields, "model_yield")
+
+    estimate = "estimate from .noise, " if yields[typical]["noise"]["is_estimate"] else ""
     lines = [
         across("Sensitivity, model", f"{figure(inputs.target_ua)} uA into a held {figure(inputs.target_v)} V, ",
                "dBm", lambda model: model["sensitivity"]["model_dbm"], "model"),
@@ -606,10 +631,12 @@ def model_lines(inputs: Inputs) -> list[Line]:
         across("Comparator offset", "", "mV", lambda model: model["pmu"]["offset_mv"], netlist["pmu"]),
         across("Comparator delay", f"step to {figure(models[typical]['pmu']['delay_overdrive_mv'])} mV beyond the trip, ",
                "us", lambda model: model["pmu"]["delay_us"], netlist["pmu"]),
-        across("Reference noise", estimate, "uV", lambda model: model["pmu"]["vref_noise_uv"], netlist["pmu"]),
-        across("Comparator noise", estimate, "uV", lambda model: model["pmu"]["comparator_noise_uv"], netlist["pmu"]),
-        across("Threshold mismatch, sigma", "", "mV", lambda model: model["thresholds"]["sigma_mismatch_mv"], "model"),
-        across("Threshold noise, sigma", estimate, "mV", lambda model: model["thresholds"]["sigma_noise_mv"], "model"),
+        spread("Reference noise", estimate, "uV", lambda run: run["noise"]["vref_noise_uv"],
+               yields[typical]["netlist"]["pmu"]),
+        spread("Comparator noise", estimate, "uV", lambda run: run["noise"]["comparator_noise_uv"],
+               yields[typical]["netlist"]["pmu"]),
+        spread("Threshold mismatch, sigma", "", "mV", lambda run: run["thresholds"]["sigma_mismatch_mv"], "model"),
+        spread("Threshold noise, sigma", estimate, "mV", lambda run: run["thresholds"]["sigma_noise_mv"], "model"),
     ]
     powers = sorted({point["pdbm"] for point in models[typical]["charge_us"]}, reverse=True)
     for pdbm in powers:
@@ -620,8 +647,8 @@ def model_lines(inputs: Inputs) -> list[Line]:
         available = "RF off" if point["pdbm"] is None else f"{point['pdbm']:g} dBm available"
         lines.append(across("Discharge time, upper threshold to load release", f"{available}, load on, ", "us",
                             lambda model, index=index: model["discharge_us"][index]["us"], "model"))
-    lines.append(across("Threshold yield", "usable window, from the corner's thresholds, mismatch and noise, ", "%",
-                        lambda model: 100 * model["thresholds"]["yield"], "model"))
+    lines.append(spread("Threshold yield", "usable window, from the corner's thresholds, mismatch and noise, ", "%",
+                        lambda run: 100 * run["thresholds"]["yield"], "model"))
     return lines
 
 
@@ -659,7 +686,7 @@ def agreement(inputs: Inputs) -> list[dict]:
             "discharge_model_us": discharge,
             "discharge_bench_us": cycle["discharge_us"],
             "discharge_change_pct": 100 * (discharge - cycle["discharge_us"]) / cycle["discharge_us"],
-            "yield_model": model["thresholds"]["yield"],
+            "yield_model": inputs.yields[name]["thresholds"]["yield"],
             "samples_met": met,
             "samples": count,
             "yield_samples": met / count,
@@ -770,10 +797,11 @@ def prose_figures(inputs: Inputs) -> dict:
 
 
 def model_figures(inputs: Inputs) -> dict:
-    """Window and grid of the typical corner's model run, for the model's prose."""
+    """Window and grid of the typical corner's model runs, for the model's prose."""
     typical = inputs.corners[0]["name"]
     model = inputs.models[typical]
-    window = model["window"]
+    spread = inputs.yields[typical]
+    window = spread["window"]
     voltages = sorted({point["vout"] for point in model["rectifier_points"]})
     upper = inputs.rows["upper_threshold_mismatch"]
     if "min" not in upper:
@@ -785,7 +813,7 @@ def model_figures(inputs: Inputs) -> dict:
         "window_hysteresis": figure(window["hysteresis_min_mv"]),
         "window_lower": figure(window["lower_min_v"]),
         "rows_low": figure(upper["min"]),
-        "samples": f"{model['thresholds']['samples']:.0f}",
+        "samples": f"{spread['thresholds']['samples']:.0f}",
     }
 
 

@@ -32,8 +32,8 @@ def write_values(path: Path, lines: list[str]) -> Path:
     return path
 
 
-def edit_model(folder: Path, corner: str, change) -> Path:
-    path = folder / "hoorf" / "spec" / "model" / corner / "model.json"
+def edit_model(folder: Path, corner: str, change, bench: str = "model") -> Path:
+    path = folder / "hoorf" / "spec" / bench / corner / f"{bench}.json"
     model = json.loads(path.read_text())
     change(model)
     path.write_text(json.dumps(model))
@@ -97,6 +97,36 @@ def test_crossed_row_names_its_temperatures(inputs):
     line = datasheet.spec_line(inputs, "lower_threshold_crossed")
     assert line.condition == "0 C and 70 C at each of tt, ss_cold and ff_hot"
     assert (line.low, line.typical, line.high) == ("1.021", "", "1.137")
+
+
+def test_crossed_mismatch_row_names_samples_and_temperatures(inputs):
+    line = datasheet.spec_line(inputs, "upper_threshold_crossed_mismatch")
+    assert line.condition == "3 mismatch samples at 0 C and 70 C at each of ss_cold and ff_hot"
+    assert (line.low, line.typical, line.high) == ("1.23", "", "1.35")
+    assert (line.status, line.run) == ("met", "hoorf, thresholds")
+
+
+@pytest.mark.parametrize("where, found", [
+    ("ss_cold temp=0 sample 3", ("ss_cold", 3, (("temp", "0"),))),
+    ("tt sample 12", ("tt", 12, ())),
+    ("ff_hot temp=70", ("ff_hot", None, (("temp", "70"),))),
+])
+def test_where_of_a_value(where, found):
+    assert datasheet.parse_where(where, Path("values.csv"), 2) == found
+
+
+@pytest.mark.parametrize("where", ["ss_cold temp=0 sample x", "ss_cold sample 3 temp=0", "tt sample", "tt temp"])
+def test_garbled_where_fails(where):
+    with pytest.raises(datasheet.DatasheetError, match="can't read where"):
+        datasheet.parse_where(where, Path("values.csv"), 2)
+
+
+def test_yield_comes_from_its_own_bench(inputs):
+    line = [line for line in datasheet.model_lines(inputs) if line.parameter == "Threshold yield"][0]
+    assert (line.low, line.typical, line.high, line.run) == ("97", "98.5", "99", "hoorf, model_yield")
+    offset = [line for line in datasheet.model_lines(inputs) if line.parameter == "Comparator offset"][0]
+    assert offset.run == "hoorf, model"
+    assert [row["yield_model"] for row in datasheet.agreement(inputs)] == [0.985, 0.97, 0.99]
 
 
 def test_model_row_is_labelled_model(inputs):
@@ -245,6 +275,30 @@ def test_garbled_model_value_fails(broken):
 def test_model_of_wrong_corner_fails(broken):
     edit_model(broken, "ss_cold", lambda model: model.update(corner="tt"))
     with pytest.raises(datasheet.DatasheetError, match="'corner' is tt, not ss_cold"):
+        datasheet.collect(broken)
+
+
+def test_missing_yield_folder_fails(broken):
+    shutil.rmtree(broken / "hoorf" / "spec" / "model_yield" / "ff_hot")
+    with pytest.raises(datasheet.DatasheetError, match="no run folder of bench model_yield at ff_hot"):
+        datasheet.collect(broken)
+
+
+def test_missing_yield_key_fails(broken):
+    edit_model(broken, "tt", lambda spread: spread["thresholds"].pop("yield"), "model_yield")
+    with pytest.raises(datasheet.DatasheetError, match=r"tt/model_yield.json: no key 'thresholds.yield'"):
+        datasheet.collect(broken)
+
+
+def test_garbled_noise_estimate_fails(broken):
+    edit_model(broken, "ss_cold", lambda spread: spread["noise"].update(is_estimate="yes"), "model_yield")
+    with pytest.raises(datasheet.DatasheetError, match="'noise.is_estimate' is not true or false"):
+        datasheet.collect(broken)
+
+
+def test_yield_of_wrong_corner_fails(broken):
+    path = edit_model(broken, "ff_hot", lambda spread: spread.update(corner="ss_cold"), "model_yield")
+    with pytest.raises(datasheet.DatasheetError, match=f"{path}: 'corner' is ss_cold, not ff_hot"):
         datasheet.collect(broken)
 
 
