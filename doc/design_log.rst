@@ -893,3 +893,40 @@ nulls vref's drift, its spread stays threshold-referred (about +/-5%), so
 the lv PMOS stack would give about 1.40 V at ff and 1.55 V at ss before
 any mismatch, and the limiter_knee row cannot be met without the knee's
 own compensation.
+
+95. Model and model_yield benches
+=================================
+
+The model bench ran its PMU runs (nominal thresholds, ten mismatch samples
+of the thresholds bench, comparator, .noise and quiescent) in a second
+ngspice process beside its RF runs. The sign-off reads its CPU budget from
+the wall time of each run folder, which a folder with two processes at once
+under-reports. Run one at a time, the bench took about 6.9 minutes at tt on
+an idle machine (RF grid 78 s, PMU runs 108 s, search 225 s), too close to
+the 8 minutes that one run may take while the whole sign-off shares the
+machine.
+
+The bench is now two benches of the same script, each running one ngspice
+process at a time and writing its own JSON file in its run folder. No
+result passes between them. The model bench keeps the elements, the RF
+grid, the prediction, the sensitivity search, the nominal thresholds, the
+comparator, the quiescent current, the node timing and the area, and
+model_agreement, comparator_delay and comparator_offset still read it.
+model_yield runs the nominal thresholds, the ten mismatch samples, the
+comparator and .noise, and gives the threshold yield on the usable window,
+which model_threshold_yield now reads. The nominal thresholds and the
+comparator run in both (21 s of the model bench at tt), and gave the same
+1.29487 V and 1.11169 V in each.
+
+The two benches were run once at tt, at the same time and beside other
+simulations on the machine (signoff sim of each bench at tt). The model
+bench took 380 s with 375 CPU-seconds, of which the RF grid took 90 s, the
+search 257 s and the thresholds, comparator and quiescent runs 25 s. It
+gave a sensitivity error of 0.057 dB (-19.184 dBm predicted, -19.241 dBm
+from the search), a comparator delay of 9.57 us and an offset of 2.075 mV.
+model_yield took 179 s with 176 CPU-seconds and gave a threshold yield of 1
+with an upper-threshold sigma of 8.564 mV. Its time limit is 6 minutes. The
+search is now the bulk of the model bench. With the planted comparator
+fault applied to a copy, the model bench gave an offset of 51 mV at tt and
+comparator_offset failed (signoff sim of the model bench at tt on the
+patched copy, 387 s).
