@@ -123,9 +123,11 @@ let imbalance_ua = 1e-9*drift*1e6
 echo "* node drift over the window $&imbalance_ua uA on 1 nF"
 
 * A node that drifts by more than 5% of the rectifier current would show an
-* operating point that does not hold, so that run writes no figure.
+* operating point that does not hold, and a reference found dead at the
+* operating point leaves the limiter in its start-up state, so neither run
+* writes a figure.
 let imbalance_max = 0.05*$iheld_ua
-if abs(imbalance_ua) lt imbalance_max
+if (abs(imbalance_ua) lt imbalance_max) & ($seed_vref gt 0.8)
   echo "node_v = $&node_v"
   echo "node_peak_v = $&node_peak_v"
 

@@ -408,6 +408,7 @@ class Inputs:
     cycles: dict
     cycle_pdbm: float
     powerup_pdbm: float
+    max_pdbm: float
     wave: tuple
     target_ua: float
     target_v: float
@@ -450,6 +451,8 @@ def collect(folder: Path, root: Path = ROOT, layout: Path | None = None) -> Inpu
     antenna = rf"^Xant\b.*\bpdbm\s*=\s*{NUMBER}"
     cycle_pdbm = deck_setting(cycle_tt / "run.sp", antenna, "antenna pdbm")
     powerup_pdbm = deck_setting(run_folder(folder, "powerup", typical) / "run.sp", antenna, "antenna pdbm")
+    max_pdbm = deck_setting(run_folder(folder, "soa", typical) / "run.sp", rf"^\.param\s+pin\s*=\s*{NUMBER}",
+                            "'.param pin'")
     wave = read_wave(cycle_tt / "cycle_wave.txt")
     sensitivity = run_folder(folder, "sensitivity", typical) / "run.sp"
     target_ua = deck_setting(sensitivity, rf"^set\s+itarget\s*=\s*{NUMBER}", "'set itarget'") * 1e6
@@ -460,7 +463,7 @@ def collect(folder: Path, root: Path = ROOT, layout: Path | None = None) -> Inpu
         raise DatasheetError(f"{layout}: no layout picture (make layout-png draws it)")
     ports = read_ports(root / "circuits" / "harvester.spice", "harvester")
     return Inputs(folder, reports, rows, corners, values, values_path, models, model_paths, yields, cycles,
-                  cycle_pdbm, powerup_pdbm, wave, target_ua, target_v, ports, layout, status)
+                  cycle_pdbm, powerup_pdbm, max_pdbm, wave, target_ua, target_v, ports, layout, status)
 
 
 # ----------------------------------------------------------------------------
@@ -772,6 +775,15 @@ def prose_figures(inputs: Inputs) -> dict:
     clamp = inputs.rows["powerup_peak"].get("max")
     if clamp is None:
         raise DatasheetError("row powerup_peak of signoff/hoorf.toml has no max")
+    stress = {}
+    for name in ("max_power_node", "lv_gate_stress", "lv_ds_stress", "hv_stress"):
+        found = [value.value for value in values_of(inputs.values, name)]
+        if not found:
+            raise DatasheetError(f"{inputs.values_path}: no value of {name}")
+        stress[name] = figure(max(found))
+        if inputs.rows[name].get("max") is None:
+            raise DatasheetError(f"row {name} of signoff/hoorf.toml has no max")
+        stress[name + "_limit"] = f"{inputs.rows[name]['max']:g}"
     sensitivity = [value for value in values_of(inputs.values, "sensitivity")
                    if value.corner == typical and value.sample is None and not value.at]
     if len(sensitivity) != 1:
@@ -789,6 +801,14 @@ def prose_figures(inputs: Inputs) -> dict:
         "empty_us": figure(model_charge(model, inputs.cycle_pdbm, path)["empty_us"]),
         "pdbm": f"{inputs.cycle_pdbm:g}",
         "limit_pdbm": f"{inputs.powerup_pdbm:g}",
+        "max_pdbm": f"{inputs.max_pdbm:g}",
+        "max_node": stress["max_power_node"],
+        "max_lv_gate": stress["lv_gate_stress"],
+        "max_lv_ds": stress["lv_ds_stress"],
+        "max_hv": stress["hv_stress"],
+        "lv_gate_limit": stress["lv_gate_stress_limit"],
+        "lv_ds_limit": stress["lv_ds_stress_limit"],
+        "hv_limit": stress["hv_stress_limit"],
         "enable_us": figure(cycle["enable_us"]),
         "discharge_us": figure(cycle["discharge_us"]),
         "release_v": figure(cycle["release_v"]),

@@ -155,6 +155,7 @@ def test_model_against_cycle_bench(inputs):
 def test_run_folder_settings(inputs):
     assert inputs.cycle_pdbm == -8
     assert inputs.powerup_pdbm == -8
+    assert inputs.max_pdbm == 0
     assert inputs.target_ua == pytest.approx(1.2)
     assert inputs.target_v == 1.2
     assert inputs.cycles["tt"]["release_v"] == 1.07074
@@ -191,6 +192,23 @@ def test_document_figures_come_from_inputs(inputs):
     assert "with VSTORE at 1.071 V" in text
     assert "below 1.6 V with up to -8 dBm" in text
     assert "quiescent current (24.7 nA typical" in text
+
+
+def test_maximum_input_power_takes_the_worst_corner(inputs):
+    # max_power_node is 1.48, 1.54 and 1.43 V in the case, so the worst is
+    # ss_cold's, whichever corner comes first.
+    text = " ".join(datasheet.document(inputs, "run X").split())
+    assert "The maximum input power is 0 dBm available." in text
+    assert "holds VSTORE at 1.54 V or less" in text
+    assert "at most 1.46 V between gate and any other terminal" in text
+    assert "the limiter's sg13_hv devices at most 1.6 V" in text
+    assert "against ratings of 1.65 V, 1.5 V and 3.3 V" in text
+
+
+def test_missing_soa_deck_fails(broken):
+    (broken / "hoorf" / "spec" / "soa" / "tt" / "run.sp").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="no such deck"):
+        datasheet.collect(broken)
 
 
 def test_prose_sensitivity_is_the_tables(inputs):

@@ -82,13 +82,13 @@ Other targets are listed in the following table.
 | Path | Content |
 |---|---|
 | circuits/ | one subcircuit a leaf cell, plus pmu.spice and harvester.spice |
-| benches/ | ngspice testbenches, and the extraction and model benches with the model's decks in benches/model |
+| benches/ | ngspice testbenches, and the extraction, model and model_yield command benches with the model's decks in benches/model |
 | signoff/hoorf.toml | the whole-front-end configuration (kind models, corners tt, ss_cold, ff_hot) |
 | signoff/rectifier.toml | the drawn rectifier core (kind analog: DRC, LVS, extracted rows, planted layout fault) |
 | signoff/skewed.toml | threshold and start-up rows at the kit's sf and fs corners |
 | signoff/crossings/ | the crossings of the specification's ranges, run by `make crossings` |
 | signoff/pending | rows not met yet and parts not built yet |
-| hoorf/ | gm/ID tables, bench measurements, the model, the results table and the datasheet in Python |
+| hoorf/ | gm/ID tables, bench measurements, the model, the results table, and the datasheet generator with its reStructuredText template |
 | layout/ | KLayout scripts |
 | doc/ | datasheet and its plots, design review, design log, results and crossings tables |
 | tests/ | unit tests (cases in tests/cases, planted faults in tests/faults) |
