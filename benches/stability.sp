@@ -14,8 +14,13 @@ HOORF limiter loop phase margin while clamping near 1.6 V
 .param vrect   = 1.6
 .param inorton = 1u
 .param rnorton = 10meg
+.param istep   = 0
 .param seeded  = 0
 .param seed_vst=0 seed_vref=0 seed_vbias=0 seed_gate=0 seed_tap=0
+.param seed_tail=0 seed_md=0 seed_ad=0
+.param seed_pbias=0 seed_ptat1=0 seed_ptat2=0 seed_ready_b=0 seed_running=0
+.param seed_scm_gate=0 seed_scm_mid=0 seed_starved=0 seed_step1=0 seed_step2=0
+.param seed_supply_low=0 seed_supply_ok=0 seed_timer=0 seed_vref_low=0
 
 .if (rfon == 1)
 
@@ -37,6 +42,7 @@ Rrect    rout   rhold  10
 * Loop: Norton feed, storage, reference and limiter
 * ----------------------------------------------------------------------------
 In       0      vst    {inorton}
+Istep    vst    0      pwl(0 0 200u 0 300u {istep})
 Rn       vst    0      {rnorton}
 Xstore   vst    0      storage
 Xref     vst    vref   vbias  ready  0  reference
@@ -54,10 +60,18 @@ Cw_vbias vbias  0      15f       $ wire load estimate
 Vinj     gate   ctrl   dc 0 ac 0
 Iinj     0      gate   dc 0 ac 0
 
-* The operating point at 1 uA converges only from the state at the full feed.
+* The operating point at 1 uA converges only from a settled state at that
+* feed, which a transient that steps the feed down from the full feed gives.
 .if (seeded == 1)
 .nodeset v(vst)={seed_vst} v(vref)={seed_vref} v(vbias)={seed_vbias}
 + v(gate)={seed_gate} v(ctrl)={seed_gate} v(xlim.tap)={seed_tap}
++ v(xlim.tail)={seed_tail} v(xlim.md)={seed_md} v(xlim.ad)={seed_ad}
++ v(xref.pbias)={seed_pbias} v(xref.ptat1)={seed_ptat1} v(xref.ptat2)={seed_ptat2}
++ v(xref.ready_b)={seed_ready_b} v(xref.running)={seed_running}
++ v(xref.scm_gate)={seed_scm_gate} v(xref.scm_mid)={seed_scm_mid}
++ v(xref.starved)={seed_starved} v(xref.step1)={seed_step1} v(xref.step2)={seed_step2}
++ v(xref.supply_low)={seed_supply_low} v(xref.supply_ok)={seed_supply_ok}
++ v(xref.timer)={seed_timer} v(xref.vref_low)={seed_vref_low}
 .endif
 
 .endif
@@ -104,6 +118,8 @@ let in_high = i160 + 1.6/rn
 let in_low  = 1u + 1.5/rn
 set in_high = $&in_high
 set in_low  = $&in_low
+let in_step = in_high - in_low
+set in_step = $&in_step
 set rn = $&rn
 
 * Loop gain at the -8 dBm feed and at 1 uA
@@ -115,13 +131,26 @@ foreach feed high low
   if $pass = 0
     alterparam inorton = $in_high
   else
+    alterparam istep = $in_step
+    save all
+    reset
+    tran 2u 3m
+    let last = length(v(vst)) - 1
+    foreach node vst vref vbias gate
+      let seed = v($node)[last]
+      alterparam seed_$node = $&seed
+    end
+    foreach node tap tail md ad
+      let seed = v(xlim.$node)[last]
+      alterparam seed_$node = $&seed
+    end
+    foreach node pbias ptat1 ptat2 ready_b running scm_gate scm_mid starved step1 step2 supply_low supply_ok timer vref_low
+      let seed = v(xref.$node)[last]
+      alterparam seed_$node = $&seed
+    end
+    alterparam istep = 0
     alterparam inorton = $in_low
     alterparam seeded = 1
-    alterparam seed_vst = $seed_vst
-    alterparam seed_vref = $seed_vref
-    alterparam seed_vbias = $seed_vbias
-    alterparam seed_gate = $seed_gate
-    alterparam seed_tap = $seed_tap
   end
   reset
   op
@@ -132,11 +161,6 @@ foreach feed high low
   let seed_tap = v(xlim.tap)
   echo "vst_{$feed}_v = $&seed_vst"
   echo "vref_{$feed}_v = $&seed_vref"
-  set seed_vst = $&seed_vst
-  set seed_vref = $&seed_vref
-  set seed_vbias = $&seed_vbias
-  set seed_gate = $&seed_gate
-  set seed_tap = $&seed_tap
   alter @vinj[acmag] = 1
   alter @iinj[acmag] = 0
   ac dec 40 10 100meg

@@ -47,14 +47,23 @@ Cbp_tap  tap   gnd   45f       $ bottom-plate estimate, 22 units
 * ----------------------------------------------------------------------------
 * The amplifier output (ctrl) and the shunt gate (gate) are separate ports,
 * joined at the instance, so a testbench can break the loop between them.
-* The vref side is twice as wide, so the tap balances about nUt x ln 2
-* (21 mV to 27 mV) above vref, which puts the knee near 1.55 x vref. Wide
-* devices cut the amplifier's offset, but their lengths stay short because
-* longer ones raised the gain at ctrl and left 17 to 23 degrees of margin.
-XMip   ctrl  tap   tail  gnd   sg13_hv_nmos w=20u l=1u        $ gm/ID 26/V at 25 nA/um, sg13_hv_nmos L=1u
-XMin   md    vref  tail  gnd   sg13_hv_nmos w=40u l=1u ng=2   $ two units of XMip
-XMmd   md    md    vdd   vdd   sg13_hv_pmos w=4u l=2u         $ W/L 2, 1/89 of the shunt, gm/ID 13/V at 190 nA/um
-XMmo   ctrl  md    vdd   vdd   sg13_hv_pmos w=4u l=2u
+* The pair carries the knee's process compensation. The short vref-side
+* device's threshold moves further over process than the long tap-side one,
+* against vref, so the tap balances 21 mV above vref at tt, 43 mV below it
+* at ss_cold and 75 mV above it at ff_hot, and the knee stays within 1.46 V
+* to 1.53 V at every corner. The tap-side width trades the knee at tt
+* against its drift over temperature. At a third of these W/L the tap side
+* left weak inversion with the tail of the full feed and the limiter sank
+* only 10 uA at 1.6 V and ff_hot.
+XMip   ctrl  tap   tail  gnd   sg13_lv_nmos w=5.25u l=5u        $ long, weak process shift
+XMin   md    vref  tail  gnd   sg13_lv_nmos w=60u l=0.13u ng=6  $ halo-dominated threshold, 7.8 um2 for matching
+
+* sg13_lv inputs leave the tail near vref - 0.3 V, so the mirror must carry
+* the tail with little headroom. At W/L 2 it could not at ss_cold, and a
+* tail raised by a shunt still on from power-up pulled both inputs into
+* triode and held the shunt on (15 uA at 1.30 V).
+XMmd   md    md    vdd   vdd   sg13_hv_pmos w=16u l=1u         $ W/L 16
+XMmo   ctrl  md    vdd   vdd   sg13_hv_pmos w=16u l=1u
 Cw_ctl ctrl  gnd   5f        $ wire load estimate
 
 * ----------------------------------------------------------------------------
@@ -66,7 +75,7 @@ Cw_ctl ctrl  gnd   5f        $ wire load estimate
 * low-passed on ad, about 6 kHz at a 1 uA feed and 45 kHz at 19 uA, well
 * below the loop crossover, so that loop only adds DC gain.
 XMfl   tg    vbias gnd   gnd   sg13_hv_nmos w=1u l=4u        $ one unit, gm/ID 27/V at 2.5 nA/um, sg13_hv_nmos L=5u
-XMrep  ad    gate  vdd   vdd   sg13_hv_pmos w=0.3u l=0.45u   $ 1/267 of the shunt
+XMrep  ad    gate  vdd   vdd   sg13_hv_pmos w=0.6u l=0.45u   $ 1/267 of the shunt
 XMad   ad    ad    gnd   gnd   sg13_hv_nmos w=0.3u l=20u     $ gm/ID 6/V at 1 uA/um, sg13_hv_nmos L=5u, scaled to L=20u
 XMat   tg    ad    gnd   gnd   sg13_hv_nmos w=3.9u l=20u     $ 13 x XMad, tail near 1/20 of the shunt
 XCf    gnd   ad    gnd   gnd   sg13_hv_nmos w=40u l=20u      $ MOS capacitor, about 3.4 pF in inversion
@@ -78,7 +87,10 @@ XMg    tail  vref  tg    gnd   sg13_hv_nmos w=2u l=0.45u
 * ----------------------------------------------------------------------------
 * Shunt
 * ----------------------------------------------------------------------------
-XMsh   gnd   gate  vdd   vdd   sg13_hv_pmos w=8u l=0.45u ng=10   $ gm/ID 8/V at 1.9 uA/um, sg13_hv_pmos L=0.45u
+* Twice the first width, because the lv pair's tail stops the gate about
+* 0.3 V higher than the hv pair's did, and at ss_cold the gate reached the
+* tail before the shunt carried the full feed.
+XMsh   gnd   gate  vdd   vdd   sg13_hv_pmos w=16u l=0.45u ng=20  $ gm/ID 8/V at 1.9 uA/um, sg13_hv_pmos L=0.45u
 
 * ----------------------------------------------------------------------------
 * Reference detect

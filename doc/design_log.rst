@@ -893,3 +893,200 @@ nulls vref's drift, its spread stays threshold-referred (about +/-5%), so
 the lv PMOS stack would give about 1.40 V at ff and 1.55 V at ss before
 any mismatch, and the limiter_knee row cannot be met without the knee's
 own compensation.
+
+85. Knee with the reference that nulls vref's drift
+===================================================
+
+The merged reference holds vref nearly flat over temperature and cuts its
+mismatch, but leaves its process spread, so the knee of the three-diode lv
+PMOS stack now misses the window at ss_cold on every sample. The knee bench
+gave these figures, the sink taken at 1.40 V (signoff sim of the knee
+bench with 30 samples at tt, ss_cold and ff_hot, and nominal runs at
+ss_cold with temp=70 and at ff_hot with temp=0).
+
+=============  ===========  ===========  ===========  ===========  ===========
+Figure         tt           ss_cold      ff_hot       ss, 70 C     ff, 0 C
+=============  ===========  ===========  ===========  ===========  ===========
+vref           0.985 V      1.035 V      0.929 V      1.026 V      0.942 V
+vref sigma     5.2 mV       5.1 mV       5.3 mV       --           --
+knee, mean     1.5213 V     1.5946 V     1.4416 V     1.5873 V     1.4505 V
+knee sigma     8.3 mV       8.1 mV       8.6 mV       --           --
+largest sink   7.8 nA       5.1 nA       13.3 nA      5.4 nA       10.7 nA
+=============  ===========  ===========  ===========  ===========  ===========
+
+The knee is 1.54 times vref at every corner, with the tap about 28 mV
+(27 mV at 0 C, 32 mV at 70 C) above vref. 30 of 90 samples lie outside
+1.42 V to 1.55 V (all of ss_cold, 1.5782 V to 1.6094 V). vref moves +50 mV
+at ss and -56 mV at ff, which the ratio turns into +73 mV and -80 mV at the
+knee against a half-window of 65 mV, while temperature moves it only
+10 mV to 13 mV from 0 C to 70 C. The stack was left as it was.
+
+86. Limiter knee, fourth attempt
+================================
+
+Following entry 78, stacks of equal small-signal and DC ratio were
+compared in a scratch DC deck of the stack alone at the five corners, with
+the tap held at the vref of entry 85 plus the pair's offset. That deck
+gave 1.5195 V, 1.5930 V, 1.4415 V, 1.5870 V and 1.4505 V for the lv PMOS
+stack, within 1 mV of the knee bench. With k top diodes over 2k bottom
+ones the knee moves by 1.5 times the tap's shift plus k times the
+difference of the top and bottom diodes' process shifts, so a bottom
+diode must move about 37 mV more than a top one at ss (k = 2). Only the
+short sg13_lv NMOS, whose halo raises its threshold at the shortest
+length, moves that far. The knees of the stacks tried are given below,
+with the stack current at 1.40 V and ff_hot in the last column.
+
+=========================================  ========  ========  ========  ========  ========  =======
+Sense stack (top over bottom, W/L in um)   tt        ss_cold   ff_hot    ss, 70 C  ff, 0 C   1.40 V
+=========================================  ========  ========  ========  ========  ========  =======
+3 lv PMOS 0.3/80                           1.5195 V  1.5930 V  1.4415 V  1.5870 V  1.4505 V  8.5 nA
+2 lv PMOS 0.3/0.5, 4 lv NMOS 0.15/0.13     1.4928 V  1.4794 V  1.4665 V  1.4843 V  1.4541 V  33.7 nA
+2 lv NMOS 0.3/40, 4 lv NMOS 0.15/0.13      1.3347 V  1.2756 V  1.5564 V  1.3156 V  1.3463 V  28.7 nA
+3 lv PMOS 0.3/0.5, 6 lv NMOS 0.15/0.13     1.4867 V  1.4186 V  1.4684 V  1.4261 V  1.4641 V  4.8 nA
+2 lv PMOS 0.3/1, 5 lv NMOS 0.3/0.13        1.4290 V  1.4299 V  1.3727 V  1.4361 V  1.3657 V  10.9 nA
+2 lv PMOS 0.3/1, 3 hv NMOS 8/0.45          1.4810 V  1.5261 V  1.4495 V  1.5798 V  1.3829 V  19.5 nA
+=========================================  ========  ========  ========  ========  ========  =======
+
+Stacks that mix long and short diodes at unequal current densities gain a
+PTAT term from the log of their W/L ratio, which is why the long lv NMOS
+top and the hv NMOS bottom drift by 80 mV to 200 mV over temperature.
+The stack of two lv PMOS (0.3 um x 0.5 um, wells on their sources) over
+four lv NMOS (0.15 um x 0.13 um, in isolated p-wells with the body on the
+source) held its nominal knee within 39 mV over all five corners, with a
+small-signal ratio of 0.64 to 0.67 against a DC ratio of 0.68 to 0.69, so
+it was put in a scratch copy of the limiter with the 2:1 capacitors.
+
+With 30 mismatch samples at each corner (signoff sim of the knee bench at
+tt, ss_cold and ff_hot) the process spread was gone but the mismatch of
+the minimum-size diodes was not. The sink is taken at 1.40 V.
+
+=============  ===========  ===========  ===========
+Figure         tt           ss_cold      ff_hot
+=============  ===========  ===========  ===========
+knee, mean     1.4945 V     1.4926 V     1.4664 V
+knee sigma     28.1 mV      15.5 mV      31.9 mV
+lowest knee    1.4462 V     1.4670 V     1.4135 V
+highest knee   1.5624 V     1.5375 V     1.5463 V
+largest sink   5.9 nA       3.6 nA       60.0 nA
+=============  ===========  ===========  ===========
+
+5 of 90 samples fell outside the window (worst 1.4135 V at ff_hot and
+1.5624 V at tt), and the sink at 1.40 V reached 26.7 nA to 60.0 nA at
+ff_hot against the 20 nA of the architecture, section 3.5. The stability,
+limiter and leakage benches were not run on it. The limiter was left with
+its lv PMOS stack.
+
+87. Knee compensation in the sense stack
+========================================
+
+A diode sense stack on the kit's devices cannot both cancel vref's process
+spread and keep the sink at 1.40 V below 20 nA. The terms against the
+65 mV half-window are these.
+
+* Process. vref moves +50 mV and -56 mV (entry 85), +73 mV and -80 mV at
+  the knee of a fixed ratio. Only a stack whose bottom diodes move about
+  37 mV more than its top ones can cancel it, and only short sg13_lv NMOS
+  at 0.13 um do (entry 86), which leaves about 28 mV between the corner
+  means.
+* Current. Such a stack cancels the process shift by letting its current
+  follow the bottom diodes' thresholds, so the current at ff_hot is about
+  28 times that at tt. Minimum-size bottom diodes already draw 27 nA to
+  60 nA at 1.40 V and ff_hot.
+* Mismatch. vref and the amplifier leave about 8.3 mV of sigma at the knee.
+  With the corner means 14 mV from a centred knee, the rest (51 mV) must
+  hold three sigma over 90 samples, so the stack may add about 15 mV of
+  sigma. The minimum-size diodes add 27 mV to 31 mV, which needs about 3.7
+  times their area. At the short length that carries the compensation the
+  area can grow only in width, which raises the current by the same
+  factor, to about 100 nA to 220 nA at 1.40 V.
+
+A lower drop per bottom diode (five or six of them) cuts the current but
+turns the small-signal ratio away from the DC ratio (0.72 to 0.76 against
+0.68), the failure of entry 78, and left the ff corners 57 mV to 90 mV
+below tt in the scratch deck. The compensation was therefore moved to the
+amplifier's pair, whose devices carry no stack current (entry 88).
+
+88. Limiter knee, fifth attempt: compensating pair
+==================================================
+
+The knee is 1.5 times the tap's balance point, vref plus the pair's
+offset, so a pair whose vref-side threshold moves further over process
+than its tap-side one cancels vref's spread without touching the stack.
+A scratch deck of the pair alone (tail 60 nA, output held) gave the
+offsets of sg13_lv NMOS pairs. A long tap-side device against a short
+vref-side one moves the offset by about -57 mV at ss_cold and +58 mV at
+ff_hot, and the ratio of their W/L trades the offset at tt against its
+drift over temperature. sg13_hv pairs moved it only by about 25 mV.
+
+In a scratch copy of the limiter, XMip became an sg13_lv NMOS 3.5 um x
+10 um and XMin an sg13_lv NMOS 20 um x 0.13 um (two fingers), with the
+three lv PMOS diodes and the 2:1 capacitors kept. At ss_cold the limiter
+then sank 15.5 uA at 1.30 V and no knee was found, because the lv inputs
+leave the tail near vref - 0.3 V and the hv PMOS mirror (4 um x 2 um)
+could not carry the tail with the headroom left. A tail raised by the
+shunt, still on from power-up, pulled both inputs into triode (md 0.373 V,
+tail 0.372 V) and held the shunt on. With the mirror at 16 um x 1 um the
+knee bench gave these nominal knees (signoff sim of the knee bench at tt,
+ss_cold and ff_hot, and at ss_cold with temp=70 and ff_hot with temp=0).
+
+=============  ===========  ===========  ===========  ===========  ===========
+Figure         tt           ss_cold      ff_hot       ss, 70 C     ff, 0 C
+=============  ===========  ===========  ===========  ===========  ===========
+knee           1.5019 V     1.4780 V     1.5046 V     1.5165 V     1.4560 V
+sink at 1.40   7.0 nA       4.3 nA       12.4 nA      5.4 nA       10.7 nA
+=============  ===========  ===========  ===========  ===========  ===========
+
+With XMip 4 um wide, 30 mismatch samples at each corner all met the
+window (1.4446 V to 1.5043 V, signoff sim of the knee bench at tt, ss_cold
+and ff_hot). The limiter then failed on its gain at the full feed. The
+limiter bench gave a sink ratio of 0.5573 at ff_hot (0.6555 with the
+mirror at 16 um x 2 um), against 8.354 before, because the tap side
+(W/L 0.35) left weak inversion with the tail of the full feed and its
+offset grew by about 65 mV between 1 uA and 10 uA of sink. With both
+inputs at three times their W/L (XMip 5.25 um x 5 um, XMin 60 um x 0.13 um
+in six fingers) the sink ratio at ff_hot rose to 2.3085, but the shunt's
+gate then reached the tail at ss_cold, and the stability bench found a
+loop gain of 0.599 at the full feed there. The lv inputs leave the gate
+a swing about 0.3 V smaller than the hv ones did, so the shunt is now
+16 um wide (20 fingers) with its replica doubled, which keeps the tail at
+the same share of the shunt current.
+
+This design was kept. The runs below are signoff sims of the knee bench
+(30 samples at each corner, and the two crossed corners nominal), the
+stability and limiter benches at the three corners, and the leakage bench
+at ff_hot. The sink is taken at 1.40 V.
+
+===================  ===========  ===========  ===========  ===========  ===========
+Figure               tt           ss_cold      ff_hot       ss, 70 C     ff, 0 C
+===================  ===========  ===========  ===========  ===========  ===========
+knee, mean           1.5097 V     1.4867 V     1.5095 V     1.5257 V     1.4639 V
+knee sigma           8.0 mV       7.6 mV       8.3 mV       --           --
+lowest knee          1.4913 V     1.4692 V     1.4906 V     --           --
+highest knee         1.5229 V     1.5003 V     1.5234 V     --           --
+largest sink         7.8 nA       5.1 nA       13.3 nA      5.4 nA       10.7 nA
+phase margin         66.67 deg    79.84 deg    59.14 deg    --           --
+sink ratio           3.3626       2.6904       4.2983       --           --
+node leakage         --           --           55.03 nA     --           --
+===================  ===========  ===========  ===========  ===========  ===========
+
+All 90 samples lie inside 1.42 V to 1.55 V, with at least 26.6 mV to
+spare (ff_hot sample 3, 1.5234 V), and limiter_knee is met. The sink ratio
+fell from 8.354 to 2.690 at its worst corner, and the soa bench, whose
+rows include the limiter's hv devices and the node peak at 0 dBm, was
+not run on this design.
+
+89. Stability bench operating point at 1 uA
+===========================================
+
+The stability bench seeded its operating point at 1 uA with the node,
+vref, vbias, gate and tap of the full-feed state. With the sg13_lv pair
+that point failed gmin and source stepping at ss_cold, and the transient
+operating point that ngspice fell back on left the node at 34 mV (signoff
+sim of the stability bench at ss_cold). A transient of the same loop with
+the feed stepped down settled at 1.4714 V, so the state exists. The bench
+now steps the feed from the full feed to 1 uA in a 3 ms transient and
+seeds the operating point with the node, vref, vbias, gate, tap, tail, md
+and ad and the reference's internal nodes at its end, from which the
+operating point converges at every corner. The seeds name the
+reference's internal nodes, so a rename there must be carried into the
+bench.
