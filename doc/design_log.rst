@@ -1071,9 +1071,10 @@ node leakage         --           --           55.03 nA     --           --
 
 All 90 samples lie inside 1.42 V to 1.55 V, with at least 26.6 mV to
 spare (ff_hot sample 3, 1.5234 V), and limiter_knee is met. The sink ratio
-fell from 8.354 to 2.690 at its worst corner, and the soa bench, whose
-rows include the limiter's hv devices and the node peak at 0 dBm, was
-not run on this design.
+fell from 8.354 to 2.690 at its worst corner. The soa bench at ff_hot
+gave a node peak of 1.5635 V at 0 dBm, 1.5635 V on the limiter's hv
+devices and 0.5217 V on its lv ones (signoff sim of the soa bench at
+ff_hot), and it was not run at tt or ss_cold.
 
 89. Stability bench operating point at 1 uA
 ===========================================
@@ -1090,3 +1091,19 @@ and ad and the reference's internal nodes at its end, from which the
 operating point converges at every corner. The seeds name the
 reference's internal nodes, so a rename there must be carried into the
 bench.
+
+90. Power-up stop at the ready edge, ff_hot
+===========================================
+
+With the compensating pair the power-up bench at ff_hot stops with
+"timestep too small" at vst at 0.738 ms (signoff sim of the powerup bench
+at ff_hot), where the same bench with the limiter of entry 85 gives a peak
+of 1.4657 V and 1.4438 V at ready. A scratch copy with every node saved
+shows the limiter's nodes smooth up to the stop (node 1.5138 V, gate
+0.935 V, tap 1.0089 V) and ready half-way up its edge, as in the stops
+of entry 76. The node is now held about 70 mV higher at ff_hot, where the
+knee moved from 1.44 V to 1.51 V, and the outcome at the ready edge turns
+on such small changes on the node. At tt and ss_cold the bench goes
+through, with peaks of 1.5562 V and 1.5555 V and ready at 1.5186 V and
+1.5241 V. No fix was found in the limiter, so powerup_peak and
+powerup_ready at ff_hot stand in signoff/pending.
