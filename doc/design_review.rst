@@ -246,3 +246,95 @@ each fix with the run that showed it.
        a post step, the results table written by hoorf/results.py (make
        results), and plan notes moved to the design log.
      - tests/test_results.py, tests/test_measure.py
+
+4. Cases from a review of the built specification
+=================================================
+
+The built specification was reviewed by reading every circuit, bench, the
+model and the layout script, with short single-corner runs of the
+project's own benches and a clean-clone CI run. Each case below has its
+fix and the row or run that covers it. The design log holds each fix with
+the run that showed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The upper threshold leaves the usable window of 1.207 V to 1.37 V
+       over process, temperature and mismatch (1.3885 V on an ss_cold
+       sample, sigma 27 mV at the node, 1.1956 V at ff and 0 C).
+     - serious
+     - A PMOS output diode over two PTAT steps, the bias core, its
+       self-cascode pair and the ladder sinks at 25 times their area, a
+       17-element divider and a larger comparator pair bring the sigma to
+       7 mV to 8 mV at the node. vref still drifts about -0.15 mV/K, and
+       one ss_cold sample reaches 1.3706 V (design log, Threshold window,
+       third attempt), so the mismatch rows stay open.
+     - upper_threshold_mismatch, upper_threshold_crossed_mismatch,
+       upper_threshold_crossed, startup_load_off_crossed,
+       signoff/skewed.toml, model_threshold_yield
+   * - W2
+     - At ff_hot the core current still flows with the node at 0.5 V, so a
+       brown-out leaves ready high and the load turns on.
+     - serious
+     - A supply-level trip, one long PMOS against a unit sink held on
+       vbias, clears ready and the timer between 0.57 V and 0.80 V at every
+       corner and temperature.
+     - brownout_load_off at every corner, brownout_load_off_crossed
+   * - W3
+     - The model's threshold yield used 1.13 V as its lower bound and ran
+       at tt alone.
+     - serious
+     - The yield uses the usable window from 1.207 V and runs at every
+       corner, in a testbench of its own (model_yield).
+     - model_threshold_yield, tests/test_model.py
+   * - W4
+     - The model was characterised at the 1.2 V it is compared on, its
+       transistor figure came from its own short deck, and its RF-on charge
+       time was 64% off at ss_cold.
+     - serious
+     - The rectifier is held at 1.25 V and 1.15 V only, the transistor
+       figure is the sensitivity testbench's own search started from the
+       prediction, and the ss_cold charge gap is traced to the cycle
+       testbench's idle stage nodes and given in the datasheet.
+     - model_agreement, tests/test_model.py, the datasheet's timing table
+   * - W5
+     - hv_stress repeated the node's peak, and no row covered inputs above
+       -8 dBm.
+     - serious
+     - The soa testbench runs at 0 dBm with the limiter holding the node,
+       takes hv stress from the limiter's own terminals, and the datasheet
+       states 0 dBm as the maximum input power.
+     - lv_gate_stress, lv_ds_stress, hv_stress, max_power_node
+   * - W6
+     - make on a fresh clone stopped for want of the rectifier's GDS.
+     - serious
+     - Every target that simulates a configuration with the drawn core
+       builds the layout first, and CI runs make and then make test.
+     - .ci/run
+   * - W7
+     - A weak-field power-up from an empty node stops with 'timestep too
+       small' at the node.
+     - minor
+     - WEAK_FIX
+     - weak_powerup in make crossings (doc/crossings.rst)
+   * - W8
+     - The PMU benches left out the limiter's load on vref and vbias, cycle
+       and the rectifier benches could print unsettled or out-of-order
+       figures, the datasheet's prose and tables quoted different runs, and
+       the limiter's margin at ff_hot was 46.3 degrees.
+     - minor
+     - The limiter loads vref and vbias in the startup, thresholds,
+       brownout and quiescent testbenches. cycle prints only once the load
+       is enabled after the RF is removed, and rectifier_drive and
+       sensitivity withhold a figure whose halves differ by more than 1%.
+       The datasheet's prose sits in a template filled from the runs of its
+       own tables. MARGIN_FIX
+     - startup, thresholds, brownout, quiescent, cycle, rectifier_current,
+       sensitivity, limiter_phase_margin, tests/test_datasheet.py
