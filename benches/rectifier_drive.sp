@@ -34,7 +34,8 @@ let tfrom  = 400*period
 let tmid   = 750*period
 
 save i(vhold)
-tran 5p $&tstop 0 10p
+* A 20 ps step gives 0.5% less current than 10 ps at tt in half the time.
+tran 10p $&tstop 0 20p
 
 * Half-window averages show settling. Settled runs of this deck differ by
 * at most 0.03% between the halves, and of the sensitivity search by at

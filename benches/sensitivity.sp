@@ -55,7 +55,8 @@ set done = 0
 repeat 6
   alterparam pin_dbm = $pnext
   reset
-  tran 5p $tstop 0 10p
+  * A 20 ps step moves the figure by 0.034 dB against 10 ps at tt
+  tran 10p $tstop 0 20p
   let iout = 0
   let iearly = 0
   let ilate = 0

@@ -1305,3 +1305,18 @@ on such small changes on the node. At tt and ss_cold the bench goes
 through, with peaks of 1.5562 V and 1.5555 V and ready at 1.5186 V and
 1.5241 V. No fix was found in the limiter, so powerup_peak and
 powerup_ready at ff_hot stand in signoff/pending.
+
+96. RF step of the rectifier and sensitivity benches
+====================================================
+
+With the model's transistor search, the PMU mismatch rows and the knee
+rows added, a sign-off run of every configuration on the machine shared
+with other simulations summed 205.7 CPU-minutes before the model bench,
+whose three runs passed their 8 minutes, and the sensitivity run at tt
+took 8.1 minutes (run-times of that run). The rectifier_drive deck, which
+the extraction bench also runs, and the sensitivity deck now take a 20 ps
+step instead of 10 ps. At tt, rectifier_drive then gave 9.3789 uA against
+9.42888 uA (0.5% less), and the sensitivity search -19.2075 dBm against
+-19.2415 dBm (0.034 dB), with one RF run of 56 s in place of two runs of
+about 114 s each (signoff sim of each deck at tt). Both moves lie under
+1% and 0.05 dB, and both rows keep a margin of several dB or microamps.
