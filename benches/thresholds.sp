@@ -10,23 +10,28 @@ HOORF PMU thresholds, slow VSTORE ramp with the sensor load
 * ----------------------------------------------------------------------------
 * Stimulus
 * ----------------------------------------------------------------------------
-* Power-up to 1.15 V, settle 5 ms for ready, then 50 mV/ms up to 1.40 V and
-* down to 0.90 V. At ten times this rate both thresholds move out by 6 to
-* 10 mV, which is the comparator's delay.
+* Power-up to 1.15 V, settle 5 ms for ready, then 50 mV/ms up to 1.40 V.
+* The node then drops to 1.25 V in 150 us, above every lower threshold,
+* and falls at 50 mV/ms again to 0.90 V. At ten times this rate both
+* thresholds move out by 6 to 10 mV, which is the comparator's delay.
 * VSTORE is driven directly, because a source resistance on this node makes
 * the transient stop with 'timestep too small' at random switching events.
 * The sensor is 1 Mohm with an estimated 10 pF across it. A bare 1 Mohm on
 * vload stops the transient the same way.
-.param rate  = 50
-.param vstart = 1.15  vtop = 1.40  vbottom = 0.90
+.param rate    = 50
+.param vstart  = 1.15  vtop = 1.40  vmid = 1.25  vbottom = 0.90
 .param tsettle = 5m
-.param trise = {tsettle + (vtop - vstart)/rate}
-.param tfall = {trise + (vtop - vbottom)/rate}
+.param trise   = {tsettle + (vtop - vstart)/rate}
+.param tdrop   = {trise + 150u}
+.param tfall   = {tdrop + (vmid - vbottom)/rate}
+.param tend    = {tfall + 200u}
+.csparam tsettle = {tsettle}
+.csparam tend    = {tend}
 
-Vstore   vstore  0  pwl(0 0 100u {vstart} {tsettle} {vstart} {trise} {vtop} {tfall} {vbottom})
+Vstore   vstore  0  pwl(0 0 100u {vstart} {tsettle} {vstart} {trise} {vtop} {tdrop} {vmid} {tfall} {vbottom})
 * The limiter loads vref and vbias as in the harvester but runs from its
 * own copy of the node source, which keeps its current out of i(Vstore).
-Vlim     vlim    0  pwl(0 0 100u {vstart} {tsettle} {vstart} {trise} {vtop} {tfall} {vbottom})
+Vlim     vlim    0  pwl(0 0 100u {vstart} {tsettle} {vstart} {trise} {vtop} {tdrop} {vmid} {tfall} {vbottom})
 Rload    vload   0  1Meg
 Cload    vload   0  10p
 Xpmu     vstore  vload  vref  vbias  ready  0  pmu
@@ -36,7 +41,7 @@ Cw_vbias vbias   0      15f                        $ wire load estimate
 
 .control
 save v(vstore) v(vload) v(ready) v(xpmu.gate)
-tran 2u 21m
+tran 2u $&tend
 
 * Thresholds are read where the switch gate crosses half of VSTORE, which
 * keeps the sensor's own 10 us time constant out of them.
@@ -45,9 +50,10 @@ let load_on = -1
 let load_off = -1
 let load_full = -1
 let gate_level = v(xpmu.gate) - 0.5*v(vstore)
-meas tran ready_level find v(ready) at=4.9m
+let ready_at = tsettle - 100e-6
+meas tran ready_level find v(ready) at=$&ready_at
 meas tran load_on find v(vstore) when gate_level=0 fall=1
-meas tran load_off find v(vstore) when gate_level=0 rise=1 td=5m
+meas tran load_off find v(vstore) when gate_level=0 rise=1 td=$&tsettle
 meas tran load_full max v(vload)
 
 * Print only after a clean power-up with a full on and off transition
