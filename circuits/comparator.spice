@@ -23,12 +23,16 @@ XMT4     tail       vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u
 * ----------------------------------------------------------------------------
 * Second stage and ready gating
 * ----------------------------------------------------------------------------
-* ready_b holds o2 low while the reference is not ready. The second stage
-* sinks four units rather than one, so a small overdrive decides in
-* microseconds and o2 never rests long near the inverter's trip point.
+* The second stage sinks four units rather than one, so a small overdrive
+* decides in microseconds and o2 never rests long near the inverter's trip
+* point. While the reference is not ready, XMH pulls o1 to vdd, which cuts
+* XMO1, and ready_b holds o2 low. Holding o2 low against XMO1 alone drew
+* about 1.2 uA above the upper threshold, so o1 is held instead, where the
+* pull-up only takes the tail's four units.
 XMO1     o2         o1         vdd        vdd   sg13_hv_pmos  w=2u l=2u               $ about 1 nA at balance, gm/ID 25/V
 XMO2     o2         vbias      gnd        gnd   sg13_hv_nmos  w=4u l=4u               $ four units, 10 nA at tt
 XMO3     o2         ready_b    gnd        gnd   sg13_hv_nmos  w=2u l=0.5u
+XMH      o1         ready      vdd        vdd   sg13_hv_pmos  w=0.45u l=0.5u          $ small, to keep o1 light
 XRB1     ready_b    ready      vdd        vdd   sg13_hv_pmos  w=0.45u l=0.5u
 XRB2     ready_b    ready      gnd        gnd   sg13_hv_nmos  w=0.45u l=0.5u
 XIA1     out_b      o2         vdd        vdd   sg13_hv_pmos  w=0.45u l=0.5u
