@@ -40,6 +40,10 @@ Cw_scm   scm_mid    gnd        2f                                               
 * While running is low, starved injects into the core through XMS, resets
 * the ready timer and clears ready. It turns itself off once the core
 * current is established, whatever the ramp rate of vdd.
+* pbias, running and starved form a loop of high gain through XPS, XSB and
+* XMS. With only wire load on running, a fast edge elsewhere (the load's
+* turn-on, the core's start) cut the step until the solver lost pbias, so
+* running carries 0.1 pF, which puts the loop's dominant pole there.
 * XPK is narrow and long so that at ff_hot with vdd at 1.6 V its current,
 * with vref settled, stays well below XNK's four units. At 0.45u/10u it
 * won there and the core relaxed at about 6 kHz through the start-up.
@@ -53,6 +57,8 @@ XSB2     starved    running    gnd        gnd   sg13_hv_nmos  w=0.45u l=2u
 XMS      pbias      starved    gnd        gnd   sg13_hv_nmos  w=0.45u l=4u            $ start-up injection into the core
 Cw_vlow  vref_low   gnd        2f                                                     $ wire load estimate
 Cw_run   running    gnd        3f                                                     $ wire load estimate
+XCrun    gnd        running    cap_cmim      w=8u l=8u                                $ 0.1 pF, slows the start-up loop
+Cbp_run  running    gnd        2f                                                     $ bottom plate estimate
 Cw_stv   starved    gnd        2f                                                     $ wire load estimate
 
 * ----------------------------------------------------------------------------
