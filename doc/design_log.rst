@@ -1056,3 +1056,73 @@ startup     6.2         4.1
 brownout    3.3         5.3
 quiescent   7.3         3.6
 ==========  ==========  =========
+
+100. Comparator current before ready
+====================================
+
+Before ready, ready_b held o2 low through XMO3 while the first stage, with
+the node above the upper threshold, turned XMO1 fully on. The comparator
+then drew about 1.2 uA (1.18 uA at 1.37 V, ss_cold, entry 76), and with a
+1.2 uA feed the node stalled near 1.37 V until ready rose (1.3962 V peak
+at ss and 0 C with fast passives, 1.4000 V at ss and 70 C, signoff sim of
+the weak_powerup bench on the crossed corners). A small PMOS (XMH) now
+pulls o1 to vdd while ready is low, which cuts XMO1, so the first stage
+takes only its tail from the pull-up and o2 rests low on XMO2 and XMO3.
+Once ready rises, o1 leaves vdd at the first stage's own slew rate. The
+decision at 7 mV of overdrive then takes 9.66 us (tt), 11.28 us
+(ss_cold) and 8.00 us (ff_hot), against 9.6 us, 11.1 us and 8.0 us before
+(scratch runs of the model's comparator deck at each corner).
+
+Without the crowbar the node climbs at 1.2 uA to the limiter before ready
+rises. At ss and 0 C with fast passives it peaks at 1.6268 V, so
+weak_powerup_peak now misses there (limit 1.6 V), because the limiter's
+knee at that corner lies above the window (limiter_knee in the pending
+list). The other eleven runs peak between 1.4366 V and 1.5923 V (signoff
+sim of the weak_powerup bench on the crossed corners after entry 102).
+
+101. Start-up loop and stops at the core's start
+=================================================
+
+pbias, running and starved form a loop through XPS, the XSB inverter and
+XMS, with only 3 fF and 2 fF of wire load on running and starved. While
+starved is high, XMS holds pbias near 20 mV, so XPS carries microamperes
+and only XND, on vref_low, holds running low. As vbias rises, vref_low
+falls and running leaves gnd within a few steps, and at ff and 0 C with a
+2 uA feed the weak-field power-up stopped there with "timestep too small"
+at vst (0.210 ms, node 0.741 V, running rising from 1.8 mV to 9.9 mV in the
+last four 1 us steps while pbias sat at 20 mV, scratch copy of that run
+with every node saved). This is the reference core's start of entry 76.
+The same loop sets pbias, where the stops of entry 53 are named, and a
+small change anywhere in the PMU moved those stops from one event to the
+next. running now carries 0.1 pF of MIM (8 um x 8 um, top plate on gnd),
+which makes it the loop's dominant pole. One unit of XPS still lifts
+running within microseconds, and a dead core pulls it down through a third
+of a unit in about 0.1 ms, which the brown-out does not rely on (entry
+50).
+
+102. Load switch turn-on
+========================
+
+With the fix of entry 101, two weak-field runs still stopped with
+"timestep too small" at vst at the load's turn-on (ff and 0 C at 4 uA,
+1.420 ms, and ss and 0 C with fast passives at 4 uA, 1.854 ms). In both,
+ready had just risen and o2 had started to rise. The switch gate then fell
+from vdd to gnd in 2.8 ns (90% to 10%) through XC2 of the load driver. On
+ff, 0 C sample 7 of the thresholds bench, which stopped at pbias at the
+same edge (6.649 ms), the run went through with the switch gate held at
+vdd or with 1 pF in place of the sensor's 10 pF (scratch copies of that
+run). XC2 is now 0.45 um x 100 um, so the gate falls in 0.50 us. The
+sensor's inrush peak only drops from 27 uA to 21 uA, so it is the edge
+and not the charge that mattered (scratch copies with every node saved).
+Both 4 uA runs then ran through, and all 12 weak-field runs reach ready
+(signoff sim of the weak_powerup bench on the crossed corners).
+
+The load's turn-off edge is not cured. Ff, 0 C sample 6 of the thresholds
+bench stops with "timestep too small" at vload at 14.195 ms, and with the
+settle cut to 3.5 ms ss_cold sample 10 stops at pbias at 10.323 ms, both
+as o2 falls through the output inverter near the lower threshold. There
+the decision, ctrl, the tap select and vtap close a regenerative loop
+back into the comparator through nodes of a few femtofarads, and a small
+change to any of them moves the stop from one sample to another. With
+XC2 back at 2 um, or with 54 fF of MIM on o2, sample 6 goes through
+(scratch copies of that run), but neither was checked further.
