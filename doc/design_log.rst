@@ -1117,12 +1117,60 @@ and not the charge that mattered (scratch copies with every node saved).
 Both 4 uA runs then ran through, and all 12 weak-field runs reach ready
 (signoff sim of the weak_powerup bench on the crossed corners).
 
-The load's turn-off edge is not cured. Ff, 0 C sample 6 of the thresholds
-bench stops with "timestep too small" at vload at 14.195 ms, and with the
-settle cut to 3.5 ms ss_cold sample 10 stops at pbias at 10.323 ms, both
-as o2 falls through the output inverter near the lower threshold. There
-the decision, ctrl, the tap select and vtap close a regenerative loop
-back into the comparator through nodes of a few femtofarads, and a small
-change to any of them moves the stop from one sample to another. With
-XC2 back at 2 um, or with 54 fF of MIM on o2, sample 6 goes through
-(scratch copies of that run), but neither was checked further.
+103. Stops left at the load's edges
+===================================
+
+After entry 102, three mismatch samples of the thresholds bench still stop
+with "timestep too small" at a load edge: ss, 70 C sample 8 at vload at
+the turn-on (8.798 ms), ff, 0 C sample 6 at vload at the turn-off
+(14.195 ms), and, with the settle cut to 3.5 ms in a scratch copy of the
+bench, ss_cold sample 10 at pbias at the turn-off (10.323 ms), 1 of the 23
+samples of that copy that were run. In each, o2 was passing the output
+inverter's trip point. From there the decision, ctrl, the tap select and
+vtap close a loop back into the comparator that regenerates through nodes
+of a few femtofarads, and a small change to any part of it moves the stop
+from one run to another. With XC2 back at 2 um, sample 6 went through.
+With 54 fF of MIM on o2 all three samples went through (scratch copies of
+those runs) and the comparator decided in 10.45 us (tt), 12.12 us
+(ss_cold) and 8.83 us (ff_hot), but the weak-field run at ff and 0 C with
+4 uA then stopped at vst at the ready edge (1.419 ms, signoff sim of the
+weak_powerup bench on the crossed corners), so the capacitor was taken out
+again. The cause at the load's edges is therefore not yet found, and the
+stops are listed in the pending list.
+
+104. Figures after entries 100 to 102
+=====================================
+
+The nominal upper thresholds are those of entry 54 to 0.1 mV, at 27 C and
+at 0 C and 70 C (ss at 70 C 1.3402 V, ff at 0 C 1.2392 V). The instances added
+in entries 100 and 101 shift the mismatch draw of every later device, so
+the samples below are a new draw of the same spread and not a change of
+it. The figures are given in the following table (signoff sim of the
+thresholds bench with 30 samples at each corner).
+
+=======  =========  =========  =================  ==========  ===============
+Corner   Upper (V)  Lower (V)  Hysteresis (mV)    Upper       Upper sigma
+                                                  samples (V) (mV)
+=======  =========  =========  =================  ==========  ===============
+tt       1.2949     1.1116     183.3              1.2788 to   6.0
+                                                  1.3048
+ss_cold  1.3579     1.1646     193.3              1.3424 to   5.8
+                                                  1.3677
+ff_hot   1.2219     1.0535     168.4              1.2036 to   6.6
+                                                  1.2326
+=======  =========  =========  =================  ==========  ===============
+
+Every one of the 90 samples gave a figure, with the lower threshold at or
+above 1.0390 V and the hysteresis between 164.6 mV and 194.9 mV. One
+ff_hot sample lies below 1.207 V (1.2036 V). At 0 C, 30 samples at tt and
+30 at ss gave figures (ss up to 1.3677 V), and 9 of the first 10 at ff
+(1.2340 V to 1.2492 V, sample 6 stopping as in entry 103). At ss and 70 C,
+11 of the first 12 samples gave 1.3237 V to 1.3501 V (sample 8 stopping).
+
+The startup bench meets its rows at every corner, at 0 C and 70 C and on
+30 ss_cold samples (settling error at most 0.035%, load at most
+2.7e-05 uA), and the brownout bench at every corner and temperature (load
+at most 3.3e-05 uA). The quiescent current is 31.6 nA at tt, the node
+leakage 55.0 nA at ff_hot, and the cycle bench gives 1.098 V at tt
+(signoff sim of each bench). All 12 weak-field runs reach ready, and the
+node peaks between 1.4366 V and 1.6268 V (entry 100).
