@@ -1130,8 +1130,8 @@ inverter's trip point. From there the decision, ctrl, the tap select and
 vtap close a loop back into the comparator that regenerates through nodes
 of a few femtofarads, and a small change to any part of it moves the stop
 from one run to another. With XC2 back at 2 um, sample 6 went through.
-With 54 fF of MIM on o2 all three samples went through (scratch copies of
-those runs) and the comparator decided in 10.45 us (tt), 12.12 us
+With 54 fF of MIM on o2, samples 8, 6 and 10 went through (scratch copies
+of those runs, sample 24 not tried) and the comparator decided in 10.45 us (tt), 12.12 us
 (ss_cold) and 8.83 us (ff_hot), but the weak-field run at ff and 0 C with
 4 uA then stopped at vst at the ready edge (1.419 ms, signoff sim of the
 weak_powerup bench on the crossed corners), so the capacitor was taken out
