@@ -1120,19 +1120,19 @@ Both 4 uA runs then ran through, and all 12 weak-field runs reach ready
 103. Stops left at the load's edges
 ===================================
 
-After entry 102, three mismatch samples of the thresholds bench still stop
+After entry 102, four mismatch samples of the thresholds bench still stop
 with "timestep too small" at a load edge: ss, 70 C sample 8 at vload at
 the turn-on (8.798 ms), ff, 0 C sample 6 at vload at the turn-off
 (14.195 ms), and, with the settle cut to 3.5 ms in a scratch copy of the
 bench, ss_cold samples 10 and 24 of 30 at the turn-off (pbias at
-10.323 ms and vload at 10.271 ms). In each, o2 was passing the output
-inverter's trip point. From there the decision, ctrl, the tap select and
+10.323 ms and vload at 10.271 ms). In the three that were saved in full,
+o2 was passing the output inverter's trip point. From there the decision, ctrl, the tap select and
 vtap close a loop back into the comparator that regenerates through nodes
 of a few femtofarads, and a small change to any part of it moves the stop
 from one run to another. With XC2 back at 2 um, sample 6 went through.
 With 54 fF of MIM on o2, samples 8, 6 and 10 went through (scratch copies
-of those runs, sample 24 not tried) and the comparator decided in 10.45 us (tt), 12.12 us
-(ss_cold) and 8.83 us (ff_hot), but the weak-field run at ff and 0 C with
+of those runs, sample 24 not tried) and the comparator decided in
+10.45 us (tt), 12.12 us (ss_cold) and 8.83 us (ff_hot), but the weak-field run at ff and 0 C with
 4 uA then stopped at vst at the ready edge (1.419 ms, signoff sim of the
 weak_powerup bench on the crossed corners), so the capacitor was taken out
 again. The cause at the load's edges is therefore not yet found, and the
