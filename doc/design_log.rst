@@ -1125,8 +1125,9 @@ with "timestep too small" at a load edge: ss, 70 C sample 8 at vload at
 the turn-on (8.798 ms), ff, 0 C sample 6 at vload at the turn-off
 (14.195 ms), and, with the settle cut to 3.5 ms in a scratch copy of the
 bench, ss_cold samples 10 and 24 of 30 at the turn-off (pbias at
-10.323 ms and vload at 10.271 ms). In the three that were saved in full,
-o2 was passing the output inverter's trip point. From there the decision, ctrl, the tap select and
+10.323 ms and vload at 10.271 ms). In sample 6, saved in full, o2 was
+passing the output inverter's trip point, and the other stops fall at the
+same edges. From there the decision, ctrl, the tap select and
 vtap close a loop back into the comparator that regenerates through nodes
 of a few femtofarads, and a small change to any part of it moves the stop
 from one run to another. With XC2 back at 2 um, sample 6 went through.
