@@ -1320,3 +1320,122 @@ step instead of 10 ps. At tt, rectifier_drive then gave 9.3789 uA against
 -19.2415 dBm (0.034 dB), with one RF run of 56 s in place of two runs of
 about 114 s each (signoff sim of each deck at tt). Both moves lie under
 1% and 0.05 dB, and both rows keep a margin of several dB or microamps.
+
+100. Comparator current before ready
+====================================
+
+Before ready, ready_b held o2 low through XMO3 while the first stage, with
+the node above the upper threshold, turned XMO1 fully on. The comparator
+then drew about 1.2 uA (1.18 uA at 1.37 V, ss_cold, entry 76), and with a
+1.2 uA feed the node stalled near 1.37 V until ready rose (1.3962 V peak
+at ss and 0 C with fast passives, 1.4000 V at ss and 70 C, signoff sim of
+the weak_powerup bench on the crossed corners). A small PMOS (XMH) now
+pulls o1 to vdd while ready is low, which cuts XMO1, so the first stage
+takes only its tail from the pull-up and o2 rests low on XMO2 and XMO3.
+Once ready rises, o1 leaves vdd at the first stage's own slew rate. The
+decision at 7 mV of overdrive then takes 9.66 us (tt), 11.28 us
+(ss_cold) and 8.00 us (ff_hot), against 9.6 us, 11.1 us and 8.0 us before
+(scratch runs of the model's comparator deck at each corner).
+
+Without the crowbar the node climbs at 1.2 uA to the limiter before ready
+rises. At ss and 0 C with fast passives it peaks at 1.6268 V, so
+weak_powerup_peak now misses there (limit 1.6 V), because the limiter's
+knee at that corner lies above the window (limiter_knee in the pending
+list). The other eleven runs peak between 1.4366 V and 1.5923 V (signoff
+sim of the weak_powerup bench on the crossed corners after entry 102).
+
+101. Start-up loop and stops at the core's start
+=================================================
+
+pbias, running and starved form a loop through XPS, the XSB inverter and
+XMS, with only 3 fF and 2 fF of wire load on running and starved. While
+starved is high, XMS holds pbias near 20 mV, so XPS carries microamperes
+and only XND, on vref_low, holds running low. As vbias rises, vref_low
+falls and running leaves gnd within a few steps, and at ff and 0 C with a
+2 uA feed the weak-field power-up stopped there with "timestep too small"
+at vst (0.210 ms, node 0.741 V, running rising from 1.8 mV to 9.9 mV in the
+last four 1 us steps while pbias sat at 20 mV, scratch copy of that run
+with every node saved). This is the reference core's start of entry 76.
+The same loop sets pbias, where the stops of entry 53 are named, and a
+small change anywhere in the PMU moved those stops from one event to the
+next. running now carries 0.1 pF of MIM (8 um x 8 um, top plate on gnd),
+which makes it the loop's dominant pole. One unit of XPS still lifts
+running within microseconds, and a dead core pulls it down through a third
+of a unit in about 0.1 ms, which the brown-out does not rely on (entry
+50).
+
+102. Load switch turn-on
+========================
+
+With the fix of entry 101, two weak-field runs still stopped with
+"timestep too small" at vst at the load's turn-on (ff and 0 C at 4 uA,
+1.420 ms, and ss and 0 C with fast passives at 4 uA, 1.854 ms). In both,
+ready had just risen and o2 had started to rise. The switch gate then fell
+from vdd to gnd in 2.8 ns (90% to 10%) through XC2 of the load driver. On
+ff, 0 C sample 7 of the thresholds bench, which stopped at pbias at the
+same edge (6.649 ms), the run went through with the switch gate held at
+vdd or with 1 pF in place of the sensor's 10 pF (scratch copies of that
+run). XC2 is now 0.45 um x 100 um, so the gate falls in 0.50 us. The
+sensor's inrush peak only drops from 27 uA to 21 uA, so it is the edge
+and not the charge that mattered (scratch copies with every node saved).
+Both 4 uA runs then ran through, and all 12 weak-field runs reach ready
+(signoff sim of the weak_powerup bench on the crossed corners).
+
+103. Stops left at the load's edges
+===================================
+
+After entry 102, four mismatch samples of the thresholds bench still stop
+with "timestep too small" at a load edge: ss, 70 C sample 8 at vload at
+the turn-on (8.798 ms), ff, 0 C sample 6 at vload at the turn-off
+(14.195 ms), and, with the settle cut to 3.5 ms in a scratch copy of the
+bench, ss_cold samples 10 and 24 of 30 at the turn-off (pbias at
+10.323 ms and vload at 10.271 ms). In sample 6, saved in full, o2 was
+passing the output inverter's trip point, and the other stops fall at the
+same edges. From there the decision, ctrl, the tap select and
+vtap close a loop back into the comparator that regenerates through nodes
+of a few femtofarads, and a small change to any part of it moves the stop
+from one run to another. With XC2 back at 2 um, sample 6 went through.
+With 54 fF of MIM on o2, samples 8, 6 and 10 went through (scratch copies
+of those runs, sample 24 not tried) and the comparator decided in
+10.45 us (tt), 12.12 us (ss_cold) and 8.83 us (ff_hot), but the weak-field run at ff and 0 C with
+4 uA then stopped at vst at the ready edge (1.419 ms, signoff sim of the
+weak_powerup bench on the crossed corners), so the capacitor was taken out
+again. The cause at the load's edges is therefore not yet found, and the
+stops are listed in the pending list.
+
+104. Figures after entries 100 to 102
+=====================================
+
+The nominal upper thresholds are those of entry 54 to 0.1 mV, at 27 C and
+at 0 C and 70 C (ss at 70 C 1.3402 V, ff at 0 C 1.2392 V). The instances added
+in entries 100 and 101 shift the mismatch draw of every later device, so
+the samples below are a new draw of the same spread and not a change of
+it. The figures are given in the following table (signoff sim of the
+thresholds bench with 30 samples at each corner).
+
+=======  =========  =========  =================  ==========  ===============
+Corner   Upper (V)  Lower (V)  Hysteresis (mV)    Upper       Upper sigma
+                                                  samples (V) (mV)
+=======  =========  =========  =================  ==========  ===============
+tt       1.2949     1.1116     183.3              1.2788 to   6.0
+                                                  1.3048
+ss_cold  1.3579     1.1646     193.3              1.3424 to   5.8
+                                                  1.3677
+ff_hot   1.2219     1.0535     168.4              1.2036 to   6.6
+                                                  1.2326
+=======  =========  =========  =================  ==========  ===============
+
+Every one of the 90 samples gave a figure, with the lower threshold at or
+above 1.0390 V and the hysteresis between 164.6 mV and 194.9 mV. One
+ff_hot sample lies below 1.207 V (1.2036 V). At 0 C, 30 samples at tt and
+30 at ss gave figures (ss up to 1.3677 V), and 9 of the first 10 at ff
+(1.2340 V to 1.2492 V, sample 6 stopping as in entry 103). At ss and 70 C,
+11 of the first 12 samples gave 1.3237 V to 1.3501 V (sample 8 stopping).
+
+The startup bench meets its rows at every corner, at 0 C and 70 C and on
+30 ss_cold samples (settling error at most 0.035%, load at most
+2.7e-05 uA), and the brownout bench at every corner and temperature (load
+at most 3.3e-05 uA). The quiescent current is 31.6 nA at tt, the node
+leakage 55.0 nA at ff_hot, and the cycle bench gives 1.098 V at tt
+(signoff sim of each bench). All 12 weak-field runs reach ready, and the
+node peaks between 1.4366 V and 1.6268 V (entry 100).
