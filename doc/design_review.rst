@@ -322,7 +322,10 @@ the run that showed it.
      - A weak-field power-up from an empty node stops with 'timestep too
        small' at the node.
      - minor
-     - WEAK_FIX
+     - The start-up loop of the reference (running and starved) had only
+       femtofarads on its nodes and now carries 0.1 pF on running, and the
+       load switch's gate falls through a long pull-down in 0.5 us instead
+       of 3 ns. Every weak-field run then reaches ready.
      - weak_powerup in make crossings (doc/crossings.rst)
    * - W8
      - The PMU benches left out the limiter's load on vref and vbias, cycle
@@ -335,6 +338,7 @@ the run that showed it.
        is enabled after the RF is removed, and rectifier_drive and
        sensitivity withhold a figure whose halves differ by more than 1%.
        The datasheet's prose sits in a template filled from the runs of its
-       own tables. MARGIN_FIX
+       own tables. The limiter with its process-compensated pair keeps
+       59 degrees at ff_hot.
      - startup, thresholds, brownout, quiescent, cycle, rectifier_current,
        sensitivity, limiter_phase_margin, tests/test_datasheet.py
