@@ -593,7 +593,7 @@ the ramp figure holds the ramp's slow approach to the trip rather than the
 decision itself. The step is now a row of its own, comparator_delay, which
 the model bench prints at every corner.
 
-65. Model characterised beside the compared point
+50. Model characterised beside the compared point
 =================================================
 
 The model bench characterised the rectifier with the output held at the
@@ -616,7 +616,7 @@ hundreds of periods, so the second segment's average was 15% high:
 held voltage is now a run of its own, started near its steady state, at
 the same number of periods.
 
-66. Charge time at ss_cold
+51. Charge time at ss_cold
 ==========================
 
 The model's charge time through the upper threshold at -8 dBm was 0.88 us
@@ -634,7 +634,7 @@ model keeps the settled current from the start, which is the case of a
 node that the rectifier has charged itself, so it is unchanged, and the
 datasheet gives this reason beside its comparison with the cycle bench.
 
-67. Threshold yield window
+52. Threshold yield window
 ==========================
 
 model_threshold_yield took the upper threshold row's 1.13 V as the lower
@@ -657,7 +657,7 @@ with the fault applied the model bench gave 51.06 mV there, and the
 model's yield fell from 0.9627 to 0.7964 (signoff sim of the model bench
 at tt on the patched copy).
 
-68. Model bench run time
+53. Model bench run time
 ========================
 
 A run of the sensitivity bench's deck takes 1100 periods against the 180
@@ -683,7 +683,7 @@ at -19.2 dBm with a slope of 0.6 per dB and ended after two runs at tt
 instead of three, 3.8 CPU-minutes, which pays for part of the model's
 longer search.
 
-69. Unsettled and out-of-order bench figures
+54. Unsettled and out-of-order bench figures
 ============================================
 
 rectifier_drive and the sensitivity search measured the two halves of
@@ -701,7 +701,7 @@ the RF was removed and the load enabled after that. It gave 1.0707 V,
 times of 0.883 us, 2.425 us and 0.833 us (signoff sim of the cycle bench at
 each corner).
 
-75. Device stress at the maximum input power
+55. Device stress at the maximum input power
 ============================================
 
 The soa bench held the rectifier output at 1.6 V at -8 dBm, and hv_stress
@@ -713,7 +713,7 @@ run of the rectifier into a held 1.5 V gives its current, an operating
 point of the storage, reference and limiter fed by that current gives
 the node, and a second RF run of rectifier, storage, reference and
 limiter starts there with the node free. Each RF run lasts 300 periods
-and is read over its second half (entry 77). Over that window the node
+and is read over its second half (entry 57). Over that window the node
 drifts by the equivalent of 0.41 uA to 0.43 uA on its 1 nF,
 against about 60 uA of rectifier current, so the operating point holds.
 hv_stress is now the largest terminal difference of the limiter's
@@ -736,7 +736,7 @@ The limiter's sg13_lv sense diodes see at most 0.51 V. The held 1.6 V at
 0 dBm is the harder case, and the -8 dBm run was dropped. The node stays
 below 1.6 V at 0 dBm at every corner (row max_power_node).
 
-76. Weak-field power-up stops
+56. Weak-field power-up stops
 =============================
 
 With storage, PMU, limiter and load fed from an empty node by 1.2 uA, 2 uA
@@ -780,7 +780,7 @@ turns XMO1 fully on. At a 1.2 uA feed the node stalls at 1.371 V until
 ready rises. The quiescent row at 1.2 V is not affected, because the
 node is then below the threshold.
 
-77. Run time of the RF benches
+57. Run time of the RF benches
 ==============================
 
 One sign-off run sat at its budget of 150 CPU-minutes. The RF runs of the
@@ -803,7 +803,7 @@ difference, which sets the Norton resistance, is the same over 300 to 500
 periods as over 600 to 1000 (35.5 nA between 1.55 V and 1.65 V). The
 limiter bench now averages over 400 to 700 periods instead of 760 to 1400,
 and the power-up and stability benches over 300 to 500 instead of 400 to
-700 and 600 to 1000. The soa bench of entry 75 replaces a run of 1400
+700 and 600 to 1000. The soa bench of entry 55 replaces a run of 1400
 periods with two of 300, whose figures at tt equal those of two runs of
 400 to four digits (0.6231 V and 0.5062 V of lv stress, node 1.4814 V,
 60.59 uA held). A 20 ps step was also tried, and moved the
@@ -829,7 +829,7 @@ process table while the machine was shared, fell from 209 s to 94 s
 and from 141 s at -8 dBm to 86 s at 0 dBm (soa, 139 s with two runs of
 400 periods, and 89 s and 99 s at ss_cold and ff_hot).
 
-78. Limiter knee, third attempt
+58. Limiter knee, third attempt
 ===============================
 
 The knee sits near 1.55 times vref, so it carries vref's process spread
@@ -893,7 +893,7 @@ the lv PMOS stack would give about 1.40 V at ff and 1.55 V at ss before
 any mismatch, and the limiter_knee row cannot be met without the knee's
 own compensation.
 
-50. Brown-out trip from the supply level
+59. Brown-out trip from the supply level
 ========================================
 
 The core-current sense of entry 27 compares one unit of PMOS copy against a
@@ -916,7 +916,7 @@ brownout bench then passed at every corner and at 0 C and 70 C at each
 (signoff sim of the brownout bench), and the core-current sense is left for
 a dead core at power-up.
 
-51. Copies of the enlarged bias core
+60. Copies of the enlarged bias core
 ====================================
 
 With XN3 and the ladder sinks drawn as single 5 um x 20 um fingers, the
@@ -930,12 +930,12 @@ of the 5 um x 20 um XP1 carry 1.25 times its current, so the copies that
 must keep their current (XPS, the timer source and the ready pull-up) are
 1.5 times longer. The comparator tail is four units instead of two, and the
 comparator then decides within 8.0 us (ff_hot), 9.6 us (tt) and 11.1 us
-(ss_cold) with the final reference of entry 54.
+(ss_cold) with the final reference of entry 63.
 
-52. High-current lock of the bias core
+61. High-current lock of the bias core
 ======================================
 
-After entry 51, ss_cold mismatch sample 9 of the thresholds bench stopped
+After entry 60, ss_cold mismatch sample 9 of the thresholds bench stopped
 with 'timestep too small' at vload at 2.45 ms. The core sat at vbias 0.69 V
 with vref at 1.14 V while running fell and rose again, so the start-up
 injection kept pulling pbias down and the core never left its high-current
@@ -943,9 +943,9 @@ state. The core-sense sink (XNS) was half a unit, and at that current its
 NMOS copy beat the one-unit PMOS copy. XNS is now 1 um x 12 um, about a
 third of a unit, and the same sample ran through (scratch copies of the run
 with 1 um x 12 um and 1 um x 16 um). The brown-out no longer relies on
-this sense (entry 50).
+this sense (entry 59).
 
-53. Tap select and stops at pbias
+62. Tap select and stops at pbias
 =================================
 
 Once the comparator pair and mirror carried four times their area, three
@@ -960,7 +960,7 @@ all 90 ss_cold samples of the threshold rows ran through (signoff sim of the
 thresholds bench with 30 samples at ss_cold). The thresholds bench keeps its
 2 us step.
 
-54. Threshold window, third attempt
+63. Threshold window, third attempt
 ===================================
 
 This is the third recorded attempt on upper_threshold_mismatch and
@@ -981,7 +981,7 @@ self-cascode pair (XN1, XN2) as well, because once the output ran in
 moderate inversion the absolute core current reached vref, and that pair
 alone gave 7.5 mV of the 8.5 mV sigma of vref (12 seeds of the reference
 alone at ss_cold, with and without its mismatch). The ladder diodes carry
-4 times their area, the comparator pair and mirror 4 times (entry 51). The
+4 times their area, the comparator pair and mirror 4 times (entry 60). The
 divider is a stack of 17 elements with its taps at 13 and 15, so the upper
 threshold is 1.3077 times vref, and vref rose from 0.956 V to 0.987 V at
 tt.
@@ -1013,7 +1013,7 @@ upper_threshold_mismatch therefore still misses, by one ss_cold sample at
 and 0 C 1.2249 V to 1.2522 V, so the new row
 upper_threshold_crossed_mismatch misses at ss and 0 C and at ff and 70 C
 (1.2051 V), and one ff, 0 C sample stopped with 'timestep too small' at
-pbias at the load's turn-on (6.65 ms), as in entry 53. Hysteresis stays
+pbias at the load's turn-on (6.65 ms), as in entry 62. Hysteresis stays
 between 164.3 mV and 194.3 mV and the lower threshold at or above 1.0399 V
 on every sample.
 
@@ -1034,13 +1034,13 @@ present centre needs a divider ratio near 1.29 with vref near 1.0 V, which
 the comparator's headroom at the lower threshold does not allow with an
 NMOS pair.
 
-55. PMU bench run times
+64. PMU bench run times
 =======================
 
 The startup, brownout and quiescent benches now take 10 us steps in place
 of 2 us, which moves their figures by less than 1.5% (quiescent at tt) and
 their thresholds not at all. The thresholds bench keeps 2 us, because at
-10 us and at 5 us its steps were too long for the tap select (entry 53),
+10 us and at 5 us its steps were too long for the tap select (entry 62),
 and its ramp rate stays. The limiter, now connected to vref and vbias as in
 the harvester, costs the thresholds bench about 5 s of its 15 s. One run at
 tt takes the CPU times in the following table (ngspice on one thread, the
@@ -1055,7 +1055,7 @@ brownout    3.3         5.3
 quiescent   7.3         3.6
 ==========  ==========  =========
 
-95. Model and model_yield benches
+65. Model and model_yield benches
 =================================
 
 The model bench ran its PMU runs (nominal thresholds, ten mismatch samples
@@ -1092,7 +1092,7 @@ fault applied to a copy, the model bench gave an offset of 51 mV at tt and
 comparator_offset failed (signoff sim of the model bench at tt on the
 patched copy, 387 s).
 
-85. Knee with the reference that nulls vref's drift
+66. Knee with the reference that nulls vref's drift
 ===================================================
 
 The merged reference holds vref nearly flat over temperature and cuts its
@@ -1119,12 +1119,12 @@ at ss and -56 mV at ff, which the ratio turns into +73 mV and -80 mV at the
 knee against a half-window of 65 mV, while temperature moves it only
 10 mV to 13 mV from 0 C to 70 C. The stack was left as it was.
 
-86. Limiter knee, fourth attempt
+67. Limiter knee, fourth attempt
 ================================
 
-Following entry 78, stacks of equal small-signal and DC ratio were
+Following entry 58, stacks of equal small-signal and DC ratio were
 compared in a scratch DC deck of the stack alone at the five corners, with
-the tap held at the vref of entry 85 plus the pair's offset. That deck
+the tap held at the vref of entry 66 plus the pair's offset. That deck
 gave 1.5195 V, 1.5930 V, 1.4415 V, 1.5870 V and 1.4505 V for the lv PMOS
 stack, within 1 mV of the knee bench. With k top diodes over 2k bottom
 ones the knee moves by 1.5 times the tap's shift plus k times the
@@ -1174,17 +1174,17 @@ ff_hot against the 20 nA of the architecture, section 3.5. The stability,
 limiter and leakage benches were not run on it. The limiter was left with
 its lv PMOS stack.
 
-87. Knee compensation in the sense stack
+68. Knee compensation in the sense stack
 ========================================
 
 A diode sense stack on the kit's devices cannot both cancel vref's process
 spread and keep the sink at 1.40 V below 20 nA. The terms against the
 65 mV half-window are these.
 
-* Process. vref moves +50 mV and -56 mV (entry 85), +73 mV and -80 mV at
+* Process. vref moves +50 mV and -56 mV (entry 66), +73 mV and -80 mV at
   the knee of a fixed ratio. Only a stack whose bottom diodes move about
   37 mV more than its top ones can cancel it, and only short sg13_lv NMOS
-  at 0.13 um do (entry 86), which leaves about 28 mV between the corner
+  at 0.13 um do (entry 67), which leaves about 28 mV between the corner
   means.
 * Current. Such a stack cancels the process shift by letting its current
   follow the bottom diodes' thresholds, so the current at ff_hot is about
@@ -1200,11 +1200,11 @@ spread and keep the sink at 1.40 V below 20 nA. The terms against the
 
 A lower drop per bottom diode (five or six of them) cuts the current but
 turns the small-signal ratio away from the DC ratio (0.72 to 0.76 against
-0.68), the failure of entry 78, and left the ff corners 57 mV to 90 mV
+0.68), the failure of entry 58, and left the ff corners 57 mV to 90 mV
 below tt in the scratch deck. The compensation was therefore moved to the
-amplifier's pair, whose devices carry no stack current (entry 88).
+amplifier's pair, whose devices carry no stack current (entry 69).
 
-88. Limiter knee, fifth attempt: compensating pair
+69. Limiter knee, fifth attempt: compensating pair
 ==================================================
 
 The knee is 1.5 times the tap's balance point, vref plus the pair's
@@ -1274,7 +1274,7 @@ gave a node peak of 1.5635 V at 0 dBm, 1.5635 V on the limiter's hv
 devices and 0.5217 V on its lv ones (signoff sim of the soa bench at
 ff_hot), and it was not run at tt or ss_cold.
 
-89. Stability bench operating point at 1 uA
+70. Stability bench operating point at 1 uA
 ===========================================
 
 The stability bench seeded its operating point at 1 uA with the node,
@@ -1290,23 +1290,23 @@ operating point converges at every corner. The seeds name the
 reference's internal nodes, so a rename there must be carried into the
 bench.
 
-90. Power-up stop at the ready edge, ff_hot
+71. Power-up stop at the ready edge, ff_hot
 ===========================================
 
 With the compensating pair the power-up bench at ff_hot stops with
 "timestep too small" at vst at 0.738 ms (signoff sim of the powerup bench
-at ff_hot), where the same bench with the limiter of entry 85 gives a peak
+at ff_hot), where the same bench with the limiter of entry 66 gives a peak
 of 1.4657 V and 1.4438 V at ready. A scratch copy with every node saved
 shows the limiter's nodes smooth up to the stop (node 1.5138 V, gate
 0.935 V, tap 1.0089 V) and ready half-way up its edge, as in the stops
-of entry 76. The node is now held about 70 mV higher at ff_hot, where the
+of entry 56. The node is now held about 70 mV higher at ff_hot, where the
 knee moved from 1.44 V to 1.51 V, and the outcome at the ready edge turns
 on such small changes on the node. At tt and ss_cold the bench goes
 through, with peaks of 1.5562 V and 1.5555 V and ready at 1.5186 V and
 1.5241 V. No fix was found in the limiter, so powerup_peak and
 powerup_ready at ff_hot stand in signoff/pending.
 
-96. RF step of the rectifier and sensitivity benches
+72. RF step of the rectifier and sensitivity benches
 ====================================================
 
 With the model's transistor search, the PMU mismatch rows and the knee
@@ -1321,12 +1321,12 @@ step instead of 10 ps. At tt, rectifier_drive then gave 9.3789 uA against
 about 114 s each (signoff sim of each deck at tt). Both moves lie under
 1% and 0.05 dB, and both rows keep a margin of several dB or microamps.
 
-100. Comparator current before ready
-====================================
+73. Comparator current before ready
+===================================
 
 Before ready, ready_b held o2 low through XMO3 while the first stage, with
 the node above the upper threshold, turned XMO1 fully on. The comparator
-then drew about 1.2 uA (1.18 uA at 1.37 V, ss_cold, entry 76), and with a
+then drew about 1.2 uA (1.18 uA at 1.37 V, ss_cold, entry 56), and with a
 1.2 uA feed the node stalled near 1.37 V until ready rose (1.3962 V peak
 at ss and 0 C with fast passives, 1.4000 V at ss and 70 C, signoff sim of
 the weak_powerup bench on the crossed corners). A small PMOS (XMH) now
@@ -1342,10 +1342,10 @@ rises. At ss and 0 C with fast passives it peaks at 1.6268 V, so
 weak_powerup_peak now misses there (limit 1.6 V), because the limiter's
 knee at that corner lies above the window (limiter_knee in the pending
 list). The other eleven runs peak between 1.4366 V and 1.5923 V (signoff
-sim of the weak_powerup bench on the crossed corners after entry 102).
+sim of the weak_powerup bench on the crossed corners after entry 75).
 
-101. Start-up loop and stops at the core's start
-=================================================
+74. Start-up loop and stops at the core's start
+===============================================
 
 pbias, running and starved form a loop through XPS, the XSB inverter and
 XMS, with only 3 fF and 2 fF of wire load on running and starved. While
@@ -1355,19 +1355,19 @@ falls and running leaves gnd within a few steps, and at ff and 0 C with a
 2 uA feed the weak-field power-up stopped there with "timestep too small"
 at vst (0.210 ms, node 0.741 V, running rising from 1.8 mV to 9.9 mV in the
 last four 1 us steps while pbias sat at 20 mV, scratch copy of that run
-with every node saved). This is the reference core's start of entry 76.
-The same loop sets pbias, where the stops of entry 53 are named, and a
+with every node saved). This is the reference core's start of entry 56.
+The same loop sets pbias, where the stops of entry 62 are named, and a
 small change anywhere in the PMU moved those stops from one event to the
 next. running now carries 0.1 pF of MIM (8 um x 8 um, top plate on gnd),
 which makes it the loop's dominant pole. One unit of XPS still lifts
 running within microseconds, and a dead core pulls it down through a third
 of a unit in about 0.1 ms, which the brown-out does not rely on (entry
-50).
+59).
 
-102. Load switch turn-on
-========================
+75. Load switch turn-on
+=======================
 
-With the fix of entry 101, two weak-field runs still stopped with
+With the fix of entry 74, two weak-field runs still stopped with
 "timestep too small" at vst at the load's turn-on (ff and 0 C at 4 uA,
 1.420 ms, and ss and 0 C with fast passives at 4 uA, 1.854 ms). In both,
 ready had just risen and o2 had started to rise. The switch gate then fell
@@ -1381,10 +1381,10 @@ and not the charge that mattered (scratch copies with every node saved).
 Both 4 uA runs then ran through, and all 12 weak-field runs reach ready
 (signoff sim of the weak_powerup bench on the crossed corners).
 
-103. Stops left at the load's edges
-===================================
+76. Stops left at the load's edges
+==================================
 
-After entry 102, four mismatch samples of the thresholds bench still stop
+After entry 75, four mismatch samples of the thresholds bench still stop
 with "timestep too small" at a load edge: ss, 70 C sample 8 at vload at
 the turn-on (8.798 ms), ff, 0 C sample 6 at vload at the turn-off
 (14.195 ms), and, with the settle cut to 3.5 ms in a scratch copy of the
@@ -1403,12 +1403,12 @@ weak_powerup bench on the crossed corners), so the capacitor was taken out
 again. The cause at the load's edges is therefore not yet found, and the
 stops are listed in the pending list.
 
-104. Figures after entries 100 to 102
-=====================================
+77. Figures after entries 73 to 75
+====================================
 
-The nominal upper thresholds are those of entry 54 to 0.1 mV, at 27 C and
+The nominal upper thresholds are those of entry 63 to 0.1 mV, at 27 C and
 at 0 C and 70 C (ss at 70 C 1.3402 V, ff at 0 C 1.2392 V). The instances added
-in entries 100 and 101 shift the mismatch draw of every later device, so
+in entries 73 and 74 shift the mismatch draw of every later device, so
 the samples below are a new draw of the same spread and not a change of
 it. The figures are given in the following table (signoff sim of the
 thresholds bench with 30 samples at each corner).
@@ -1429,7 +1429,7 @@ Every one of the 90 samples gave a figure, with the lower threshold at or
 above 1.0390 V and the hysteresis between 164.6 mV and 194.9 mV. One
 ff_hot sample lies below 1.207 V (1.2036 V). At 0 C, 30 samples at tt and
 30 at ss gave figures (ss up to 1.3677 V), and 9 of the first 10 at ff
-(1.2340 V to 1.2492 V, sample 6 stopping as in entry 103). At ss and 70 C,
+(1.2340 V to 1.2492 V, sample 6 stopping as in entry 76). At ss and 70 C,
 11 of the first 12 samples gave 1.3237 V to 1.3501 V (sample 8 stopping).
 
 The startup bench meets its rows at every corner, at 0 C and 70 C and on
@@ -1438,4 +1438,4 @@ The startup bench meets its rows at every corner, at 0 C and 70 C and on
 at most 3.3e-05 uA). The quiescent current is 31.6 nA at tt, the node
 leakage 55.0 nA at ff_hot, and the cycle bench gives 1.098 V at tt
 (signoff sim of each bench). All 12 weak-field runs reach ready, and the
-node peaks between 1.4366 V and 1.6268 V (entry 100).
+node peaks between 1.4366 V and 1.6268 V (entry 73).
