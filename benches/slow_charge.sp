@@ -12,7 +12,8 @@ HOORF PMU load turn-on in a weak field, 100 nA into the storage node
 * ----------------------------------------------------------------------------
 * A source holds VSTORE at 1.20 V, below every corner's upper threshold,
 * until ready. The bench switch then opens and 100 nA charges the storage
-* through the threshold with the sensor load on vload.
+* through the threshold with the sensor load on vload. The node gains
+* about 75 mV/ms, so the run reaches 1.40 V, above every upper threshold.
 * Once the switch opens VSTORE is a free node, and the transient tends to
 * stop with 'timestep too small'. trtol is tightened for that.
 .option trtol=1
@@ -28,7 +29,7 @@ Xpmu     vstore  vload  vref  vbias  ready  0  pmu
 
 .control
 save v(vstore) v(vload) v(ready)
-tran 2u 4.8m 0 0.1u
+tran 2u 6m 0 0.1u
 
 * Load current in uA is v(vload) in V across the 1 Mohm load
 let ready_level = -1
@@ -39,7 +40,7 @@ let peak = -1
 meas tran ready_level find v(ready) at=2.9m
 meas tran turn_on when v(vload)=0.12 rise=1 from=3m
 meas tran full_on when v(vload)=1.0 rise=1 from=3m
-meas tran peak max v(vstore) from=3m to=4.8m
+meas tran peak max v(vstore) from=3m to=6m
 if (ready_level > 1.0) & (turn_on > 0) & (full_on > 0)
   let settle = full_on + 20u
   meas tran on_level find v(vload) at=$&settle
