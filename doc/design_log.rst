@@ -1439,3 +1439,27 @@ at most 3.3e-05 uA). The quiescent current is 31.6 nA at tt, the node
 leakage 55.0 nA at ff_hot, and the cycle bench gives 1.098 V at tt
 (signoff sim of each bench). All 12 weak-field runs reach ready, and the
 node peaks between 1.4366 V and 1.6268 V (entry 73).
+
+78. Maximum input power with the compensated limiter
+====================================================
+
+With the limiter of entry 69, the soa bench at 0 dBm gave a node of
+1.63405 V at ss_cold, above the 1.6 V of max_power_node, against 1.5635 V
+at ff_hot (sign-off run of every configuration on a clean clone). The
+compensated pair puts the knee at ss_cold near 1.487 V, and at 0 dBm
+(61 uA held at 1.5 V) the shunt there no longer sinks the current below
+1.6 V. The stated maximum input power is therefore -5 dBm, where the node
+reaches 1.5535 V at ss_cold with 0.6394 V of lv gate stress and 0.5352 V
+of lv drain stress (signoff sim of the soa bench at ss_cold at -5 dBm).
+A 0 dBm maximum needs a larger shunt at ss_cold.
+
+79. Slow-charge bench range
+===========================
+
+With the reference of entry 63, the upper threshold at ss_cold rose to
+1.358 V, and the slow-charge bench, whose 100 nA charge of the node ran
+until 4.8 ms, stopped at 1.331 V before the threshold, so its rows found
+no load turn-on there (sign-off run on a clean clone). The run now lasts
+6 ms, which takes the node to about 1.40 V, and gave 1.308 uA of load
+current and a partial turn-on of 0.505 us at ss_cold (signoff sim of the
+slow_charge bench at ss_cold).

@@ -308,9 +308,10 @@ the run that showed it.
      - hv_stress repeated the node's peak, and no row covered inputs above
        -8 dBm.
      - serious
-     - The soa testbench runs at 0 dBm with the limiter holding the node,
-       takes hv stress from the limiter's own terminals, and the datasheet
-       states 0 dBm as the maximum input power.
+     - The soa testbench runs at the stated maximum input power of -5 dBm
+       with the limiter holding the node and takes hv stress from the
+       limiter's own terminals. At 0 dBm the node reached 1.634 V at
+       ss_cold (design log entry 78).
      - lv_gate_stress, lv_ds_stress, hv_stress, max_power_node
    * - W6
      - make on a fresh clone stopped for want of the rectifier's GDS.
