@@ -29,6 +29,9 @@ XMT4     tail       vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u
 * XMO1, and ready_b holds o2 low. Holding o2 low against XMO1 alone drew
 * about 1.2 uA above the upper threshold, so o1 is held instead, where the
 * pull-up only takes the tail's four units.
+* o2 carries 54 fF. With wire load alone the loop through the output, the
+* load driver, the tap select and vtap regenerated in nanoseconds at each
+* load edge, and some mismatch samples stopped with 'timestep too small'.
 XMO1     o2         o1         vdd        vdd   sg13_hv_pmos  w=2u l=2u               $ about 1 nA at balance, gm/ID 25/V
 XMO2     o2         vbias      gnd        gnd   sg13_hv_nmos  w=4u l=4u               $ four units, 10 nA at tt
 XMO3     o2         ready_b    gnd        gnd   sg13_hv_nmos  w=2u l=0.5u
@@ -47,6 +50,8 @@ Cw_o1    o1         gnd        2f                                               
 Cw_mir   mirror     gnd        2f                                                     $ wire load estimate
 Cw_tail  tail       gnd        2f                                                     $ wire load estimate
 Cw_o2    o2         gnd        2f                                                     $ wire load estimate
+XCo2     gnd        o2         cap_cmim      w=6u l=6u                                $ 54 fF, slows the hysteresis loop
+Cbp_o2   o2         gnd        1f                                                     $ bottom plate estimate
 Cw_outb  out_b      gnd        2f                                                     $ wire load estimate
 Cw_rdyb  ready_b    gnd        2f                                                     $ wire load estimate
 Cw_out   out        gnd        2f                                                     $ wire load estimate

@@ -1463,3 +1463,23 @@ no load turn-on there (sign-off run on a clean clone). The run now lasts
 6 ms, which takes the node to about 1.40 V, and gave 1.308 uA of load
 current and a partial turn-on of 0.505 us at ss_cold (signoff sim of the
 slow_charge bench at ss_cold).
+
+80. Load-edge stops with the compensated limiter
+================================================
+
+In a sign-off run on a clean clone, with the limiter of entry 69 loading
+vref, the thresholds bench at ss_cold stopped with 'timestep too small' at
+vload at the load's turn-on (9.158 ms) on the nominal devices, and sample
+14 at pbias at the turn-off (11.703 ms), so the nominal threshold rows at
+ss_cold and the model bench there gave no figure. With the 54 fF on o2 that
+entry 76 had taken out, every ss_cold and ff_hot sample ran through and
+tt sample 27 stopped at vload at the turn-on (7.881 ms). With the same
+capacitor and XC2 back at 2 um, the tt samples ran through but ss_cold
+sample 21 (9.190 ms) and ff, 0 C sample 6 stopped (signoff sim of the
+thresholds bench at each corner with 30 samples and the crossed rows, on
+scratch copies). The capacitor is kept with the long XC2, because it
+leaves the fewest stops and keeps the nominal rows, and the comparator
+then decides within 12.1 us at ss_cold. The stops move from one sample to
+another with every change near the load's edges, as in entry 76, so their
+cause is still not found, and the mismatch rows that tt sample 27 leaves
+without a figure stand in the pending list.
