@@ -273,9 +273,11 @@ the run that showed it.
      - A PMOS output diode over two PTAT steps, the bias core, its
        self-cascode pair and the ladder sinks at 25 times their area, a
        17-element divider and a larger comparator pair bring the sigma to
-       7 mV to 8 mV at the node. vref still drifts about -0.15 mV/K, and
-       one ss_cold sample reaches 1.3706 V (design log, Threshold window,
-       third attempt), so the mismatch rows stay open.
+       about 6 mV at the node, and every sample that gives a figure lies
+       inside 1.13 V to 1.37 V. vref still drifts about -0.15 mV/K, ff at
+       70 C reaches 1.2038 V against the usable 1.207 V, and single samples
+       stop at the load's edges (design log entries 63, 76 and 80), so the
+       mismatch rows stay open.
      - upper_threshold_mismatch, upper_threshold_crossed_mismatch,
        upper_threshold_crossed, startup_load_off_crossed,
        signoff/skewed.toml, model_threshold_yield
