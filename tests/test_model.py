@@ -247,12 +247,7 @@ def true_pdbm(vrec):
 
 
 def known_points():
-    points = []
-    for vrec in AMPLITUDES:
-        for v_out in (V_REF, V_LOW):
-            points.append(model.RectifierPoint(true_pdbm(vrec), v_out, true_current(vrec, v_out),
-                                               vrec, true_rp(vrec), true_cp(vrec)))
-    return points
+    return grid_points(V_REF, V_LOW)
 
 
 def bisect(function, low, high):
