@@ -328,7 +328,9 @@ the run that showed it.
      - The start-up loop of the reference (running and starved) had only
        femtofarads on its nodes and now carries 0.1 pF on running, and the
        load switch's gate falls through a long pull-down in 0.5 us instead
-       of 3 ns. Every weak-field run then reaches ready.
+       of 3 ns. In make crossings one of 12 weak-field runs still stops at
+       the node (ff, 70 C, slow passives, 1.2 uA), and one peaks at
+       1.639 V before ready (signoff/pending).
      - weak_powerup in make crossings (doc/crossings.rst)
    * - W8
      - The PMU benches left out the limiter's load on vref and vbias, cycle
