@@ -1483,3 +1483,21 @@ then decides within 12.1 us at ss_cold. The stops move from one sample to
 another with every change near the load's edges, as in entry 76, so their
 cause is still not found, and the mismatch rows that tt sample 27 leaves
 without a figure stand in the pending list.
+
+81. Thresholds bench run time
+=============================
+
+The thresholds bench runs 139 times in one sign-off run of the hoorf
+configuration and 33 more in the model_yield bench, so it carries the
+largest share of the CPU budget. After the upper threshold the node now
+drops from 1.40 V to 1.25 V in 150 us, above every lower threshold (at most
+1.1724 V on the samples of the clean-clone CI run of commit 1d199f0), and
+then falls at 50 mV/ms as before, which shortens each run from 21 ms to
+18.2 ms. A first version that also cut the settling before the ramp from
+5 ms to 3.5 ms made ss_cold samples stop at the load's edges (signoff sim
+of the thresholds bench at ss_cold with 30 samples), so the settling stays
+at 5 ms. In the clean-clone CI run of commit 1d199f0 the bench took
+24.3 CPU-minutes over its 139 runs, 10.5 s a run, against 15.1 s for one
+run of the bench of entry 64 at tt on an idle machine. The two figures
+come from different loads of the machine, so the saving of the drop alone
+was not measured.
