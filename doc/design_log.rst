@@ -1493,7 +1493,7 @@ largest share of the CPU budget. After the upper threshold the node now
 drops from 1.40 V to 1.25 V in 150 us, above every lower threshold (at most
 1.1724 V on the samples of the clean-clone CI run of commit 1d199f0), and
 then falls at 50 mV/ms as before, which shortens each run from 21 ms to
-18.2 ms. A first version that also cut the settling before the ramp from
+17.35 ms. A first version that also cut the settling before the ramp from
 5 ms to 3.5 ms made ss_cold samples stop at the load's edges (signoff sim
 of the thresholds bench at ss_cold with 30 samples), so the settling stays
 at 5 ms. In the clean-clone CI run of commit 1d199f0 the bench took
