@@ -2,52 +2,56 @@
 
 # HOORF sign-off results
 
-These tables come from signoff run of every configuration in signoff/ on commit 309a55f. Rows on the drawn rectifier use the netlist extracted from its layout, and every other row the schematic.
+These tables come from signoff run of every configuration in signoff/ on commit 592011e. Rows on the drawn rectifier use the netlist extracted from its layout, and every other row the schematic.
 ## hoorf
 
 The run ended SIGNOFF OPEN. Each row gives its worst figure and where it was found.
 
 | Row | Status | Figure |
 |---|---|---|
-| rectifier_current | met | 7.69922 uA (at least 1.25) at ss_cold; 3 values from 7.6992 to 9.4289 |
-| cycle_typical | met | 1.07074 V (at least 0.9) at tt |
-| cycle | met | 1.03073 V (at least 0.9) at ff_hot; 3 values from 1.0307 to 1.1081 |
-| upper_threshold | met | 1.32631 V (at least 1.13, at most 1.37) at ss_cold; 3 values from 1.2274 to 1.3263 |
-| hysteresis | met | 180.111 mV (at least 150) at ff_hot; 3 values from 180.11 to 199.07 |
-| lower_threshold | met | 1.04734 V (at least 0.94) at ff_hot; 3 values from 1.0473 to 1.1272 |
-| upper_threshold_mismatch | not met | 1.3885 V (at least 1.13, at most 1.37) at ss_cold sample 1; 90 values from 1.1782 to 1.3885, 2 outside |
-| hysteresis_mismatch | met | 170.497 mV (at least 150) at ff_hot sample 3; 90 values from 170.5 to 209.04 |
-| lower_threshold_mismatch | met | 1.00574 V (at least 0.94) at ff_hot sample 29; 90 values from 1.0057 to 1.1796 |
-| pmu_quiescent | met | 22.819 nA (at most 60) at tt |
-| reference_startup | met | 0.00261411 % (at most 2) at ff_hot; 3 values from 0.00010048 to 0.0026141 |
-| startup_load_off | met | 2.62658e-05 uA (at most 0.12) at ss_cold; 3 values from 2.466e-05 to 2.6266e-05 |
-| limiter_sink | met | 7.21825 (at least 1) at ss_cold; 3 values from 7.2183 to 9.7156 |
-| limiter_phase_margin | met | 46.29 deg (at least 45) at ff_hot; 3 values from 46.29 to 63.31 |
-| node_leakage | met | 47.5622 nA (at most 200) at ff_hot |
-| model_agreement | met | 0.1815 dB (at most 1) at ff_hot; 3 values from 0.04224 to 0.1815 |
-| lv_gate_stress | met | 0.6064 V (at most 1.65) at ss_cold; 3 values from 0.4533 to 0.6064 |
-| lv_ds_stress | met | 0.5078 V (at most 1.5) at ss_cold; 3 values from 0.3581 to 0.5078 |
-| hv_stress | met | 1.53516 V (at most 3.3) at ss_cold; 3 values from 1.4288 to 1.5352 |
-| powerup_peak | met | 1.535163 V (at most 1.6) at ss_cold; 6 values from 1.4288 to 1.5352 |
-| powerup_ready | met | 1.423699 V (at least 1) at ff_hot; 6 values from 1.4237 to 1.5329 |
-| slow_charge_load_on | met | 1.18235 uA (at least 1.1) at ff_hot; 3 values from 1.1824 to 1.2781 |
-| slow_charge_partial | met | 0.402 us (at most 10) at ss_cold; 3 values from 0.38 to 0.402 |
-| brownout_load_off | not met | 1.18858 uA (at most 0.12) at ff_hot; 3 values from 3.0442e-05 to 1.1886, 1 outside |
-| limiter_knee | not met | 1.604011 V (at least 1.42, at most 1.55) at ss_cold sample 1; 90 values from 1.3715 to 1.604, 24 outside |
-| comparator_delay | met | 14.95 us (at most 20) at ss_cold; 3 values from 9.443 to 14.95 |
-| model_threshold_yield | met | 0.994924 (at least 0.99) at tt |
-| upper_threshold_crossed | met | 1.35942 V (at least 1.13, at most 1.37) at ss_cold temp=70; 6 values from 1.1957 to 1.3594 |
-| hysteresis_crossed | met | 174.989 mV (at least 150) at ff_hot temp=0; 6 values from 174.99 to 199.07 |
-| lower_threshold_crossed | met | 1.02074 V (at least 0.94) at ff_hot temp=0; 6 values from 1.0207 to 1.1613 |
-| reference_startup_crossed | met | 0.00261411 % (at most 2) at ff_hot temp=70; 6 values from 0 to 0.0026141 |
-| startup_load_off_crossed | not met | 1.19135 uA (at most 0.12) at ff_hot temp=0; 6 values from 2.5018e-05 to 1.1913, 1 outside |
-| reference_startup_mismatch | met | 0.248005 % (at most 2) at ss_cold sample 6; 30 values from 0 to 0.24801 |
+| rectifier_current | met | 7.43058 uA (at least 1.25) at ss_cold; 3 values from 7.4306 to 9.5286 |
+| cycle_typical | met | 1.0918 V (at least 0.9) at tt |
+| cycle | error | 1 of 3 runs gave no value: at ss_cold, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.00441382, timestep = 6.25e-19: trouble with node "xdut.xrect.xs3_b", tran simulation(s) aborted; see build/signoff/hoorf/spec/cycle/ss_cold/run.log |
+| upper_threshold | met | 1.35811 V (at least 1.13, at most 1.37) at ss_cold; 3 values from 1.2222 to 1.3581 |
+| hysteresis | met | 169.167 mV (at least 150) at ff_hot; 3 values from 169.17 to 193.99 |
+| lower_threshold | met | 1.05299 V (at least 0.94) at ff_hot; 3 values from 1.053 to 1.1641 |
+| upper_threshold_mismatch | error | 1 of 90 runs gave no value: at tt sample 27, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.00788106, timestep = 2.5e-18: trouble with node "vload", tran simulation(s) aborted and 1 more; see build/signoff/hoorf/spec/thresholds/tt_sample_27/run.log |
+| hysteresis_mismatch | error | 1 of 90 runs gave no value: at tt sample 27, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.00788106, timestep = 2.5e-18: trouble with node "vload", tran simulation(s) aborted and 1 more; see build/signoff/hoorf/spec/thresholds/tt_sample_27/run.log |
+| lower_threshold_mismatch | error | 1 of 90 runs gave no value: at tt sample 27, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.00788106, timestep = 2.5e-18: trouble with node "vload", tran simulation(s) aborted and 1 more; see build/signoff/hoorf/spec/thresholds/tt_sample_27/run.log |
+| pmu_quiescent | met | 31.6024 nA (at most 60) at tt |
+| reference_startup | met | 0.0226417 % (at most 2) at ff_hot; 3 values from 0.014897 to 0.022642 |
+| startup_load_off | met | 2.69074e-05 uA (at most 0.12) at ff_hot; 3 values from 2.4616e-05 to 2.6907e-05 |
+| limiter_sink | met | 2.69037 (at least 1) at ss_cold; 3 values from 2.6904 to 4.2983 |
+| limiter_phase_margin | met | 59.12 deg (at least 45) at ff_hot; 3 values from 59.12 to 79.84 |
+| node_leakage | met | 55.0454 nA (at most 200) at ff_hot |
+| model_agreement | met | 0.443 dB (at most 1) at ff_hot; 3 values from 0.02526 to 0.443 |
+| lv_gate_stress | met | 0.6394 V (at most 1.65) at ss_cold; 3 values from 0.4842 to 0.6394 |
+| lv_ds_stress | met | 0.5352 V (at most 1.5) at ss_cold; 3 values from 0.3808 to 0.5352 |
+| hv_stress | met | 1.55353 V (at most 3.3) at ss_cold; 3 values from 1.5292 to 1.5535 |
+| max_power_node | met | 1.55353 V (at most 1.6) at ss_cold; 3 values from 1.5292 to 1.5535 |
+| powerup_peak | met | 1.55658 V (at most 1.6) at ss_cold; 6 values from 1.5463 to 1.5566 |
+| powerup_ready | met | 1.516976 V (at least 1) at ff_hot; 5 values from 1.517 to 1.5241 |
+| slow_charge_load_on | met | 1.17606 uA (at least 1.1) at ff_hot; 3 values from 1.1761 to 1.308 |
+| slow_charge_partial | met | 0.555 us (at most 10) at ff_hot; 3 values from 0.505 to 0.555 |
+| brownout_load_off | met | 3.30499e-05 uA (at most 0.12) at ff_hot; 3 values from 3.043e-05 to 3.305e-05 |
+| limiter_knee | met | 1.524619 V (at least 1.42, at most 1.55) at ff_hot sample 3; 90 values from 1.4688 to 1.5246 |
+| comparator_delay | met | 12.12 us (at most 20) at ss_cold; 3 values from 8.826 to 12.12 |
+| model_threshold_yield | not met | 0.959732 (at least 0.99) at ss_cold; 3 values from 0.95973 to 1, 2 outside |
+| comparator_offset | met | 2.177 mV (at least -5, at most 5) at tt |
+| upper_threshold_crossed | met | 1.35811 V (at least 1.207, at most 1.37) at ss_cold temp=0; 6 values from 1.2222 to 1.3581 |
+| hysteresis_crossed | met | 169.167 mV (at least 150) at ff_hot temp=70; 6 values from 169.17 to 193.99 |
+| lower_threshold_crossed | met | 1.05299 V (at least 0.94) at ff_hot temp=70; 6 values from 1.053 to 1.1641 |
+| reference_startup_crossed | met | 0.0305692 % (at most 2) at tt temp=70; 6 values from 0.010718 to 0.030569 |
+| startup_load_off_crossed | met | 2.69074e-05 uA (at most 0.12) at ff_hot temp=70; 6 values from 2.3421e-05 to 2.6907e-05 |
+| upper_threshold_crossed_mismatch | not met | 1.20379 V (at least 1.207, at most 1.37) at ff_hot temp=70 sample 6; 40 values from 1.2038 to 1.3679, 1 outside |
+| brownout_load_off_crossed | met | 3.30499e-05 uA (at most 0.12) at ff_hot temp=70; 6 values from 2.9248e-05 to 3.305e-05 |
+| reference_startup_mismatch | error | 1 of 30 runs gave no value: at ss_cold sample 16, ngspice: doAnalyses: TRAN:  Timestep too small; time = 3.41146e-05, timestep = 1.25e-17: trouble with node "vload", tran simulation(s) aborted and 1 more; see build/signoff/hoorf/spec/startup/ss_cold_sample_16/run.log |
 
 The other checks of that configuration gave these results.
 
 | Check | Status | Items |
 |---|---|---|
-| lock | not applicable | 0 of 0 items passed |
+| lock | met | 2 of 2 items passed |
 | logic | not applicable | 0 of 0 items passed |
 | liberty | not applicable | 0 of 0 items passed |
 | arcs | not applicable | 0 of 0 items passed |
@@ -62,14 +66,14 @@ The run ended SIGNOFF PASS. Each row gives its worst figure and where it was fou
 
 | Row | Status | Figure |
 |---|---|---|
-| rectifier_current | met | 7.69922 uA (at least 1.25) at ss_cold; 3 values from 7.6992 to 9.4289 |
+| rectifier_current | met | 7.43058 uA (at least 1.25) at ss_cold; 3 values from 7.4306 to 9.5286 |
 | corners | met | tt, ss_cold, ff_hot |
 
 The other checks of that configuration gave these results.
 
 | Check | Status | Items |
 |---|---|---|
-| lock | not applicable | 0 of 0 items passed |
+| lock | met | 1 of 1 items passed |
 | drc | met | 1 of 1 items passed |
 | lvs | met | 1 of 1 items passed |
 | pex | met | 1 of 1 items passed |
@@ -84,17 +88,17 @@ The run ended SIGNOFF PASS. Each row gives its worst figure and where it was fou
 
 | Row | Status | Figure |
 |---|---|---|
-| upper_threshold | met | 1.32323 V (at least 1.13, at most 1.37) at sf temp=70; 6 values from 1.2338 to 1.3232 |
-| hysteresis | met | 179.331 mV (at least 150) at fs temp=27; 6 values from 179.33 to 194.74 |
-| lower_threshold | met | 1.05238 V (at least 0.94) at fs temp=0; 6 values from 1.0524 to 1.1285 |
-| reference_startup | met | 0.00432965 % (at most 2) at fs temp=70; 6 values from 0 to 0.0043296 |
-| startup_load_off | met | 2.5776e-05 uA (at most 0.12) at fs temp=70; 6 values from 2.4061e-05 to 2.5776e-05 |
+| upper_threshold | met | 1.33705 V (at least 1.207, at most 1.37) at fs temp=0; 6 values from 1.243 to 1.3371 |
+| hysteresis | met | 171.313 mV (at least 150) at sf temp=70; 6 values from 171.31 to 191.21 |
+| lower_threshold | met | 1.0717 V (at least 0.94) at sf temp=70; 6 values from 1.0717 to 1.1459 |
+| reference_startup | met | 0.0363675 % (at most 2) at sf temp=70; 6 values from 0.0088389 to 0.036367 |
+| startup_load_off | met | 2.606e-05 uA (at most 0.12) at sf temp=70; 6 values from 2.3947e-05 to 2.606e-05 |
 
 The other checks of that configuration gave these results.
 
 | Check | Status | Items |
 |---|---|---|
-| lock | not applicable | 0 of 0 items passed |
+| lock | met | 1 of 1 items passed |
 | logic | not applicable | 0 of 0 items passed |
 | liberty | not applicable | 0 of 0 items passed |
 | arcs | not applicable | 0 of 0 items passed |
