@@ -273,7 +273,8 @@ the run that showed it.
      - A PMOS output diode over two PTAT steps, the bias core, its
        self-cascode pair and the ladder sinks at 25 times their area, a
        17-element divider and a larger comparator pair bring the sigma to
-       about 6 mV at the node, and every sample that gives a figure lies
+       about 6 mV at the node (clean-clone CI run of commit 592011e,
+       schematic), and every sample that gives a figure lies
        inside 1.13 V to 1.37 V. vref still drifts about -0.15 mV/K, ff at
        70 C reaches 1.2038 V against the usable 1.207 V, and single samples
        stop at the load's edges (design log entries 63, 76 and 80), so the
@@ -330,7 +331,8 @@ the run that showed it.
        load switch's gate falls through a long pull-down in 0.5 us instead
        of 3 ns. In make crossings one of 12 weak-field runs still stops at
        the node (ff, 70 C, slow passives, 1.2 uA), and one peaks at
-       1.639 V before ready (signoff/pending).
+       1.639 V before ready (make crossings on commit 1d199f0, schematic,
+       signoff/pending).
      - weak_powerup in make crossings (doc/crossings.rst)
    * - W8
      - The PMU benches left out the limiter's load on vref and vbias, cycle
@@ -344,6 +346,7 @@ the run that showed it.
        sensitivity withhold a figure whose halves differ by more than 1%.
        The datasheet's prose sits in a template filled from the runs of its
        own tables. The limiter with its process-compensated pair keeps
-       59 degrees at ff_hot.
+       59 degrees at ff_hot (clean-clone CI run of commit 592011e,
+       schematic).
      - startup, thresholds, brownout, quiescent, cycle, rectifier_current,
        sensitivity, limiter_phase_margin, tests/test_datasheet.py
