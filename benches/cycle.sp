@@ -53,13 +53,8 @@ Benv      env 0   V = v(gate_on) * max(0, 1 - v(done))
 .control
 save v(vstore) v(vload) v(ready) v(done)
 
-* The step is held to 0.5 us with the RF off and to 0.25 us once it has
-* come on, because longer steps stop with "timestep too small" at the rectifier's
-* coupled nodes (xdut.xrect.xs3_b), whose only DC paths with the RF off are
-* devices in cut-off.
-
 * Pass 1: the corner's upper threshold from a slow ramp, RF off
-tran 2u 5m 0 0.5u
+tran 2u 5m
 meas tran t_upper when v(vload)=0.5 rise=1
 meas tran upper_v find v(vstore) at=t_upper
 if upper_v > 1.0
@@ -79,7 +74,7 @@ alterparam vend  = $start
 alterparam vstop = $stop
 alterparam trf   = 3m
 reset
-tran 2u 3.6m 0 0.25u
+tran 2u 3.6m
 let t_rf_off = 0
 let t_enable = 0
 meas tran ready_at_rf find v(ready) at=2.99m

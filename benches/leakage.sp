@@ -35,11 +35,8 @@ Rhold  hold vstore  100
 .control
 save v(vstore) v(vload) v(ready) v(vref) i(vhold)
 
-* The step is held to 0.5 us, because without it the RF-off rectifier
-* stops with "timestep too small" at xdut.xrect.xs3_b.
-
 * Pass 1: ramp to 1.2 V and settle
-tran 5u 4m 0 0.5u
+tran 5u 4m
 meas tran leak_a avg i(vhold) from=3.5m to=4m
 meas tran vref_1 find v(vref) at=4m
 meas tran ready_1 find v(ready) at=4m
@@ -56,7 +53,7 @@ set load_off = $&load_off
 * Pass 2: the same node reached from 1.5 V
 alterparam vpeak = 1.5
 reset
-tran 5u 4m 0 0.5u
+tran 5u 4m
 meas tran vref_2 find v(vref) at=4m
 let vref_err = 100 * abs($vref_1 - vref_2) / vref_2
 

@@ -14,9 +14,6 @@ HOORF PMU load turn-on in a weak field, 100 nA into the storage node
 * until ready. The bench switch then opens and 100 nA charges the storage
 * through the threshold with the sensor load on vload. The node gains
 * about 75 mV/ms, so the run reaches 1.40 V, above every upper threshold.
-* Once the switch opens VSTORE is a free node, and the transient tends to
-* stop with 'timestep too small'. trtol is tightened for that.
-.option trtol=1
 .model precharge_switch sw vt=0.6 vh=0.1 ron=100 roff=1e13
 Vpre     vpre    0  pwl(0 0 100u 1.2)
 Vhold    hold    0  pwl(0 1 3m 1 3.001m 0)
@@ -29,7 +26,7 @@ Xpmu     vstore  vload  vref  vbias  ready  0  pmu
 
 .control
 save v(vstore) v(vload) v(ready)
-tran 2u 6m 0 0.1u
+tran 2u 6m
 
 * Load current in uA is v(vload) in V across the 1 Mohm load
 let ready_level = -1

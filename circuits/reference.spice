@@ -10,10 +10,11 @@
 * The self-cascode pair runs in moderate inversion across a PTAT drop set
 * by the 1:8 pair, so the unit current follows mobility and not threshold.
 * XP1, XP3 and XN3 set the ratio of every ladder step, so they carry 25
-* times the area of a 1u x 4u unit at the same W/L. XN3 and XN4 are drawn
-* in fingers of the unit's width, so that the 1u x 4u vbias copies here,
-* in the comparator and in the limiter keep their current. Wide single
-* fingers cut those copies to half.
+* times the area of a 1u x 4u unit at the same W/L. XN3 is drawn in
+* fingers of the unit's 1 um width, so that the 1u x 4u vbias copies here,
+* in the comparator and in the limiter keep their current. A wide single
+* finger cut those copies to half. XN4 has 8 um fingers, which only sets
+* the density step.
 XP1      pbias      pbias      vdd        vdd   sg13_hv_pmos  w=5u l=20u              $ unit, about 2.8 nA at tt, gm/ID 23/V
 XP2      scm_gate   pbias      vdd        vdd   sg13_hv_pmos  w=5u l=20u
 XP3      vbias      pbias      vdd        vdd   sg13_hv_pmos  w=5u l=20u
@@ -32,18 +33,14 @@ Cw_scm   scm_mid    gnd        2f                                               
 * Start-up and core sense
 * ----------------------------------------------------------------------------
 * running is pulled up by one unit of core current from pbias and down by
-* about a third of a unit from vbias, so it falls as soon as the core
-* current is absent. vref_low also pulls running down while vref is far
-* below its value, which covers a dead core at power-up. A sink of half a
-* unit let one ss_cold mismatch sample lock into a high-current state with
-* the injection pulsing, and the brown-out no longer depends on this sense.
+* about a third of a unit from vbias. With a dead core neither current
+* flows, and running is pulled down only through XND, while vref_low shows
+* vref far below its value. A sink of half a unit let one ss_cold mismatch
+* sample lock into a high-current state with the injection pulsing, and the
+* brown-out no longer depends on this sense.
 * While running is low, starved injects into the core through XMS, resets
 * the ready timer and clears ready. It turns itself off once the core
 * current is established, whatever the ramp rate of vdd.
-* pbias, running and starved form a loop of high gain through XPS, XSB and
-* XMS. With only wire load on running, a fast edge elsewhere (the load's
-* turn-on, the core's start) cut the step until the solver lost pbias, so
-* running carries 0.1 pF, which puts the loop's dominant pole there.
 * XPK is narrow and long so that at ff_hot with vdd at 1.6 V its current,
 * with vref settled, stays well below XNK's four units. At 0.45u/10u it
 * won there and the core relaxed at about 6 kHz through the start-up.
@@ -57,8 +54,6 @@ XSB2     starved    running    gnd        gnd   sg13_hv_nmos  w=0.45u l=2u
 XMS      pbias      starved    gnd        gnd   sg13_hv_nmos  w=0.45u l=4u            $ start-up injection into the core
 Cw_vlow  vref_low   gnd        2f                                                     $ wire load estimate
 Cw_run   running    gnd        3f                                                     $ wire load estimate
-XCrun    gnd        running    cap_cmim      w=8u l=8u                                $ 0.1 pF, slows the start-up loop
-Cbp_run  running    gnd        2f                                                     $ bottom plate estimate
 Cw_stv   starved    gnd        2f                                                     $ wire load estimate
 
 * ----------------------------------------------------------------------------
@@ -82,10 +77,10 @@ Cw_slow  supply_low gnd        2f                                               
 * PTAT ladder
 * ----------------------------------------------------------------------------
 * Two source-follower steps, each about 1:40 in density. The diode side
-* carries I/8 and the follower the rest of a unit sink, so a mismatch of
-* the two mirrors moves the follower current by little. Body effect takes
-* about a quarter of each step.
-XPA1     step1      pbias      vdd        vdd   sg13_hv_pmos  w=1u l=32u              $ I/8
+* carries about I/6.4 and the follower the rest of a unit sink, so a
+* mismatch of the two mirrors moves the follower current by little. Body
+* effect takes about a quarter of each step.
+XPA1     step1      pbias      vdd        vdd   sg13_hv_pmos  w=1u l=32u              $ 1/8 of the unit's W/L, about I/6.4
 XMA1     step1      step1      gnd        gnd   sg13_hv_nmos  w=2u l=60u              $ gm/ID 28/V at 0.2 nA/um
 XMB1     vdd        step1      ptat1      gnd   sg13_hv_nmos  w=40u l=4u ng=4         $ gm/ID 28/V at 60 pA/um
 XSK1     ptat1      vbias      gnd        gnd   sg13_hv_nmos  w=5u l=20u ng=5         $ one unit, I, area as XN3
