@@ -16,6 +16,7 @@ HOORF PMU brown-out, VSTORE dip to 0.5 V after power-up
 * (see thresholds.sp).
 .param vhold = 1.2  vdip = 0.5
 .param tdip = 3m  tend = 8m
+.csparam tdip = {tdip}
 Vstore   vstore  0  pwl(0 0 100u {vhold} {tdip} {vhold} {tdip+10u} {vdip}
 +                       {tdip+110u} {vdip} {tdip+150u} {vhold} {tend} {vhold})
 * The limiter loads vref and vbias as in the harvester but runs from its
@@ -33,26 +34,37 @@ Cw_vbias vbias   0      15f                        $ wire load estimate
 save v(vstore) v(vload) v(vref) v(ready)
 tran 10u 8m
 
-* Load current in uA is v(vload) in V across the 1 Mohm load
+* Load current in uA is v(vload) in V across the 1 Mohm load. ready has
+* fallen where it crosses half of VSTORE.
 let ready_before = -1
+let ready_fall = -1
 let ready_after = 10
 let ready_end = -1
 let vref_end = -1
+let ready_margin = v(ready) - 0.5*v(vstore)
+let dip_end = tdip + 150e-6
 let vload_peak = 10
 meas tran ready_before find v(ready) at=2.99m
+meas tran ready_fall when ready_margin=0 fall=1 td=$&tdip
+meas tran ready_fall_v find v(vstore) at=$&ready_fall
 meas tran ready_after find v(ready) at=3.16m
 meas tran ready_end find v(ready) at=8m
 meas tran vref_end find v(vref) at=8m
 meas tran vload_peak max v(vload) from=3m to=8m
 
-* Print only when ready was up before the dip and has come back after it
-if (ready_before > 1.0) & (ready_end > 1.0)
+* Print only when ready was up before the dip, fell before VSTORE was back
+* at 1.2 V, and has come back after it. At ss_cold the supply-level trip
+* acts within 15 us of the fall, but ready and the timer reset, which run
+* in weak inversion at 0.5 V, switch only as VSTORE rises again (near
+* 0.62 V).
+if (ready_before > 1.0) & (ready_fall > tdip) & (ready_fall < dip_end) & (ready_end > 1.0)
   let brownout_load_peak_ua = vload_peak
   let brownout_vref_v = vref_end
   let brownout_ready_dip_v = ready_after
   echo "brownout_load_peak_ua = $&brownout_load_peak_ua"
   echo "brownout_vref_v = $&brownout_vref_v"
   echo "brownout_ready_dip_v = $&brownout_ready_dip_v"
+  echo "* ready fell at $&ready_fall s with VSTORE at $&ready_fall_v V"
 end
 .endc
 
