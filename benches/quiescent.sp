@@ -26,7 +26,7 @@ Cw_vref  vref    0      15f                        $ wire load estimate
 Cw_vbias vbias   0      15f                        $ wire load estimate
 
 .control
-save v(vstore) v(vload) v(vref) v(ready) i(Vstore)
+save v(vstore) v(vload) v(vref) v(ready) i(Vstore) i(Vlim)
 
 * run under test
 tran 10u 6m
@@ -34,16 +34,19 @@ let vref_end = -1
 let ready_end = -1
 let vload_max = 10
 let isupply = 1
+let ilimiter = 1
 meas tran vref_end find v(vref) at=6m
 meas tran ready_end find v(ready) at=6m
 meas tran vstore_end find v(vstore) at=6m
 meas tran vload_max max v(vload) from=4m to=6m
 meas tran isupply avg i(Vstore) from=4m to=6m
+meas tran ilimiter avg i(Vlim) from=4m to=6m
 set vref_end = $&vref_end
 set ready_end = $&ready_end
 set vstore_end = $&vstore_end
 set vload_max = $&vload_max
 set isupply = $&isupply
+set ilimiter = $&ilimiter
 
 * settled reference
 alterparam vpeak = 1.5
@@ -56,7 +59,9 @@ meas tran vref_settled find v(vref) at=6m
 let vref_error = abs($vref_end - vref_settled)/vref_settled
 if (vref_settled > 0) & (vref_error < 0.02) & ($ready_end > 0.75*$vstore_end) & ($vload_max < 0.05)
   let iq_na = -1e9*$isupply
+  let limiter_iq_na = -1e9*$ilimiter
   echo "iq_na = $&iq_na"
+  echo "limiter_iq_na = $&limiter_iq_na"
 end
 .endc
 

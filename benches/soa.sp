@@ -136,9 +136,15 @@ if (abs(imbalance_ua) lt imbalance_max) & ($seed_vref gt 0.8)
   set wr_vecnames
   wrdata stress.txt v(xrect.xs1.a) v(xrect.xs1.b) v(xrect.xs2.a) v(xrect.xs2.b) v(xrect.xs3.a) v(xrect.xs3.b) v(xrect.xs4.a) v(xrect.xs4.b) v(xrect.xs5.a) v(xrect.xs5.b) v(xrect.xs6.a) v(xrect.xs6.b) v(xrect.xs7.a) v(xrect.xs7.b) v(xrect.xs8.a) v(xrect.xs8.b) v(xrect.n1) v(xrect.n2) v(xrect.n3) v(xrect.n4) v(xrect.n5) v(xrect.n6) v(xrect.n7) v(vst)
 
-* Every terminal difference of the limiter's sg13_hv devices other than
-* the node itself (node_peak_v). The NMOS bodies sit on gnd and the PMOS
-* bodies on vst, so the differences to gnd and to vst cover them.
+* Limiter sg13_lv pair and sense diodes, for the post step
+  wrdata limiter.txt v(vst) v(xlim.tap) v(xlim.d2) v(vref) v(xlim.tail) v(gate) v(xlim.md)
+
+* Every terminal difference of the limiter's sg13_hv devices. The NMOS
+* bodies sit on gnd and the PMOS bodies on vst, so the differences to gnd
+* and to vst cover them. Note that s1 to gnd and vst to en span the whole
+* node while the start-up clamp is off, so hv_stress_v equals node_peak_v
+* unless an internal node leaves the rails. It shows that none does, and
+* the node's own row bounds it.
   let hv_stress_v = 0
   set to_gnd = ( v(gate) v(xlim.tap) v(vref) v(vbias) v(xlim.tg) v(xlim.ad) v(xlim.en) v(xlim.s1) v(xlim.s2) )
   set to_top = ( v(vst)-v(xlim.md) v(vst)-v(gate) v(vst)-v(xlim.ad) v(vst)-v(vref) v(vst)-v(xlim.pu1) v(vst)-v(xlim.en) v(vst)-v(xlim.s1) v(vst)-v(xlim.s2) )
@@ -155,15 +161,6 @@ if (abs(imbalance_ua) lt imbalance_max) & ($seed_vref gt 0.8)
   echo "hv_stress_v = $&hv_stress_v"
   echo "* largest sg13_hv stress across $hv_worst"
 
-* sg13_lv sense diodes of the limiter
-  let limiter_lv_stress_v = 0
-  foreach difference v(vst)-v(xlim.tap) v(xlim.tap)-v(xlim.d2) v(xlim.d2)
-    let stress = vecmax(abs($difference))
-    if stress gt limiter_lv_stress_v
-      let limiter_lv_stress_v = stress
-    end
-  end
-  echo "limiter_lv_stress_v = $&limiter_lv_stress_v"
 else
   echo "* the node drifts, so the operating point of step 2 does not hold"
 end

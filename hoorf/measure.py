@@ -4,6 +4,7 @@
 """Figures that a bench's post step computes from what its deck wrote.
 
     python -m hoorf.measure phase-margin loop_*.txt     (in the run folder)
+    python -m hoorf.measure stress stress.txt --start T [--limiter limiter.txt]
 """
 
 from __future__ import annotations
@@ -164,6 +165,58 @@ def read_stress_file(path: Path, start: float, stages: int = 8) -> dict:
 
 
 # ----------------------------------------------------------------------------
+# Limiter device stress
+# ----------------------------------------------------------------------------
+# Drain, gate, source and body of every sg13_lv device of the limiter. The
+# amplifier output ctrl is joined to the shunt gate at the instance, and the
+# pair's bodies sit on the substrate.
+LIMITER_LV_DEVICES = (
+    ("XMip", "ctrl", "tap", "tail", "gnd"),
+    ("XMin", "md", "vref", "tail", "gnd"),
+    ("XMd1", "tap", "tap", "sense", "sense"),
+    ("XMd2", "d2", "d2", "tap", "tap"),
+    ("XMd3", "gnd", "gnd", "d2", "d2"),
+)
+LIMITER_NODES = ("sense", "tap", "d2", "vref", "tail", "ctrl", "md")
+
+
+def device_stress(devices, voltages: dict) -> dict:
+    """Largest |Vgs|, |Vgd| or |Vgb| (gate) and |Vds| (drain) over the devices.
+
+    Each device is (name, drain, gate, source, body), and gnd needs no waveform.
+    """
+    gate = (0.0, "")
+    drain = (0.0, "")
+    for name, *terminals in devices:
+        wave = {}
+        for node in terminals:
+            if node == "gnd":
+                continue
+            if node not in voltages:
+                raise MeasureError(f"no waveform for node {node} of {name}")
+            wave[node] = np.asarray(voltages[node], dtype=float)
+        length = len(next(iter(wave.values())))
+        wave["gnd"] = np.zeros(length)
+        node_d, node_g, node_s, node_b = terminals
+
+        value = float(np.max(np.abs(wave[node_d] - wave[node_s])))
+        drain = max(drain, (value, f"{name} ds"))
+        for label, other in (("gs", node_s), ("gd", node_d), ("gb", node_b)):
+            value = float(np.max(np.abs(wave[node_g] - wave[other])))
+            gate = max(gate, (value, f"{name} {label}"))
+    return {"gate": gate, "drain": drain}
+
+
+def read_limiter_file(path: Path, start: float) -> dict:
+    """Limiter node waveforms from a wrdata file of time and LIMITER_NODES in order."""
+    data = read_columns(path, 1 + len(LIMITER_NODES))
+    window = data[:, 0] >= start
+    if np.count_nonzero(window) < 2:
+        raise MeasureError(f"{path}: no samples after {start:g} s")
+    return {name: data[window, index + 1] for index, name in enumerate(LIMITER_NODES)}
+
+
+# ----------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------
 
@@ -175,6 +228,7 @@ def main(argv=None) -> int:
     stress = commands.add_parser("stress")
     stress.add_argument("file")
     stress.add_argument("--start", type=float, required=True)
+    stress.add_argument("--limiter", default="limiter.txt")
     args = parser.parse_args(argv)
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -185,11 +239,14 @@ def main(argv=None) -> int:
             print(f"phase_margin_deg = {value:.4g}")
             print(f"* worst loop: {Path(source).name}")
         elif args.command == "stress":
-            voltages = read_stress_file(folder / args.file, args.start)
-            result = rectifier_stress(voltages)
+            result = rectifier_stress(read_stress_file(folder / args.file, args.start))
+            limiter = device_stress(LIMITER_LV_DEVICES, read_limiter_file(folder / args.limiter, args.start))
             print(f"lv_gate_stress_v = {result['gate'][0]:.4g}")
             print(f"lv_ds_stress_v = {result['drain'][0]:.4g}")
             print(f"* largest gate stress across {result['gate'][1]}, drain across {result['drain'][1]}")
+            print(f"limiter_lv_gate_stress_v = {limiter['gate'][0]:.4g}")
+            print(f"limiter_lv_ds_stress_v = {limiter['drain'][0]:.4g}")
+            print(f"* limiter: largest gate stress at {limiter['gate'][1]}, drain at {limiter['drain'][1]}")
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_measure.py   Phase margin and data file reading
+# test_measure.py   Phase margin, device stress and data files
 # ============================================================================
 
 import math
@@ -193,3 +193,101 @@ def test_stress_file_window(tmp_path):
     assert result["gate"][0] == pytest.approx(0.075)
     with pytest.raises(measure.MeasureError, match="no samples"):
         measure.read_stress_file(path, start=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Limiter stress
+# ----------------------------------------------------------------------------
+
+def quiet_limiter(samples=50):
+    # the clamp's operating point near the knee, no ripple
+    levels = {"sense": 1.50, "tap": 1.00, "d2": 0.50, "vref": 0.98,
+              "tail": 0.70, "ctrl": 1.10, "md": 1.20}
+    return {name: np.full(samples, level) for name, level in levels.items()}
+
+
+def test_quiet_limiter_stress():
+    # gate: the pair's gate to body is the input itself, tap (1.00 V) over vref
+    result = measure.device_stress(measure.LIMITER_LV_DEVICES, quiet_limiter())
+    assert result["gate"][0] == pytest.approx(1.00)
+    assert result["gate"][1] == "XMip gb"
+    # drain: md - tail = 0.50 V against ctrl - tail = 0.40 V and 0.50 V diodes
+    assert result["drain"][0] == pytest.approx(0.50)
+
+
+def test_tail_swing_shows_as_pair_stress():
+    # the tail falls by 0.3 V peak: XMin's md - tail reaches 0.8 V, and a
+    # sign taken the wrong way would give 0.2 V
+    voltages = quiet_limiter(samples=200)
+    phase = np.linspace(0, 4 * np.pi, 200)
+    voltages["tail"] = voltages["tail"] - 0.3 * np.abs(np.sin(phase))
+    result = measure.device_stress(measure.LIMITER_LV_DEVICES, voltages)
+    assert result["drain"][0] == pytest.approx(0.8, abs=2e-3)
+    assert result["drain"][1] == "XMin ds"
+    assert result["gate"][0] == pytest.approx(1.0, abs=2e-3)
+
+
+@pytest.mark.parametrize("high, label", [("vref", "XMin gb"), ("tap", "XMip gb")])
+def test_worst_pair_input_in_both_orders(high, label):
+    voltages = quiet_limiter()
+    voltages["vref"] = np.full(50, 0.9)
+    voltages["tap"] = np.full(50, 0.9)
+    voltages[high] = np.full(50, 1.3)
+    result = measure.device_stress(measure.LIMITER_LV_DEVICES, voltages)
+    assert result["gate"][0] == pytest.approx(1.3)
+    assert result["gate"][1] == label
+
+
+def test_missing_limiter_node_fails():
+    voltages = quiet_limiter()
+    del voltages["tail"]
+    with pytest.raises(measure.MeasureError, match="tail"):
+        measure.device_stress(measure.LIMITER_LV_DEVICES, voltages)
+
+
+def write_limiter(path, voltages, times):
+    names = list(measure.LIMITER_NODES)
+    rows = [" ".join(f"{value:.6e}" for value in [time] + [voltages[name][index] for name in names])
+            for index, time in enumerate(times)]
+    path.write_text("time " + " ".join(names) + "\n" + "\n".join(rows) + "\n")
+
+
+def write_chain(path):
+    voltages = quiet_chain(samples=3)
+    names = [f"{side}{stage}" for stage in range(1, 9) for side in "ab"]
+    names += [f"n{stage}" for stage in range(1, 8)] + ["out"]
+    rows = [" ".join(f"{value:.6e}" for value in [time] + [voltages[name][index] for name in names])
+            for index, time in enumerate([0.0, 1e-9, 2e-9])]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_stress_command_prints_limiter_figures(tmp_path, monkeypatch, capsys):
+    write_chain(tmp_path / "stress.txt")
+    write_limiter(tmp_path / "limiter.txt", quiet_limiter(samples=3), [0.0, 1e-9, 2e-9])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["stress", "stress.txt", "--start", "0", "--limiter", "limiter.txt"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if not line.startswith("*"))
+    assert float(figures["lv_gate_stress_v"]) == pytest.approx(0.075)
+    assert float(figures["limiter_lv_gate_stress_v"]) == pytest.approx(1.00)
+    assert float(figures["limiter_lv_ds_stress_v"]) == pytest.approx(0.50)
+
+
+def test_garbled_limiter_file_prints_nothing(tmp_path, monkeypatch, capsys):
+    write_chain(tmp_path / "stress.txt")
+    (tmp_path / "limiter.txt").write_text("time sense\n0 1.5 1.0\n1e-9 1.5 x\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["stress", "stress.txt", "--start", "0", "--limiter", "limiter.txt"]) == 1
+    assert "stress_v" not in capsys.readouterr().out
+    assert measure.main(["stress", "stress.txt", "--start", "0", "--limiter", "absent.txt"]) == 1
+    assert "stress_v" not in capsys.readouterr().out
+
+
+def test_stress_command_needs_limiter_file(tmp_path, monkeypatch, capsys):
+    # the limiter file has a default name, and its absence is a failure
+    write_chain(tmp_path / "stress.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["stress", "stress.txt", "--start", "0"]) == 1
+    assert "stress_v" not in capsys.readouterr().out
+    write_limiter(tmp_path / "limiter.txt", quiet_limiter(samples=3), [0.0, 1e-9, 2e-9])
+    assert measure.main(["stress", "stress.txt", "--start", "0"]) == 0
+    assert "limiter_lv_ds_stress_v = 0.5" in capsys.readouterr().out
