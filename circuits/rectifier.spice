@@ -9,14 +9,28 @@
 * its source, so no stage suffers body effect. The isolation is tied to the
 * stage output. The widths sit near the lowest available power for 1.2 uA
 * into 1.2 V, where the peak gate drive is about 0.44 V.
+*
+* Each 8 um device is written as its two drawn 4 um fingers, with the
+* junctions of the layout (half the shared diffusion on the coupled node).
+* The kit divides a device's fringe capacitance by ng, so one ng=2 device
+* carried less gate capacitance than the extracted fingers, and the match
+* detuned by 20% in current at ff_hot.
 
 .subckt rectifier_stage rfp rfn in out
 XCa      a      rfp    cap_cmim  w=16.3u  l=16.3u  $ about 9x the node load
 XCb      b      rfn    cap_cmim  w=16.3u  l=16.3u
-XMna     a      b      in    in    sg13_lv_nmos  w=8u  l=0.13u  ng=2  $ gm/ID 20/V at 1.9 uA/um, sg13_lv_nmos L=0.13u
-XMnb     b      a      in    in    sg13_lv_nmos  w=8u  l=0.13u  ng=2
-XMpa     a      b      out   out   sg13_lv_pmos  w=8u  l=0.13u  ng=2  $ gm/ID 19/V at 1.5 uA/um, sg13_lv_pmos L=0.13u
-XMpb     b      a      out   out   sg13_lv_pmos  w=8u  l=0.13u  ng=2
+
+* NMOS, gm/ID 20/V at 1.9 uA/um (sg13_lv_nmos L=0.13u)
+XMna1    a      b      in    in    sg13_lv_nmos  w=4u  l=0.13u  ad=0.76p  pd=4.38u  as=1.36p  ps=8.68u
+XMna2    a      b      in    in    sg13_lv_nmos  w=4u  l=0.13u  ad=0.76p  pd=4.38u  as=1.36p  ps=8.68u
+XMnb1    b      a      in    in    sg13_lv_nmos  w=4u  l=0.13u  ad=0.76p  pd=4.38u  as=1.36p  ps=8.68u
+XMnb2    b      a      in    in    sg13_lv_nmos  w=4u  l=0.13u  ad=0.76p  pd=4.38u  as=1.36p  ps=8.68u
+
+* PMOS, gm/ID 19/V at 1.5 uA/um (sg13_lv_pmos L=0.13u)
+XMpa1    a      b      out   out   sg13_lv_pmos  w=4u  l=0.13u  ad=0.76p  pd=4.38u  as=1.36p  ps=8.68u
+XMpa2    a      b      out   out   sg13_lv_pmos  w=4u  l=0.13u  ad=0.76p  pd=4.38u  as=1.36p  ps=8.68u
+XMpb1    b      a      out   out   sg13_lv_pmos  w=4u  l=0.13u  ad=0.76p  pd=4.38u  as=1.36p  ps=8.68u
+XMpb2    b      a      out   out   sg13_lv_pmos  w=4u  l=0.13u  ad=0.76p  pd=4.38u  as=1.36p  ps=8.68u
 .ends rectifier_stage
 
 .subckt rectifier antp antn rfp rfn out gnd
