@@ -15,7 +15,7 @@ HOORF PMU brown-out trip, slow VSTORE fall after power-up
 * Stimulus
 * ----------------------------------------------------------------------------
 * Power-up to 1.2 V, below every upper threshold, and ready by 3 ms. VSTORE
-* then falls at {rate} V/s to 0.4 V. A fall of 0.1 V/ms and one of
+* then falls at rate (in V/s) to 0.4 V. A fall of 0.1 V/ms and one of
 * 0.02 V/ms give the same trip within 2 mV at every corner, so the bench runs
 * the faster. VSTORE is driven directly (see thresholds.sp).
 .param vhold  = 1.2  vbottom = 0.4
