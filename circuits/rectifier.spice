@@ -12,9 +12,10 @@
 *
 * Each 8 um device is written as its two drawn 4 um fingers, with the
 * junctions of the layout (half the shared diffusion on the coupled node).
-* The kit divides a device's fringe capacitance by ng, so one ng=2 device
-* carried less gate capacitance than the extracted fingers, and the match
-* detuned by 20% in current at ff_hot.
+* The kit's model divides a device's outer fringe capacitance (cfrw) by ng,
+* so one ng=2 device carried 1.6 fF less gate capacitance than the two
+* fingers that the extraction gives, and the detuned match delivered 20%
+* less current at ff_hot.
 
 .subckt rectifier_stage rfp rfn in out
 XCa      a      rfp    cap_cmim  w=16.3u  l=16.3u  $ about 9x the node load
