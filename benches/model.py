@@ -40,6 +40,11 @@ PERIOD    = 1 / model.F_RF
 # most 0.025 dB at any corner.
 GRID = ((-20.0, 1.25, 1.15), (-18.0, 1.25, 1.15), (-8.0, 1.25, 0.6))
 
+# Held-out points of the model_check bench, each between two grid powers
+# and between two grid voltages. -19 dBm lies beside the sensitivities, and
+# -16 and -12 dBm are charge powers of the model in the grid's widest gap.
+HELD_OUT = ((-19.0, 1.18), (-16.0, 1.22), (-12.0, 1.22), (-12.0, 0.9))
+
 # A sensitivity up to this far below the grid is still predicted, along the
 # grid's end segment, so a corner that moves gives a figure to judge.
 EXTRAPOLATE_DB = 2.0
@@ -53,10 +58,11 @@ LOAD_OHMS = 1e6
 CHARGE_POWERS = (-8.0, -12.0, -16.0)
 DISCHARGE_POWERS = (None, -26.0, -23.0)
 
-# The mismatch samples run the thresholds bench with the first ten of the
-# fixed seeds that the sign-off's mismatch rows run, so each repeats one of
-# their samples.
-MISMATCH_SEEDS = tuple(range(1, 11))
+# The sign-off draws sample N of a mismatch row with seed N, from 1 to the
+# row's count (plus 10000 times a review's --seed), so the datasheet's 30
+# samples use seeds 1 to 30. The model's own samples take seeds that no row
+# draws, so that the samples it is compared with are never its inputs.
+MISMATCH_SEEDS = tuple(range(1001, 1011))
 CYCLE_BELOW, CYCLE_ABOVE = 0.005, 0.010
 COMPARATOR_OVERDRIVE_MV = 7.0
 
@@ -241,12 +247,26 @@ def thresholds(folder: Path, header: str) -> tuple[float, float]:
     return figure(text, "upper_v", "thresholds"), figure(text, "lower_v", "thresholds")
 
 
-def mismatch_uppers(folder: Path, header: str) -> list[float]:
-    values = []
+def deck_seed(path: Path) -> int:
+    """The seed on the .option line of a deck that ran."""
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    found = re.findall(r"(?im)^\.options?\b.*\bseed\s*=\s*(\d+)", path.read_text())
+    if len(found) != 1:
+        raise BenchError(f"{path} sets a seed on {len(found)} .option lines, not one")
+    return int(found[0])
+
+
+def mismatch_uppers(folder: Path, header: str) -> tuple[list[float], list[int]]:
+    values, seeds = [], []
     for seed in MISMATCH_SEEDS:
-        text = run(folder, f"thresholds_{seed}", "thresholds.sp", {}, mismatch_header(header, seed))
-        values.append(figure(text, "upper_v", f"thresholds_{seed}"))
-    return values
+        name = f"thresholds_{seed}"
+        text = run(folder, name, "thresholds.sp", {}, mismatch_header(header, seed))
+        values.append(figure(text, "upper_v", name))
+        seeds.append(deck_seed(folder / f"{name}.sp"))
+    if seeds != list(MISMATCH_SEEDS):
+        raise BenchError(f"the sample decks ran with seeds {seeds}, not {list(MISMATCH_SEEDS)}")
+    return values, seeds
 
 
 def comparator(folder: Path, header: str) -> dict[str, float]:
@@ -317,15 +337,30 @@ def corner_record(corner: str) -> dict:
             "temp": float(os.environ["SIGNOFF_TEMP"])}
 
 
-def characterise(folder: Path, header: str, netlist: str, corner: str) -> None:
-    """Rectifier, match, node timing, comparator and area, in one ngspice run at a time."""
-    # Rectifier
+def characterised_rectifier(folder: Path, header: str, netlist: str):
+    """The match, the storage and the rectifier model from the grid's runs."""
     match, storage = elements(folder, header, netlist)
     points = []
     for index, (pdbm, *voltages) in enumerate(GRID):
         points += rectifier_points(folder, f"rectifier_{index + 1}", header, pdbm, tuple(voltages))
     model.check_grid(points, SENSITIVITY_VOLTAGE)
-    rectifier = model.Rectifier(model.stages_from_points(points))
+    return match, storage, points, model.Rectifier(model.stages_from_points(points))
+
+
+def match_record(match: model.LSection) -> dict:
+    return {"c_series_ff": match.c_series * 1e15, "c_bypass_ff": match.c_bypass * 1e15,
+            "l_shunt_nh": match.l_shunt * 1e9, "r_shunt_ohm": match.r_shunt}
+
+
+def point_records(points: list[model.RectifierPoint]) -> list[dict]:
+    return [{"pdbm": p.pdbm, "vout": p.vout, "iout_ua": p.iout * 1e6, "vrec_v": p.vrec,
+             "rp_kohm": p.rp * 1e-3, "cp_ff": p.cp * 1e15} for p in points]
+
+
+def characterise(folder: Path, header: str, netlist: str, corner: str) -> None:
+    """Rectifier, match, node timing, comparator and area, in one ngspice run at a time."""
+    # Rectifier
+    match, storage, points, rectifier = characterised_rectifier(folder, header, netlist)
     predicted = rectifier.sensitivity(match, SENSITIVITY_CURRENT, SENSITIVITY_VOLTAGE,
                                       low=GRID[0][0] - EXTRAPOLATE_DB, high=GRID[-1][0])
     slope = rectifier.slope(predicted, SENSITIVITY_VOLTAGE, match)
@@ -378,10 +413,8 @@ def characterise(folder: Path, header: str, netlist: str, corner: str) -> None:
     record = {
         **corner_record(corner),
         "netlist": {"rectifier": "extracted", "pmu": "schematic"},
-        "match": {"c_series_ff": match.c_series * 1e15, "c_bypass_ff": match.c_bypass * 1e15,
-                  "l_shunt_nh": match.l_shunt * 1e9, "r_shunt_ohm": match.r_shunt},
-        "rectifier_points": [{"pdbm": p.pdbm, "vout": p.vout, "iout_ua": p.iout * 1e6, "vrec_v": p.vrec,
-                              "rp_kohm": p.rp * 1e-3, "cp_ff": p.cp * 1e15} for p in points],
+        "match": match_record(match),
+        "rectifier_points": point_records(points),
         "curve": curve,
         "search": [{"pdbm": entry["pdbm"], "iout_ua": entry["iout"] * 1e6, "early_ua": entry["early"] * 1e6,
                     "late_ua": entry["late"] * 1e6} for entry in search],
@@ -411,13 +444,49 @@ def characterise(folder: Path, header: str, netlist: str, corner: str) -> None:
     print("* model figures; rectifier extracted, PMU schematic")
 
 
+def held_out_check(folder: Path, header: str, netlist: str, corner: str) -> None:
+    """Model current against transistor runs at points on none of its grids."""
+    match, _, points, rectifier = characterised_rectifier(folder, header, netlist)
+    model.check_held_out(points, HELD_OUT, SENSITIVITY_VOLTAGE)
+
+    # Transistor runs
+    compared = []
+    for index, (pdbm, volts) in enumerate(HELD_OUT):
+        point, = rectifier_points(folder, f"held_out_{index + 1}", header, pdbm, (volts,))
+        if point.iout <= 0:
+            raise BenchError(f"the held_out_{index + 1} run delivers no current")
+        predicted = rectifier.output_current(pdbm, volts, match)
+        compared.append({"pdbm": pdbm, "vout": volts, "transistor_ua": point.iout * 1e6,
+                         "model_ua": predicted * 1e6,
+                         **model.held_out_error(predicted, point.iout, rectifier.slope(pdbm, volts, match)),
+                         "vrec_v": point.vrec, "model_vrec_v": rectifier.amplitude(model.dbm_to_watt(pdbm), match),
+                         "rp_kohm": point.rp * 1e-3, "cp_ff": point.cp * 1e15})
+
+    # Figures
+    record = {
+        **corner_record(corner),
+        "netlist": {"rectifier": "extracted"},
+        "match": match_record(match),
+        "rectifier_points": point_records(points),
+        "held_out": compared,
+    }
+    (folder / "model_check.json").write_text(json.dumps(record, indent=1) + "\n")
+
+    for entry in compared:
+        print(f"* {entry['pdbm']:g} dBm into {entry['vout']:g} V: model {entry['model_ua']:.4g} uA, "
+              f"transistors {entry['transistor_ua']:.4g} uA ({entry['error_pct']:+.2f}%, {entry['error_db']:+.3f} dB)")
+    print(f"model_current_error_pct = {max(abs(entry['error_pct']) for entry in compared):.4g}")
+    print(f"model_power_error_db = {max(abs(entry['error_db']) for entry in compared):.4g}")
+    print("* model_check figures; rectifier extracted")
+
+
 def threshold_spread(folder: Path, header: str, corner: str) -> None:
     """Threshold yield on the usable window from mismatch samples and .noise."""
     usable = window()
 
     # PMU
     upper, lower = thresholds(folder, header)
-    uppers = mismatch_uppers(folder, header)
+    uppers, seeds = mismatch_uppers(folder, header)
     bias = comparator(folder, header)
     noises = noise(folder, header, bias)
 
@@ -436,7 +505,7 @@ def threshold_spread(folder: Path, header: str, corner: str) -> None:
                    "hysteresis_min_mv": usable.hysteresis_min * 1e3, "lower_min_v": usable.lower_min},
         "thresholds": {"upper_v": upper, "lower_v": lower, "sigma_mismatch_mv": sigma_mismatch * 1e3,
                        "sigma_noise_mv": sigma_noise * 1e3, "yield": threshold_yield,
-                       "samples": len(uppers), "mismatch_upper_v": uppers},
+                       "samples": len(uppers), "mismatch_upper_v": uppers, "mismatch_seeds": seeds},
         "noise": {"vref_noise_uv": noises["vref_noise_v"] * 1e6,
                   "comparator_noise_uv": noises["comparator_noise_v"] * 1e6, "is_estimate": True},
     }
@@ -448,16 +517,18 @@ def threshold_spread(folder: Path, header: str, corner: str) -> None:
 
 
 def main(arguments: list[str]) -> int:
-    if arguments not in ([], ["yield"]):
-        raise BenchError(f"unknown arguments '{' '.join(arguments)}', only 'yield' or none")
+    if arguments not in ([], ["yield"], ["check"]):
+        raise BenchError(f"unknown arguments '{' '.join(arguments)}', only 'yield', 'check' or none")
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     corner = os.environ.get("SIGNOFF_CORNER", "")
 
     # Each part is a sign-off bench of its own that runs one ngspice process
     # at a time, so the wall time of its run folder is the CPU time it took.
-    if arguments:
+    if arguments == ["yield"]:
         threshold_spread(folder, header, corner)
+    elif arguments == ["check"]:
+        held_out_check(folder, header, Path(os.environ["SIGNOFF_NETLIST"]).read_text(), corner)
     else:
         characterise(folder, header, Path(os.environ["SIGNOFF_NETLIST"]).read_text(), corner)
     return 0

@@ -244,6 +244,51 @@ def window_yield(values: list[Value], rows: dict, names: tuple[str, ...], corner
 
 
 # ----------------------------------------------------------------------------
+# Mismatch seeds
+# ----------------------------------------------------------------------------
+# signoff draws sample N of a mismatch row with seed N and writes it on the
+# .option line of the run's deck. The model_yield testbench writes its own
+# samples' seeds the same way, so both sets are read from the decks that ran.
+
+def deck_seed(path: Path) -> int:
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such deck")
+    found = re.findall(r"^\.options?\b.*\bseed\s*=\s*(\d+)", path.read_text(errors="replace"),
+                       flags=re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise DatasheetError(f"{path}: {len(found)} .option lines set a seed, not one")
+    return int(found[0])
+
+
+def sample_seeds(folder: Path, bench: str, corner: str, numbers) -> dict[int, int]:
+    """Seed of each sample's deck, checked against the sample's number."""
+    seeds = {}
+    for number in sorted(numbers):
+        seed = deck_seed(run_folder(folder, bench, f"{corner}_sample_{number}") / "run.sp")
+        if seed != number:
+            raise DatasheetError(f"{bench} {corner} sample {number} ran with seed {seed}")
+        seeds[number] = seed
+    return seeds
+
+
+def model_seeds(spread: dict, folder: Path, path: Path) -> list[int]:
+    """Seeds of the model_yield samples, from its file and its own decks."""
+    listed = spread["thresholds"]["mismatch_seeds"]
+    ran = [deck_seed(folder / f"thresholds_{seed}.sp") for seed in listed]
+    if ran != listed:
+        raise DatasheetError(f"{path}: seeds {listed} but the decks ran with {ran}")
+    return ran
+
+
+def span(numbers) -> str:
+    """Seeds as a range where they run on without a gap."""
+    numbers = sorted(numbers)
+    if len(numbers) > 2 and numbers == list(range(numbers[0], numbers[-1] + 1)):
+        return f"{numbers[0]} to {numbers[-1]}"
+    return words([str(number) for number in numbers])
+
+
+# ----------------------------------------------------------------------------
 # Model bench
 # ----------------------------------------------------------------------------
 
@@ -306,6 +351,12 @@ def read_yield(path: Path) -> dict:
     estimate = need(noise, "is_estimate", path, "noise")
     if not isinstance(estimate, bool):
         raise DatasheetError(f"{path}: 'noise.is_estimate' is not true or false")
+    seeds = need_list(thresholds, "mismatch_seeds", path, "thresholds")
+    if any(isinstance(seed, bool) or not isinstance(seed, int) or seed < 1 for seed in seeds):
+        raise DatasheetError(f"{path}: 'thresholds.mismatch_seeds' holds a seed that is not a positive integer")
+    count = need_number(thresholds, "samples", path, "thresholds")
+    if len(seeds) != count or len(set(seeds)) != len(seeds):
+        raise DatasheetError(f"{path}: {len(seeds)} distinct seeds for {count:g} samples")
     return {
         "corner": str(need(spread, "corner", path)),
         "temp": need_number(spread, "temp", path),
@@ -313,7 +364,8 @@ def read_yield(path: Path) -> dict:
         "window": {key: need_number(window, key, path, "window")
                    for key in ("upper_min_v", "upper_max_v", "hysteresis_min_mv", "lower_min_v")},
         "thresholds": {key: need_number(thresholds, key, path, "thresholds")
-                       for key in ("upper_v", "lower_v", "sigma_mismatch_mv", "sigma_noise_mv", "yield", "samples")},
+                       for key in ("upper_v", "lower_v", "sigma_mismatch_mv", "sigma_noise_mv", "yield", "samples")}
+                      | {"mismatch_seeds": list(seeds)},
         "noise": {**{key: need_number(noise, key, path, "noise")
                      for key in ("vref_noise_uv", "comparator_noise_uv")},
                   "is_estimate": estimate},
@@ -441,6 +493,7 @@ def collect(folder: Path, root: Path = ROOT, layout: Path | None = None) -> Inpu
         model_paths[name] = path
         spread = run_folder(folder, "model_yield", name) / "model_yield.json"
         yields[name] = read_yield(spread)
+        yields[name]["seeds"] = model_seeds(yields[name], spread.parent, spread)
         for found, source in ((models[name], path), (yields[name], spread)):
             if found["corner"] != name:
                 raise DatasheetError(f"{source}: 'corner' is {found['corner']}, not {name}")
@@ -659,7 +712,8 @@ def model_lines(inputs: Inputs) -> list[Line]:
 # Model against transistors
 # ----------------------------------------------------------------------------
 
-THRESHOLD_ROWS = ("upper_threshold_mismatch", "lower_threshold_mismatch", "hysteresis_mismatch")
+THRESHOLD_ROWS  = ("upper_threshold_mismatch", "lower_threshold_mismatch", "hysteresis_mismatch")
+THRESHOLD_BENCH = "thresholds"
 
 
 def agreement(inputs: Inputs) -> list[dict]:
@@ -676,6 +730,12 @@ def agreement(inputs: Inputs) -> list[dict]:
         charge = model_charge(model, inputs.cycle_pdbm, path)["cycle_us"]
         discharge = model_discharge(model, path)
         met, count = window_yield(inputs.values, inputs.rows, THRESHOLD_ROWS, name, inputs.values_path)
+        numbers = set().union(*(samples(inputs.values, row, name) for row in THRESHOLD_ROWS))
+        compared = sample_seeds(inputs.folder, THRESHOLD_BENCH, name, numbers)
+        shared = sorted(set(compared.values()) & set(inputs.yields[name]["seeds"]))
+        if shared:
+            raise DatasheetError(f"at {name} the model_yield testbench and the compared samples share "
+                                 f"seeds {', '.join(map(str, shared))}, so the samples are its own inputs")
         table.append({
             "corner": name,
             "temp": corner["temp"],
@@ -693,6 +753,8 @@ def agreement(inputs: Inputs) -> list[dict]:
             "samples_met": met,
             "samples": count,
             "yield_samples": met / count,
+            "model_seeds": inputs.yields[name]["seeds"],
+            "sample_seeds": sorted(compared.values()),
         })
     return table
 
@@ -880,9 +942,10 @@ def document(inputs: Inputs, run: str, layout: str = "rectifier_layout.png",
     yield_rows = ", ".join(f"{name} {limit_text(inputs.rows[name])} {inputs.rows[name].get('unit', '')}".strip()
                            for name in THRESHOLD_ROWS)
     yield_table = list_table(
-        ["Corner", "Model yield (%)", "Samples in window", "Fraction (%)"],
-        [[row["corner"], f"{100 * row['yield_model']:.1f}", f"{row['samples_met']} of {row['samples']}",
-          f"{100 * row['yield_samples']:.1f}"] for row in table])
+        ["Corner", "Model yield (%)", "Model seeds", "Samples in window", "Fraction (%)", "Sample seeds"],
+        [[row["corner"], f"{100 * row['yield_model']:.1f}", span(row["model_seeds"]),
+          f"{row['samples_met']} of {row['samples']}", f"{100 * row['yield_samples']:.1f}",
+          span(row["sample_seeds"])] for row in table])
 
     area = inputs.models[typical]["area_um2"]
     area_table = list_table(["Block", "Area (um2)", "Source"],

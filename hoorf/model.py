@@ -165,6 +165,16 @@ class Stage:
         """Open-circuit voltage of one stage."""
         return self.v_ref / stages + self.i_ref * self.r_out
 
+    @property
+    def p_in(self) -> float:
+        """Power that the rectifier's input resistance takes."""
+        return self.vrec ** 2 / (2 * self.rp)
+
+    @property
+    def efficiency(self) -> float:
+        """Conversion efficiency into the reference output voltage."""
+        return self.i_ref * self.v_ref / self.p_in
+
 
 def stage_from_points(high: RectifierPoint, low: RectifierPoint, stages: int = N_STAGES) -> Stage:
     """Thevenin stage from two output voltages at one available power.
@@ -204,6 +214,44 @@ def check_grid(points: Sequence[RectifierPoint], v_out: float) -> None:
         if not (min(voltages) < v_out < max(voltages)):
             raise ModelError(f"the points at {pdbm} dBm ({', '.join(f'{v:g}' for v in sorted(voltages))} V) "
                              f"do not lie on both sides of {v_out} V")
+
+
+def check_held_out(points: Sequence[RectifierPoint], held_out: Sequence[tuple[float, float]],
+                   v_out: float) -> None:
+    """Every held-out point lies strictly between two grid powers and two grid voltages.
+
+    None may sit on a grid power, a grid voltage or v_out, so that the
+    comparison tests the model where it has no run of its own.
+    """
+    powers = sorted({point.pdbm for point in points})
+    voltages = sorted({point.vout for point in points})
+    if len(powers) < 2 or len(voltages) < 2:
+        raise ModelError("the grid needs two powers and two voltages to hold points out")
+    if not held_out:
+        raise ModelError("no held-out points")
+    for pdbm, volts in held_out:
+        where = f"the held-out point at {pdbm:g} dBm and {volts:g} V"
+        if any(abs(pdbm - grid) < 1e-9 for grid in powers) or any(abs(volts - grid) < 1e-9 for grid in voltages):
+            raise ModelError(f"{where} lies on the grid")
+        if abs(volts - v_out) < 1e-9:
+            raise ModelError(f"{where} is the compared condition itself")
+        if not (powers[0] < pdbm < powers[-1] and voltages[0] < volts < voltages[-1]):
+            raise ModelError(f"{where} lies outside the grid")
+
+
+def held_out_error(model_current: float, transistor_current: float, slope: float) -> dict[str, float]:
+    """Model current against a transistor run, in percent and referred to input power.
+
+    slope is d ln(I) / d(dBm) there, so the dB figure is how far the
+    transistors' current lies along the model's curve, the error that a
+    sensitivity or a charge power would carry.
+    """
+    if transistor_current <= 0 or model_current <= 0:
+        raise ModelError(f"no error of {model_current:.4g} A against {transistor_current:.4g} A")
+    if not slope > 0:
+        raise ModelError(f"the model's current does not rise with power (slope {slope:.4g} per dB)")
+    return {"error_pct": 100 * (model_current - transistor_current) / transistor_current,
+            "error_db": math.log(model_current / transistor_current) / slope}
 
 
 def stages_from_points(points: Sequence[RectifierPoint], stages: int = N_STAGES) -> list[Stage]:
@@ -264,62 +312,82 @@ def _interpolate(x: float, xs: Sequence[float], ys: Sequence[float]) -> float:
 
 
 class Rectifier:
-    """Chain of stages whose relation is known at a few RF amplitudes.
+    """Chain of stages whose relation is known at a few input powers.
 
-    Between amplitudes the current at the reference voltage, the stage's
-    output resistance and Rp are interpolated on a log scale, because the
-    devices conduct in weak inversion, and Cp on a linear one.
+    The abscissa is the power that the rectifier's input resistance takes,
+    P_in = V_rec^2 / (2 Rp), which the L-section sets from the available
+    power. Between the characterised powers the conversion efficiency at
+    the reference voltage, the stage's output resistance and Rp are
+    interpolated against ln P_in, and Cp linearly. Over the grid the
+    efficiency stays within 25% to 33% and ln Rp falls almost straight
+    with ln P_in, whereas the current against the amplitude bends sharply
+    between weak and moderate inversion.
     """
 
     def __init__(self, stages: Sequence[Stage], count: int = N_STAGES):
         self.stages = list(stages)
         if len(self.stages) < 2 or any(a.vrec >= b.vrec for a, b in zip(self.stages, self.stages[1:])):
             raise ModelError("the stages must rise in RF amplitude")
+        if any(a.p_in >= b.p_in for a, b in zip(self.stages, self.stages[1:])):
+            raise ModelError("the power into Rp must rise with the RF amplitude")
         self.count = count
         self.v_ref = self.stages[0].v_ref
-        self._vrec = [stage.vrec for stage in self.stages]
-        self._log_i = [math.log(stage.i_ref) for stage in self.stages]
+        self._log_p = [math.log(stage.p_in) for stage in self.stages]
+        self._log_efficiency = [math.log(stage.efficiency) for stage in self.stages]
         self._log_r = [math.log(stage.r_out) for stage in self.stages]
         self._log_rp = [math.log(stage.rp) for stage in self.stages]
         self._cp = [stage.cp for stage in self.stages]
 
-    def stage(self, vrec: float) -> Stage:
-        cp = _interpolate(vrec, self._vrec, self._cp)
+    def stage(self, p_in: float) -> Stage:
+        """Stage relation with p_in watts into Rp."""
+        if p_in <= 0:
+            raise ModelError(f"no stage relation at {p_in} W into Rp")
+        x = math.log(p_in)
+        cp = _interpolate(x, self._log_p, self._cp)
         if cp <= 0:
-            raise ModelError(f"Cp extrapolates below zero at {vrec:.4g} V")
-        return Stage(vrec, self.v_ref, math.exp(_interpolate(vrec, self._vrec, self._log_i)),
-                     math.exp(_interpolate(vrec, self._vrec, self._log_r)),
-                     math.exp(_interpolate(vrec, self._vrec, self._log_rp)), cp)
+            raise ModelError(f"Cp extrapolates below zero at {watt_to_dbm(p_in):.2f} dBm into Rp")
+        rp = math.exp(_interpolate(x, self._log_p, self._log_rp))
+        efficiency = math.exp(_interpolate(x, self._log_p, self._log_efficiency))
+        return Stage(math.sqrt(2 * p_in * rp), self.v_ref, efficiency * p_in / self.v_ref,
+                     math.exp(_interpolate(x, self._log_p, self._log_r)), rp, cp)
 
-    def current(self, vrec: float, v_out: float) -> float:
-        stage = self.stage(vrec)
+    def current(self, p_in: float, v_out: float) -> float:
+        stage = self.stage(p_in)
         return chain_current(stage.v_open(self.count), stage.r_out, v_out, self.count)
 
-    def amplitude(self, p_available: float, match: LSection) -> float:
-        """RF amplitude where the L-section and the rectifier's own Rp and Cp agree.
+    def input_power(self, p_available: float, match: LSection) -> float:
+        """Power into Rp where the L-section and the rectifier's own Rp and Cp agree.
 
-        A larger amplitude lowers Rp and so the amplitude that the L-section
-        delivers, so the two curves cross once and bisection finds it.
+        The L-section delivers match_efficiency(Rp, Cp) of the available
+        power. That share is at most one and falls towards zero as P_in
+        does, since Rp then grows, so the excess changes sign between a
+        vanishing P_in and the available power itself.
         """
-        def excess(vrec: float) -> float:
-            stage = self.stage(vrec)
-            return abs(rectifier_voltage(p_available, stage.rp, stage.cp, match)) - vrec
+        if p_available <= 0:
+            raise ModelError(f"no input power from {p_available} W available")
 
-        low, high = 0.0, 2 * self._vrec[-1]
-        while excess(high) > 0:
-            high *= 2
-            if high > 100:
-                raise ModelError(f"no RF amplitude settles at {watt_to_dbm(p_available):.2f} dBm")
-        for _ in range(60):
+        def excess(x: float) -> float:
+            stage = self.stage(math.exp(x))
+            return match_efficiency(stage.rp, stage.cp, match) * p_available - math.exp(x)
+
+        high = math.log(p_available)
+        low = high - math.log(1e12)
+        if excess(low) <= 0 or excess(high) >= 0:
+            raise ModelError(f"no input power settles at {watt_to_dbm(p_available):.2f} dBm available")
+        for _ in range(80):
             middle = 0.5 * (low + high)
             if excess(middle) > 0:
                 low = middle
             else:
                 high = middle
-        return 0.5 * (low + high)
+        return math.exp(0.5 * (low + high))
+
+    def amplitude(self, p_available: float, match: LSection) -> float:
+        """RF amplitude at the rectifier's input."""
+        return self.stage(self.input_power(p_available, match)).vrec
 
     def output_current(self, pdbm: float, v_out: float, match: LSection) -> float:
-        return self.current(self.amplitude(dbm_to_watt(pdbm), match), v_out)
+        return self.current(self.input_power(dbm_to_watt(pdbm), match), v_out)
 
     def slope(self, pdbm: float, v_out: float, match: LSection, step: float = 0.1) -> float:
         """d ln(I) / d(dBm) of the output current into a held v_out."""

@@ -213,37 +213,49 @@ def test_chain_thevenin_by_hand():
 # ----------------------------------------------------------------------------
 # Stage relation
 # ----------------------------------------------------------------------------
-# A known chain whose current at 1.2 V, output resistance and Rp are
-# exponential in the RF amplitude and whose Cp is linear, so every
+# A known chain in the power that Rp takes: efficiency, output resistance
+# and Rp are power laws of it and Cp is linear in its log, so every
 # interpolation in the model reproduces it exactly.
 
 V_REF, V_LOW = 1.2, 1.0
 MATCH        = model.LSection.from_q(c_series=0.52e-12, l_shunt=68e-9, q=30)
-AMPLITUDES   = (0.36, 0.46, 0.52, 0.60)
+P_ZERO       = 1e-6
+POWERS       = (2e-7, 1e-6, 3e-6, 1e-5)
 
 
-def true_i_ref(vrec):
-    return 2e-6 * math.exp(20 * (vrec - 0.46))
+def true_rp(p_in):
+    return 100e3 * (p_in / P_ZERO) ** -0.85
 
 
-def true_r_out(vrec):
-    return 60e3 * math.exp(-2 * (vrec - 0.46))
+def true_cp(p_in):
+    return 0.184e-12 + 0.005e-12 * math.log(p_in / P_ZERO)
 
 
-def true_rp(vrec):
-    return 16e3 * math.exp(-15 * (vrec - 0.46))
+def true_vrec(p_in):
+    return math.sqrt(2 * p_in * true_rp(p_in))
 
 
-def true_cp(vrec):
-    return 0.184e-12 + 0.05e-12 * (vrec - 0.46)
+def true_efficiency(p_in):
+    return 0.3 * (p_in / P_ZERO) ** 0.05
 
 
-def true_current(vrec, v_out):
-    return true_i_ref(vrec) + (V_REF - v_out) / (8 * true_r_out(vrec))
+def true_i_ref(p_in):
+    return true_efficiency(p_in) * p_in / V_REF
 
 
-def true_pdbm(vrec):
-    return model.watt_to_dbm(model.required_power(vrec, true_rp(vrec), true_cp(vrec), MATCH))
+def true_r_out(p_in):
+    return 600e3 * (p_in / P_ZERO) ** -0.1
+
+
+def true_current(p_in, v_out):
+    return true_i_ref(p_in) + (V_REF - v_out) / (8 * true_r_out(p_in))
+
+
+def true_pdbm(p_in):
+    return model.watt_to_dbm(p_in / model.match_efficiency(true_rp(p_in), true_cp(p_in), MATCH))
+
+
+AMPLITUDES = tuple(true_vrec(p_in) for p_in in POWERS)
 
 
 def known_points():
@@ -255,6 +267,11 @@ def bisect(function, low, high):
         middle = 0.5 * (low + high)
         low, high = (middle, high) if function(middle) < 0 else (low, middle)
     return 0.5 * (low + high)
+
+
+def power_for(function, low=1e-9, high=1e-3):
+    """Input power where a rising function of it crosses zero."""
+    return math.exp(bisect(lambda x: function(math.exp(x)), math.log(low), math.log(high)))
 
 
 # One tt run of the model bench, whose ln I bends over at the top amplitude
@@ -272,17 +289,25 @@ TT_MATCH = model.LSection(c_series=5.16335e-13, l_shunt=68.0e-9, r_shunt=13.0314
 
 def test_stage_from_known_chain():
     points = known_points()
-    for high, low in zip(points[0::2], points[1::2]):
+    for p_in, high, low in zip(POWERS, points[0::2], points[1::2]):
         stage = model.stage_from_points(high, low)
-        vrec = high.vrec
-        assert stage.vrec == vrec
+        assert stage.vrec == true_vrec(p_in)
         assert stage.v_ref == V_REF
-        assert stage.i_ref == pytest.approx(true_i_ref(vrec), rel=1e-12)
-        assert stage.r_out == pytest.approx(true_r_out(vrec), rel=1e-9)
-        assert (stage.rp, stage.cp) == (true_rp(vrec), true_cp(vrec))
-        v_open = V_REF / 8 + true_i_ref(vrec) * true_r_out(vrec)
+        assert stage.i_ref == pytest.approx(true_i_ref(p_in), rel=1e-12)
+        assert stage.r_out == pytest.approx(true_r_out(p_in), rel=1e-9)
+        assert (stage.rp, stage.cp) == (true_rp(p_in), true_cp(p_in))
+        assert stage.p_in == pytest.approx(p_in, rel=1e-12)
+        assert stage.efficiency == pytest.approx(true_efficiency(p_in), rel=1e-12)
+        v_open = V_REF / 8 + true_i_ref(p_in) * true_r_out(p_in)
         assert stage.v_open() == pytest.approx(v_open, rel=1e-9)
-        assert model.chain_current(stage.v_open(), stage.r_out, 0.6) == pytest.approx(true_current(vrec, 0.6), rel=1e-9)
+        assert model.chain_current(stage.v_open(), stage.r_out, 0.6) == pytest.approx(true_current(p_in, 0.6), rel=1e-9)
+
+
+def test_stage_power_and_efficiency_by_hand():
+    # 0.5 V across 25 kohm takes 5 uW, and 1 uA into 1.25 V is 1.25 uW of it
+    stage = model.Stage(vrec=0.5, v_ref=1.25, i_ref=1e-6, r_out=50e3, rp=25e3, cp=0.185e-12)
+    assert stage.p_in == pytest.approx(5e-6, rel=1e-12)
+    assert stage.efficiency == pytest.approx(0.25, rel=1e-12)
 
 
 def test_stage_from_points_either_order():
@@ -414,41 +439,50 @@ def test_rectifier_stage_order():
 
 def test_rectifier_current_of_known_chain():
     rectifier = model.Rectifier(model.stages_from_points(known_points()))
-    for vrec in (0.30, 0.36, 0.41, 0.50, 0.58, 0.70):
-        stage = rectifier.stage(vrec)
-        assert stage.i_ref == pytest.approx(true_i_ref(vrec), rel=1e-9)
-        assert stage.r_out == pytest.approx(true_r_out(vrec), rel=1e-9)
-        assert stage.rp == pytest.approx(true_rp(vrec), rel=1e-9)
-        assert stage.cp == pytest.approx(true_cp(vrec), rel=1e-9)
+    for p_in in (5e-8, 2e-7, 6e-7, 2e-6, 7e-6, 4e-5):
+        stage = rectifier.stage(p_in)
+        assert stage.i_ref == pytest.approx(true_i_ref(p_in), rel=1e-9)
+        assert stage.r_out == pytest.approx(true_r_out(p_in), rel=1e-9)
+        assert stage.rp == pytest.approx(true_rp(p_in), rel=1e-9)
+        assert stage.cp == pytest.approx(true_cp(p_in), rel=1e-9)
+        assert stage.vrec == pytest.approx(true_vrec(p_in), rel=1e-9)
         for v_out in (0.6, V_LOW, V_REF, 1.5):
-            assert rectifier.current(vrec, v_out) == pytest.approx(true_current(vrec, v_out), rel=1e-9)
+            assert rectifier.current(p_in, v_out) == pytest.approx(true_current(p_in, v_out), rel=1e-9)
+    with pytest.raises(ModelError):
+        rectifier.stage(0.0)
 
 
-def test_rectifier_amplitude_fixed_point():
+def test_rectifier_input_power_fixed_point():
     rectifier = model.Rectifier(model.stages_from_points(known_points()))
-    for vrec in AMPLITUDES:
-        power = model.dbm_to_watt(true_pdbm(vrec))
-        assert rectifier.amplitude(power, MATCH) == pytest.approx(vrec, abs=1e-7)
-        assert abs(model.rectifier_voltage(power, true_rp(vrec), true_cp(vrec), MATCH)) == pytest.approx(vrec, rel=1e-9)
-    for pdbm in (-30.0, -16.5, -5.0):
-        vrec = rectifier.amplitude(model.dbm_to_watt(pdbm), MATCH)
-        delivered = abs(model.rectifier_voltage(model.dbm_to_watt(pdbm), true_rp(vrec), true_cp(vrec), MATCH))
-        assert delivered == pytest.approx(vrec, abs=1e-7)
+    for p_in in POWERS:
+        available = model.dbm_to_watt(true_pdbm(p_in))
+        assert rectifier.input_power(available, MATCH) == pytest.approx(p_in, rel=1e-9)
+        assert rectifier.amplitude(available, MATCH) == pytest.approx(true_vrec(p_in), rel=1e-9)
+    for pdbm in (-25.0, -16.5, -5.0):
+        available = model.dbm_to_watt(pdbm)
+        p_in = rectifier.input_power(available, MATCH)
+        delivered = model.match_efficiency(true_rp(p_in), true_cp(p_in), MATCH) * available
+        assert delivered == pytest.approx(p_in, rel=1e-9)
+        assert p_in < available
+    with pytest.raises(ModelError):
+        rectifier.input_power(0.0, MATCH)
+    # Rp that rises as fast as P_in falls leaves the L-section no share to
+    # deliver, so no power settles and the model gives no figure.
+    with pytest.raises(ModelError, match="no input power settles"):
+        rectifier.input_power(model.dbm_to_watt(-40.0), MATCH)
 
 
 @pytest.mark.parametrize("v_out", [V_REF, V_LOW])
 def test_rectifier_sensitivity_of_known_chain(v_out):
     rectifier = model.Rectifier(model.stages_from_points(known_points()))
     target = 1.2e-6
-    vrec = bisect(lambda a: true_current(a, v_out) - target, 0.2, 0.8)
-    if v_out == V_REF:
-        assert vrec == pytest.approx(0.46 + math.log(0.6) / 20, abs=1e-12)
-    expected = true_pdbm(vrec)
+    p_in = power_for(lambda p: true_current(p, v_out) - target)
+    expected = true_pdbm(p_in)
 
-    predicted = rectifier.sensitivity(MATCH, target, v_out)
+    predicted = rectifier.sensitivity(MATCH, target, v_out, low=-25.0)
     assert predicted == pytest.approx(expected, abs=1e-4)
     assert rectifier.output_current(expected, v_out, MATCH) == pytest.approx(target, rel=1e-5)
-    assert rectifier.sensitivity(MATCH, 2 * target, v_out) > predicted + 0.1
+    assert rectifier.sensitivity(MATCH, 2 * target, v_out, low=-25.0) > predicted + 0.1
 
 
 # The model bench characterises at 1.25 V and 1.15 V and never at the 1.2 V
@@ -458,10 +492,10 @@ GRID_HIGH, GRID_LOW = 1.25, 1.15
 
 def grid_points(high=GRID_HIGH, low=GRID_LOW):
     points = []
-    for vrec in AMPLITUDES:
+    for p_in in POWERS:
         for v_out in (high, low):
-            points.append(model.RectifierPoint(true_pdbm(vrec), v_out, true_current(vrec, v_out),
-                                               vrec, true_rp(vrec), true_cp(vrec)))
+            points.append(model.RectifierPoint(true_pdbm(p_in), v_out, true_current(p_in, v_out),
+                                               true_vrec(p_in), true_rp(p_in), true_cp(p_in)))
     return points
 
 
@@ -470,12 +504,11 @@ def test_sensitivity_from_a_grid_without_the_compared_point():
     model.check_grid(points, 1.2)
     rectifier = model.Rectifier(model.stages_from_points(points))
     assert rectifier.v_ref == GRID_HIGH
-    vrec = bisect(lambda a: true_current(a, 1.2) - 1.2e-6, 0.2, 0.8)
-    expected = true_pdbm(vrec)
-    # The current at 1.25 V is not exactly exponential in the amplitude,
-    # which its interpolation between amplitudes assumes: 0.035 dB.
-    assert rectifier.sensitivity(MATCH, 1.2e-6, 1.2) == pytest.approx(expected, abs=0.05)
-    assert rectifier.output_current(expected, 1.2, MATCH) == pytest.approx(1.2e-6, rel=0.03)
+    expected = true_pdbm(power_for(lambda p: true_current(p, 1.2) - 1.2e-6))
+    # The efficiency into 1.25 V is not exactly a power law of P_in, which
+    # its interpolation assumes.
+    assert rectifier.sensitivity(MATCH, 1.2e-6, 1.2, low=-25.0) == pytest.approx(expected, abs=0.01)
+    assert rectifier.output_current(expected, 1.2, MATCH) == pytest.approx(1.2e-6, rel=0.01)
 
 
 def test_grid_output_resistance_sign():
@@ -489,11 +522,10 @@ def test_grid_output_resistance_sign():
 
 def test_grid_slope_of_known_chain():
     rectifier = model.Rectifier(model.stages_from_points(grid_points()))
-    vrec = bisect(lambda a: true_current(a, 1.2) - 1.2e-6, 0.2, 0.8)
-    pdbm = true_pdbm(vrec)
+    pdbm = true_pdbm(power_for(lambda p: true_current(p, 1.2) - 1.2e-6))
     step = 0.05
-    low = bisect(lambda a: true_pdbm(a) - (pdbm - step), 0.2, 0.8)
-    high = bisect(lambda a: true_pdbm(a) - (pdbm + step), 0.2, 0.8)
+    low = power_for(lambda p: true_pdbm(p) - (pdbm - step))
+    high = power_for(lambda p: true_pdbm(p) - (pdbm + step))
     expected = (math.log(true_current(high, 1.2)) - math.log(true_current(low, 1.2))) / (2 * step)
     assert rectifier.slope(pdbm, 1.2, MATCH) == pytest.approx(expected, rel=0.05)
     assert 0.3 < expected < 3
@@ -520,7 +552,7 @@ def test_check_grid_needs_points():
 def test_rectifier_sensitivity_out_of_range():
     rectifier = model.Rectifier(model.stages_from_points(known_points()))
     with pytest.raises(ModelError):
-        rectifier.sensitivity(MATCH, 1.2e-6, V_REF, low=-40.0, high=-30.0)
+        rectifier.sensitivity(MATCH, 1.2e-6, V_REF, low=-25.0, high=-22.0)
     with pytest.raises(ModelError):
         rectifier.sensitivity(MATCH, 1.2e-6, V_REF, low=-10.0, high=0.0)
 
@@ -533,7 +565,8 @@ def test_rectifier_tt_points():
     for point_tt in tt_points()[0::2]:
         vrec = rectifier.amplitude(model.dbm_to_watt(point_tt.pdbm), TT_MATCH)
         assert vrec == pytest.approx(point_tt.vrec, rel=0.01)
-        assert rectifier.current(point_tt.vrec, V_REF) == pytest.approx(point_tt.iout, rel=1e-9)
+        p_in = point_tt.vrec ** 2 / (2 * point_tt.rp)
+        assert rectifier.current(p_in, V_REF) == pytest.approx(point_tt.iout, rel=1e-9)
         current = rectifier.output_current(point_tt.pdbm, V_REF, TT_MATCH)
         assert current == pytest.approx(point_tt.iout, rel=0.1)
 
@@ -557,7 +590,7 @@ def test_rectifier_tt_grid_against_search():
     model.check_grid(points, 1.2)
     rectifier = model.Rectifier(model.stages_from_points(points))
     predicted = rectifier.sensitivity(GRID_TT_MATCH, 1.2e-6, 1.2, low=-22.0, high=-8.0)
-    assert predicted == pytest.approx(-19.184, abs=0.002)
+    assert predicted == pytest.approx(-19.188, abs=0.002)
     assert abs(predicted - GRID_TT_SEARCH) < 0.1
     # half the current is about 1.5 dB more power
     assert rectifier.sensitivity(GRID_TT_MATCH, 0.6e-6, 1.2, low=-24.0, high=-8.0) < predicted - 1.0
@@ -983,8 +1016,9 @@ def test_yield_part_runs_alone(tmp_path, monkeypatch, capsys):
 
     def fake_run(folder, name, deck, values, header):
         runs.append(name)
+        (folder / f"{name}.sp").write_text(header)
         if name.startswith("thresholds_"):
-            seed = int(name.split("_")[1])
+            seed = int(name.split("_")[1]) - 1000
             return f"upper_v = {1.28 + 0.002 * (seed - 5.5):.4f}\nlower_v = 1.09\n"
         return YIELD_LOGS[name]
 
@@ -997,8 +1031,11 @@ def test_yield_part_runs_alone(tmp_path, monkeypatch, capsys):
     (tmp_path / "header.sp").write_text(HEADER)
 
     assert bench.main(["yield"]) == 0
-    assert runs == ["thresholds"] + [f"thresholds_{seed}" for seed in range(1, 11)] + ["comparator", "noise"]
+    assert runs == ["thresholds"] + [f"thresholds_{seed}" for seed in range(1001, 1011)] + ["comparator", "noise"]
     record = json.loads((tmp_path / "model_yield.json").read_text())
+    # signoff's mismatch rows draw seeds 1 to 30, so the model's own samples must not
+    assert record["thresholds"]["mismatch_seeds"] == list(range(1001, 1011))
+    assert not set(record["thresholds"]["mismatch_seeds"]) & set(range(1, 31))
     assert not (tmp_path / "model.json").exists()
     uppers = [1.28 + 0.002 * (seed - 5.5) for seed in range(1, 11)]
     assert record["thresholds"]["samples"] == 10
@@ -1013,7 +1050,8 @@ def test_yield_part_runs_alone(tmp_path, monkeypatch, capsys):
 
 def test_yield_part_fails_on_a_missing_figure(tmp_path, monkeypatch):
     def fake_run(folder, name, deck, values, header):
-        return YIELD_LOGS["thresholds"].replace("upper_v = 1.28\n", "") if name == "thresholds_4" else \
+        (folder / f"{name}.sp").write_text(header)
+        return YIELD_LOGS["thresholds"].replace("upper_v = 1.28\n", "") if name == "thresholds_1004" else \
             YIELD_LOGS.get(name, YIELD_LOGS["thresholds"])
 
     monkeypatch.setattr(bench, "run", fake_run)
@@ -1021,7 +1059,7 @@ def test_yield_part_fails_on_a_missing_figure(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.sp"))
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     (tmp_path / "header.sp").write_text(HEADER)
-    with pytest.raises(BenchError, match="thresholds_4 run printed 0 lines 'upper_v"):
+    with pytest.raises(BenchError, match="thresholds_1004 run printed 0 lines 'upper_v"):
         bench.main(["yield"])
     assert not (tmp_path / "model_yield.json").exists()
 
