@@ -372,6 +372,30 @@ def read_yield(path: Path) -> dict:
     }
 
 
+HELD_OUT_FIELDS = ("pdbm", "vout", "transistor_ua", "model_ua", "error_pct", "error_db")
+
+
+def read_check(path: Path) -> dict:
+    check = read_json(path)
+    held_out = read_points(check, "held_out", HELD_OUT_FIELDS, path)
+    for index, point in enumerate(held_out):
+        if point["transistor_ua"] <= 0:
+            raise DatasheetError(f"{path}: 'held_out[{index}].transistor_ua' is not positive")
+        error = 100 * (point["model_ua"] - point["transistor_ua"]) / point["transistor_ua"]
+        if abs(error - point["error_pct"]) > 1e-6 * max(1.0, abs(error)):
+            raise DatasheetError(f"{path}: 'held_out[{index}].error_pct' is {point['error_pct']:g}, "
+                                 f"but its currents give {error:g}")
+    grid = read_points(check, "rectifier_points", ("pdbm", "vout"), path)
+    powers = {point["pdbm"] for point in grid}
+    voltages = {point["vout"] for point in grid}
+    for point in held_out:
+        if point["pdbm"] in powers or point["vout"] in voltages:
+            raise DatasheetError(f"{path}: the held-out point at {point['pdbm']:g} dBm and "
+                                 f"{point['vout']:g} V lies on the model's grid")
+    return {"corner": str(need(check, "corner", path)), "temp": need_number(check, "temp", path),
+            "netlist": read_netlists(check, ("rectifier",), path), "held_out": held_out}
+
+
 def model_charge(model: dict, pdbm: float, path: Path) -> dict:
     for point in model["charge_us"]:
         if abs(point["pdbm"] - pdbm) < 1e-6:
@@ -467,6 +491,7 @@ class Inputs:
     ports: list
     layout: Path
     status: dict = field(default_factory=dict)
+    checks: dict = field(default_factory=dict)
 
 
 def collect(folder: Path, root: Path = ROOT, layout: Path | None = None) -> Inputs:
@@ -485,12 +510,16 @@ def collect(folder: Path, root: Path = ROOT, layout: Path | None = None) -> Inpu
     values_path = folder / "hoorf" / "spec" / "values.csv"
     values = read_values(values_path)
 
-    models, model_paths, yields, cycles = {}, {}, {}, {}
+    models, model_paths, yields, cycles, checks = {}, {}, {}, {}, {}
     for corner in corners:
         name = corner["name"]
         path = run_folder(folder, "model", name) / "model.json"
         models[name] = read_model(path)
         model_paths[name] = path
+        check = run_folder(folder, "model_check", name) / "model_check.json"
+        checks[name] = read_check(check)
+        if checks[name]["corner"] != name:
+            raise DatasheetError(f"{check}: 'corner' is {checks[name]['corner']}, not {name}")
         spread = run_folder(folder, "model_yield", name) / "model_yield.json"
         yields[name] = read_yield(spread)
         yields[name]["seeds"] = model_seeds(yields[name], spread.parent, spread)
@@ -516,7 +545,7 @@ def collect(folder: Path, root: Path = ROOT, layout: Path | None = None) -> Inpu
         raise DatasheetError(f"{layout}: no layout picture (make layout-png draws it)")
     ports = read_ports(root / "circuits" / "harvester.spice", "harvester")
     return Inputs(folder, reports, rows, corners, values, values_path, models, model_paths, yields, cycles,
-                  cycle_pdbm, powerup_pdbm, max_pdbm, wave, target_ua, target_v, ports, layout, status)
+                  cycle_pdbm, powerup_pdbm, max_pdbm, wave, target_ua, target_v, ports, layout, status, checks)
 
 
 # ----------------------------------------------------------------------------
@@ -749,6 +778,9 @@ def agreement(inputs: Inputs) -> list[dict]:
             "discharge_model_us": discharge,
             "discharge_bench_us": cycle["discharge_us"],
             "discharge_change_pct": 100 * (discharge - cycle["discharge_us"]) / cycle["discharge_us"],
+            "enable_model_us": model["pmu"]["delay_us"],
+            "enable_bench_us": cycle["enable_us"],
+            "enable_change_pct": 100 * (model["pmu"]["delay_us"] - cycle["enable_us"]) / cycle["enable_us"],
             "yield_model": inputs.yields[name]["thresholds"]["yield"],
             "samples_met": met,
             "samples": count,
@@ -896,6 +928,8 @@ def model_figures(inputs: Inputs) -> dict:
         "window_lower": figure(window["lower_min_v"]),
         "rows_low": figure(upper["min"]),
         "samples": f"{spread['thresholds']['samples']:.0f}",
+        "model_seeds": span(spread["seeds"]),
+        "held_out_count": f"{len(inputs.checks[typical]['held_out'])}",
     }
 
 
@@ -937,8 +971,15 @@ def document(inputs: Inputs, run: str, layout: str = "rectifier_layout.png",
         [row for entry in table for row in (
             [entry["corner"], "charge, RF on", figure(entry["charge_model_us"]),
              figure(entry["charge_bench_us"]), f"{entry['charge_change_pct']:+.1f}"],
+            [entry["corner"], "load enable, after the RF", figure(entry["enable_model_us"]),
+             figure(entry["enable_bench_us"]), f"{entry['enable_change_pct']:+.1f}"],
             [entry["corner"], "discharge, RF off", figure(entry["discharge_model_us"]),
              figure(entry["discharge_bench_us"]), f"{entry['discharge_change_pct']:+.1f}"])])
+    held_out_table = list_table(
+        ["Corner", "Available (dBm)", "Output (V)", "Transistors (uA)", "Model (uA)", "Error (%)", "Error (dB)"],
+        [[name, f"{point['pdbm']:g}", f"{point['vout']:g}", figure(point["transistor_ua"]),
+          figure(point["model_ua"]), f"{point['error_pct']:+.1f}", f"{point['error_db']:+.3f}"]
+         for name in names for point in inputs.checks[name]["held_out"]])
     yield_rows = ", ".join(f"{name} {limit_text(inputs.rows[name])} {inputs.rows[name].get('unit', '')}".strip()
                            for name in THRESHOLD_ROWS)
     yield_table = list_table(
@@ -973,6 +1014,7 @@ def document(inputs: Inputs, run: str, layout: str = "rectifier_layout.png",
         "against_heading": heading(f"3.{number + 1} Model against transistors", "-"),
         "agreement_table": agreement_table,
         "timing_table": timing_table,
+        "held_out_table": held_out_table,
         "yield_rows": yield_rows,
         "yield_table": yield_table,
         "area_heading": heading(f"3.{number + 2} Area", "-"),

@@ -384,6 +384,127 @@ def test_deck_without_power_fails(broken):
         datasheet.collect(broken)
 
 
+# ----------------------------------------------------------------------------
+# Held-out points
+# ----------------------------------------------------------------------------
+
+def test_held_out_table(inputs):
+    text = datasheet.document(inputs, "run X")
+    table = text[text.index("Error (dB)"):]
+    # ss_cold's -19 dBm case point: 0.150 uA against 0.125 uA is 20% high,
+    # ln(1.2) / 1.3 per dB
+    assert "* - ss_cold\n     - -19\n     - 1.18\n     - 0.125\n     - 0.15\n     - +20.0\n     - +0.140" in table
+    assert "* - ff_hot\n     - -19\n     - 1.18\n     - 1.31\n     - 1.21\n     - -7.6\n     - -0.122" in table
+    assert table.index("* - tt") < table.index("* - ss_cold") < table.index("* - ff_hot")
+    assert "at 4 points that lie on none of its grids" in " ".join(text.split())
+
+
+def test_missing_check_folder_fails(broken):
+    shutil.rmtree(broken / "hoorf" / "spec" / "model_check" / "ss_cold")
+    with pytest.raises(datasheet.DatasheetError, match="no run folder of bench model_check at ss_cold"):
+        datasheet.collect(broken)
+
+
+def test_check_error_must_follow_its_currents(broken):
+    # a swapped sign of the error no longer matches the two currents
+    edit_model(broken, "tt", lambda check: check["held_out"][1].update(error_pct=-check["held_out"][1]["error_pct"]),
+               "model_check")
+    with pytest.raises(datasheet.DatasheetError, match=r"held_out\[1\].error_pct' is 1.35135"):
+        datasheet.collect(broken)
+
+
+def test_check_point_on_the_grid_fails(broken):
+    edit_model(broken, "ff_hot", lambda check: check["held_out"][0].update(pdbm=-18.0), "model_check")
+    with pytest.raises(datasheet.DatasheetError, match="at -18 dBm and 1.18 V lies on the model's grid"):
+        datasheet.collect(broken)
+
+
+def test_garbled_check_fails(broken):
+    edit_model(broken, "tt", lambda check: check["held_out"][2].update(model_ua="9.3"), "model_check")
+    with pytest.raises(datasheet.DatasheetError, match=r"'held_out\[2\].model_ua' is not a finite number"):
+        datasheet.collect(broken)
+    edit_model(broken, "tt", lambda check: check.pop("held_out"), "model_check")
+    with pytest.raises(datasheet.DatasheetError, match="no key 'held_out'"):
+        datasheet.collect(broken)
+
+
+def test_check_of_wrong_corner_fails(broken):
+    path = edit_model(broken, "tt", lambda check: check.update(corner="ff_hot"), "model_check")
+    with pytest.raises(datasheet.DatasheetError, match=f"{path}: 'corner' is ff_hot, not tt"):
+        datasheet.collect(broken)
+
+
+# ----------------------------------------------------------------------------
+# Mismatch seeds
+# ----------------------------------------------------------------------------
+
+def test_yield_is_compared_with_other_seeds(inputs):
+    table = datasheet.agreement(inputs)
+    for row in table:
+        assert row["model_seeds"] == list(range(1001, 1011))
+        assert row["sample_seeds"] == [1, 2, 3]
+    text = datasheet.document(inputs, "run X")
+    assert "* - ss_cold\n     - 97.0\n     - 1001 to 1010\n     - 2 of 3\n     - 66.7\n     - 1 to 3" in text
+    assert "samples with seeds 1001 to 1010, so the\ncompared samples are never" in text
+
+
+def test_deck_seed():
+    assert datasheet.span([3, 1, 2, 4]) == "1 to 4"
+    assert datasheet.span([1, 3]) == "1 and 3"
+
+
+def test_shared_seed_fails(broken):
+    def share(spread):
+        spread["thresholds"]["mismatch_seeds"][4] = 2
+
+    edit_model(broken, "ss_cold", share, "model_yield")
+    folder = broken / "hoorf" / "spec" / "model_yield" / "ss_cold"
+    (folder / "thresholds_2.sp").write_text("* sample\n.option seed=2 reltol=1e-4\n")
+    with pytest.raises(datasheet.DatasheetError, match="at ss_cold the model_yield testbench and the compared "
+                                                       "samples share seeds 2"):
+        datasheet.agreement(datasheet.collect(broken))
+
+
+def test_sample_deck_with_another_seed_fails(broken):
+    deck = broken / "hoorf" / "spec" / "thresholds" / "tt_sample_2" / "run.sp"
+    deck.write_text(deck.read_text().replace("seed=2 ", "seed=1005 "))
+    with pytest.raises(datasheet.DatasheetError, match="thresholds tt sample 2 ran with seed 1005"):
+        datasheet.agreement(datasheet.collect(broken))
+
+
+def test_missing_sample_deck_fails(broken):
+    shutil.rmtree(broken / "hoorf" / "spec" / "thresholds" / "ff_hot_sample_3")
+    with pytest.raises(datasheet.DatasheetError, match="no run folder of bench thresholds at ff_hot_sample_3"):
+        datasheet.agreement(datasheet.collect(broken))
+
+
+def test_model_deck_must_match_its_listed_seed(broken):
+    deck = broken / "hoorf" / "spec" / "model_yield" / "tt" / "thresholds_1007.sp"
+    deck.write_text(deck.read_text().replace("seed=1007", "seed=7"))
+    with pytest.raises(datasheet.DatasheetError, match="but the decks ran with"):
+        datasheet.collect(broken)
+    deck.write_text("HOORF thresholds\n.option reltol=1e-4\n.end\n")
+    with pytest.raises(datasheet.DatasheetError, match="0 .option lines set a seed, not one"):
+        datasheet.collect(broken)
+
+
+@pytest.mark.parametrize("seeds, message", [
+    (["1001"] + list(range(1002, 1011)), "not a positive integer"),
+    (list(range(1001, 1010)), "9 distinct seeds for 10 samples"),
+    ([1001] * 10, "1 distinct seeds|10 distinct seeds"),
+])
+def test_garbled_model_seeds_fail(broken, seeds, message):
+    edit_model(broken, "ff_hot", lambda spread: spread["thresholds"].update(mismatch_seeds=seeds), "model_yield")
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.collect(broken)
+
+
+def test_load_enable_against_cycle_bench(inputs):
+    tt = datasheet.agreement(inputs)[0]
+    assert (tt["enable_model_us"], tt["enable_bench_us"]) == (12.0, 11.078)
+    assert tt["enable_change_pct"] == pytest.approx(100 * (12.0 - 11.078) / 11.078)
+
+
 def test_missing_layout_picture_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="no layout picture"):
         datasheet.collect(CASE, layout=tmp_path / "rectifier_layout.png")
