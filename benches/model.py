@@ -3,10 +3,12 @@
 # ============================================================================
 """Feeds hoorf.model from block simulations at one corner and checks its
 sensitivity against the sensitivity bench's search, started from the
-prediction. With the argument "yield" it gives the threshold yield instead.
+prediction. With the argument "yield" it gives the threshold yield instead,
+and with "check" the rectifier current at points off the model's grids.
 
     command = "python3 benches/model.py"         (bench model)
     command = "python3 benches/model.py yield"   (bench model_yield)
+    command = "python3 benches/model.py check"   (bench model_check)
 """
 
 from __future__ import annotations
@@ -36,8 +38,9 @@ PERIOD    = 1 / model.F_RF
 # Characterisation grid: two powers near the corners' sensitivities and the
 # -8 dBm of the whole-circuit cycle, each at two held output voltages on
 # either side of the sensitivity's 1.2 V, never at it. Against a grid of
-# six powers from -22 dBm to -8 dBm these three move the prediction by at
-# most 0.025 dB at any corner.
+# six powers from -22 dBm to -8 dBm these three moved the prediction by at
+# most 0.025 dB at any corner, with the model then interpolated in the RF
+# amplitude.
 GRID = ((-20.0, 1.25, 1.15), (-18.0, 1.25, 1.15), (-8.0, 1.25, 0.6))
 
 # Held-out points of the model_check bench, each between two grid powers

@@ -544,6 +544,41 @@ def test_check_grid_refuses(voltages, message):
         model.check_grid(points, 1.2)
 
 
+@pytest.mark.parametrize("held_out, message", [
+    ([(-18.0, 1.22)], "lies on the grid"),
+    ([(-19.0, 1.15)], "lies on the grid"),
+    ([(-19.0, 1.2)], "is the compared condition itself"),
+    ([(-21.0, 1.22)], "lies outside the grid"),
+    ([(-19.0, 1.3)], "lies outside the grid"),
+    ([], "no held-out points"),
+])
+def test_check_held_out_refuses(held_out, message):
+    points = [point(pdbm, volts, 1e-6) for pdbm in (-20.0, -18.0, -8.0) for volts in (1.25, 1.15)]
+    with pytest.raises(ModelError, match=message):
+        model.check_held_out(points, held_out, 1.2)
+
+
+def test_check_held_out_of_the_bench():
+    points = [point(pdbm, volts, 1e-6) for pdbm, *voltages in bench.GRID for volts in voltages]
+    model.check_held_out(points, bench.HELD_OUT, bench.SENSITIVITY_VOLTAGE)
+    assert all(volts != bench.SENSITIVITY_VOLTAGE for _, volts in bench.HELD_OUT)
+
+
+def test_held_out_error_known_answer():
+    # 10% high on a slope of 0.5 per dB: ln(1.1) / 0.5 dB
+    error = model.held_out_error(1.1e-6, 1e-6, 0.5)
+    assert error["error_pct"] == pytest.approx(10.0, rel=1e-12)
+    assert error["error_db"] == pytest.approx(0.190620, rel=1e-5)
+    low = model.held_out_error(1e-6, 1.1e-6, 0.5)
+    assert low["error_pct"] == pytest.approx(-9.0909, rel=1e-4)
+    assert low["error_db"] == pytest.approx(-0.190620, rel=1e-5)
+    for currents in ((0.0, 1e-6), (1e-6, -1e-9)):
+        with pytest.raises(ModelError):
+            model.held_out_error(*currents, 0.5)
+    with pytest.raises(ModelError, match="does not rise with power"):
+        model.held_out_error(1e-6, 1e-6, -0.5)
+
+
 def test_check_grid_needs_points():
     with pytest.raises(ModelError, match="no rectifier points"):
         model.check_grid([], 1.2)
@@ -1062,6 +1097,69 @@ def test_yield_part_fails_on_a_missing_figure(tmp_path, monkeypatch):
     with pytest.raises(BenchError, match="thresholds_1004 run printed 0 lines 'upper_v"):
         bench.main(["yield"])
     assert not (tmp_path / "model_yield.json").exists()
+
+
+def test_check_part_runs_alone(tmp_path, monkeypatch, capsys):
+    runs = []
+    points = grid_points()
+    by_power = {}
+    for entry in points:
+        by_power.setdefault(entry.pdbm, []).append(entry)
+    powers = sorted(by_power)
+    held_out = ((0.5 * (powers[0] + powers[1]), 1.22), (0.5 * (powers[2] + powers[3]), 1.18))
+    rectifier = model.Rectifier(model.stages_from_points(points))
+
+    def fake_grid(folder, header, netlist):
+        return MATCH, [(0.5, 1e-9), (1.5, 1e-9)], points, rectifier
+
+    def fake_points(folder, name, header, pdbm, voltages):
+        runs.append(name)
+        # transistors 5% below the model at the first point, 2% above at the second
+        share = 0.95 if name == "held_out_1" else 1.02
+        return [model.RectifierPoint(pdbm, voltages[0], share * rectifier.output_current(pdbm, voltages[0], MATCH),
+                                     0.5, 20e3, 0.185e-12)]
+
+    monkeypatch.setattr(bench, "characterised_rectifier", fake_grid)
+    monkeypatch.setattr(bench, "rectifier_points", fake_points)
+    monkeypatch.setattr(bench, "HELD_OUT", held_out)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.sp"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.sp"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
+    monkeypatch.setenv("SIGNOFF_TEMP", "0")
+    (tmp_path / "header.sp").write_text(HEADER)
+    (tmp_path / "cells.sp").write_text("* cells\n")
+
+    assert bench.main(["check"]) == 0
+    assert runs == ["held_out_1", "held_out_2"]
+    record = json.loads((tmp_path / "model_check.json").read_text())
+    assert record["corner"] == "ss_cold"
+    assert [entry["error_pct"] for entry in record["held_out"]] == pytest.approx([100 / 0.95 - 100, 100 / 1.02 - 100])
+    printed = capsys.readouterr().out
+    assert bench.figure(printed, "model_current_error_pct", "check") == pytest.approx(5.263, rel=1e-3)
+    errors_db = [math.log(1 / 0.95) / rectifier.slope(held_out[0][0], 1.22, MATCH),
+                 math.log(1.02) / rectifier.slope(held_out[1][0], 1.18, MATCH)]
+    assert [entry["error_db"] for entry in record["held_out"]] == pytest.approx([errors_db[0], -errors_db[1]])
+    assert bench.figure(printed, "model_power_error_db", "check") == pytest.approx(max(errors_db), rel=1e-3)
+    assert "sensitivity_error_db" not in printed and "threshold_yield" not in printed
+
+
+def test_check_part_fails_on_a_dead_run(tmp_path, monkeypatch):
+    points = grid_points()
+    rectifier = model.Rectifier(model.stages_from_points(points))
+    monkeypatch.setattr(bench, "characterised_rectifier", lambda *args: (MATCH, [], points, rectifier))
+    monkeypatch.setattr(bench, "rectifier_points", lambda folder, name, header, pdbm, voltages:
+                        [model.RectifierPoint(pdbm, voltages[0], 0.0, 0.5, 20e3, 0.185e-12)])
+    monkeypatch.setattr(bench, "HELD_OUT", ((0.5 * (points[0].pdbm + points[2].pdbm), 1.22),))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.sp"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.sp"))
+    monkeypatch.setenv("SIGNOFF_TEMP", "0")
+    (tmp_path / "header.sp").write_text(HEADER)
+    (tmp_path / "cells.sp").write_text("* cells\n")
+    with pytest.raises(BenchError, match="held_out_1 run delivers no current"):
+        bench.main(["check"])
+    assert not (tmp_path / "model_check.json").exists()
 
 
 def test_unknown_part_fails():
