@@ -399,6 +399,13 @@ def test_held_out_table(inputs):
     assert "at 4 points that lie on none of its grids" in " ".join(text.split())
 
 
+def test_held_out_row_is_printed_as_stretch(inputs):
+    line = datasheet.spec_line(inputs, "model_current_held_out")
+    assert (line.low, line.typical, line.high, line.unit) == ("1.5", "1.5", "20", "%")
+    assert line.status == "stretch, missed"
+    assert line.run == "hoorf, model_check"
+
+
 def test_missing_check_folder_fails(broken):
     shutil.rmtree(broken / "hoorf" / "spec" / "model_check" / "ss_cold")
     with pytest.raises(datasheet.DatasheetError, match="no run folder of bench model_check at ss_cold"):
