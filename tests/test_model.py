@@ -631,6 +631,49 @@ def test_rectifier_tt_grid_against_search():
     assert rectifier.sensitivity(GRID_TT_MATCH, 0.6e-6, 1.2, low=-24.0, high=-8.0) < predicted - 1.0
 
 
+# Grid and held-out transistor runs of the model_check bench at each corner
+def held_out_case(corner):
+    grid, held = [], []
+    match = None
+    for line in (CASES / f"held_out_{corner}.txt").read_text().splitlines():
+        words = line.split()
+        if line.startswith("# match"):
+            values = dict(zip(words[2::2], map(float, words[3::2])))
+            match = model.LSection(**values)
+        elif words and words[0] == "grid":
+            grid.append(model.RectifierPoint(*map(float, words[1:])))
+        elif words and words[0] == "held":
+            held.append(tuple(map(float, words[1:])))
+    return match, grid, held
+
+
+HELD_OUT_ERRORS = {
+    "tt":      (-1.85, -1.33, -1.13, -1.07),
+    "ss_cold": (17.96, -4.81, 0.73, 0.89),
+    "ff_hot":  (-7.56, -1.06, 0.24, 0.30),
+}
+
+
+@pytest.mark.parametrize("corner", list(HELD_OUT_ERRORS))
+def test_held_out_errors_of_the_corners(corner):
+    match, grid, held = held_out_case(corner)
+    model.check_held_out(grid, [(pdbm, volts) for pdbm, volts, _ in held], 1.2)
+    rectifier = model.Rectifier(model.stages_from_points(grid))
+    errors = [100 * (rectifier.output_current(pdbm, volts, match) - current) / current for pdbm, volts, current in held]
+    assert errors == pytest.approx(HELD_OUT_ERRORS[corner], abs=0.01)
+
+
+def test_efficiency_over_the_ss_cold_grid():
+    # 25% to 33% over 27 dB of power into Rp, with ln Rp nearly straight in ln P_in
+    _, grid, _ = held_out_case("ss_cold")
+    stages = model.stages_from_points(grid)
+    assert [stage.efficiency for stage in stages] == pytest.approx([0.2485, 0.3337, 0.2661], abs=5e-4)
+    assert [model.watt_to_dbm(stage.p_in) for stage in stages] == pytest.approx([-38.16, -28.13, -10.81], abs=0.01)
+    slopes = [(math.log(b.rp) - math.log(a.rp)) / (math.log(b.p_in) - math.log(a.p_in))
+              for a, b in zip(stages, stages[1:])]
+    assert slopes == pytest.approx([-0.83, -0.84], abs=0.01)
+
+
 def test_rectifier_tt_current_rises_with_power():
     rectifier = model.Rectifier(model.stages_from_points(tt_points()))
     currents = [rectifier.output_current(pdbm, V_REF, TT_MATCH) for pdbm in range(-40, 1)]
