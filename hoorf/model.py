@@ -362,6 +362,12 @@ class Rectifier:
         power. That share is at most one and falls towards zero as P_in
         does, since Rp then grows, so the excess changes sign between a
         vanishing P_in and the available power itself.
+
+        Far below the match, where Rp is many times the resistance that the
+        L-section was tuned for, the share falls almost as fast as P_in, so
+        an error of 1% in Rp or in the L-section moves P_in by several
+        percent. This is the largest error between the grid's powers
+        (ss_cold, -19 dBm, Rp near 200 kohm).
         """
         if p_available <= 0:
             raise ModelError(f"no input power from {p_available} W available")
