@@ -244,6 +244,51 @@ def window_yield(values: list[Value], rows: dict, names: tuple[str, ...], corner
 
 
 # ----------------------------------------------------------------------------
+# Mismatch seeds
+# ----------------------------------------------------------------------------
+# signoff draws sample N of a mismatch row with seed N and writes it on the
+# .option line of the run's deck. The model_yield testbench writes its own
+# samples' seeds the same way, so both sets are read from the decks that ran.
+
+def deck_seed(path: Path) -> int:
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such deck")
+    found = re.findall(r"^\.options?\b.*\bseed\s*=\s*(\d+)", path.read_text(errors="replace"),
+                       flags=re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise DatasheetError(f"{path}: {len(found)} .option lines set a seed, not one")
+    return int(found[0])
+
+
+def sample_seeds(folder: Path, bench: str, corner: str, numbers) -> dict[int, int]:
+    """Seed of each sample's deck, checked against the sample's number."""
+    seeds = {}
+    for number in sorted(numbers):
+        seed = deck_seed(run_folder(folder, bench, f"{corner}_sample_{number}") / "run.sp")
+        if seed != number:
+            raise DatasheetError(f"{bench} {corner} sample {number} ran with seed {seed}")
+        seeds[number] = seed
+    return seeds
+
+
+def model_seeds(spread: dict, folder: Path, path: Path) -> list[int]:
+    """Seeds of the model_yield samples, from its file and its own decks."""
+    listed = spread["thresholds"]["mismatch_seeds"]
+    ran = [deck_seed(folder / f"thresholds_{seed}.sp") for seed in listed]
+    if ran != listed:
+        raise DatasheetError(f"{path}: seeds {listed} but the decks ran with {ran}")
+    return ran
+
+
+def span(numbers) -> str:
+    """Seeds as a range where they run on without a gap."""
+    numbers = sorted(numbers)
+    if len(numbers) > 2 and numbers == list(range(numbers[0], numbers[-1] + 1)):
+        return f"{numbers[0]} to {numbers[-1]}"
+    return words([str(number) for number in numbers])
+
+
+# ----------------------------------------------------------------------------
 # Model bench
 # ----------------------------------------------------------------------------
 
@@ -306,6 +351,12 @@ def read_yield(path: Path) -> dict:
     estimate = need(noise, "is_estimate", path, "noise")
     if not isinstance(estimate, bool):
         raise DatasheetError(f"{path}: 'noise.is_estimate' is not true or false")
+    seeds = need_list(thresholds, "mismatch_seeds", path, "thresholds")
+    if any(isinstance(seed, bool) or not isinstance(seed, int) or seed < 1 for seed in seeds):
+        raise DatasheetError(f"{path}: 'thresholds.mismatch_seeds' holds a seed that is not a positive integer")
+    count = need_number(thresholds, "samples", path, "thresholds")
+    if len(seeds) != count or len(set(seeds)) != len(seeds):
+        raise DatasheetError(f"{path}: {len(seeds)} distinct seeds for {count:g} samples")
     return {
         "corner": str(need(spread, "corner", path)),
         "temp": need_number(spread, "temp", path),
@@ -313,11 +364,36 @@ def read_yield(path: Path) -> dict:
         "window": {key: need_number(window, key, path, "window")
                    for key in ("upper_min_v", "upper_max_v", "hysteresis_min_mv", "lower_min_v")},
         "thresholds": {key: need_number(thresholds, key, path, "thresholds")
-                       for key in ("upper_v", "lower_v", "sigma_mismatch_mv", "sigma_noise_mv", "yield", "samples")},
+                       for key in ("upper_v", "lower_v", "sigma_mismatch_mv", "sigma_noise_mv", "yield", "samples")}
+                      | {"mismatch_seeds": list(seeds)},
         "noise": {**{key: need_number(noise, key, path, "noise")
                      for key in ("vref_noise_uv", "comparator_noise_uv")},
                   "is_estimate": estimate},
     }
+
+
+HELD_OUT_FIELDS = ("pdbm", "vout", "transistor_ua", "model_ua", "error_pct", "error_db")
+
+
+def read_check(path: Path) -> dict:
+    check = read_json(path)
+    held_out = read_points(check, "held_out", HELD_OUT_FIELDS, path)
+    for index, point in enumerate(held_out):
+        if point["transistor_ua"] <= 0:
+            raise DatasheetError(f"{path}: 'held_out[{index}].transistor_ua' is not positive")
+        error = 100 * (point["model_ua"] - point["transistor_ua"]) / point["transistor_ua"]
+        if abs(error - point["error_pct"]) > 1e-6 * max(1.0, abs(error)):
+            raise DatasheetError(f"{path}: 'held_out[{index}].error_pct' is {point['error_pct']:g}, "
+                                 f"but its currents give {error:g}")
+    grid = read_points(check, "rectifier_points", ("pdbm", "vout"), path)
+    powers = {point["pdbm"] for point in grid}
+    voltages = {point["vout"] for point in grid}
+    for point in held_out:
+        if point["pdbm"] in powers or point["vout"] in voltages:
+            raise DatasheetError(f"{path}: the held-out point at {point['pdbm']:g} dBm and "
+                                 f"{point['vout']:g} V lies on the model's grid")
+    return {"corner": str(need(check, "corner", path)), "temp": need_number(check, "temp", path),
+            "netlist": read_netlists(check, ("rectifier",), path), "held_out": held_out}
 
 
 def model_charge(model: dict, pdbm: float, path: Path) -> dict:
@@ -415,6 +491,7 @@ class Inputs:
     ports: list
     layout: Path
     status: dict = field(default_factory=dict)
+    checks: dict = field(default_factory=dict)
 
 
 def collect(folder: Path, root: Path = ROOT, layout: Path | None = None) -> Inputs:
@@ -433,14 +510,19 @@ def collect(folder: Path, root: Path = ROOT, layout: Path | None = None) -> Inpu
     values_path = folder / "hoorf" / "spec" / "values.csv"
     values = read_values(values_path)
 
-    models, model_paths, yields, cycles = {}, {}, {}, {}
+    models, model_paths, yields, cycles, checks = {}, {}, {}, {}, {}
     for corner in corners:
         name = corner["name"]
         path = run_folder(folder, "model", name) / "model.json"
         models[name] = read_model(path)
         model_paths[name] = path
+        check = run_folder(folder, "model_check", name) / "model_check.json"
+        checks[name] = read_check(check)
+        if checks[name]["corner"] != name:
+            raise DatasheetError(f"{check}: 'corner' is {checks[name]['corner']}, not {name}")
         spread = run_folder(folder, "model_yield", name) / "model_yield.json"
         yields[name] = read_yield(spread)
+        yields[name]["seeds"] = model_seeds(yields[name], spread.parent, spread)
         for found, source in ((models[name], path), (yields[name], spread)):
             if found["corner"] != name:
                 raise DatasheetError(f"{source}: 'corner' is {found['corner']}, not {name}")
@@ -463,7 +545,7 @@ def collect(folder: Path, root: Path = ROOT, layout: Path | None = None) -> Inpu
         raise DatasheetError(f"{layout}: no layout picture (make layout-png draws it)")
     ports = read_ports(root / "circuits" / "harvester.spice", "harvester")
     return Inputs(folder, reports, rows, corners, values, values_path, models, model_paths, yields, cycles,
-                  cycle_pdbm, powerup_pdbm, max_pdbm, wave, target_ua, target_v, ports, layout, status)
+                  cycle_pdbm, powerup_pdbm, max_pdbm, wave, target_ua, target_v, ports, layout, status, checks)
 
 
 # ----------------------------------------------------------------------------
@@ -595,7 +677,7 @@ GROUPS = [
     ("Whole circuit", ["cycle_typical", "cycle", "powerup_peak", "powerup_ready"]),
     ("Limiter and leakage", ["limiter_knee", "limiter_sink", "limiter_phase_margin", "max_power_node",
                              "hv_stress", "node_leakage"]),
-    ("Model rows", ["comparator_delay", "comparator_offset", "model_threshold_yield"]),
+    ("Model rows", ["comparator_delay", "comparator_offset", "model_threshold_yield", "model_current_held_out"]),
 ]
 
 
@@ -659,7 +741,8 @@ def model_lines(inputs: Inputs) -> list[Line]:
 # Model against transistors
 # ----------------------------------------------------------------------------
 
-THRESHOLD_ROWS = ("upper_threshold_mismatch", "lower_threshold_mismatch", "hysteresis_mismatch")
+THRESHOLD_ROWS  = ("upper_threshold_mismatch", "lower_threshold_mismatch", "hysteresis_mismatch")
+THRESHOLD_BENCH = "thresholds"
 
 
 def agreement(inputs: Inputs) -> list[dict]:
@@ -676,6 +759,12 @@ def agreement(inputs: Inputs) -> list[dict]:
         charge = model_charge(model, inputs.cycle_pdbm, path)["cycle_us"]
         discharge = model_discharge(model, path)
         met, count = window_yield(inputs.values, inputs.rows, THRESHOLD_ROWS, name, inputs.values_path)
+        numbers = set().union(*(samples(inputs.values, row, name) for row in THRESHOLD_ROWS))
+        compared = sample_seeds(inputs.folder, THRESHOLD_BENCH, name, numbers)
+        shared = sorted(set(compared.values()) & set(inputs.yields[name]["seeds"]))
+        if shared:
+            raise DatasheetError(f"at {name} the model_yield testbench and the compared samples share "
+                                 f"seeds {', '.join(map(str, shared))}, so the samples are its own inputs")
         table.append({
             "corner": name,
             "temp": corner["temp"],
@@ -689,10 +778,15 @@ def agreement(inputs: Inputs) -> list[dict]:
             "discharge_model_us": discharge,
             "discharge_bench_us": cycle["discharge_us"],
             "discharge_change_pct": 100 * (discharge - cycle["discharge_us"]) / cycle["discharge_us"],
+            "enable_model_us": model["pmu"]["delay_us"],
+            "enable_bench_us": cycle["enable_us"],
+            "enable_change_pct": 100 * (model["pmu"]["delay_us"] - cycle["enable_us"]) / cycle["enable_us"],
             "yield_model": inputs.yields[name]["thresholds"]["yield"],
             "samples_met": met,
             "samples": count,
             "yield_samples": met / count,
+            "model_seeds": inputs.yields[name]["seeds"],
+            "sample_seeds": sorted(compared.values()),
         })
     return table
 
@@ -834,6 +928,8 @@ def model_figures(inputs: Inputs) -> dict:
         "window_lower": figure(window["lower_min_v"]),
         "rows_low": figure(upper["min"]),
         "samples": f"{spread['thresholds']['samples']:.0f}",
+        "model_seeds": span(spread["seeds"]),
+        "held_out_count": f"{len(inputs.checks[typical]['held_out'])}",
     }
 
 
@@ -875,14 +971,22 @@ def document(inputs: Inputs, run: str, layout: str = "rectifier_layout.png",
         [row for entry in table for row in (
             [entry["corner"], "charge, RF on", figure(entry["charge_model_us"]),
              figure(entry["charge_bench_us"]), f"{entry['charge_change_pct']:+.1f}"],
+            [entry["corner"], "load enable, after the RF", figure(entry["enable_model_us"]),
+             figure(entry["enable_bench_us"]), f"{entry['enable_change_pct']:+.1f}"],
             [entry["corner"], "discharge, RF off", figure(entry["discharge_model_us"]),
              figure(entry["discharge_bench_us"]), f"{entry['discharge_change_pct']:+.1f}"])])
+    held_out_table = list_table(
+        ["Corner", "Available (dBm)", "Output (V)", "Transistors (uA)", "Model (uA)", "Error (%)", "Error (dB)"],
+        [[name, f"{point['pdbm']:g}", f"{point['vout']:g}", figure(point["transistor_ua"]),
+          figure(point["model_ua"]), f"{point['error_pct']:+.1f}", f"{point['error_db']:+.3f}"]
+         for name in names for point in inputs.checks[name]["held_out"]])
     yield_rows = ", ".join(f"{name} {limit_text(inputs.rows[name])} {inputs.rows[name].get('unit', '')}".strip()
                            for name in THRESHOLD_ROWS)
     yield_table = list_table(
-        ["Corner", "Model yield (%)", "Samples in window", "Fraction (%)"],
-        [[row["corner"], f"{100 * row['yield_model']:.1f}", f"{row['samples_met']} of {row['samples']}",
-          f"{100 * row['yield_samples']:.1f}"] for row in table])
+        ["Corner", "Model yield (%)", "Model seeds", "Samples in window", "Fraction (%)", "Sample seeds"],
+        [[row["corner"], f"{100 * row['yield_model']:.1f}", span(row["model_seeds"]),
+          f"{row['samples_met']} of {row['samples']}", f"{100 * row['yield_samples']:.1f}",
+          span(row["sample_seeds"])] for row in table])
 
     area = inputs.models[typical]["area_um2"]
     area_table = list_table(["Block", "Area (um2)", "Source"],
@@ -910,6 +1014,7 @@ def document(inputs: Inputs, run: str, layout: str = "rectifier_layout.png",
         "against_heading": heading(f"3.{number + 1} Model against transistors", "-"),
         "agreement_table": agreement_table,
         "timing_table": timing_table,
+        "held_out_table": held_out_table,
         "yield_rows": yield_rows,
         "yield_table": yield_table,
         "area_heading": heading(f"3.{number + 2} Area", "-"),
