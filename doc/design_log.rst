@@ -1501,3 +1501,51 @@ at 5 ms. In the clean-clone CI run of commit 1d199f0 the bench took
 run of the bench of entry 64 at tt on an idle machine. The two figures
 come from different loads of the machine, so the saving of the drop alone
 was not measured.
+
+82. Solver tolerances for the nanoampere nodes
+==============================================
+
+The load-edge stops of entries 76 and 80 were a tolerance fault and not a
+circuit one. The default abstol of 1 pA and chgtol of 10 fC are larger
+than the currents and charges of the PMU's nodes, so the step control
+crossed the 30 ns regeneration of the comparator, load driver and tap
+select in one step of about a microsecond, and the Newton solve of the
+PSP model returned NaN there, after which every retry started from it. The
+node that ngspice named was the first in its list. Every configuration now
+runs with abstol=1e-15 and chgtol=1e-17 beside method=gear and reltol=1e-4.
+The cycle bench at ss_cold, which had stopped at xdut.xrect.xs3_b at the
+load's turn-on, now releases the load at 1.1438 V, with 1.0918 V at tt and
+1.0380 V at ff_hot (signoff sim of the cycle bench at each corner).
+
+83. Stop guards taken out
+=========================
+
+With the tolerances of entry 82, each device or option that had been added
+only against a stop was taken out and the benches that had stopped were
+rerun.
+
+- The step limits of the leakage (0.5 us), cycle (0.5 us and 0.25 us) and
+  slow_charge (0.1 us) benches and the trtol of slow_charge are gone.
+  leakage gives 35.96 nA at tt, 29.85 nA at ss_cold and 55.03 nA at
+  ff_hot, slow_charge turns the load on fully at every corner (1.2474 uA,
+  1.3080 uA and 1.1761 uA, with 0.517 us, 0.506 us and 0.557 us of partial
+  turn-on), and cycle releases at the figures of entry 82 (signoff sim of
+  each bench at each corner).
+- The 0.1 pF on running (entry 74) is gone. Without it the startup bench
+  meets its rows at every corner and at 0 C and 70 C, and on 30 samples at
+  ss_cold (0.0086% to 0.0361%), with running switching once and starved
+  twice in every run, so the start-up loop does not chatter. Every one of
+  the 12 weak-field power-ups of the crossings reaches ready, with peaks
+  from 1.4278 V to 1.5240 V (signoff sim of the startup bench at every
+  corner and with 30 samples at ss_cold, and of the weak_powerup bench of
+  the crossings configuration, before the taps were reworked).
+- The 54 fF on the comparator's o2, the long pull-down of the switch gate
+  and the slow tap select belong to the taps of entry 84.
+
+The RF part of the cycle bench at ss_cold now sets the longest run of the
+sign-off. In a profile of that run (ngspice on its own deck, with seven
+other simulations on the machine), the threshold pass took 11 s and the
+charge pass 443 s, of which nearly all is the 2.3 us with the RF on, at
+153,443 time points and about 2.9 ms a point for the whole harvester. The
+run took 462 s in signoff sim on the same loaded machine, under the 8
+minutes that one run may take but with little margin.

@@ -677,7 +677,7 @@ GROUPS = [
     ("Whole circuit", ["cycle_typical", "cycle", "powerup_peak", "powerup_ready"]),
     ("Limiter and leakage", ["limiter_knee", "limiter_sink", "limiter_phase_margin", "max_power_node",
                              "hv_stress", "node_leakage"]),
-    ("Model rows", ["comparator_delay", "comparator_offset", "model_threshold_yield", "model_current_held_out"]),
+    ("Model rows", ["comparator_delay", "comparator_offset", "model_threshold_yield", "model_held_out"]),
 ]
 
 

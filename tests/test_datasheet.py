@@ -399,10 +399,9 @@ def test_held_out_table(inputs):
     assert "at 4 points that lie on none of its grids" in " ".join(text.split())
 
 
-def test_held_out_row_is_printed_as_stretch(inputs):
-    line = datasheet.spec_line(inputs, "model_current_held_out")
-    assert (line.low, line.typical, line.high, line.unit) == ("1.5", "1.5", "20", "%")
-    assert line.status == "stretch, missed"
+def test_held_out_row_takes_its_figures(inputs):
+    line = datasheet.spec_line(inputs, "model_held_out")
+    assert (line.low, line.typical, line.high, line.unit) == ("0.0357", "0.0357", "0.1402", "dB")
     assert line.run == "hoorf, model_check"
 
 

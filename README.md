@@ -82,7 +82,7 @@ Other targets are listed in the following table.
 | Path | Content |
 |---|---|
 | circuits/ | one subcircuit a leaf cell, plus pmu.spice and harvester.spice |
-| benches/ | ngspice testbenches, and the extraction, model and model_yield command benches with the model's decks in benches/model |
+| benches/ | ngspice testbenches, and the extraction, model, model_yield and model_check command benches with the model's decks in benches/model |
 | signoff/hoorf.toml | the whole-front-end configuration (kind models, corners tt, ss_cold, ff_hot) |
 | signoff/rectifier.toml | the drawn rectifier core (kind analog: DRC, LVS, extracted rows, planted layout fault) |
 | signoff/skewed.toml | threshold and start-up rows at the kit's sf and fs corners |
