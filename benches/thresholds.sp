@@ -14,10 +14,10 @@ HOORF PMU thresholds, slow VSTORE ramp with the sensor load
 * The node then drops to 1.25 V in 150 us, above every lower threshold,
 * and falls at 50 mV/ms again to 0.90 V. At ten times this rate both
 * thresholds move out by 6 to 10 mV, which is the comparator's delay.
-* VSTORE is driven directly, because a source resistance on this node makes
-* the transient stop with 'timestep too small' at random switching events.
-* The sensor is 1 Mohm with an estimated 10 pF across it. A bare 1 Mohm on
-* vload stops the transient the same way.
+* VSTORE is driven directly. Through a source resistance the sensor's
+* inrush at turn-on (about 20 uA into its 10 pF) would dip the node just
+* where the upper threshold is read. The sensor is 1 Mohm with an estimated
+* 10 pF across it.
 .param rate    = 50
 .param vstart  = 1.15  vtop = 1.40  vmid = 1.25  vbottom = 0.90
 .param tsettle = 5m

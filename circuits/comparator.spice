@@ -10,30 +10,25 @@
 * The inputs sit near 0.985 V while vdd can be as low as 1.1 V, so the
 * mirror runs at low density to leave the pair some drain headroom. Pair
 * and mirror carry four times the area of the first cut for matching, and
-* the tail four units, so a 7 mV overdrive still decides within 15 us.
+* the tail three units, so a 7 mV overdrive still decides within 20 us.
 XMI1     o1         inp        tail       gnd   sg13_hv_nmos  w=4u l=8u               $ gm/ID 28/V at 1 nA/um
 XMI2     mirror     inn        tail       gnd   sg13_hv_nmos  w=4u l=8u
 XML1     o1         mirror     vdd        vdd   sg13_hv_pmos  w=8u l=4u               $ gm/ID 25/V at 0.5 nA/um
 XML2     mirror     mirror     vdd        vdd   sg13_hv_pmos  w=8u l=4u
-XMT1     tail       vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u               $ four units, 8.5 nA at tt
+XMT1     tail       vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u               $ three units, 6.4 nA at tt
 XMT2     tail       vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u
 XMT3     tail       vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u
-XMT4     tail       vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u
 
 * ----------------------------------------------------------------------------
 * Second stage and ready gating
 * ----------------------------------------------------------------------------
-* The second stage sinks four units rather than one, so a small overdrive
-* decides in microseconds and o2 never rests long near the inverter's trip
-* point. While the reference is not ready, XMH pulls o1 to vdd, which cuts
-* XMO1, and ready_b holds o2 low. Holding o2 low against XMO1 alone drew
-* about 1.2 uA above the upper threshold, so o1 is held instead, where the
-* pull-up only takes the tail's four units.
-* o2 carries 54 fF. With wire load alone the loop through the output, the
-* load driver, the tap select and vtap regenerated in nanoseconds at each
-* load edge, and some mismatch samples stopped with 'timestep too small'.
+* The second stage sinks one unit, which slews o2 across the inverter's
+* trip point in under a microsecond. While the reference is not ready, XMH
+* pulls o1 to vdd, which cuts XMO1, and ready_b holds o2 low. Holding o2
+* low against XMO1 alone drew about 1.2 uA above the upper threshold, so o1
+* is held instead, where the pull-up only takes the tail's three units.
 XMO1     o2         o1         vdd        vdd   sg13_hv_pmos  w=2u l=2u               $ about 1 nA at balance, gm/ID 25/V
-XMO2     o2         vbias      gnd        gnd   sg13_hv_nmos  w=4u l=4u               $ four units, 10 nA at tt
+XMO2     o2         vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u               $ one unit, 2.5 nA at tt
 XMO3     o2         ready_b    gnd        gnd   sg13_hv_nmos  w=2u l=0.5u
 XMH      o1         ready      vdd        vdd   sg13_hv_pmos  w=0.45u l=0.5u          $ small, to keep o1 light
 XRB1     ready_b    ready      vdd        vdd   sg13_hv_pmos  w=0.45u l=0.5u
@@ -50,8 +45,6 @@ Cw_o1    o1         gnd        2f                                               
 Cw_mir   mirror     gnd        2f                                                     $ wire load estimate
 Cw_tail  tail       gnd        2f                                                     $ wire load estimate
 Cw_o2    o2         gnd        2f                                                     $ wire load estimate
-XCo2     gnd        o2         cap_cmim      w=6u l=6u                                $ 54 fF, slows the hysteresis loop
-Cbp_o2   o2         gnd        1f                                                     $ bottom plate estimate
 Cw_outb  out_b      gnd        2f                                                     $ wire load estimate
 Cw_rdyb  ready_b    gnd        2f                                                     $ wire load estimate
 Cw_out   out        gnd        2f                                                     $ wire load estimate

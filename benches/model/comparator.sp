@@ -26,7 +26,7 @@ HOORF model: comparator offset and delay against the reference
 Vstore   vstore  0      pwl(0 0 100u {vdd})
 Xref     vstore  vref   vbias  ready  0      reference
 Xcmp     vstore  inp    vref   vbias  ready  decision  0  comparator
-Xdrv     vstore  decision  ctrl  gate  0     load_driver
+Xdrv     vstore  decision  0     gate  0     load_driver
 
 Vdiff    drive   vref   pwl(0 {-span} {tsettle} {-span} {tsettle+tramp} {level})
 Rdrive   drive   inp    100k

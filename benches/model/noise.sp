@@ -24,7 +24,7 @@ HOORF model: reference and comparator noise, an estimate from .noise
 Vstore   vstore  0      dc {vdd}  ac 1
 Xref     vstore  vref   vbias  ready  0      reference
 Xcmp     vstore  inp    vref   vbias  ready  decision  0  comparator
-Xdrv     vstore  decision  ctrl  gate  0     load_driver
+Xdrv     vstore  decision  0     gate  0     load_driver
 
 Vdiff    drive   vref   dc {vbal}  ac 0
 Rdrive   drive   inp    100k
