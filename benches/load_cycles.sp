@@ -15,10 +15,13 @@ HOORF PMU thresholds over many load cycles of VSTORE
 * Stimulus
 * ----------------------------------------------------------------------------
 * Power-up to 1.15 V and 5 ms for ready, as in thresholds.sp, then down to
-* 1.00 V and the repeated cycle from 1.00 V to 1.40 V and back. The edges
-* run at 1.6 V/ms, about 16 mV at the node per comparator delay at ss_cold,
-* and each end is held for 25 us so that the comparator sees the full 30 mV
-* beyond the highest upper threshold before the node turns.
+* 1.00 V and the repeated cycle: hold, up to 1.40 V, hold and back. The
+* edges run at 1.6 V/ms, about 16 mV at the node per comparator delay at
+* ss_cold, and each end is held for 25 us so that the comparator sees the
+* full 30 mV beyond the highest upper threshold before the node turns. The
+* first cycle starts with the same hold at 1.00 V as every other, because
+* vref at ss_cold is still about 1.6 mV lower on the rise after the node
+* has been held there, where the reference leaves regulation.
 .param vstart  = 1.15  vtop = 1.40  vbottom = 1.00
 .param tsettle = 5m
 .param tedge   = 0.25m
@@ -26,7 +29,7 @@ HOORF PMU thresholds over many load cycles of VSTORE
 .param cycles  = 50
 .param tfirst  = {tsettle + (vstart - vbottom)*tedge/(vtop - vbottom)}
 .param period  = {2*tedge + 2*thold}
-.param tend    = {tfirst + cycles*period + 10u}
+.param tend    = {tfirst + cycles*period + thold}
 .csparam tsettle = {tsettle}
 .csparam tfirst  = {tfirst}
 .csparam tedge   = {tedge}
@@ -37,13 +40,13 @@ HOORF PMU thresholds over many load cycles of VSTORE
 
 * The waveform from tfirst on repeats until the end of the run.
 Vstore   vstore  0  pwl(0 0 100u {vstart} {tsettle} {vstart} {tfirst} {vbottom}
-+                       {tfirst+tedge} {vtop} {tfirst+tedge+thold} {vtop}
-+                       {tfirst+2*tedge+thold} {vbottom} {tfirst+period} {vbottom}) r={tfirst}
++                       {tfirst+thold} {vbottom} {tfirst+thold+tedge} {vtop}
++                       {tfirst+2*thold+tedge} {vtop} {tfirst+period} {vbottom}) r={tfirst}
 * The limiter loads vref and vbias as in the harvester but runs from its
 * own copy of the node source, which keeps its current out of i(Vstore).
 Vlim     vlim    0  pwl(0 0 100u {vstart} {tsettle} {vstart} {tfirst} {vbottom}
-+                       {tfirst+tedge} {vtop} {tfirst+tedge+thold} {vtop}
-+                       {tfirst+2*tedge+thold} {vbottom} {tfirst+period} {vbottom}) r={tfirst}
++                       {tfirst+thold} {vbottom} {tfirst+thold+tedge} {vtop}
++                       {tfirst+2*thold+tedge} {vtop} {tfirst+period} {vbottom}) r={tfirst}
 Rload    vload   0  1Meg
 Cload    vload   0  10p
 Xpmu     vstore  vload  vref  vbias  ready  0  pmu
@@ -57,7 +60,7 @@ tran 2u $&tend
 
 * Thresholds as in thresholds.sp, where the switch gate crosses half of
 * VSTORE. The load must turn on during the rise or top hold of each cycle
-* and off again before the cycle ends.
+* and off again before the next rise.
 let gate_level = v(xpmu.gate) - 0.5*v(vstore)
 let ready_level = -1
 let ready_end = -1
@@ -72,8 +75,8 @@ let switched = 0
 let k = 0
 while k < cycles
   let t_start = tfirst + k*period
-  let t_turn = t_start + tedge + thold
-  let t_stop = t_start + period
+  let t_turn = t_start + 2*thold + tedge
+  let t_stop = t_start + period + thold
   let t_on = -1
   let t_off = -1
   let v_on = -1
