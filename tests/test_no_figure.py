@@ -51,11 +51,11 @@ def figures(output: str, bench: str) -> dict:
     return {key: float(value) for key, value in re.findall(r"(\w+)=([-+0-9.eE]+)", line)}
 
 
-# Since the supply-level brown-out trip and the start-up's capacitor on
-# running were added, the leakage case no longer starts load-on: a scratch
-# run of it gave vload 0.025 V and decision 0 V at t = 0, so these .ic
-# values do not hold the PMU latched. Its cause was not found, and it stays
-# in as a listed miss (signoff/pending, test_latched_leakage).
+# The leakage case starts load-off: in a scratch run of its deck at tt the
+# nodes read ready_b 1.2 V and decision 0 V at t = 0, against the .ic values
+# of 0 V and 1.2 V, also with the reference's own nodes added to the .ic.
+# Its cause was not found, and it stays in as a listed miss
+# (signoff/pending, test_latched_leakage).
 LEAKAGE_MISS = pytest.mark.xfail(reason="the case does not start load-on (signoff/pending)", strict=True)
 
 CASES = [
