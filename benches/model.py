@@ -31,7 +31,6 @@ DECKS     = ROOT / "benches/model"
 LIMITS    = ROOT / "signoff/hoorf.limits.toml"
 LAYOUT    = ROOT / "build/layout/rectifier.gds"
 PMU_LEVEL = ROOT / "circuits/pmu.spice"
-PMU_CELLS = ("reference", "divider", "comparator", "load_switch", "load_driver")
 CELLS     = ("rectifier", "storage", "reference", "divider", "comparator", "load_switch", "limiter")
 PERIOD    = 1 / model.F_RF
 
@@ -402,10 +401,11 @@ def characterise(folder: Path, header: str, netlist: str, corner: str) -> None:
 
     # Area
     cells = model.device_areas(netlist, exclude=("rectifier",))
-    cells.update(model.device_areas(PMU_LEVEL.read_text(), exclude=("pmu",)))
+    pmu_level = PMU_LEVEL.read_text()
+    cells.update(model.device_areas(pmu_level, exclude=("pmu",)))
     try:
         areas = {"rectifier": layout_area(folder), "storage": cells["storage"], "limiter": cells["limiter"],
-                 "pmu": sum(cells[name] for name in PMU_CELLS)}
+                 "pmu": sum(cells[name] for name in model.instance_cells(pmu_level, "pmu"))}
     except KeyError as missing:
         raise BenchError(f"no device area for {missing}") from None
     areas["total"] = sum(areas.values())

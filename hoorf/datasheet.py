@@ -32,6 +32,7 @@ NETLISTS = ("schematic", "extracted")
 # extracted netlist of a drawn cell was simulated.
 VALUE_NETLISTS = {"schematic": "schematic", "extracted": "extracted", "configured": "extracted", "layout": "extracted"}
 CYCLE_FIGURES = ("release_v", "charge_us", "enable_us", "discharge_us")
+QUIESCENT_FIGURES = ("iq_na", "limiter_iq_na")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 
@@ -492,6 +493,7 @@ class Inputs:
     layout: Path
     status: dict = field(default_factory=dict)
     checks: dict = field(default_factory=dict)
+    quiescent: dict = field(default_factory=dict)
 
 
 def collect(folder: Path, root: Path = ROOT, layout: Path | None = None) -> Inputs:
@@ -536,6 +538,7 @@ def collect(folder: Path, root: Path = ROOT, layout: Path | None = None) -> Inpu
     max_pdbm = deck_setting(run_folder(folder, "soa", typical) / "run.sp", rf"^\.param\s+pin\s*=\s*{NUMBER}",
                             "'.param pin'")
     wave = read_wave(cycle_tt / "cycle_wave.txt")
+    quiescent = read_log_figures(run_folder(folder, "quiescent", typical) / "run.log", QUIESCENT_FIGURES)
     sensitivity = run_folder(folder, "sensitivity", typical) / "run.sp"
     target_ua = deck_setting(sensitivity, rf"^set\s+itarget\s*=\s*{NUMBER}", "'set itarget'") * 1e6
     target_v = deck_setting(sensitivity, rf"^\.param\s+vrect\s*=\s*{NUMBER}", "'.param vrect'")
@@ -545,7 +548,8 @@ def collect(folder: Path, root: Path = ROOT, layout: Path | None = None) -> Inpu
         raise DatasheetError(f"{layout}: no layout picture (make layout-png draws it)")
     ports = read_ports(root / "circuits" / "harvester.spice", "harvester")
     return Inputs(folder, reports, rows, corners, values, values_path, models, model_paths, yields, cycles,
-                  cycle_pdbm, powerup_pdbm, max_pdbm, wave, target_ua, target_v, ports, layout, status, checks)
+                  cycle_pdbm, powerup_pdbm, max_pdbm, wave, target_ua, target_v, ports, layout, status, checks,
+                  quiescent)
 
 
 # ----------------------------------------------------------------------------
@@ -668,15 +672,16 @@ GROUPS = [
     ("Thresholds", ["upper_threshold", "lower_threshold", "hysteresis",
                     "upper_threshold_mismatch", "lower_threshold_mismatch", "hysteresis_mismatch",
                     "upper_threshold_crossed", "lower_threshold_crossed", "hysteresis_crossed",
-                    "upper_threshold_crossed_mismatch"]),
+                    "upper_threshold_crossed_mismatch", "threshold_walk"]),
     ("Reference, start-up and load switch", ["pmu_quiescent", "reference_startup", "reference_startup_crossed",
                                              "reference_startup_mismatch", "startup_load_off",
                                              "startup_load_off_crossed", "brownout_load_off",
-                                             "brownout_load_off_crossed", "slow_charge_load_on",
+                                             "brownout_load_off_crossed", "brownout_trip",
+                                             "brownout_trip_crossed", "slow_charge_load_on",
                                              "slow_charge_partial"]),
     ("Whole circuit", ["cycle_typical", "cycle", "powerup_peak", "powerup_ready"]),
     ("Limiter and leakage", ["limiter_knee", "limiter_sink", "limiter_phase_margin", "max_power_node",
-                             "hv_stress", "node_leakage"]),
+                             "hv_stress", "limiter_lv_gate_stress", "limiter_lv_ds_stress", "node_leakage"]),
     ("Model rows", ["comparator_delay", "comparator_offset", "model_threshold_yield", "model_held_out"]),
 ]
 
@@ -870,7 +875,8 @@ def prose_figures(inputs: Inputs) -> dict:
     if clamp is None:
         raise DatasheetError("row powerup_peak of signoff/hoorf.toml has no max")
     stress = {}
-    for name in ("max_power_node", "lv_gate_stress", "lv_ds_stress", "hv_stress"):
+    for name in ("max_power_node", "lv_gate_stress", "lv_ds_stress", "hv_stress", "limiter_lv_gate_stress",
+                 "limiter_lv_ds_stress"):
         found = [value.value for value in values_of(inputs.values, name)]
         if not found:
             raise DatasheetError(f"{inputs.values_path}: no value of {name}")
@@ -903,6 +909,9 @@ def prose_figures(inputs: Inputs) -> dict:
         "lv_gate_limit": stress["lv_gate_stress_limit"],
         "lv_ds_limit": stress["lv_ds_stress_limit"],
         "hv_limit": stress["hv_stress_limit"],
+        "max_limiter_lv_gate": stress["limiter_lv_gate_stress"],
+        "max_limiter_lv_ds": stress["limiter_lv_ds_stress"],
+        "limiter_iq": figure(inputs.quiescent["limiter_iq_na"]),
         "enable_us": figure(cycle["enable_us"]),
         "discharge_us": figure(cycle["discharge_us"]),
         "release_v": figure(cycle["release_v"]),

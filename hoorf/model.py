@@ -585,3 +585,21 @@ def device_areas(netlist: str, exclude: Sequence[str] = ()) -> dict[str, float]:
     if not areas:
         raise ModelError("the netlist has no subcircuits")
     return areas
+
+
+def instance_cells(netlist: str, parent: str) -> list[str]:
+    """Cell of every subcircuit instance in parent, once an instance."""
+    found = re.search(rf"(?ims)^\.subckt\s+{re.escape(parent)}\b.*?$(.*?)^\.ends", netlist)
+    if found is None:
+        raise ModelError(f"the netlist has no subcircuit {parent}")
+    cells = []
+    for line in found[1].splitlines():
+        words = re.split(r"[$;]", line, maxsplit=1)[0].lower().split()
+        if words and words[0].startswith("x"):
+            names = [word for word in words[1:] if "=" not in word]
+            if not names:
+                raise ModelError(f"instance {words[0]} of {parent} names no cell")
+            cells.append(names[-1])
+    if not cells:
+        raise ModelError(f"subcircuit {parent} has no instances")
+    return cells

@@ -201,8 +201,21 @@ def test_maximum_input_power_takes_the_worst_corner(inputs):
     assert "The maximum input power is 0 dBm available." in text
     assert "holds VSTORE at 1.54 V or less" in text
     assert "at most 1.46 V between gate and any other terminal" in text
-    assert "the limiter's sg13_hv devices at most 1.6 V" in text
-    assert "against ratings of 1.65 V, 1.5 V and 3.3 V" in text
+    assert "sense diodes at most 1.037 V and 0.5179 V" in text
+    assert "against ratings of 1.65 V and 1.5 V" in text
+    assert "The limiter's sg13_hv devices see at most 1.6 V against 3.3 V." in text
+    assert "That figure is the node itself" in text
+
+
+def test_limiter_current_stands_beside_the_quiescent_current(inputs):
+    text = " ".join(datasheet.document(inputs, "run X").split())
+    assert "quiescent current (24.7 nA typical, quiescent testbench), the limiter's own 3.998 nA" in text
+
+
+def test_missing_limiter_current_fails(broken):
+    (broken / "hoorf" / "spec" / "quiescent" / "tt" / "run.log").write_text("iq_na = 24.6985\n")
+    with pytest.raises(datasheet.DatasheetError, match="no line 'limiter_iq_na = number'"):
+        datasheet.collect(broken)
 
 
 def test_missing_soa_deck_fails(broken):

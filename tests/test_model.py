@@ -908,6 +908,16 @@ def test_device_areas():
         model.device_areas("* no cells\nXM1 a b c d sg13_hv_nmos w=1u l=1u\n")
 
 
+
+def test_instance_cells_counts_each_instance():
+    netlist = (".subckt pmu vdd gnd\nXa vdd gnd reference\nXb vdd x gnd comparator\n"
+               "Xc vdd y gnd comparator $ second\nR1 vdd gnd 1k\n.ends pmu\n.subckt comparator a b c\n.ends\n")
+    assert model.instance_cells(netlist, "pmu") == ["reference", "comparator", "comparator"]
+    with pytest.raises(model.ModelError, match="no subcircuit limiter"):
+        model.instance_cells(netlist, "limiter")
+    with pytest.raises(model.ModelError, match="has no instances"):
+        model.instance_cells(".subckt pmu a\nR1 a 0 1\n.ends\n", "pmu")
+
 def test_device_areas_ignore_comment_sizes():
     netlist = (".subckt comparator vdd inp tail gnd\n"
                "XMI1  o1  inp  tail  gnd  sg13_hv_nmos  w=2u  l=4u   $ gm/ID 28/V at 1.3 nA/um, L=5u\n"
