@@ -24,7 +24,7 @@ Cw_vbias vbias  0      15f       $ wire load estimate
 * ----------------------------------------------------------------------------
 .control
 save i(vlim) v(vlim) v(vref)
-tran 1u 5m
+tran 5u 5m
 let isink = -i(vlim)
 meas tran knee_v find v(vlim) when isink=1u rise=1 td=1.5m
 meas tran vref_v find v(vref) at=1.5m

@@ -41,7 +41,7 @@ Cw_vbias vbias   0      15f                        $ wire load estimate
 
 .control
 save v(vstore) v(vload) v(ready) v(xpmu.gate)
-tran 2u $&tend
+tran 10u $&tend
 
 * Thresholds are read where the switch gate crosses half of VSTORE, which
 * keeps the sensor's own 10 us time constant out of them.

@@ -24,8 +24,12 @@ XL7      hold       above_upper gnd       gnd   sg13_hv_nmos  w=0.45u l=0.5u
 XL8      hold       decision   gnd        gnd   sg13_hv_nmos  w=0.45u l=0.5u
 
 * switch gate
+* XC2 is long, so the gate falls in about 0.5 us and the sensor's 10 pF
+* charges without a nanosecond edge on the node. With a 2 um pull-down the
+* cycle bench at tt stopped with 'timestep too small' at the load's turn-on,
+* with the nanoampere tolerances too.
 XC1      gate       decision   vdd        vdd   sg13_hv_pmos  w=1u l=0.5u
-XC2      gate       decision   gnd        gnd   sg13_hv_nmos  w=0.45u l=2u
+XC2      gate       decision   gnd        gnd   sg13_hv_nmos  w=0.45u l=100u            $ slow gate fall at turn-on
 
 Cw_reset reset      gnd        2f                                                     $ wire load estimate
 Cw_dec   decision   gnd        3f                                                     $ wire load estimate

@@ -41,6 +41,11 @@ Cw_scm   scm_mid    gnd        2f                                               
 * While running is low, starved injects into the core through XMS, resets
 * the ready timer and clears ready. It turns itself off once the core
 * current is established, whatever the ramp rate of vdd.
+* pbias, running and starved form a loop of high gain through XPS, XSB and
+* XMS, so running carries 0.1 pF as the loop's dominant pole. With only its
+* wire load, and the fast edges of the load driver's latch, slow_charge at
+* ss_cold stopped with 'timestep too small' at the load's turn-on even with
+* the nanoampere tolerances.
 * XPK is narrow and long so that at ff_hot with vdd at 1.6 V its current,
 * with vref settled, stays well below XNK's four units. At 0.45u/10u it
 * won there and the core relaxed at about 6 kHz through the start-up.
@@ -54,6 +59,8 @@ XSB2     starved    running    gnd        gnd   sg13_hv_nmos  w=0.45u l=2u
 XMS      pbias      starved    gnd        gnd   sg13_hv_nmos  w=0.45u l=4u            $ start-up injection into the core
 Cw_vlow  vref_low   gnd        2f                                                     $ wire load estimate
 Cw_run   running    gnd        3f                                                     $ wire load estimate
+XCrun    gnd        running    cap_cmim      w=8u l=8u                                $ 0.1 pF, dominant pole of the start-up loop
+Cbp_run  running    gnd        2f                                                     $ bottom plate estimate
 Cw_stv   starved    gnd        2f                                                     $ wire load estimate
 
 * ----------------------------------------------------------------------------

@@ -1540,7 +1540,7 @@ rerun.
   corner and with 30 samples at ss_cold, and of the weak_powerup bench of
   the crossings configuration, before the taps were reworked).
 - The 54 fF on the comparator's o2, the long pull-down of the switch gate
-  and the slow tap select belong to the taps of entry 84.
+  and the slow tap select are taken up with the taps in entry 86.
 
 The RF part of the cycle bench at ss_cold now sets the longest run of the
 sign-off. In a profile of that run (ngspice on its own deck, with seven
@@ -1548,4 +1548,271 @@ other simulations on the machine), the threshold pass took 11 s and the
 charge pass 443 s, of which nearly all is the 2.3 us with the RF on, at
 153,443 time points and about 2.9 ms a point for the whole harvester. The
 run took 462 s in signoff sim on the same loaded machine, under the 8
-minutes that one run may take but with little margin.
+minutes that one run may take but with little margin. With the two
+comparators of entry 85 the same run took 587 s (signoff sim of the cycle
+bench at ss_cold, about six other simulations on the machine), over those
+8 minutes. The KLU solver in place of Sparse 1.3 gave 204 s against 208 s
+for the charge pass at tt, so the time goes into evaluating the devices at
+each RF time point, and the bench is left as it is.
+
+84. Threshold walk over load cycles
+===================================
+
+The load_cycles bench powers the PMU up as the thresholds bench does, then
+cycles the node 50 times between 1.00 V and 1.40 V with 0.25 ms edges
+(1.6 V/ms) and 25 us holds, and reads both thresholds in every cycle where
+the switch gate crosses half of VSTORE. At ss_cold the comparator then
+decides about 29 mV above its static upper threshold, about 13 mV below the
+top of the cycle. On the circuits of commit b0777bc the walk was 6.496 mV
+at ss_cold, 1.344 mV at tt and 2.496 mV at ff_hot (signoff sim of the
+load_cycles bench at each corner on a copy with those circuits). At ss_cold
+the thresholds moved apart (upper 1.3864 V to 1.3926 V, lower 1.1410 V to
+1.1345 V). With 1 ms edges they moved together by 11.504 mV (upper 1.3691 V
+to 1.3576 V, lower 1.1559 V to 1.1648 V, scratch copy of the ss_cold deck).
+
+A copy of the ss_cold deck with a zero-volt source between each tap and its
+select switch showed that the upper tap gave 13.5 fC to the select during
+the rise and took 12.9 fC back during the fall, and the lower tap gave
+22.5 fC and took 23.2 fC. At 1.6 V/ms the select therefore carried a net
+0.5 fC to 0.8 fC a cycle from the upper tap to the lower one. This is
+opposite to the sharing of vtap's own capacitance (about 45 fF), which
+dominates at 0.4 V/ms. The comparator's input charge follows its state,
+and its two decisions fall on different taps, so the select hands the
+difference from one tap to the other. The run does not separate that from
+the select's own channel charge. With ctrl held low in a further copy the
+taps moved by +0.28 mV and -0.24 mV over 50 cycles in place of -4.8 mV and
++5.6 mV (at a 1.00 V node).
+
+85. Fixed taps with a comparator each
+=====================================
+
+The divider has no select. The 13/17 tap drives one comparator and the
+15/17 tap another, both against vref. The load driver holds a NOR latch,
+which the upper comparator sets and a low output of the lower one resets.
+Reset wins, so an unbiased or not-ready comparator holds the load off. A
+break-before-make select would still move vtap's 45 fF across 0.15 V,
+about 7 fC a switch or 25 pA at 1.8 kHz, against a stack that restores the
+taps with picoamperes at ss_cold, so it was not built. With a second
+comparator of the old size the quiescent current was 45.95 nA at tt
+(signoff sim of the quiescent bench), so each comparator now has three
+units of tail and one unit in its second stage. This gives 38.56 nA at tt,
+63.21 nA of node leakage at ff_hot, a 14.08 us decision at ss_cold and a
+2.608 mV offset at ss_cold (signoff sim of the quiescent, leakage and
+model benches).
+
+In a copy with zero-volt sources at the comparator inputs the taps moved
+by less than 0.03 mV over 50 cycles at ss_cold, and the net charge through
+each input was below 0.07 fC a cycle. The walk was 1.248 mV at ss_cold,
+3.328 mV at tt and 3.968 mV at ff_hot, and 0.972 mV at ss_cold with 1 ms
+edges. The lower threshold falls about 0.02 mV a cycle at ss_cold (4.77 mV
+after 200 cycles) and 0.04 to 0.065 mV a cycle at tt (7.65 mV after 200
+cycles), and at ff_hot both thresholds settle within 20 cycles, 4.0 mV and
+2.1 mV low (scratch copies with 200 cycles at ss_cold and tt). Copies with
+zero-volt sources in the stack at tt and ff_hot show that this charge
+comes from the stack (0.1 fC to 0.18 fC a cycle into the lower tap at tt,
+of 1.7 fC through each element) and not from the comparator inputs (at
+most 0.02 fC). The taps start at their capacitive ratio after power-up and
+settle toward the point where the stack's current balances over the
+cycle. XL15 cut to 16.23 um gave 2.160 mV at tt and 3.456 mV at ff_hot
+(signoff sim of the load_cycles bench on a copy), so it was not kept.
+
+86. Devices kept against numerical stops
+========================================
+
+With abstol=1e-15 and chgtol=1e-17 the 54 fF on the comparator's o2 and
+the tap select are out, and the switch gate's pull-down XC2 is back at
+2 um. Every run gave a figure: all 139 runs of the thresholds bench
+(signoff sim with 30 samples and the crossed rows), 30 ss_cold samples of
+the startup bench (at most 0.0370%), the cycle bench at tt (1.10014 V) and
+ss_cold (1.15336 V), and load_cycles at every corner. With 1 kohm in front
+of VSTORE the thresholds bench at ss_cold also ran through but read the
+upper threshold 11 mV low (1.3463 V against 1.3574 V). The sensor's inrush
+at turn-on (about 21 uA) dipped the node where the reading is taken, so
+the bench keeps driving the node directly and its comment gives that
+reason.
+
+87. Planted comparator fault with two comparators
+=================================================
+
+In a copy with the planted comparator pair-width patch, the model bench at
+tt gave a comparator offset of 50.91 mV against its window of 5 mV, and
+the thresholds bench at tt gave 1.3592 V and 1.1740 V, about 64 mV and
+56 mV above the design's. No other corner was run.
+
+88. Brown-out trip bench
+========================
+
+No bench read the trip of the supply-level detector of entry 59. The
+brownout_trip bench powers the PMU up to 1.2 V, waits for ready, lowers the
+node at 0.1 V/ms to 0.4 V, and prints the node voltage where ready crosses
+half of it, only if ready was up before the fall and fell during it. The
+trip lies between 0.6415 V (ff, 70 C) and 0.7979 V (ss, 0 C) (signoff sim
+of the brownout_trip bench at each corner and at 0 C and 70 C at each). At
+0.02 V/ms it moves by at most 1.8 mV (the same runs with rate=20). At sf
+and fs it lies between 0.6470 V and 0.7783 V (ngspice runs of the deck that
+signoff sim wrote at tt, with the sf or fs model section, at 0 C, 27 C and
+70 C). At the trip vref is within 2 mV of the node, so vref has stopped
+regulating well above it. The detector was left as it was.
+
+89. Brown-out bench with ready checked in the dip
+=================================================
+
+The brownout bench checked ready only before the dip and at its end. It now
+prints only if ready crosses half of the node between the start of the dip
+and the node's return to 1.2 V. At ss, 0 C, supply_ok falls 15 us into the
+dip, but ready and the timer reset run in weak inversion at 0.5 V. ready
+falls only as the node rises again, at 0.617 V (3.1167 ms), and after
+194 us when the dip lasts 2 ms (scratch runs of the ss_cold deck). At every
+other corner and temperature ready falls at 0.5 V within 52 us. The load
+peaks at 29 pA to 33 pA everywhere (signoff sim of the brownout bench at
+each corner, 0 C and 70 C).
+
+90. Extracted against schematic rectifier current, second look
+==============================================================
+
+extracted_current_change gave 9.95% at tt, 15.3% at ss_cold and 32.3% at
+ff_hot (signoff sim of the extraction bench at each corner). The kit's
+junction areas for one ng=2 device of 8 um equal the drawn fingers' totals.
+The kit's model divides a device's outer fringe capacitance by ng, so one
+ng=2 device had 8.72 fF of gate capacitance against 10.31 fF for its two
+fingers (ac run at tt, 0.3 V gate). The extracted netlist without its wire
+capacitors gave 8.974 uA at ff_hot against 7.189 uA for the schematic.
+Each device is now written as its two fingers with the drawn junctions,
+which keeps LVS clean. The change is now 0.001% at tt, 9.75% at ss_cold and
+6.0% at ff_hot, and signoff run of the rectifier configuration passes.
+Most of what is left is the substrate capacitance of the RF lines, about
+33 fF each. Without it the extracted current is 8.515 uA at ss_cold and
+8.294 uA at ff_hot. The schematic cannot carry it, because LVS fails on an
+ideal capacitor and the MIM model has no plate capacitance.
+
+91. Limiter stress and current
+==============================
+
+The soa bench now also gives the stress of the limiter's sg13_lv devices,
+the amplifier pair and the sense diodes. At -5 dBm they reach at most
+1.037 V of gate stress and 0.518 V of drain stress (signoff sim of the soa
+bench at each corner). hv_stress_v equals the node peak, because the off
+start-up clamp spans the whole node. The quiescent bench prints the
+limiter's own current beside the PMU's, 3.998 nA against 31.602 nA at tt
+(signoff sim of the quiescent bench at tt).
+
+92. Model current between its grid powers
+=========================================
+
+The model interpolated the current at the reference voltage, the stage
+output resistance and Rp against the RF amplitude. Transistor runs of the
+rectifier at four points on none of the model's grids (-19 dBm into
+1.18 V, -16 dBm and -12 dBm into 1.22 V, -12 dBm into 0.9 V) gave errors
+of -2.01%, -0.85%, -0.26% and -0.19% at tt, +12.78%, +1.61%, +6.90% and
++7.19% at ss_cold, and -7.22%, -1.33%, +0.84% and +0.98% at ff_hot
+(signoff sim of the model_check bench at each corner, the model before
+this change solved on the same runs). At ss_cold the interpolated Rp was
+9% to 35% off at those points and the current at the transistors' own
+amplitude 7% to 14% low at -12 dBm, so the two errors partly cancelled.
+
+The model now interpolates against the power that the rectifier's input
+resistance takes, solved from the available power through the L-section.
+At ss_cold the efficiency into the reference voltage stays within 25% to
+33% over 27 dB of that power, and ln Rp falls with slopes of -0.83 and
+-0.84. The errors are now -1.85%, -1.33%, -1.13% and -1.07% at tt,
++17.96%, -4.81%, +0.73% and +0.89% at ss_cold, and -7.56%, -1.06%, +0.24%
+and +0.30% at ff_hot (signoff sim of the model_check bench at each
+corner). Referred to input power the largest are 0.058 dB, 0.132 dB and
+0.171 dB, against 0.045 dB, 0.286 dB and 0.163 dB before. At ss_cold and
+-19 dBm Rp is 208 kohm, and the share of power that the L-section delivers
+falls almost as fast as that power, so 1% in Rp or in the L-section moves
+it about six times as much. There the L-section alone, with the
+transistors' own Rp and Cp, gives 1.1% more power than the run. The
+agreement is 0.021 dB at tt, 0.194 dB at ss_cold and 0.451 dB at ff_hot
+(signoff sim of the model bench at each corner).
+
+93. Model threshold samples drawn apart from the rows
+=====================================================
+
+signoff draws sample N of a mismatch row with seed N and writes it on the
+.option line of the sample's deck, and the model's samples used seeds 1 to
+10, so ten of the datasheet's 30 samples were its inputs. The model now
+draws seeds 1001 to 1010 and reads each back from its decks, and the
+datasheet reads both sets from the decks that ran and stops if they share
+one.
+
+94. Charge time at ss_cold, whole gap
+=====================================
+
+The cycle bench gave an RF-on time of 2.286 us at ss_cold against the
+model's 0.855 us (signoff sim of the cycle and model benches at ss_cold).
+Scratch runs of the extracted rectifier and storage alone at ss_cold, with
+the cycle bench's source, switch, envelope and stop, split the 1.431 us.
+With the rectifier settled for 3.5 us at 1.35252 V, the node rose 15 mV in
+0.858 us, 0.003 us longer than the model. After 3 ms idle the stage
+outputs sat at 0.02 V to 0.23 V, rose slowly for 1.3 us, filled in about
+0.2 us, and the 15 mV took 2.276 us, so the stage fill is 1.418 us. The
+PMU, limiter and wire loads add 0.010 us. At tt the same runs give
+-0.009 us, 0.075 us and 0.005 us against a gap of 0.071 us. The model keeps
+the settled current, the case of a node that the rectifier charged itself.
+
+95. Tap ratios and the walk left at tt and ff_hot
+=================================================
+
+A 40 mV step of the node in 1 us after 4 ms at 1.2 V moved the taps by
+their capacitive ratio, and the taps' level before the step against the
+count gives what the power-up left. The lower tap's capacitive ratio was
+1.13% below 15/17 at tt, 0.45% at ss_cold and 1.90% at ff_hot, and the
+upper tap's within 0.42% of 13/17 (scratch bench of the PMU at each
+corner). XL15 was trimmed for one comparator on a switched vtap, while the
+lower comparator's input now loads its tap all the time, about 49 fF more
+on the gnd side. After power-up the lower tap also sat about 0.8% above its
+capacitive ratio at tt and 0.4% at ss_cold, which the stack removes only
+with its time constant of some 50 ms at tt.
+
+Two trims of XL15 followed. At 15.45 um the lower ratio error became
+-0.11% at tt, +0.59% at ss_cold and -0.82% at ff_hot, and the walk 3.776 mV
+at tt, 1.136 mV at ss_cold and 2.288 mV at ff_hot. At 15.17 um the error was
++0.16%, +0.87% and -0.53%, and the walk 4.672 mV, 1.312 mV and 1.872 mV
+(signoff sim of the load_cycles bench at each corner on copies). With the
+ratio right at tt, the tap starts 0.7% high after power-up and the upper
+threshold falls as the stack pulls the lower tap down through the elements
+between the taps. The 16.23 um trim of entry 85 suits tt (2.160 mV) but
+leaves ff_hot at 3.456 mV. So the two corners want different ratios: tt
+wants the capacitive ratio to carry the power-up offset, and ff_hot, whose
+stack settles within a few cycles, wants the capacitive ratio equal to the
+count, which the bcs capacitors move by about 0.8% because the bottom
+plates, wires and comparator input do not scale with the MIM. No trim of
+XL15 alone meets 3 mV at both. A fix needs the power-up offset of the lower
+tap removed at its cause, or a stack fast enough at tt to settle before the
+first cycle, and the fixed capacitance on each tap held in the tap's own
+ratio. The design of entry 85 stays, and threshold_walk is in the pending
+list with these figures.
+
+96. Slow power-up ramp and the start-up release
+===============================================
+
+In make crossings on the tree of entry 83, the 10 ms ramp to 1.2 V left
+vref 23.2% off its settled value 1 ms after the ramp at ss and 70 C, and
+13.6% off at ff and 0 C, where the earlier crossings had stopped at the
+load's edges (signoff run of the crossings configuration). With the 0.1 pF
+back on running they were 6.2% and 20.8% (signoff sim of the startup bench
+at those corners with a 10 ms ramp), so that capacitor is not the cause.
+The saved run at ss and 70 C shows the start-up releasing the injection at
+a node of 0.56 V while the core ran at a small part of its current (vbias
+0.15 V against 0.455 V settled). running rises with the node through XPS,
+so starved falls, and the core then climbs slowly by its own loop, with one
+more short injection at 9.66 ms, and reaches its final vref 3.4 ms after
+the ramp. ready rises only once vref has settled, and the load stays off
+(at most 8.4e-07 uA), which is what the architecture asks of ramps up to
+10 ms. The 2% settling of the reference row is asked 1 ms after a 100 us
+ramp, and every corner meets it. The crossing row holds the 10 ms ramp to
+the same 2%, so it stays in the pending list until the core sense tells a
+partial core current from the final one.
+
+97. Model threshold yield with fixed taps
+=========================================
+
+With the fixed taps of entry 85 the model_yield bench gives a figure at
+ss_cold again, 0.9446 with an upper-threshold sigma of 7.66 mV (signoff
+sim of the model_yield bench at ss_cold on the merged tree), where seed
+1009 had stopped at vload with the tap select of entry 84. The model
+still takes the lower threshold as a fixed fraction of the upper one,
+while the lower threshold now has its own comparator and its own offset.
+The hysteresis and lower-threshold rows keep margins of 10 mV and 100 mV
+on every sample (entry 85), so the upper threshold still sets the yield.

@@ -350,3 +350,95 @@ the run that showed it.
        schematic).
      - startup, thresholds, brownout, quiescent, cycle, rectifier_current,
        sensitivity, limiter_phase_margin, tests/test_datasheet.py
+
+5. Cases from a review of the matched PMU
+=========================================
+
+The matched PMU was reviewed by reading its circuits, benches, model and
+configuration, by nominal runs of the review's own, and by tracing the
+load-edge stops in the failing runs' decks. Each case below has its fix and
+the row or run that covers it. The design log holds each fix with the run
+that showed it (entries 82 to 97).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - cycle at ss_cold, tt sample 27 of the three threshold mismatch rows
+       and ss_cold sample 16 of reference_startup_mismatch stop with
+       'timestep too small' at a load edge and give no figure.
+     - serious
+     - abstol=1e-15 and chgtol=1e-17 beside method=gear and reltol=1e-4
+       in every configuration. The step limits, trtol, the 0.1 pF on
+       running, the 54 fF on o2, the long switch-gate pull-down and the
+       slow tap select served only the solver and are gone.
+     - cycle, upper_threshold_mismatch, hysteresis_mismatch,
+       lower_threshold_mismatch, reference_startup_mismatch, make
+       crossings (doc/crossings.rst)
+   * - X2
+     - Over 20 load cycles at ss_cold the two thresholds walk toward each
+       other by about 0.45 mV a cycle, and apart with 0.25 ms edges.
+     - serious
+     - Two fixed taps, each with its own comparator, and a reset-dominant
+       latch in the load driver, so no switch joins the taps. The walk at
+       ss_cold fell from 6.5 mV to 1.25 mV over 50 cycles, but tt
+       (3.33 mV) and ff_hot (3.97 mV) still exceed 3 mV, because the
+       lower tap starts off its DC ratio after power-up and its capacitive
+       ratio moves with the capacitor corner (entry 95).
+     - threshold_walk (load_cycles testbench), in the pending list
+   * - X3
+     - The upper threshold spans 1.2038 V to 1.3679 V on the crossed
+       mismatch samples, and vref drifts about -0.15 mV/K.
+     - serious
+     - Not in this release. The drift null of the threshold chain follows.
+     - upper_threshold_crossed_mismatch and model_threshold_yield, in the
+       pending list
+   * - X4
+     - No row reads the brown-out trip, and the brownout testbench prints
+       without checking that ready fell.
+     - minor
+     - The brownout_trip testbench lowers the node at 0.1 V/ms and reads
+       where ready falls (0.6415 V to 0.7979 V over the corners and
+       temperatures). The brownout testbench prints only if ready fell
+       before the node came back.
+     - brownout_trip, brownout_trip_crossed, brownout_load_off,
+       brownout_load_off_crossed
+   * - X5
+     - The planted comparator fault claims a yield fall at every corner
+       that only tt showed.
+     - minor
+     - The patch follows the new comparator and claims only the tt runs.
+       It stays aimed at comparator_offset until model_threshold_yield is
+       met.
+     - comparator_offset (planted fault)
+   * - X6
+     - The model's rectifier current is 10.3% high between its grid powers
+       at ss_cold, its yield is compared with its own inputs, and the
+       ss_cold charge-time gap is explained only in part.
+     - minor
+     - The current is interpolated against the power into the rectifier's
+       input resistance, solved through the L-section. A model_check
+       testbench compares it at four points on none of its grids, the
+       yield draws seeds that no row draws, and the whole gap is the
+       stage fill of an idle rectifier (entries 92 to 94).
+     - model_held_out, model_agreement, tests/test_model.py,
+       tests/test_datasheet.py
+   * - X7
+     - hv_stress equals the node peak, the limiter's sg13_lv devices have
+       no stress figure, reference comments are wrong, the limiter's
+       current is not given, and the extracted rectifier carries 32% more
+       current than the schematic at ff_hot.
+     - minor
+     - The soa testbench and the datasheet say what hv_stress measures,
+       the limiter's sg13_lv pair and sense diodes have rows of their own,
+       the comments are corrected, the quiescent testbench prints the
+       limiter's own current, and the schematic writes each rectifier
+       device as its drawn fingers (9.75% at ss_cold, entry 90).
+     - limiter_lv_gate_stress, limiter_lv_ds_stress, hv_stress,
+       extracted_current_change, the datasheet

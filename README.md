@@ -8,6 +8,11 @@ off until VSTORE reaches its upper threshold, then connects it until VSTORE
 falls to the lower threshold. A shunt limiter holds VSTORE below 1.6 V up to
 -8 dBm available. Every block runs from VSTORE alone.
 
+The divider's two taps (13/17 and 15/17 of VSTORE) are fixed, and each
+drives a comparator of its own against vref. The upper comparator sets a
+latch that turns the load on, and the lower one resets it. Reset wins, so a
+comparator that is not yet ready holds the load off.
+
 In each rectifier stage the gates of the NMOS and PMOS pairs are driven by the
 opposite RF phase, so a conducting device sees twice the RF amplitude on its
 gate and a blocking device is driven hard off. Every rectifier device is
@@ -21,13 +26,16 @@ stage suffers body effect.
  antn o--||--+--------------+--| 8 stages  |        |        +-----------+
           Cs    rfp / rfn      +-----------+     storage 1 nF
                                                      |
-            +-----------+  vref  +------------+  vtap  +------------+
-            | reference |------->| comparator |<-------| divider    |
-            | + start-up|--ready>+-----+------+  ctrl->| (two taps) |
-            +-----------+              | loadoff       +------------+
+            +-----------+  vref  +------------+  upper +------------+
+            | reference |---+--->| comparator |<-------| divider    |
+            | + start-up|   |    +------------+        | (fixed     |
+            |           |   +--->| comparator |<-------|  taps)     |
+            +-----------+  ready +-----+------+  lower +------------+
+                                       | set, reset
                                        v
                                  +-------------+  vload
-                                 | load_switch |------> 1 Mohm sensor load
+                                 | latch and   |------> 1 Mohm sensor load
+                                 | load_switch |
                                  +-------------+
 ```
 
