@@ -1803,7 +1803,9 @@ the ramp. ready rises only once vref has settled, and the load stays off
 10 ms. The 2% settling of the reference row is asked 1 ms after a 100 us
 ramp, and every corner meets it. The crossing row holds the 10 ms ramp to
 the same 2%, so it stays in the pending list until the core sense tells a
-partial core current from the final one.
+partial core current from the final one. In make crossings on the final
+tree (commit cdb17b6, with the 0.1 pF of entry 98) it gives 30.5% at ff and
+0 C and 1.91% at ss and 70 C.
 
 97. Model threshold yield with fixed taps
 =========================================
@@ -1816,3 +1818,42 @@ still takes the lower threshold as a fixed fraction of the upper one,
 while the lower threshold now has its own comparator and its own offset.
 The hysteresis and lower-threshold rows keep margins of 10 mV and 100 mV
 on every sample (entry 85), so the upper threshold still sets the yield.
+
+98. Load-edge stops with the latch, and two guards back
+=======================================================
+
+With the fixed taps and latch of entry 85, the 2 um pull-down of entry 86
+and no capacitor on running (entry 83), a whole make test stopped with
+'timestep too small' in four places, all at a fast edge of the PMU: the
+threshold pass of cycle at tt at the load's turn-on (3.994 ms, named node
+xdut.xrect.xs3_b), slow_charge at ss_cold at the turn-on (5.371 ms, vstore),
+and brownout and brownout_trip at tt and 0 C at the ready edge (1.586 ms,
+vload). Each part alone had run through, the guards out of the old PMU
+and the latch with the capacitor still on running. Copies of the tree
+split the two (signoff sim of cycle at tt, and of slow_charge, brownout
+and brownout_trip at ss_cold and at tt and 0 C):
+
+=========================================  ============  ===========  ========
+Copy                                       cycle, tt     slow_charge  brownout
+=========================================  ============  ===========  ========
+0.1 pF on running, 2 um pull-down          1.10021 V     stops        through
+no capacitor, 100 um pull-down             stops         through      through
+0.1 pF on running, 100 um pull-down        1.10014 V     through      through
+=========================================  ============  ===========  ========
+
+Both are back, with the reason beside each device. The tolerances of
+entry 82 removed the stops of the old PMU but not every stop at the
+latch's edges, and the cause at those edges is still not traced further.
+With both guards every run of the thresholds (139), startup (39), brownout,
+brownout_trip, slow_charge, load_cycles, quiescent and leakage benches gave
+a figure (signoff sim of those benches on all their rows at commit
+cdb17b6).
+
+The same make test took 188.3 CPU-minutes, with 47.9 in the thresholds
+bench (20.7 s a run against 10.5 s before the tolerances and the second
+comparator). Its print step of 2 us also capped the internal step, and
+at 10 us the nominal and crossed thresholds move by at most 0.06 mV while
+nine runs take 43 s against 69 s (signoff sim of the thresholds bench at
+each corner and at 0 C and 70 C). The knee bench moved from 1 us to 5 us,
+which moves the knee by at most 0.1 mV and saves 39% (signoff sim of the
+knee bench with two samples at each corner).
