@@ -125,6 +125,13 @@ XML      timer      supply_low gnd        gnd   sg13_hv_nmos  w=4u l=0.5u       
 XMT      ready_b    timer      gnd        gnd   sg13_hv_nmos  w=1u l=4u               $ trips near 0.45 V
 XPR      ready_b    pbias      vdd        vdd   sg13_hv_pmos  w=1u l=24u              $ I/4 pull-up
 
+* Hysteresis on ready: while ready is low a second I/4 holds ready_b up, so
+* XMT must sink I/2 to trip, and once ready rises that I/4 goes away and
+* ready_b falls at once. The slow timer ramp then gives one clean ready edge
+* instead of a slow crossing of XRI that noise on the node could chatter.
+XPF1     ready_fb   pbias      vdd        vdd   sg13_hv_pmos  w=1u l=24u              $ I/4, as XPR
+XPF2     ready_b    ready      ready_fb   vdd   sg13_hv_pmos  w=0.45u l=0.5u          $ switch, off once ready
+
 * A dead or starting core leaves the I/4 pull-up idle, so running holds
 * ready_b high through its own switch, and supply_ok does the same in a
 * brown-out.

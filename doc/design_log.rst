@@ -1857,3 +1857,115 @@ nine runs take 43 s against 69 s (signoff sim of the thresholds bench at
 each corner and at 0 C and 70 C). The knee bench moved from 1 us to 5 us,
 which moves the knee by at most 0.1 mV and saves 39% (signoff sim of the
 knee bench with two samples at each corner).
+
+99. A divider stack that settles before the first load cycle
+============================================================
+
+Entry 95 left the walk at 3.312 mV at tt and 3.920 mV at ff_hot (second
+attempt on threshold_walk here). Its cause was the stack's time constant:
+the seventeen sg13_hv elements carried 3 pA at tt and 72 fA at ss_cold
+(one element at 70.6 mV, scratch operating point at each corner), so the
+taps kept the capacitive ratio of the power-up for tens of milliseconds
+and then slid toward the count during the cycles. The same scratch runs
+gave these element currents:
+
+==========================  ==========  ==========  ==========
+Element                     tt, 27 C    ss, 0 C     ff, 70 C
+==========================  ==========  ==========  ==========
+sg13_hv_pmos 20u/0.5u       3.09 pA     0.072 pA    198 pA
+sg13_lv_pmos 10u/1u         153 pA      6.7 pA      4.20 nA
+sg13_lv_pmos 4u/2.5u        30 pA       1.3 pA      0.83 nA
+sg13_lv_pmos 2u/5u          8.4 pA      0.37 pA     0.24 nA
+sg13_lv_pmos 20u/0.5u       212 pA      8.3 pA      6.47 nA
+sg13_lv_pmos 80u/1u, ng=8   1.22 nA     54 pA       33.6 nA
+==========================  ==========  ==========  ==========
+
+The sg13_lv elements at L = 1 um spread least from ss_cold to ff_hot. The
+stack now has 80u/1u sg13_lv elements: about 30 mV/I each on a tap of
+4.3 pF gives some 0.2 ms at tt and 6 ms at ss_cold (estimate), and the
+ff_hot current is what the leakage row can spare. On the first cut of this
+stack (all elements equal, tap capacitors of entry 85) the walk was
+1.152 mV at tt, 0.704 mV at ss_cold and 1.056 mV at ff_hot, pmu_quiescent
+39.77 nA at tt (38.6 nA before) and node_leakage 96.63 nA at ff_hot (about
+63 nA before) (signoff sim of the load_cycles, quiescent and leakage
+benches at those corners).
+
+With the taps now at the count, the upper threshold rose by about 2 mV at
+ss_cold, to 1.35989 V, and sample 14 of upper_threshold_mismatch at
+ss_cold gave 1.37201 V, over the row's 1.37 V (signoff sim of the
+thresholds bench at each corner, every sample). The four elements above
+the upper tap were then made wider, which raises both taps' DC ratio by
+nVt ln(W'/W) per element: at 82u the upper threshold fell by 1.72 mV at
+ss_cold and 3.08 mV at ff_hot and sample 14 still gave 1.37029 V; at 84u
+(5% wider) it falls about 0.25% at ss_cold and 0.5% at ff_hot. A scratch
+operating point of the stack alone at 1.29 V gave the DC ratios of 82u
+against 80u: upper tap +0.169% at ss and 0 C, +0.176% at tt, +0.194% at ff
+and 70 C; lower tap +0.07% to +0.086%. The cost falls on the ff_hot end of
+the usable window, whose crossed mismatch row was already open.
+
+The wider elements moved the DC ratio away from the capacitive one, and
+at ss_cold the walk rose to 2.768 mV (upper 1.3859 V to 1.3831 V, lower
+1.1497 V to 1.1474 V), since there the stack needs milliseconds to pull a
+tap from one ratio to the other. Three trims of the gnd-side capacitors
+gave at ss_cold (signoff sim of the load_cycles bench on copies):
+
+==================  ==================  ============
+XL13                XL15                Walk
+==================  ==================  ============
+24.44 um (before)   16.47 um (before)   2.768 mV
+24.32 um            16.33 um            1.184 mV
+24.26 um            16.29 um            0.800 mV
+24.20 um            16.25 um            0.480 mV
+==================  ==================  ============
+
+The last is in. With it the walk is 0.992 mV at tt, 0.480 mV at ss_cold
+and 1.152 mV at ff_hot (signoff sim of the load_cycles bench at each
+corner), so threshold_walk is met at every corner on this second attempt.
+
+100. Cycle bench with running rectifier stages
+==============================================
+
+The RF part of the cycle bench at ss_cold took 8.43 minutes on a loaded
+machine (run-times of its run folder), over the 8 minutes that one run may
+take, and 1.42 us of its 2.30 us with the RF on went to filling the stages
+of a rectifier left idle for 3 ms (entry 94). In the harvester the
+rectifier charges the node itself, so its stages run when the node
+reaches the threshold. The bench now holds the stage outputs n1 to n7 at
+k/8 of the node through bench switches that open when the RF starts, as
+the stage lines of benches/rectifier.ic do for the other RF benches. On
+the same tree the release stays at 1.1514 V at ss_cold and at 1.0959 V
+at tt, the RF-on time falls from 2.296 us to 0.876 us
+at ss_cold (the model gives 0.855 us) and from 0.879 us to 0.819 us at tt,
+and the run at ss_cold takes 5.92 minutes against 8.43 (signoff sim of the
+cycle bench before and after, side by side). The datasheet gives the fill
+of an idle rectifier beside the comparison.
+
+101. Hysteresis on ready
+========================
+
+With the divider of entry 99, sample 4 of the ff 0 C crossed mismatch row
+stopped with 'timestep too small' at 1.159 ms, at the ready edge (node
+named xpmu.xref.pbias, and vload NaN under ngdebug). ready_b fell through
+the inverter XRI in steps of about 5 us, 30 mV to 90 mV each, because the
+timer ramps at a few millivolts a microsecond and ready_b had no feedback:
+a slow crossing into a gate whose output enables both comparators. The
+same deck with a 2 us print step went through, but a print step is no fix.
+ready now has hysteresis: while ready is low, a second I/4 source (XPF1
+through XPF2) holds ready_b up, so the timer must reach the point where
+XMT sinks I/2, and once ready rises that source turns off and ready_b falls
+at once. The failing deck then went through (ngspice on the saved deck of
+that sample with the changed reference). With the change every run of the
+thresholds bench at tt, ss_cold and ff_hot gave a figure, 53 at each
+corner (signoff sim). The two devices add two mismatch draws to the
+reference, so every later device's sample N is another draw than before.
+
+102. The latched leakage case starts load-on
+============================================
+
+tests/test_no_figure.py starts the leakage bench with the PMU latched
+load-on by .ic, and the bench must then give no figure. Until entry 101
+the case started load-off and stood as an expected failure. On the tree of
+entries 99 to 101 it starts load-on and the bench gives no leakage figure
+(make unit on that tree, where the strict expected failure passed), so it
+is now an ordinary test. Its earlier start was not traced to a device, and
+the hysteresis on ready and the new stack are the changes between.

@@ -375,9 +375,11 @@ that showed it (entries 82 to 97).
        'timestep too small' at a load edge and give no figure.
      - serious
      - abstol=1e-15 and chgtol=1e-17 beside method=gear and reltol=1e-4
-       in every configuration. The step limits, trtol, the 0.1 pF on
-       running, the 54 fF on o2, the long switch-gate pull-down and the
-       slow tap select served only the solver and are gone.
+       in every configuration. The step limits, trtol, the 54 fF on o2
+       and the slow tap select served only the solver and are gone. The
+       0.1 pF on running and the long switch-gate pull-down came back
+       against stops at the latch's edges (entry 98), and ready got
+       hysteresis against a stop at its slow edge (entry 101).
      - cycle, upper_threshold_mismatch, hysteresis_mismatch,
        lower_threshold_mismatch, reference_startup_mismatch, make
        crossings (doc/crossings.rst)
@@ -386,12 +388,12 @@ that showed it (entries 82 to 97).
        other by about 0.45 mV a cycle, and apart with 0.25 ms edges.
      - serious
      - Two fixed taps, each with its own comparator, and a reset-dominant
-       latch in the load driver, so no switch joins the taps. The walk at
-       ss_cold fell from 6.5 mV to 1.25 mV over 50 cycles, but tt
-       (3.33 mV) and ff_hot (3.97 mV) still exceed 3 mV, because the
-       lower tap starts off its DC ratio after power-up and its capacitive
-       ratio moves with the capacitor corner (entry 95).
-     - threshold_walk (load_cycles testbench), in the pending list
+       latch in the load driver, so no switch joins the taps (entry 85).
+       A stack of sg13_lv elements that restores the taps within
+       milliseconds at every corner, with the tap capacitors trimmed to its
+       DC ratio (entry 99): the walk over 50 cycles is 0.992 mV at tt,
+       0.480 mV at ss_cold and 1.152 mV at ff_hot.
+     - threshold_walk (load_cycles testbench)
    * - X3
      - The upper threshold spans 1.2038 V to 1.3679 V on the crossed
        mismatch samples, and vref drifts about -0.15 mV/K.

@@ -51,19 +51,12 @@ def figures(output: str, bench: str) -> dict:
     return {key: float(value) for key, value in re.findall(r"(\w+)=([-+0-9.eE]+)", line)}
 
 
-# The leakage case starts load-off: in a scratch run of its deck at tt the
-# nodes read ready_b 1.2 V and decision 0 V at t = 0, against the .ic values
-# of 0 V and 1.2 V, also with the reference's own nodes added to the .ic.
-# Its cause was not found, and it stays in as a listed miss
-# (signoff/pending, test_latched_leakage).
-LEAKAGE_MISS = pytest.mark.xfail(reason="the case does not start load-on (signoff/pending)", strict=True)
-
 CASES = [
     # bench, node source to replace, constant source, load-on state, load figure and its floor, figure
     ("quiescent", r"^Vstore\s+vstore\s+0\s+pwl\(.*\)$", "Vstore   vstore  0  {vdd}", LOAD_ON_QUIESCENT,
      "vload_max", 0.05, "iq_na"),
-    pytest.param("leakage", r"^Vhold\s+hold\s+0\s+pwl\(.*\)$", "Vhold  hold 0  {vdd}", LOAD_ON_LEAKAGE,
-                 "vload_1", 0.01, "leak_na", marks=LEAKAGE_MISS),
+    ("leakage", r"^Vhold\s+hold\s+0\s+pwl\(.*\)$", "Vhold  hold 0  {vdd}", LOAD_ON_LEAKAGE,
+     "vload_1", 0.01, "leak_na"),
 ]
 
 
