@@ -21,6 +21,7 @@ HOORF limiter loop phase margin while clamping near 1.6 V
 .param seed_pbias=0 seed_ptat1=0 seed_ptat2=0 seed_ready_b=0 seed_running=0
 .param seed_scm_gate=0 seed_scm_mid=0 seed_starved=0 seed_step1=0 seed_step2=0
 .param seed_supply_low=0 seed_supply_ok=0 seed_timer=0 seed_vref_low=0
+.param seed_ready=0 seed_ready_fb=0
 
 .if (rfon == 1)
 
@@ -60,8 +61,11 @@ Cw_vbias vbias  0      15f       $ wire load estimate
 Vinj     gate   ctrl   dc 0 ac 0
 Iinj     0      gate   dc 0 ac 0
 
-* The operating point at 1 uA converges only from a settled state at that
-* feed, which a transient that steps the feed down from the full feed gives.
+* Each operating point is solved from a settled state at its feed, which a
+* transient from an empty node gives (stepping the feed down from the full
+* feed for 1 uA), because a bare operating point of the self-biased
+* reference can land on its dead state (vref 0.13 V at tt, design log
+* entry 103).
 .if (seeded == 1)
 .nodeset v(vst)={seed_vst} v(vref)={seed_vref} v(vbias)={seed_vbias}
 + v(gate)={seed_gate} v(ctrl)={seed_gate} v(xlim.tap)={seed_tap}
@@ -72,6 +76,7 @@ Iinj     0      gate   dc 0 ac 0
 + v(xref.starved)={seed_starved} v(xref.step1)={seed_step1} v(xref.step2)={seed_step2}
 + v(xref.supply_low)={seed_supply_low} v(xref.supply_ok)={seed_supply_ok}
 + v(xref.timer)={seed_timer} v(xref.vref_low)={seed_vref_low}
++ v(ready)={seed_ready} v(xref.ready_fb)={seed_ready_fb}
 .endif
 
 .endif
@@ -128,30 +133,38 @@ alterparam rnorton = $rn
 set wr_singlescale
 set pass = 0
 foreach feed high low
+  alterparam inorton = $in_high
+  alterparam seeded = 0
   if $pass = 0
-    alterparam inorton = $in_high
+    alterparam istep = 0
   else
     alterparam istep = $in_step
-    save all
-    reset
-    tran 2u 3m
-    let last = length(v(vst)) - 1
-    foreach node vst vref vbias gate
-      let seed = v($node)[last]
-      alterparam seed_$node = $&seed
-    end
-    foreach node tap tail md ad
-      let seed = v(xlim.$node)[last]
-      alterparam seed_$node = $&seed
-    end
-    foreach node pbias ptat1 ptat2 ready_b running scm_gate scm_mid starved step1 step2 supply_low supply_ok timer vref_low
-      let seed = v(xref.$node)[last]
-      alterparam seed_$node = $&seed
-    end
+  end
+  save all
+  reset
+  tran 2u 3m
+  let last = length(v(vst)) - 1
+  foreach node vst vref vbias gate ready
+    let seed = v($node)[last]
+    alterparam seed_$node = $&seed
+  end
+  foreach node tap tail md ad
+    let seed = v(xlim.$node)[last]
+    alterparam seed_$node = $&seed
+  end
+  foreach node pbias ptat1 ptat2 ready_b ready_fb running scm_gate scm_mid starved step1 step2 supply_low supply_ok timer vref_low
+    let seed = v(xref.$node)[last]
+    alterparam seed_$node = $&seed
+  end
+  * The timer charges to the node and has no other DC level, while 3 ms
+  * leave it part way up its ramp, so its seed is the node itself.
+  let seed = v(vst)[last]
+  alterparam seed_timer = $&seed
+  if $pass = 1
     alterparam istep = 0
     alterparam inorton = $in_low
-    alterparam seeded = 1
   end
+  alterparam seeded = 1
   reset
   op
   let seed_vst = v(vst)

@@ -1969,3 +1969,21 @@ entries 99 to 101 it starts load-on and the bench gives no leakage figure
 (make unit on that tree, where the strict expected failure passed), so it
 is now an ordinary test. Its earlier start was not traced to a device, and
 the hysteresis on ready and the new stack are the changes between.
+
+103. Operating points of the stability bench
+============================================
+
+In the clean-clone CI run of commit e5c335d the stability bench at tt gave
+no phase margin: the loop gain was 0.0001 at its lowest frequency, because
+the operating point at the -8 dBm feed had landed on the reference's dead
+state (vst 0.533 V, vref 0.129 V). That operating point had no seed, and
+the hysteresis of entry 101 added two devices and a node to the
+reference, which moved the solver's path. Both operating points are now
+solved from the end of a 3 ms transient from an empty node at their feed
+(the 1 uA one, as before, stepping down from the full feed), with ready and
+the new node among the seeds. The timer node was then the one seed off its
+DC level: it only charges to the node, and 3 ms leave it part way up its
+ramp (0.90 V against 1.47 V), and from that seed the operating point at
+1 uA again fell to a dead state (vst 0.057 V). Seeded with the node, both
+operating points converge to the running reference (vst 1.5207 V and
+1.4688 V, vref 0.9875 V, ngspice on the bench's deck at tt).
