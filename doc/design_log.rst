@@ -1987,3 +1987,22 @@ ramp (0.90 V against 1.47 V), and from that seed the operating point at
 1 uA again fell to a dead state (vst 0.057 V). Seeded with the node, both
 operating points converge to the running reference (vst 1.5207 V and
 1.4688 V, vref 0.9875 V, ngspice on the bench's deck at tt).
+
+104. Clean-clone CI run of the new divider
+==========================================
+
+The clean-clone CI run of commit 00b7ac8 (empty HOME, .ci/run) was green in
+1669 s: hoorf ended SIGNOFF OPEN on upper_threshold_crossed_mismatch
+(1.20164 V at ff and 70 C, sample 6) and model_threshold_yield (0.915529 at
+ff_hot, 0.994592 at ss_cold, 1 at tt), rectifier and skewed ended SIGNOFF
+PASS. By ../shared/tools/run-times the run folders summed 139.9 CPU-minutes
+over 344 runs, of which 4.4 are the main job's cycle at tt, so one make test
+took 135.5; the longest run was cycle at ss_cold at 7.0 minutes. The
+earlier clean-clone run of commit e5c335d summed 128.0 CPU-minutes with
+6.5 minutes for the same run. The walk over 50 load cycles was 0.992 mV at
+tt, 0.480 mV at ss_cold and 1.152 mV at ff_hot, and the brown-out trip
+0.728 V, 0.750 V and 0.688 V at tt (27 C, 0 C, 70 C), 0.798 V, 0.798 V and
+0.735 V at ss (0 C, 0 C, 70 C) and 0.642 V, 0.703 V and 0.642 V at ff
+(70 C, 0 C, 70 C). limiter_phase_margin gave 66.65, 79.83 and 59.13 degrees
+at tt, ss_cold and ff_hot, pmu_quiescent 39.79 nA at tt and node_leakage
+97.00 nA at ff_hot.

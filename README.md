@@ -9,7 +9,9 @@ falls to the lower threshold. A shunt limiter holds VSTORE below 1.6 V up to
 -8 dBm available. Every block runs from VSTORE alone.
 
 The divider's two taps (13/17 and 15/17 of VSTORE) are fixed, and each
-drives a comparator of its own against vref. The upper comparator sets a
+drives a comparator of its own against vref. Its seventeen diode-connected
+sg13_lv PMOS restore the taps within milliseconds at every corner, so the
+thresholds hold over many load cycles. The upper comparator sets a
 latch that turns the load on, and the lower one resets it. Reset wins, so a
 comparator that is not yet ready holds the load off.
 

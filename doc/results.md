@@ -2,50 +2,56 @@
 
 # HOORF sign-off results
 
-These tables come from signoff run of every configuration in signoff/ on commit 592011e. Rows on the drawn rectifier use the netlist extracted from its layout, and every other row the schematic.
+These tables come from signoff run of every configuration in signoff/ on commit 00b7ac8. Rows on the drawn rectifier use the netlist extracted from its layout, and every other row the schematic.
 ## hoorf
 
 The run ended SIGNOFF OPEN. Each row gives its worst figure and where it was found.
 
 | Row | Status | Figure |
 |---|---|---|
-| rectifier_current | met | 7.43058 uA (at least 1.25) at ss_cold; 3 values from 7.4306 to 9.5286 |
-| cycle_typical | met | 1.0918 V (at least 0.9) at tt |
-| cycle | error | 1 of 3 runs gave no value: at ss_cold, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.00441382, timestep = 6.25e-19: trouble with node "xdut.xrect.xs3_b", tran simulation(s) aborted; see build/signoff/hoorf/spec/cycle/ss_cold/run.log |
-| upper_threshold | met | 1.35811 V (at least 1.13, at most 1.37) at ss_cold; 3 values from 1.2222 to 1.3581 |
-| hysteresis | met | 169.167 mV (at least 150) at ff_hot; 3 values from 169.17 to 193.99 |
-| lower_threshold | met | 1.05299 V (at least 0.94) at ff_hot; 3 values from 1.053 to 1.1641 |
-| upper_threshold_mismatch | error | 1 of 90 runs gave no value: at tt sample 27, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.00788106, timestep = 2.5e-18: trouble with node "vload", tran simulation(s) aborted and 1 more; see build/signoff/hoorf/spec/thresholds/tt_sample_27/run.log |
-| hysteresis_mismatch | error | 1 of 90 runs gave no value: at tt sample 27, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.00788106, timestep = 2.5e-18: trouble with node "vload", tran simulation(s) aborted and 1 more; see build/signoff/hoorf/spec/thresholds/tt_sample_27/run.log |
-| lower_threshold_mismatch | error | 1 of 90 runs gave no value: at tt sample 27, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.00788106, timestep = 2.5e-18: trouble with node "vload", tran simulation(s) aborted and 1 more; see build/signoff/hoorf/spec/thresholds/tt_sample_27/run.log |
-| pmu_quiescent | met | 31.6024 nA (at most 60) at tt |
-| reference_startup | met | 0.0226417 % (at most 2) at ff_hot; 3 values from 0.014897 to 0.022642 |
-| startup_load_off | met | 2.69074e-05 uA (at most 0.12) at ff_hot; 3 values from 2.4616e-05 to 2.6907e-05 |
-| limiter_sink | met | 2.69037 (at least 1) at ss_cold; 3 values from 2.6904 to 4.2983 |
-| limiter_phase_margin | met | 59.12 deg (at least 45) at ff_hot; 3 values from 59.12 to 79.84 |
-| node_leakage | met | 55.0454 nA (at most 200) at ff_hot |
-| model_agreement | met | 0.443 dB (at most 1) at ff_hot; 3 values from 0.02526 to 0.443 |
+| rectifier_current | met | 7.44103 uA (at least 1.25) at ss_cold; 3 values from 7.441 to 9.5126 |
+| cycle_typical | met | 1.09407 V (at least 0.9) at tt |
+| cycle | met | 1.03192 V (at least 0.9) at ff_hot; 3 values from 1.0319 to 1.1497 |
+| upper_threshold | met | 1.354 V (at least 1.13, at most 1.37) at ss_cold; 3 values from 1.2158 to 1.354 |
+| hysteresis | met | 165.15 mV (at least 150) at ff_hot; 3 values from 165.15 to 184.25 |
+| lower_threshold | met | 1.0506 V (at least 0.94) at ff_hot; 3 values from 1.0506 to 1.1698 |
+| upper_threshold_mismatch | met | 1.36454 V (at least 1.13, at most 1.37) at ss_cold sample 3; 90 values from 1.2016 to 1.3645 |
+| hysteresis_mismatch | met | 158.949 mV (at least 150) at ff_hot sample 4; 90 values from 158.95 to 192.8 |
+| lower_threshold_mismatch | met | 1.03727 V (at least 0.94) at ff_hot sample 6; 90 values from 1.0373 to 1.1782 |
+| pmu_quiescent | met | 39.7854 nA (at most 60) at tt |
+| reference_startup | met | 0.0223198 % (at most 2) at ff_hot; 3 values from 0.013479 to 0.02232 |
+| startup_load_off | met | 2.58033e-05 uA (at most 0.12) at ff_hot; 3 values from 2.3917e-05 to 2.5803e-05 |
+| limiter_sink | met | 2.69032 (at least 1) at ss_cold; 3 values from 2.6903 to 4.2983 |
+| limiter_phase_margin | met | 59.13 deg (at least 45) at ff_hot; 3 values from 59.13 to 79.83 |
+| node_leakage | met | 96.9984 nA (at most 200) at ff_hot |
+| model_agreement | met | 0.4512 dB (at most 1) at ff_hot; 3 values from 0.02103 to 0.4512 |
 | lv_gate_stress | met | 0.6394 V (at most 1.65) at ss_cold; 3 values from 0.4842 to 0.6394 |
 | lv_ds_stress | met | 0.5352 V (at most 1.5) at ss_cold; 3 values from 0.3808 to 0.5352 |
 | hv_stress | met | 1.55353 V (at most 3.3) at ss_cold; 3 values from 1.5292 to 1.5535 |
 | max_power_node | met | 1.55353 V (at most 1.6) at ss_cold; 3 values from 1.5292 to 1.5535 |
-| powerup_peak | met | 1.55658 V (at most 1.6) at ss_cold; 6 values from 1.5463 to 1.5566 |
-| powerup_ready | met | 1.516976 V (at least 1) at ff_hot; 5 values from 1.517 to 1.5241 |
-| slow_charge_load_on | met | 1.17606 uA (at least 1.1) at ff_hot; 3 values from 1.1761 to 1.308 |
-| slow_charge_partial | met | 0.555 us (at most 10) at ff_hot; 3 values from 0.505 to 0.555 |
-| brownout_load_off | met | 3.30499e-05 uA (at most 0.12) at ff_hot; 3 values from 3.043e-05 to 3.305e-05 |
-| limiter_knee | met | 1.524619 V (at least 1.42, at most 1.55) at ff_hot sample 3; 90 values from 1.4688 to 1.5246 |
-| comparator_delay | met | 12.12 us (at most 20) at ss_cold; 3 values from 8.826 to 12.12 |
-| model_threshold_yield | not met | 0.959732 (at least 0.99) at ss_cold; 3 values from 0.95973 to 1, 2 outside |
-| comparator_offset | met | 2.177 mV (at least -5, at most 5) at tt |
-| upper_threshold_crossed | met | 1.35811 V (at least 1.207, at most 1.37) at ss_cold temp=0; 6 values from 1.2222 to 1.3581 |
-| hysteresis_crossed | met | 169.167 mV (at least 150) at ff_hot temp=70; 6 values from 169.17 to 193.99 |
-| lower_threshold_crossed | met | 1.05299 V (at least 0.94) at ff_hot temp=70; 6 values from 1.053 to 1.1641 |
-| reference_startup_crossed | met | 0.0305692 % (at most 2) at tt temp=70; 6 values from 0.010718 to 0.030569 |
-| startup_load_off_crossed | met | 2.69074e-05 uA (at most 0.12) at ff_hot temp=70; 6 values from 2.3421e-05 to 2.6907e-05 |
-| upper_threshold_crossed_mismatch | not met | 1.20379 V (at least 1.207, at most 1.37) at ff_hot temp=70 sample 6; 40 values from 1.2038 to 1.3679, 1 outside |
-| brownout_load_off_crossed | met | 3.30499e-05 uA (at most 0.12) at ff_hot temp=70; 6 values from 2.9248e-05 to 3.305e-05 |
-| reference_startup_mismatch | error | 1 of 30 runs gave no value: at ss_cold sample 16, ngspice: doAnalyses: TRAN:  Timestep too small; time = 3.41146e-05, timestep = 1.25e-17: trouble with node "vload", tran simulation(s) aborted and 1 more; see build/signoff/hoorf/spec/startup/ss_cold_sample_16/run.log |
+| powerup_peak | met | 1.563634 V (at most 1.6) at tt; 6 values from 1.5537 to 1.5636 |
+| powerup_ready | met | 1.51687 V (at least 1) at ff_hot; 6 values from 1.5169 to 1.5241 |
+| slow_charge_load_on | met | 1.16699 uA (at least 1.1) at ff_hot; 3 values from 1.167 to 1.3037 |
+| slow_charge_partial | met | 0.571 us (at most 10) at ff_hot; 3 values from 0.514 to 0.571 |
+| brownout_load_off | met | 3.30216e-05 uA (at most 0.12) at ff_hot; 3 values from 3.0418e-05 to 3.3022e-05 |
+| limiter_knee | met | 1.529 V (at least 1.42, at most 1.55) at tt sample 3; 90 values from 1.4697 to 1.529 |
+| comparator_delay | met | 14.08 us (at most 20) at ss_cold; 3 values from 9.934 to 14.08 |
+| model_threshold_yield | not met | 0.915529 (at least 0.99) at ff_hot; 3 values from 0.91553 to 1, 1 outside |
+| comparator_offset | met | 2.303 mV (at least -5, at most 5) at tt |
+| model_held_out | met | 0.1712 dB (at most 0.25) at ff_hot; 3 values from 0.05849 to 0.1712 |
+| upper_threshold_crossed | met | 1.21575 V (at least 1.207, at most 1.37) at ff_hot temp=70; 6 values from 1.2158 to 1.354 |
+| hysteresis_crossed | met | 165.15 mV (at least 150) at ff_hot temp=70; 6 values from 165.15 to 184.25 |
+| lower_threshold_crossed | met | 1.0506 V (at least 0.94) at ff_hot temp=70; 6 values from 1.0506 to 1.1698 |
+| reference_startup_crossed | met | 0.0302563 % (at most 2) at ss_cold temp=70; 6 values from 0.01092 to 0.030256 |
+| startup_load_off_crossed | met | 2.58033e-05 uA (at most 0.12) at ff_hot temp=70; 6 values from 2.287e-05 to 2.5803e-05 |
+| upper_threshold_crossed_mismatch | not met | 1.20164 V (at least 1.207, at most 1.37) at ff_hot temp=70 sample 6; 40 values from 1.2016 to 1.3645, 3 outside |
+| brownout_load_off_crossed | met | 3.30216e-05 uA (at most 0.12) at ff_hot temp=70; 6 values from 2.9239e-05 to 3.3022e-05 |
+| reference_startup_mismatch | met | 0.038994 % (at most 2) at ss_cold sample 6; 30 values from 0.0086266 to 0.038994 |
+| brownout_trip | met | 0.797958 V (at least 0.5, at most 0.9) at ss_cold; 3 values from 0.64152 to 0.79796 |
+| brownout_trip_crossed | met | 0.797958 V (at least 0.5, at most 0.9) at ss_cold temp=0; 6 values from 0.64152 to 0.79796 |
+| limiter_lv_gate_stress | met | 1.037 V (at most 1.65) at ss_cold; 3 values from 1.019 to 1.037 |
+| limiter_lv_ds_stress | met | 0.5179 V (at most 1.5) at ss_cold; 3 values from 0.51 to 0.5179 |
+| threshold_walk | met | 1.152 mV (at most 3) at ff_hot; 3 values from 0.48 to 1.152 |
 
 The other checks of that configuration gave these results.
 
@@ -66,7 +72,7 @@ The run ended SIGNOFF PASS. Each row gives its worst figure and where it was fou
 
 | Row | Status | Figure |
 |---|---|---|
-| rectifier_current | met | 7.43058 uA (at least 1.25) at ss_cold; 3 values from 7.4306 to 9.5286 |
+| rectifier_current | met | 7.44103 uA (at least 1.25) at ss_cold; 3 values from 7.441 to 9.5126 |
 | corners | met | tt, ss_cold, ff_hot |
 
 The other checks of that configuration gave these results.
@@ -88,11 +94,11 @@ The run ended SIGNOFF PASS. Each row gives its worst figure and where it was fou
 
 | Row | Status | Figure |
 |---|---|---|
-| upper_threshold | met | 1.33705 V (at least 1.207, at most 1.37) at fs temp=0; 6 values from 1.243 to 1.3371 |
-| hysteresis | met | 171.313 mV (at least 150) at sf temp=70; 6 values from 171.31 to 191.21 |
-| lower_threshold | met | 1.0717 V (at least 0.94) at sf temp=70; 6 values from 1.0717 to 1.1459 |
-| reference_startup | met | 0.0363675 % (at most 2) at sf temp=70; 6 values from 0.0088389 to 0.036367 |
-| startup_load_off | met | 2.606e-05 uA (at most 0.12) at sf temp=70; 6 values from 2.3947e-05 to 2.606e-05 |
+| upper_threshold | met | 1.23784 V (at least 1.207, at most 1.37) at sf temp=70; 6 values from 1.2378 to 1.331 |
+| hysteresis | met | 168.421 mV (at least 150) at sf temp=70; 6 values from 168.42 to 181.56 |
+| lower_threshold | met | 1.06942 V (at least 0.94) at sf temp=70; 6 values from 1.0694 to 1.1495 |
+| reference_startup | met | 0.0395299 % (at most 2) at sf temp=70; 6 values from 0.009821 to 0.03953 |
+| startup_load_off | met | 2.50982e-05 uA (at most 0.12) at sf temp=70; 6 values from 2.3275e-05 to 2.5098e-05 |
 
 The other checks of that configuration gave these results.
 
