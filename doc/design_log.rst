@@ -2006,3 +2006,12 @@ tt, 0.480 mV at ss_cold and 1.152 mV at ff_hot, and the brown-out trip
 (70 C, 0 C, 70 C). limiter_phase_margin gave 66.65, 79.83 and 59.13 degrees
 at tt, ss_cold and ff_hot, pmu_quiescent 39.79 nA at tt and node_leakage
 97.00 nA at ff_hot.
+
+make crossings on the same commit (doc/crossings.rst) met 10 of its 12
+items. The 10 ms ramp leaves vref 26.6% off its settled value 1 ms after
+the ramp at ff and 0 C (1.27% at ss and 70 C, against 30.5% and 1.91% on
+commit cdb17b6, entry 96), and the quiescent bench still withholds its
+figure with the node held at 1.6 V, where the load is on by design; both
+stay in the pending list. The weak-field power-ups peak at 1.5693 V at
+most over the 23 runs that print a peak, and weak_powerup_ready gives at
+least 1.1472 V over its 24 runs.
