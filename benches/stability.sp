@@ -152,7 +152,7 @@ foreach feed high low
     let seed = v(xlim.$node)[last]
     alterparam seed_$node = $&seed
   end
-  foreach node pbias ptat1 ptat2 ready_b ready_fb running scm_gate scm_mid starved step1 step2 supply_low supply_ok timer vref_low
+  foreach node pbias ptat1 ptat2 ready_b ready_fb running scm_gate scm_mid starved step1 step2 supply_low supply_ok vref_low
     let seed = v(xref.$node)[last]
     alterparam seed_$node = $&seed
   end

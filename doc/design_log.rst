@@ -1862,7 +1862,9 @@ knee bench with two samples at each corner).
 ============================================================
 
 Entry 95 left the walk at 3.312 mV at tt and 3.920 mV at ff_hot (second
-attempt on threshold_walk here). Its cause was the stack's time constant:
+attempt on threshold_walk here). The divider is not drawn, so every bench
+run in this entry simulates the PMU schematic, and the scratch runs are
+single devices or the stack alone on the kit's corner libraries. Its cause was the stack's time constant:
 the seventeen sg13_hv elements carried 3 pA at tt and 72 fA at ss_cold
 (one element at 70.6 mV, scratch operating point at each corner), so the
 taps kept the capacitive ratio of the power-up for tens of milliseconds
@@ -1937,7 +1939,8 @@ the same tree the release stays at 1.1514 V at ss_cold and at 1.0959 V
 at tt, the RF-on time falls from 2.296 us to 0.876 us
 at ss_cold (the model gives 0.855 us) and from 0.879 us to 0.819 us at tt,
 and the run at ss_cold takes 5.92 minutes against 8.43 (signoff sim of the
-cycle bench before and after, side by side). The datasheet gives the fill
+cycle bench before and after, side by side, on the extracted rectifier with
+the other blocks as schematic). The datasheet gives the fill
 of an idle rectifier beside the comparison.
 
 101. Hysteresis on ready
@@ -1956,7 +1959,7 @@ XMT sinks I/2, and once ready rises that source turns off and ready_b falls
 at once. The failing deck then went through (ngspice on the saved deck of
 that sample with the changed reference). With the change every run of the
 thresholds bench at tt, ss_cold and ff_hot gave a figure, 53 at each
-corner (signoff sim). The two devices add two mismatch draws to the
+corner (signoff sim, PMU schematic). The two devices add two mismatch draws to the
 reference, so every later device's sample N is another draw than before.
 
 102. The latched leakage case starts load-on
@@ -1986,13 +1989,14 @@ DC level: it only charges to the node, and 3 ms leave it part way up its
 ramp (0.90 V against 1.47 V), and from that seed the operating point at
 1 uA again fell to a dead state (vst 0.057 V). Seeded with the node, both
 operating points converge to the running reference (vst 1.5207 V and
-1.4688 V, vref 0.9875 V, ngspice on the bench's deck at tt).
+1.4688 V, vref 0.9875 V, ngspice on the bench's deck at tt, storage,
+reference and limiter schematic).
 
 104. Clean-clone CI run of the new divider
 ==========================================
 
-The clean-clone CI run of commit 00b7ac8 (empty HOME, .ci/run) was green in
-1669 s: hoorf ended SIGNOFF OPEN on upper_threshold_crossed_mismatch
+The clean-clone CI run of commit 00b7ac8 (empty HOME, .ci/run; the rectifier
+extracted, every other block schematic) was green in 1669 s: hoorf ended SIGNOFF OPEN on upper_threshold_crossed_mismatch
 (1.20164 V at ff and 70 C, sample 6) and model_threshold_yield (0.915529 at
 ff_hot, 0.994592 at ss_cold, 1 at tt), rectifier and skewed ended SIGNOFF
 PASS. By ../shared/tools/run-times the run folders summed 139.9 CPU-minutes

@@ -392,7 +392,8 @@ that showed it (entries 82 to 97).
        A stack of sg13_lv elements that restores the taps within
        milliseconds at every corner, with the tap capacitors trimmed to its
        DC ratio (entry 99): the walk over 50 cycles is 0.992 mV at tt,
-       0.480 mV at ss_cold and 1.152 mV at ff_hot.
+       0.480 mV at ss_cold and 1.152 mV at ff_hot (clean-clone CI run of
+       commit 00b7ac8, PMU schematic).
      - threshold_walk (load_cycles testbench)
    * - X3
      - The upper threshold spans 1.2038 V to 1.3679 V on the crossed
@@ -406,8 +407,9 @@ that showed it (entries 82 to 97).
        without checking that ready fell.
      - minor
      - The brownout_trip testbench lowers the node at 0.1 V/ms and reads
-       where ready falls (0.6415 V to 0.7979 V over the corners and
-       temperatures). The brownout testbench prints only if ready fell
+       where ready falls (0.6415 V to 0.7980 V over the corners and
+       temperatures, clean-clone CI run of commit 00b7ac8, PMU
+       schematic). The brownout testbench prints only if ready fell
        before the node came back.
      - brownout_trip, brownout_trip_crossed, brownout_load_off,
        brownout_load_off_crossed

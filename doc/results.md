@@ -2,7 +2,7 @@
 
 # HOORF sign-off results
 
-These tables come from signoff run of every configuration in signoff/ on commit 00b7ac8. Rows on the drawn rectifier use the netlist extracted from its layout, and every other row the schematic.
+These tables come from signoff run of every configuration in signoff/ on commit b811ec7. Rows on the drawn rectifier use the netlist extracted from its layout, and every other row the schematic.
 ## hoorf
 
 The run ended SIGNOFF OPEN. Each row gives its worst figure and where it was found.
