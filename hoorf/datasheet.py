@@ -680,8 +680,9 @@ GROUPS = [
                                              "brownout_trip_crossed", "slow_charge_load_on",
                                              "slow_charge_partial"]),
     ("Whole circuit", ["cycle_typical", "cycle", "powerup_peak", "powerup_ready"]),
-    ("Limiter and leakage", ["limiter_knee", "limiter_sink", "limiter_phase_margin", "max_power_node",
-                             "hv_stress", "limiter_lv_gate_stress", "limiter_lv_ds_stress", "node_leakage"]),
+    ("Limiter and leakage", ["limiter_knee", "limiter_sink", "limiter_phase_margin", "arrival_peak",
+                             "max_power_node", "hv_stress", "limiter_lv_gate_stress", "limiter_lv_ds_stress",
+                             "node_leakage"]),
     ("Model rows", ["comparator_delay", "comparator_offset", "model_threshold_yield", "model_held_out"]),
 ]
 
