@@ -9,7 +9,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all env tables cycle test unit signoff pending layout layout-png isobody crossings results datasheet lock clean
+.PHONY: all env tables cycle test unit signoff pending layout layout-png isobody crossings arrival results datasheet lock clean
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -84,6 +84,14 @@ crossings: env layout
 	$(PY) -m hoorf.results build/crossings --rst --title "HOORF crossings" \
 		--run "signoff run signoff/crossings/crossings.toml on commit $$(git rev-parse --short HEAD)" \
 		> doc/crossings.rst
+
+# The maximum input power arriving on empty and charged nodes, and one
+# arrival with the rectifier on transistors, recorded like the crossings.
+arrival: env layout
+	-signoff run signoff/arrival/arrival.toml --out build/arrival/arrival
+	$(PY) -m hoorf.results build/arrival --rst --title "HOORF RF arrival" \
+		--run "signoff run signoff/arrival/arrival.toml on commit $$(git rev-parse --short HEAD)" \
+		> doc/arrival.rst
 
 results: env
 	$(PY) -m hoorf.results build/signoff \

@@ -2019,3 +2019,51 @@ figure with the node held at 1.6 V, where the load is on by design; both
 stay in the pending list. The weak-field power-ups peak at 1.5693 V at
 most over the 23 runs that print a peak, and weak_powerup_ready gives at
 least 1.1472 V over its 24 runs.
+
+105. Limiter response when the RF arrives on a charged node
+===========================================================
+
+The arrival testbench holds the node at 1.2 V with ready up and the load
+off, or at 1.45 V with the load on, and releases it as the rectifier's
+current at that corner and power comes on. On the limiter of commit
+7d093d4 the node peaked at 1.77765 V at tt, 1.78212 V at ss_cold and
+1.71762 V at ff_hot with -8 dBm on 1.2 V, and at 1.62699 V to 1.66938 V
+with -12 dBm (signoff sim of the arrival testbench at each corner, commit
+1897d52). Below the knee the tail carried only its floor of a few nA and
+the adaptive bias, low-passed for the loop's sake, followed the shunt,
+which was off. The shunt gate (about 80 fF) then followed the rising node,
+and at tt it was only 0.16 V below the node when the node passed 1.6 V,
+23 us after the arrival (ngspice on a scratch deck of storage, reference
+and limiter with the same feed).
+
+The mend is a rise boost. Three cap_cmim of 15 um by 15 um (about 1 pF)
+from the node feed a diode-connected sg13_hv NMOS, mirrored into the tail,
+so the tail carries the mirror ratio times 19 nA while the node rises at
+the -8 dBm rate and nothing at a DC point. On the scratch deck the worst
+of the twelve cases at the three corners was 1.5686 V with a ratio of 5
+(ff_hot, -8 dBm on 1.45 V), 1.5513 V with 10 and 1.5450 V with 20, and
+1.5639 V with 20 through a 1 um long mirror device, whose threshold sits
+above the diode's. A ratio of 5 on a node that had been falling at the
+loaded rate of 1.45 mV/us from 1.45 V to 1.35 V, which drives the rise
+node below ground, gave 1.5716 V. The ratio of 20 through equal 4 um
+lengths was kept.
+
+signoff sim of the arrival testbench with the rise boost (the tree of this
+entry, rectifier extracted) gives a worst
+peak of 1.53584 V at tt, 1.53982 V at ss_cold and 1.53574 V at ff_hot, all
+with -8 dBm, and 1.50426 V to 1.52181 V with -12 dBm. On the same tree
+limiter_phase_margin is unchanged (66.65, 79.82 and 59.13 degrees),
+limiter_sink gives 3.36176, 2.69032 and 4.29828, node_leakage 97.30 nA at
+ff_hot (97.00 nA before), the knee spans 1.4635 V to 1.5222 V over its 90
+mismatch samples, max_power_node is 1.55353 V at ss_cold as before,
+powerup_peak is 1.5656 V, 1.5634 V and 1.5553 V, and cycle gives 1.09414 V
+at tt.
+
+With -5 dBm, the stated maximum input power, the same testbench (run with
+fullpower set) peaks at 1.56678 V at most on a charged node, but on an
+empty node the node passes 1.6 V during power-up: 1.62129 V at tt,
+1.62751 V at ss_cold and 1.60694 V at ff_hot, 116 us to 129 us after the
+arrival. There vref is still low, the tail switch is off and the start-up
+clamp hands the node to the limiter, so the boost does not act. The
+datasheet states this, and make arrival records those runs with one
+arrival on transistors.

@@ -867,6 +867,9 @@ def prose_figures(inputs: Inputs) -> dict:
     peaks = [value.value for value in values_of(inputs.values, "powerup_peak")]
     if not peaks:
         raise DatasheetError(f"{inputs.values_path}: no value of powerup_peak")
+    arrivals = [value.value for value in values_of(inputs.values, "arrival_peak")]
+    if not arrivals:
+        raise DatasheetError(f"{inputs.values_path}: no value of arrival_peak")
     knee = None
     if values_of(inputs.values, "limiter_knee"):
         _, knee, _ = summary(values_of(inputs.values, "limiter_knee"), inputs.corners)
@@ -898,6 +901,7 @@ def prose_figures(inputs: Inputs) -> dict:
         "lower": figure(nominal(inputs.values, "lower_threshold", typical, inputs.values_path)),
         "clamp": f"{clamp:g}",
         "powerup_peak": figure(max(peaks)),
+        "arrival_peak": figure(max(arrivals)),
         "iq": figure(nominal(inputs.values, "pmu_quiescent", typical, inputs.values_path)),
         "empty_us": figure(model_charge(model, inputs.cycle_pdbm, path)["empty_us"]),
         "pdbm": f"{inputs.cycle_pdbm:g}",

@@ -54,7 +54,9 @@ whose first lines name the run that made it. Every figure there names its
 worst corner. Rows that are not met yet stand in `signoff/pending`, each
 with its best figure and reason, and the design log holds the attempts
 behind them. The crossed corners of the specification's ranges are run by
-`make crossings`, outside CI, and recorded in doc/crossings.rst.
+`make crossings`, outside CI, and recorded in doc/crossings.rst, and the
+maximum input power arriving on empty and charged nodes, with one arrival
+on the rectifier's transistors, by `make arrival` in doc/arrival.rst.
 
 The drawn rectifier core is shown below (`make layout`, 13,734 um2).
 
@@ -85,6 +87,7 @@ Other targets are listed in the following table.
 | `make results` | writes doc/results.md from the reports in build/signoff |
 | `make datasheet` | writes doc/datasheet.rst and its plots from the reports and run folders in build/signoff |
 | `make crossings` | runs signoff/crossings/crossings.toml and writes doc/crossings.rst |
+| `make arrival` | runs signoff/arrival/arrival.toml and writes doc/arrival.rst |
 | `make lock` | compares the locked files with their source |
 
 ## 3. Files
@@ -97,8 +100,9 @@ Other targets are listed in the following table.
 | signoff/rectifier.toml | the drawn rectifier core (kind analog: DRC, LVS, extracted rows, planted layout fault) |
 | signoff/skewed.toml | threshold and start-up rows at the kit's sf and fs corners |
 | signoff/crossings/ | the crossings of the specification's ranges, run by `make crossings` |
+| signoff/arrival/ | RF arrival runs too long for CI, run by `make arrival` |
 | signoff/pending | rows not met yet and parts not built yet |
 | hoorf/ | gm/ID tables, bench measurements, the model, the results table, and the datasheet generator with its reStructuredText template |
 | layout/ | KLayout scripts |
-| doc/ | datasheet and its plots, design review, design log, results and crossings tables |
+| doc/ | datasheet and its plots, design review, design log, results, crossings and arrival tables |
 | tests/ | unit tests (cases in tests/cases, planted faults in tests/faults) |
