@@ -59,12 +59,12 @@ Venv     env 0  pwl(0 0 3.2m 0 3.201m 1)
 
 .control
 save v(vstore) v(vload) v(ready)
-tran 0.5u 3.23m
+tran 0.5u 3.215m
 meas tran ready_rel find v(ready) at=3.19m
 meas tran load_rel find v(vload) at=3.19m
 meas tran node_rel find v(vstore) at=3.19m
-meas tran peak max v(vstore) from=3.2m to=3.23m
-meas tran node_end find v(vstore) at=3.23m
+meas tran peak max v(vstore) from=3.2m to=3.215m
+meas tran node_end find v(vstore) at=3.215m
 let near_peak = peak - 0.5m
 meas tran t_peak when v(vstore)=near_peak rise=1 from=3.2m
 let after_us = (t_peak - 3.2m)*1e6
