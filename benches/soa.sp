@@ -1,4 +1,4 @@
-HOORF device stress at the stated maximum input power, node held by the limiter
+HOORF device stress at the stated maximum input power, node settled in the clamp
 * ============================================================================
 * soa.sp   Rectifier and limiter device stress at -5 dBm
 * ============================================================================
