@@ -90,13 +90,15 @@ XMg    tail  vref  tg    gnd   sg13_hv_nmos w=2u l=0.45u
 * Below the knee the tail is the floor alone, a few nA, which cannot swing
 * the shunt gate before a node rising at the rectifier's full current passes
 * 1.6 V. While the node rises, the rise capacitor's current (19 nA at the
-* 19 mV/us of -8 dBm) is mirrored twentyfold into the tail. It is zero at
-* any DC point, so the knee, the idle current and the loop are unchanged.
+* 19 mV/us of -8 dBm) is mirrored fivefold into the tail. It is zero at any
+* DC point, so the knee, the idle current and the loop are unchanged. A
+* ratio of 20 also turned the shunt on during a fast power-up ramp, and ad
+* then held that charge for tens of milliseconds.
 XCr1   sense  rise   cap_cmim w=15u l=15u                  $ 3 x 0.34 pF
 XCr2   sense  rise   cap_cmim w=15u l=15u
 XCr3   sense  rise   cap_cmim w=15u l=15u
 XMrd   rise   rise   gnd   gnd   sg13_hv_nmos w=1u l=4u
-XMrb   tg     rise   gnd   gnd   sg13_hv_nmos w=20u l=4u   $ 20 x XMrd
+XMrb   tg     rise   gnd   gnd   sg13_hv_nmos w=5u l=4u    $ 5 x XMrd
 
 * ----------------------------------------------------------------------------
 * Shunt

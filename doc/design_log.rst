@@ -2067,3 +2067,70 @@ arrival. There vref is still low, the tail switch is off and the start-up
 clamp hands the node to the limiter, so the boost does not act. The
 datasheet states this, and make arrival records those runs with one
 arrival on transistors.
+
+106. Dips into the reference's dropout
+======================================
+
+vref regulates down to a node of about 1.08 V at tt, 1.12 V at ss_cold
+and 1.05 V at ff_hot, below which it follows the node (0.889 V at a node
+of 0.90 V at tt, ngspice on a slow ramp of the reference alone), while
+ready falls only at the brown-out trip of 0.64 V to 0.80 V. After a dip
+into that gap vref climbs back at about 1 mV/us: it charges on
+XCref and XMO's gate, about 1.8 pF, while the ladder below it is back
+within 20 us. A node that came back faster met a low vref at the upper
+comparator with ready still up, and the latch set below the threshold.
+On the circuits of commit d232a64 the brownout bench's dip to 0.75 V
+turned the load on (1.185 uA to 1.190 uA) at tt, at ff at 0 C and 70 C
+and at tt and ss at 70 C, and the sag bench's return to about 30 mV under
+the threshold at 1.246 uA at tt and 1.311 uA at ss_cold (signoff sim of
+the benches of commit 076c85e).
+
+The mend is a guard in the PMU. A copy of the reference's output stage
+stands on ptat2 with its drain on gnd and takes its current through a
+mirror of its own from vbias, and gives vrep, which recovers in tens of
+microseconds because its device has a sixth of XMO's gate area and twice
+XPO's current. A fourth comparator holds settled high only while vref is
+above vrep, and settled readies the upper comparator in place of ready.
+The narrow XMR (0.6 um) puts vrep 13.1 mV to 16.9 mV below vref at tt,
+ss_cold, ff_hot, ss at 70 C and ff at 0 C (ngspice on the PMU alone), so
+the upper comparator restarts only once vref is within that of its value,
+below the 23 mV that a node 30 mV under the threshold leaves at vref.
+Three variants failed on the way (ngspice on the PMU and limiter alone,
+or signoff sim where named):
+
+- Half the current in the copy (2 um wide, XMR 156 um long) held the dips
+  and the sag at ss_cold and ff_hot, but not the sag at tt (1.247 uA): in
+  the gap vref sits slightly above the node and vrep at it, so settled
+  stayed high there and its comparator was too slow on the return.
+- The copy's drain first went to ptat2, like XMO's, and raised vref by
+  11 mV at tt.
+- settled gating the latch's set input, with the upper comparator left
+  running, let the load on after the dip at ff_hot and 70 C (1.188 uA,
+  signoff sim): that node of 1.2 V is only 14 mV under the threshold at
+  vref, and the comparator's output, high against the low vref, had not
+  fallen when settled rose.
+
+With the copy's current first taken from pbias itself and then from its
+own mirror, the brownout bench at tt once flipped the latch in a single
+34 ns step with both of its inputs low while the guard's comparator
+switched, and did not with a 0.2 us step limit. The latch nodes now carry
+10 fF in place of their 3 fF and 2 fF wire loads, and that run holds the
+load off at the default step.
+
+The figures of the clean-clone CI run of the guard are in entry 108.
+
+107. Rise boost ratio
+=====================
+
+The load_cycles bench at ss_cold gave a walk of 3.12 mV on the rise boost
+of entry 105 (upper threshold 1.3792 V in the first cycle, 1.3823 V in the
+last), against 0.48 mV before it, and 0.496 mV with the boost's mirror
+removed (ngspice on the bench's deck). The bench powers the node up in
+100 us, and with the mirror ratio of 20 the boost turned the shunt on
+while the shunt gate still lagged the ramp, so ad charged to 0.474 V and
+then discharged over the 50 cycles (0.415 V at the last). The larger tail
+slowed vref's recovery from each cycle's low, by 1.57 mV at the first
+crossing. Gating the boost until the reference detect fell left ad at
+0.57 V and the walk at 3.104 mV (signoff sim). A ratio of 10 gave
+2.736 mV and a ratio of 5 2.208 mV, with arrival_peak at 1.55023 V and
+1.5672 V at ff_hot (signoff sim), so the ratio is now 5.

@@ -453,3 +453,10 @@ that showed it (entries 82 to 97).
      - A rise capacitor's current is mirrored into the tail while the node
        rises (entry 105).
      - arrival_peak
+   * - X9
+     - A dip of the node into vref's dropout, above the brown-out trip,
+       turns the load on below the upper threshold on the return.
+     - serious
+     - A fast copy of vref's output stage readies the upper comparator
+       only once vref is back (entry 106).
+     - gap_dip_load_off, sag_load_off

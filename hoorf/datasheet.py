@@ -868,6 +868,10 @@ def prose_figures(inputs: Inputs) -> dict:
     peaks = [value.value for value in values_of(inputs.values, "powerup_peak")]
     if not peaks:
         raise DatasheetError(f"{inputs.values_path}: no value of powerup_peak")
+    trips = [value.value for name in ("brownout_trip", "brownout_trip_crossed")
+             for value in values_of(inputs.values, name)]
+    if not trips:
+        raise DatasheetError(f"{inputs.values_path}: no value of brownout_trip")
     arrivals = [value.value for value in values_of(inputs.values, "arrival_peak")]
     if not arrivals:
         raise DatasheetError(f"{inputs.values_path}: no value of arrival_peak")
@@ -903,6 +907,8 @@ def prose_figures(inputs: Inputs) -> dict:
         "clamp": f"{clamp:g}",
         "powerup_peak": figure(max(peaks)),
         "arrival_peak": figure(max(arrivals)),
+        "trip_low": figure(min(trips)),
+        "trip_high": figure(max(trips)),
         "iq": figure(nominal(inputs.values, "pmu_quiescent", typical, inputs.values_path)),
         "empty_us": figure(model_charge(model, inputs.cycle_pdbm, path)["empty_us"]),
         "pdbm": f"{inputs.cycle_pdbm:g}",
