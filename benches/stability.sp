@@ -46,7 +46,7 @@ In       0      vst    {inorton}
 Istep    vst    0      pwl(0 0 200u 0 300u {istep})
 Rn       vst    0      {rnorton}
 Xstore   vst    0      storage
-Xref     vst    vref   vbias  ready  ptat2  0  reference
+Xref     vst    vref   vbias  ready  0  reference
 Xlim     vst    vst    vref   vbias  ctrl   gate   0  limiter
 
 Cw_vst   vst    0      120f      $ wire load estimate
@@ -70,7 +70,7 @@ Iinj     0      gate   dc 0 ac 0
 .nodeset v(vst)={seed_vst} v(vref)={seed_vref} v(vbias)={seed_vbias}
 + v(gate)={seed_gate} v(ctrl)={seed_gate} v(xlim.tap)={seed_tap}
 + v(xlim.tail)={seed_tail} v(xlim.md)={seed_md} v(xlim.ad)={seed_ad}
-+ v(xref.pbias)={seed_pbias} v(xref.ptat1)={seed_ptat1} v(ptat2)={seed_ptat2}
++ v(xref.pbias)={seed_pbias} v(xref.ptat1)={seed_ptat1} v(xref.ptat2)={seed_ptat2}
 + v(xref.ready_b)={seed_ready_b} v(xref.running)={seed_running}
 + v(xref.scm_gate)={seed_scm_gate} v(xref.scm_mid)={seed_scm_mid}
 + v(xref.starved)={seed_starved} v(xref.step1)={seed_step1} v(xref.step2)={seed_step2}
@@ -152,12 +152,10 @@ foreach feed high low
     let seed = v(xlim.$node)[last]
     alterparam seed_$node = $&seed
   end
-  foreach node pbias ptat1 ready_b ready_fb running scm_gate scm_mid starved step1 step2 supply_low supply_ok vref_low
+  foreach node pbias ptat1 ptat2 ready_b ready_fb running scm_gate scm_mid starved step1 step2 supply_low supply_ok vref_low
     let seed = v(xref.$node)[last]
     alterparam seed_$node = $&seed
   end
-  let seed = v(ptat2)[last]
-  alterparam seed_ptat2 = $&seed
   * The timer charges to the node and has no other DC level, while 3 ms
   * leave it part way up its ramp, so its seed is the node itself.
   let seed = v(vst)[last]

@@ -2,7 +2,7 @@
 * reference.spice   Self-biased threshold-referred reference with ready flag
 * ============================================================================
 
-.subckt reference vdd vref vbias ready ptat2 gnd
+.subckt reference vdd vref vbias ready gnd
 
 * ----------------------------------------------------------------------------
 * Bias core
@@ -107,7 +107,6 @@ XSK2B    ptat2      vbias      gnd        gnd   sg13_hv_nmos  w=5u l=20u ng=5
 * and two steps of ladder cancel it. An NMOS diode nulls the drift at least
 * 70 mV lower (design log, entry 29) and four steps under the PMOS about
 * 70 mV higher, so the length of XMO sets the drift and the centre together.
-* ptat2 is a port too, for the PMU's copy of this stage.
 XPO      vref       pbias      vdd        vdd   sg13_hv_pmos  w=2u l=16u              $ I/2
 XMO      ptat2      ptat2      vref       vref  sg13_hv_pmos  w=1u l=275u             $ body on source, vref near 0.985 V at tt
 XCref    gnd        vref       cap_cmim      w=18u l=18u                              $ 0.5 pF

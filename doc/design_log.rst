@@ -2085,39 +2085,48 @@ and at tt and ss at 70 C, and the sag bench's return to about 30 mV under
 the threshold at 1.246 uA at tt and 1.311 uA at ss_cold (signoff sim of
 the benches of commit 076c85e).
 
-The mend is a guard in the PMU. A copy of the reference's output stage
-stands on ptat2 with its drain on gnd and takes its current through a
-mirror of its own from vbias, and gives vrep, which recovers in tens of
-microseconds because its device has a sixth of XMO's gate area and twice
-XPO's current. A fourth comparator holds settled high only while vref is
-above vrep, and settled readies the upper comparator in place of ready.
-The narrow XMR (0.6 um) puts vrep 13.1 mV to 16.9 mV below vref at tt,
-ss_cold, ff_hot, ss at 70 C and ff at 0 C (ngspice on the PMU alone), so
-the upper comparator restarts only once vref is within that of its value,
-below the 23 mV that a node 30 mV under the threshold leaves at vref.
-Three variants failed on the way (ngspice on the PMU and limiter alone,
-or signoff sim where named):
+Attempt 1, a guard in the PMU, is not kept. A copy of the reference's
+output stage stood on ptat2 with its drain on gnd and gave vrep, which
+recovers in tens of microseconds because its device has a sixth of XMO's
+gate area and twice XPO's current, and a fourth comparator held settled
+high only while vref was above vrep. settled readied the upper
+comparator in place of ready. The narrow XMR (0.6 um) put vrep 12.7 mV to
+16.9 mV below vref over tt, ss_cold, ff_hot, ss at 70 C and ff at 0 C
+(ngspice on the PMU alone), below the 23 mV that a node 30 mV under the
+threshold leaves at vref. With it, signoff sim held the load off after
+both dips and the sag at each corner and at 0 C and 70 C (at most
+2.23e-05 uA), with the thresholds over their mismatch samples,
+brownout_trip and the start-up rows unchanged, and pmu_quiescent at
+52.07 nA at tt against 39.79 nA. Variants on the way:
 
-- Half the current in the copy (2 um wide, XMR 156 um long) held the dips
-  and the sag at ss_cold and ff_hot, but not the sag at tt (1.247 uA): in
-  the gap vref sits slightly above the node and vrep at it, so settled
-  stayed high there and its comparator was too slow on the return.
-- The copy's drain first went to ptat2, like XMO's, and raised vref by
-  11 mV at tt.
+- Half the current in the copy failed the sag at tt (1.247 uA, ngspice on
+  the PMU and limiter alone): in the gap vref sits slightly above the node
+  and vrep at it, so settled stayed high and its comparator was too slow
+  on the return.
+- The copy's drain on ptat2, like XMO's, raised vref by 11 mV at tt.
 - settled gating the latch's set input, with the upper comparator left
   running, let the load on after the dip at ff_hot and 70 C (1.188 uA,
   signoff sim): that node of 1.2 V is only 14 mV under the threshold at
   vref, and the comparator's output, high against the low vref, had not
   fallen when settled rose.
+- With the copy's current from a mirror of its own, the brownout bench at
+  tt flipped the load driver's latch in one 34 ns step with both of its
+  inputs low while the guard's comparator switched, and did not with a
+  0.2 us step limit or with 10 fF on the latch nodes.
 
-With the copy's current first taken from pbias itself and then from its
-own mirror, the brownout bench at tt once flipped the latch in a single
-34 ns step with both of its inputs low while the guard's comparator
-switched, and did not with a 0.2 us step limit. The latch nodes now carry
-10 fF in place of their 3 fF and 2 fF wire loads, and that run holds the
-load off at the default step.
-
-The figures of the clean-clone CI run of the guard are in entry 108.
+The clean-clone CI run of commit 1a555c3, which carried the guard with
+its own mirror, the 10 fF latch nodes and the rise boost of entry 107,
+failed on three counts. slow_charge gave no figure at ff_hot, because the
+PMU then drew 97.6 nA at 1.2 V there and left 2.4 nA of the bench's
+100 nA to charge the node (2.4 mV/ms). The planted comparator fault
+stopped the model's thresholds run, since the guard used the same
+comparator cell. And the PMU benches took 35% to 64% more CPU time
+(thresholds 31.9, cycle 22.9, load_cycles 14.8 CPU-minutes, against 19.4,
+17.0 and 9.2 in the run of commit b811ec7), so the run summed 202.0
+CPU-minutes with cycle at ss_cold at 9.9 minutes, against 150 and 8. A
+variant with the copy on pbias and a comparator of one tail unit was
+written but not run. The PMU is back to the circuit of commit 076c85e,
+and the rows stay in signoff/pending.
 
 107. Rise boost ratio
 =====================
@@ -2133,4 +2142,5 @@ slowed vref's recovery from each cycle's low, by 1.57 mV at the first
 crossing. Gating the boost until the reference detect fell left ad at
 0.57 V and the walk at 3.104 mV (signoff sim). A ratio of 10 gave
 2.736 mV and a ratio of 5 2.208 mV, with arrival_peak at 1.55023 V and
-1.5672 V at ff_hot (signoff sim), so the ratio is now 5.
+1.5672 V at ff_hot (signoff sim, with the guard of entry 106 in place), so
+the ratio is now 5.

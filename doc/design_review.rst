@@ -454,9 +454,9 @@ that showed it (entries 82 to 97).
        rises (entry 105).
      - arrival_peak
    * - X9
-     - A dip of the node into vref's dropout, above the brown-out trip,
-       turns the load on below the upper threshold on the return.
+     - A dip into vref's dropout above the brown-out trip turns the load
+       on below the upper threshold on the return.
      - serious
-     - A fast copy of vref's output stage readies the upper comparator
-       only once vref is back (entry 106).
+     - Open: a fast copy of vref held the load off but slowed the PMU
+       benches too much (entry 106).
      - gap_dip_load_off, sag_load_off

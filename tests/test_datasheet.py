@@ -199,7 +199,7 @@ def test_maximum_input_power_takes_the_worst_corner(inputs):
     # ss_cold's, whichever corner comes first.
     text = " ".join(datasheet.document(inputs, "run X").split())
     assert "The maximum input power is 0 dBm available." in text
-    assert "holds VSTORE at 1.54 V or less" in text
+    assert "VSTORE is at 1.54 V or less" in text
     assert "at most 1.46 V between gate and any other terminal" in text
     assert "sense diodes at most 1.037 V and 0.5179 V" in text
     assert "against ratings of 1.65 V and 1.5 V" in text

@@ -13,9 +13,7 @@ drives a comparator of its own against vref. Its seventeen diode-connected
 sg13_lv PMOS restore the taps within milliseconds at every corner, so the
 thresholds hold over many load cycles. The upper comparator sets a
 latch that turns the load on, and the lower one resets it. Reset wins, so a
-comparator that is not yet ready holds the load off. After a dip of VSTORE
-below the level at which vref regulates, a guard keeps the upper comparator
-off until vref has climbed back, so the load waits for the threshold.
+comparator that is not yet ready holds the load off.
 
 In each rectifier stage the gates of the NMOS and PMOS pairs are driven by the
 opposite RF phase, so a conducting device sees twice the RF amplitude on its
