@@ -2144,3 +2144,44 @@ crossing. Gating the boost until the reference detect fell left ad at
 2.736 mV and a ratio of 5 2.208 mV, with arrival_peak at 1.55023 V and
 1.5672 V at ff_hot (signoff sim, with the guard of entry 106 in place), so
 the ratio is now 5.
+
+108. Clean-clone CI run of the arrival bench and the rise boost
+===============================================================
+
+The clean-clone CI run of commit 231d2b1 (empty HOME, .ci/run; the
+rectifier extracted, every other block schematic) was green in 1737 s:
+hoorf ended SIGNOFF OPEN on the pending rows alone, rectifier and skewed
+SIGNOFF PASS. arrival_peak gave 1.56055 V at tt, 1.54965 V at ss_cold and
+1.56728 V at ff_hot, threshold_walk 0.416 mV, 2.224 mV and 0.976 mV,
+cycle 1.09409 V, 1.14969 V and 1.03193 V, limiter_phase_margin 66.65,
+79.83 and 59.13 degrees, powerup_peak 1.56634 V at most, pmu_quiescent
+39.79 nA at tt and node_leakage 97.07 nA at ff_hot. The dips and the sag
+gave the figures of their pending rows (gap_dip_load_off 1.18847 uA at
+ff_hot, sag_load_off 1.31053 uA at ss_cold). By ../shared/tools/run-times
+the run folders summed 154.0 CPU-minutes over 350 runs, of which 4.3 are
+the main job's cycle at tt, so one make test took 149.7, within 0.3 of
+the limit of 150; the arrival bench took 9.8 of them. The longest run was
+cycle at ss_cold at 7.4 minutes. A make arrival run shared the machine
+during the run. With the fullpower parameter the arrival bench on the same
+commit gave -5 dBm peaks of 1.58221 V at most on a charged node and
+1.62231 V, 1.62844 V and 1.6075 V on an empty node at tt, ss_cold and
+ff_hot (signoff sim).
+
+make crossings on commit 231d2b1 (doc/crossings.rst) met 10 of its 12
+items. The 10 ms ramp leaves vref 30.6% off its settled value 1 ms after
+the ramp at ff and 0 C (0.40% at ss and 70 C, against 26.6% and 1.27% on
+commit 00b7ac8), and the quiescent bench still withholds its figure at
+1.6 V; both stay in the pending list. The weak-field power-ups peak at
+1.5241 V at most and weak_powerup_ready gives at least 1.1695 V.
+
+make arrival on commit 1a555c3 (doc/arrival.rst), whose limiter is that
+of commit 231d2b1 and whose PMU carried the guard of entry 106, gave
+arrival_rf_peak 1.56071 V 7.6 us after -8 dBm arrived on a node at 1.45 V
+with the load on, the rectifier on transistors at tt, against 1.56055 V
+for the worst case of the arrival bench's current feed at tt in the CI run
+above. Its max_power_arrival row, -5 dBm on an empty node, failed at
+1.64423 V at ss_cold with the guard in place, and the datasheet takes its
+-5 dBm figures from the signoff sim on commit 231d2b1 instead. The same
+make target on commit d232a64, with the boost mirrored twentyfold, gave
+1.53135 V 6.0 us after the arrival, against 1.53163 V from the current
+feed.
