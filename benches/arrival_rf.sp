@@ -35,22 +35,8 @@ Scharge  charge_r vstore  connect 0  bench_switch
 Vconnect connect 0  pwl(0 1 3.2m 1 3.2001m 0)
 .model bench_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
-* Until the RF arrives, bench switches hold the rectifier's stage outputs
-* at k/8 of the node, as in the cycle bench.
-Skeep1   xdut.xrect.n1 keep1  connect 0  bench_switch
-Skeep2   xdut.xrect.n2 keep2  connect 0  bench_switch
-Skeep3   xdut.xrect.n3 keep3  connect 0  bench_switch
-Skeep4   xdut.xrect.n4 keep4  connect 0  bench_switch
-Skeep5   xdut.xrect.n5 keep5  connect 0  bench_switch
-Skeep6   xdut.xrect.n6 keep6  connect 0  bench_switch
-Skeep7   xdut.xrect.n7 keep7  connect 0  bench_switch
-Bkeep1   keep1 0  V = 1*v(vstore)/8
-Bkeep2   keep2 0  V = 2*v(vstore)/8
-Bkeep3   keep3 0  V = 3*v(vstore)/8
-Bkeep4   keep4 0  V = 4*v(vstore)/8
-Bkeep5   keep5 0  V = 5*v(vstore)/8
-Bkeep6   keep6 0  V = 6*v(vstore)/8
-Bkeep7   keep7 0  V = 7*v(vstore)/8
+* Stage keepers until the RF starts
+.include benches/keepers.inc
 
 * ----------------------------------------------------------------------------
 * RF envelope

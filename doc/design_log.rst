@@ -2068,6 +2068,15 @@ clamp hands the node to the limiter, so the boost does not act. The
 datasheet states this, and make arrival records those runs with one
 arrival on transistors.
 
+Two bench faults came up on the way. The first arrival bench measured the
+time of the peak with a WHEN on the peak's own value, which found nothing
+at -12 dBm on 1.2 V at tt, so signoff voided the run; it now takes the
+first crossing 0.5 mV below the peak. The first arrival_rf run held 30 us
+of RF with the whole circuit and was stopped after 30 minutes of ngspice
+time; its window is now 15 us, which holds the peak of the 1.45 V case it
+repeats (5.8 us after the arrival in the current-feed run at tt), and that
+window took about 66 minutes in make arrival on commit d232a64.
+
 106. Dips into the reference's dropout
 ======================================
 

@@ -447,8 +447,8 @@ that showed it (entries 82 to 97).
      - limiter_lv_gate_stress, limiter_lv_ds_stress, hv_stress,
        extracted_current_change, the datasheet
    * - X8
-     - -8 dBm arriving on a node at 1.2 V peaks at 1.78 V, because the
-       idle tail cannot swing the shunt gate.
+     - -8 dBm arriving on a node at 1.2 V peaks at 1.78 V (arrival bench,
+       schematic), as the idle tail cannot swing the shunt gate.
      - serious
      - A rise capacitor's current is mirrored into the tail while the node
        rises (entry 105).
