@@ -16,8 +16,7 @@ XMI2     mirror     inn        tail       gnd   sg13_hv_nmos  w=4u l=8u
 XML1     o1         mirror     vdd        vdd   sg13_hv_pmos  w=8u l=4u               $ gm/ID 25/V at 0.5 nA/um
 XML2     mirror     mirror     vdd        vdd   sg13_hv_pmos  w=8u l=4u
 XMT1     tail       vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u               $ three units, 6.4 nA at tt
-XMT2     tail       vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u
-XMT3     tail       vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u
+XMT2     tail       vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u m=2
 
 * ----------------------------------------------------------------------------
 * Second stage and ready gating

@@ -2194,3 +2194,63 @@ above. Its max_power_arrival row, -5 dBm on an empty node, failed at
 make target on commit d232a64, with the boost mirrored twentyfold, gave
 1.53135 V 6.0 us after the arrival, against 1.53163 V from the current
 feed.
+
+109. Regulation sense in the reference
+======================================
+
+Attempt 2 for the dips of entry 106 senses vref's output device itself.
+vref is in regulation only while XMO carries XPO's I/2: in a dropout XPO
+leaves saturation, and on the way back XPO's current charges vref while
+XMO is off. XMD, a copy of XMO at the same source-gate voltage, takes the
+same current from vref, and a second unit of XPO supplies it, so XMO keeps
+its I/2. XMD's drain sits on the diode XNE, which XNF mirrors against 0.85
+of I/2 from XPU2, and settled, ready with that current above 0.85 of its
+value, readies the upper comparator in place of ready. The lower
+comparator keeps ready, since the lower threshold at ff_hot (1.0506 V)
+lies at vref's dropout, and gating it would take hysteresis from
+hysteresis_mismatch, which had 158.94 mV against its 150 mV in entry
+108's run.
+
+The first cut put XMD's drain on a sink of 0.8 of its current, with the
+drain node as the flag. XMD then ran in triode in regulation, and its
+275 um channel put about 100 fF on that node, which the sink's 1 nA took
+60 us to swing: at ff_hot settled rose with vref still 17 mV low, and the
+load turned on after the dip to 0.75 V at 1.1885 uA (ngspice on the
+brownout bench's deck). It also raised vref by 2.5 mV at tt, because the
+PMOS source and NMOS sink of the same nominal current differ. With XMD in
+saturation on a diode and its source from a unit of XPO, vref at the end
+of the brownout bench moved by at most 0.01 mV (0.98677 V, 1.03666 V and
+0.93192 V at tt, ss_cold and ff_hot, against 0.98676 V, 1.03665 V and
+0.93191 V in entry 108's run), and signoff sim of the
+brownout and sag benches held the load off after both dips and the sag
+at each corner and at 0 C and 70 C (at most 2.23e-05 uA).
+
+On the reference alone (ngspice, node from 1.2 V down at 50 mV/ms to
+0.9 V, then back to 1.2 V in 40 us), settled fell with the node at
+1.011 V, 1.058 V and 0.960 V at tt, ss_cold and ff_hot. There vref was
+already 19 mV to 23 mV low, because the ladder under XMO leaves regulation
+first while XMO keeps its current, and the upper tap lay 174 mV to 209 mV
+under vref. On the return settled rose 150 us, 204 us and 101 us after
+the node was back, with vref 0.93 mV, 1.12 mV and 0.25 mV under its
+settled value. The sense draws I/2 through XMD and 0.425 I in XPU2:
+pmu_quiescent rose from 39.79 nA to 42.71 nA at tt, and node_leakage,
+which includes the PMU, from 97.07 nA to 100.46 nA at ff_hot (signoff sim).
+slow_charge at ff_hot still gives 1.16673 uA and 0.571 us.
+
+The eight devices of the sense cost simulation time, which the budget of
+one make test (149.7 of 150 CPU-minutes in entry 108) had no room for.
+Three changes pay for it. Parallel units are written as one instance with
+m: the storage's twenty MOS blocks, XSK2 and XSK2B, XPO and its new unit,
+and two of the three tail units of each comparator. The planted
+thin-oxide fault now changes the one storage line. The arrival and
+power-up benches average the rectifier current over 150 to 300 periods in
+place of 300 to 500: from one 500-period run at each corner, the arrival
+bench's current into 1.2 V at -8 and -12 dBm lies 0.01% to 0.10% under
+the longer average, and the power-up bench's Norton currents at 0.8 V
+and 1.6 V and the current they give at 1.566 V within 0.05%. The limiter
+bench averages over 200 to 400 periods in place of 400 to 700, 0.016%
+under it at tt (entry 57). With signoff sim beside each other on the same
+machine, cycle at tt took 236.6 s against 248.9 s on the earlier circuit
+and thresholds at ff_hot 451.1 s against 385.5 s; a run of that bench
+alone in ngspice took 12532 Newton iterations against 11448, the extra
+ones at ready's rise and where settled falls on the slow fall.

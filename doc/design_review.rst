@@ -457,6 +457,7 @@ that showed it (entries 82 to 97).
      - A dip into vref's dropout above the brown-out trip turns the load
        on below the upper threshold on the return.
      - serious
-     - Open: a fast copy of vref held the load off but slowed the PMU
-       benches too much (entry 106).
+     - A copy of vref's output device senses its current, and settled,
+       ready with that current above 0.85 of its value, readies the upper
+       comparator (entries 106 and 109).
      - gap_dip_load_off, sag_load_off
