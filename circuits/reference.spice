@@ -109,7 +109,14 @@ XSK2     ptat2      vbias      gnd        gnd   sg13_hv_nmos  w=5u l=20u ng=5 m=
 XPO      vref       pbias      vdd        vdd   sg13_hv_pmos  w=2u l=16u m=2          $ I/2 for XMO and I/2 for its copy XMD below
 XMO      ptat2      ptat2      vref       vref  sg13_hv_pmos  w=1u l=275u             $ body on source, vref near 0.985 V at tt
 XCref    gnd        vref       cap_cmim      w=18u l=18u                              $ 0.5 pF
+* While the node ramps up, vref rises on XPO's current and pulls ptat2 up
+* through the gate capacitance of XMO and of its copy XMD, before the
+* sinks under ptat2 carry their current. Without XCp2 ptat2 rode up to
+* 1.09 V at fs and 70 C, vref_low released the start-up injection early,
+* and vref was still 2.1% low 1 ms after the ramp.
+XCp2     gnd        ptat2      cap_cmim      w=16u l=16u                              $ 0.4 pF
 Cbp_ref  vref       gnd        7f                                                     $ bottom plate estimate
+Cbp_p2   ptat2      gnd        5f                                                     $ bottom plate estimate
 
 * ----------------------------------------------------------------------------
 * Ready timer

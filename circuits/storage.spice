@@ -12,7 +12,26 @@
 * MOS capacitance, 20 x 42 pF
 * ----------------------------------------------------------------------------
 * Source, drain and body sit on gnd, so no junction is biased.
-XCmos    gnd   top   gnd   gnd   sg13_hv_nmos  w=1000u  l=10u  ng=100  m=20  $ 20 blocks of 100 fingers of 10u x 10u
+XCmos1   gnd   top   gnd   gnd   sg13_hv_nmos  w=1000u  l=10u  ng=100  $ 100 fingers of 10u x 10u
+XCmos2   gnd   top   gnd   gnd   sg13_hv_nmos  w=1000u  l=10u  ng=100
+XCmos3   gnd   top   gnd   gnd   sg13_hv_nmos  w=1000u  l=10u  ng=100
+XCmos4   gnd   top   gnd   gnd   sg13_hv_nmos  w=1000u  l=10u  ng=100
+XCmos5   gnd   top   gnd   gnd   sg13_hv_nmos  w=1000u  l=10u  ng=100
+XCmos6   gnd   top   gnd   gnd   sg13_hv_nmos  w=1000u  l=10u  ng=100
+XCmos7   gnd   top   gnd   gnd   sg13_hv_nmos  w=1000u  l=10u  ng=100
+XCmos8   gnd   top   gnd   gnd   sg13_hv_nmos  w=1000u  l=10u  ng=100
+XCmos9   gnd   top   gnd   gnd   sg13_hv_nmos  w=1000u  l=10u  ng=100
+XCmos10  gnd   top   gnd   gnd   sg13_hv_nmos  w=1000u  l=10u  ng=100
+XCmos11  gnd   top   gnd   gnd   sg13_hv_nmos  w=1000u  l=10u  ng=100
+XCmos12  gnd   top   gnd   gnd   sg13_hv_nmos  w=1000u  l=10u  ng=100
+XCmos13  gnd   top   gnd   gnd   sg13_hv_nmos  w=1000u  l=10u  ng=100
+XCmos14  gnd   top   gnd   gnd   sg13_hv_nmos  w=1000u  l=10u  ng=100
+XCmos15  gnd   top   gnd   gnd   sg13_hv_nmos  w=1000u  l=10u  ng=100
+XCmos16  gnd   top   gnd   gnd   sg13_hv_nmos  w=1000u  l=10u  ng=100
+XCmos17  gnd   top   gnd   gnd   sg13_hv_nmos  w=1000u  l=10u  ng=100
+XCmos18  gnd   top   gnd   gnd   sg13_hv_nmos  w=1000u  l=10u  ng=100
+XCmos19  gnd   top   gnd   gnd   sg13_hv_nmos  w=1000u  l=10u  ng=100
+XCmos20  gnd   top   gnd   gnd   sg13_hv_nmos  w=1000u  l=10u  ng=100
 
 * ----------------------------------------------------------------------------
 * MIM capacitance, 19 x 8.4 pF

@@ -2238,19 +2238,54 @@ which includes the PMU, from 97.07 nA to 100.46 nA at ff_hot (signoff sim).
 slow_charge at ff_hot still gives 1.16673 uA and 0.571 us.
 
 The eight devices of the sense cost simulation time, which the budget of
-one make test (149.7 of 150 CPU-minutes in entry 108) had no room for.
-Three changes pay for it. Parallel units are written as one instance with
-m: the storage's twenty MOS blocks, XSK2 and XSK2B, XPO and its new unit,
-and two of the three tail units of each comparator. The planted
-thin-oxide fault now changes the one storage line. The arrival and
-power-up benches average the rectifier current over 150 to 300 periods in
-place of 300 to 500: from one 500-period run at each corner, the arrival
-bench's current into 1.2 V at -8 and -12 dBm lies 0.01% to 0.10% under
-the longer average, and the power-up bench's Norton currents at 0.8 V
-and 1.6 V and the current they give at 1.566 V within 0.05%. The limiter
-bench averages over 200 to 400 periods in place of 400 to 700, 0.016%
-under it at tt (entry 57). With signoff sim beside each other on the same
-machine, cycle at tt took 236.6 s against 248.9 s on the earlier circuit
-and thresholds at ff_hot 451.1 s against 385.5 s; a run of that bench
-alone in ngspice took 12532 Newton iterations against 11448, the extra
-ones at ready's rise and where settled falls on the slow fall.
+one make test (149.7 of 150 CPU-minutes in entry 108) had little room for.
+Parallel units are now written as one instance with m: XSK2 and XSK2B,
+XPO and its new unit, and two of the three tail units of each comparator.
+The arrival and power-up benches average the rectifier current over 150
+to 300 periods in place of 300 to 500: from one 500-period run at each
+corner, the arrival bench's current into 1.2 V at -8 and -12 dBm lies
+0.01% to 0.10% under the longer average, and the power-up bench's Norton
+currents at 0.8 V and 1.6 V and the current they give at 1.566 V within
+0.05%. The limiter bench averages over 200 to 400 periods in place of 400
+to 700, 0.016% under it at tt (entry 57). The rectifier_drive bench,
+which the rectifier configuration runs as well, averages over 200 to 600
+periods in place of 400 to 1100: from one 1100-period run at each corner
+the shorter average lies 0.035%, 0.059% and 0.010% under the longer at
+tt, ss_cold and ff_hot, and its halves differ by at most 0.066% against
+the 1% that withholds the figure. With signoff sim beside each
+other on the same machine, thresholds at ff_hot took 451.1 s against
+385.5 s on the earlier circuit; a run of that bench alone in ngspice took
+12532 Newton iterations against 11448, the extra ones at ready's rise and
+where settled falls on the slow fall.
+
+The clean-clone CI run of commit 23154f4 failed on three counts, fixed as
+below, and moved a pending row:
+
+- The storage's twenty MOS blocks had also been written as one instance
+  with m=20, which cut cycle to 14.7 CPU-minutes. With it slow_charge
+  stopped with 'timestep too small' at tt and ss_cold where the upper
+  comparator decides (4.568 ms at tt, every node NaN under ngdebug), and
+  with the twenty blocks back, and every other change kept, the same deck
+  ran through (ngspice). The blocks are twenty instances again, and
+  signoff sim of slow_charge at tt gives 1.24037 uA and 0.53 us.
+- The soa bench took its step-2 operating point from a DC solution of the
+  reference and limiter on the current-fed node. At ss_cold and ff_hot
+  gmin and source stepping failed and the solution stopped at a node of
+  0.64 V and 0.94 V with vref at 0.057 V and 0.70 V, so the stress runs
+  had no seeds; a nodeset on the node moved the failure to tt. Step 2 now
+  charges the empty node from the feed and takes the seeds 1.5 ms later,
+  and signoff sim at ss_cold gives the figures of entry 108 (lv_gate_stress
+  0.6394 V, max_power_node 1.55356 V against 1.55353 V).
+- The skewed configuration's reference_startup gave 2.069% at fs and 70 C,
+  with vref at 0.98689 V 1 ms after the ramp against 1.00774 V settled.
+  vref, now charged by two units of XPO, pulled ptat2 up to 1.09 V through
+  the gate capacitance of XMO and XMD before the ladder's sinks carried
+  their current (0.27 V before), so vref_low released the start-up
+  injection while the core still ran at a part of its current. XCp2,
+  0.4 pF from ptat2 to gnd, holds it: ngspice on the deck gave 0.021%,
+  0.016% and 0.031% with 0.22 pF, 0.8 pF and 1.7 pF, and signoff sim of
+  the skewed startup bench gives 0.0278% at fs and 70 C and 0.0289% at sf
+  and 70 C.
+- model_threshold_yield, which stays pending, fell to 0.861446 at ff_hot
+  (0.915529 in entry 104's run): the new devices move the mismatch draws
+  of every device after them.
