@@ -113,10 +113,13 @@ XCref    gnd        vref       cap_cmim      w=18u l=18u                        
 * through the gate capacitance of XMO and of its copy XMD, before the
 * sinks under ptat2 carry their current. Without XCp2 ptat2 rode up to
 * 1.09 V at fs and 70 C, vref_low released the start-up injection early,
-* and vref was still 2.1% low 1 ms after the ramp.
-XCp2     gnd        ptat2      cap_cmim      w=16u l=16u                              $ 0.4 pF
+* and vref was still 2.1% low 1 ms after the ramp. A larger XCp2 holds
+* vref nearer its value through the power-up, which leaves the limiter's
+* knee higher while the node first rises: with 0.4 pF the node peaked at
+* 1.625 V at -8 dBm (design log entry 109).
+XCp2     gnd        ptat2      cap_cmim      w=8u l=8u                                $ 0.1 pF
 Cbp_ref  vref       gnd        7f                                                     $ bottom plate estimate
-Cbp_p2   ptat2      gnd        5f                                                     $ bottom plate estimate
+Cbp_p2   ptat2      gnd        2f                                                     $ bottom plate estimate
 
 * ----------------------------------------------------------------------------
 * Ready timer

@@ -2281,11 +2281,30 @@ below, and moved a pending row:
   vref, now charged by two units of XPO, pulled ptat2 up to 1.09 V through
   the gate capacitance of XMO and XMD before the ladder's sinks carried
   their current (0.27 V before), so vref_low released the start-up
-  injection while the core still ran at a part of its current. XCp2,
-  0.4 pF from ptat2 to gnd, holds it: ngspice on the deck gave 0.021%,
-  0.016% and 0.031% with 0.22 pF, 0.8 pF and 1.7 pF, and signoff sim of
-  the skewed startup bench gives 0.0278% at fs and 70 C and 0.0289% at sf
-  and 70 C.
+  injection while the core still ran at a part of its current. A
+  capacitor XCp2 from ptat2 to gnd holds it: ngspice on the deck gave
+  0.039%, 0.024%, 0.012%, 0.021% and 0.016% with MIM of 6, 8, 10, 12 and
+  23 um square, against 2.269% without.
+
+The clean-clone CI run of commit 41b811e, with XCp2 16 um square (0.4 pF),
+passed every other row and summed 131.9 CPU-minutes over 350 runs, of which
+4.4 are the main job's cycle, with cycle at ss_cold the longest at 6.4
+minutes. powerup_peak failed at 1.624612 V at tt (1.6047 V to 1.6246 V,
+against 1.56634 V in entry 108). Without XCp2, vref at the power-up rose
+to 1.006 V at 40 us, fell to 0.807 V at 60 us with ptat2, and came back
+over 150 us; the limiter's knee, referred to vref, followed it down, so
+the shunt took part of the feed while the node was still low and the node
+peaked at 1.56761 V at 194 us (ngspice on the power-up deck with the CI
+run's Norton feed, tt). XCp2 keeps vref near its value, the knee stays
+near 1.5 V while the node rises at 19 mV/us, and the peak grows with the
+capacitor: 1.57826 V, 1.58581 V, 1.59464 V, 1.60421 V and 1.62461 V with
+6, 8, 10, 12 and 16 um square at tt, and 1.56946 V to 1.58672 V at
+ss_cold and ff_hot with 6 to 10 um square. With 7 um square signoff sim
+gave reference_startup 0.2193% at fs and 70 C, vref still climbing 1 ms
+after the ramp, so XCp2 is 8 um square (0.1 pF), the size of the
+limiter's MIM units: signoff sim gives powerup_peak 1.58529 V, 1.5768 V
+and 1.57639 V at tt, ss_cold and ff_hot, and reference_startup 0.0308% at
+fs and 0.0334% at sf, both at 70 C.
 - model_threshold_yield, which stays pending, fell to 0.861446 at ff_hot
   (0.915529 in entry 104's run): the new devices move the mismatch draws
   of every device after them.
