@@ -2285,9 +2285,12 @@ below, and moved a pending row:
   capacitor XCp2 from ptat2 to gnd holds it: ngspice on the deck gave
   0.039%, 0.024%, 0.012%, 0.021% and 0.016% with MIM of 6, 8, 10, 12 and
   23 um square, against 2.269% without.
+- model_threshold_yield, which stays pending, fell to 0.861446 at ff_hot
+  (0.915529 in entry 104's run): the new devices move the mismatch draws
+  of every device after them.
 
 The clean-clone CI run of commit 41b811e, with XCp2 16 um square (0.4 pF),
-passed every other row and summed 131.9 CPU-minutes over 350 runs, of which
+met every row outside the pending list but one and summed 131.9 CPU-minutes over 350 runs, of which
 4.4 are the main job's cycle, with cycle at ss_cold the longest at 6.4
 minutes. powerup_peak failed at 1.624612 V at tt (1.6047 V to 1.6246 V,
 against 1.56634 V in entry 108). Without XCp2, vref at the power-up rose
@@ -2305,6 +2308,14 @@ after the ramp, so XCp2 is 8 um square (0.1 pF), the size of the
 limiter's MIM units: signoff sim gives powerup_peak 1.58529 V, 1.5768 V
 and 1.57639 V at tt, ss_cold and ff_hot, and reference_startup 0.0308% at
 fs and 0.0334% at sf, both at 70 C.
-- model_threshold_yield, which stays pending, fell to 0.861446 at ff_hot
-  (0.915529 in entry 104's run): the new devices move the mismatch draws
-  of every device after them.
+
+The clean-clone CI run of commit fe89d52 met every row outside the pending
+list but slow_charge at tt, which stopped with 'timestep too small' at
+4.56827 ms, again as o2 of the upper comparator crossed its output
+inverter, and summed 136.3 CPU-minutes over 350 runs. On that deck
+(ngspice) the run went through with XIA 2 um long in place of 0.5 um,
+with 10 fF on the latch's decision and hold nodes, or with 10 fF on o2,
+and not with 10 fF on o1. XIA is now 2 um long, like the reference's
+output inverters, which also limits its crowbar current while o2 slews;
+signoff sim of slow_charge gives 1.24065 uA, 1.30352 uA and 1.16742 uA
+at tt, ss_cold and ff_hot.
