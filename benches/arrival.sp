@@ -78,12 +78,9 @@ Bfeed    0      vst    I = v(env)*{ifeed}
 * Run
 * ----------------------------------------------------------------------------
 .control
-* The rectifier starts from its held charge. At -8 and -12 dBm its average
-* current into 1.2 V over 150 to 300 periods lies 0.01% to 0.10% under that
-* over 300 to 500 periods at each corner (design log entry 109).
 let period = 1/915e6
-let tstop  = 300*period
-let tfrom  = 150*period
+let tstop  = 500*period
+let tfrom  = 300*period
 let worst  = 0
 let missing = 0
 

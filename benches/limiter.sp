@@ -33,7 +33,7 @@ Rrect    rout   rhold  10
 * ----------------------------------------------------------------------------
 Vlim     vlim   0      pwl(0 0 100u {vrect})
 Vsup     vsup   0      pwl(0 0 100u {vrect})
-Xref     vsup   vref   vbias  ready  settled  0  reference
+Xref     vsup   vref   vbias  ready  0  reference
 Xlim     vlim   vlim   vref   vbias  gate   gate   0  limiter
 
 Cw_vref  vref   0      15f       $ wire load estimate
@@ -46,12 +46,12 @@ Cw_vbias vbias  0      15f       $ wire load estimate
 * ----------------------------------------------------------------------------
 .control
 let period = 1/915e6
-let tstop  = 400*period
-let tfrom  = 200*period
+let tstop  = 700*period
+let tfrom  = 400*period
 
-* Rectifier current, short RF run from its held charge. At tt the average
-* over 200 to 400 periods lies 0.016% under that over 400 to 700 and 0.02%
-* under that over 760 to 1400 (design log entry 57).
+* Rectifier current, short RF run. It settles from its held charge within
+* 400 periods, and the average over 400 to 700 periods is within 0.01% of
+* that over 760 to 1400.
 save i(vrect)
 tran 5p $&tstop 0 10p
 meas tran irect avg i(vrect) from=$&tfrom to=$&tstop

@@ -29,19 +29,16 @@ Rhold    out    hold   10
 * ----------------------------------------------------------------------------
 .control
 let period = 1/915e6
-* The rectifier starts from its held charge. At each corner the average
-* over 200 to 600 periods lies 0.01% to 0.06% under that over 400 to 1100
-* periods (design log entry 109).
-let tstop  = 600*period
-let tfrom  = 200*period
-let tmid   = 400*period
+let tstop  = 1100*period
+let tfrom  = 400*period
+let tmid   = 750*period
 
 save i(vhold)
 * A 20 ps step gives 0.5% less current than 10 ps at tt in half the time.
 tran 10p $&tstop 0 20p
 
 * Half-window averages show settling. Settled runs of this deck differ by
-* at most 0.07% between the halves, and of the sensitivity search by at
+* at most 0.03% between the halves, and of the sensitivity search by at
 * most 0.14%, so a difference over 1% withholds the figure.
 let iearly = 0
 let ilate  = 0

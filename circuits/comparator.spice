@@ -16,7 +16,8 @@ XMI2     mirror     inn        tail       gnd   sg13_hv_nmos  w=4u l=8u
 XML1     o1         mirror     vdd        vdd   sg13_hv_pmos  w=8u l=4u               $ gm/ID 25/V at 0.5 nA/um
 XML2     mirror     mirror     vdd        vdd   sg13_hv_pmos  w=8u l=4u
 XMT1     tail       vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u               $ three units, 6.4 nA at tt
-XMT2     tail       vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u m=2
+XMT2     tail       vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u
+XMT3     tail       vbias      gnd        gnd   sg13_hv_nmos  w=1u l=4u
 
 * ----------------------------------------------------------------------------
 * Second stage and ready gating
@@ -32,11 +33,8 @@ XMO3     o2         ready_b    gnd        gnd   sg13_hv_nmos  w=2u l=0.5u
 XMH      o1         ready      vdd        vdd   sg13_hv_pmos  w=0.45u l=0.5u          $ small, to keep o1 light
 XRB1     ready_b    ready      vdd        vdd   sg13_hv_pmos  w=0.45u l=0.5u
 XRB2     ready_b    ready      gnd        gnd   sg13_hv_nmos  w=0.45u l=0.5u
-* XIA is long, to limit its crowbar current while o2 slews through it. At
-* 0.5 um, slow_charge at tt stopped with 'timestep too small' as o2 of the
-* upper comparator crossed it, with the nanoampere tolerances.
-XIA1     out_b      o2         vdd        vdd   sg13_hv_pmos  w=0.45u l=2u
-XIA2     out_b      o2         gnd        gnd   sg13_hv_nmos  w=0.45u l=2u
+XIA1     out_b      o2         vdd        vdd   sg13_hv_pmos  w=0.45u l=0.5u
+XIA2     out_b      o2         gnd        gnd   sg13_hv_nmos  w=0.45u l=0.5u
 XIB1     out        out_b      vdd        vdd   sg13_hv_pmos  w=0.45u l=0.5u
 XIB2     out        out_b      gnd        gnd   sg13_hv_nmos  w=0.45u l=0.5u
 

@@ -1,8 +1,8 @@
 * ============================================================================
-* reference.spice   Self-biased threshold-referred reference, ready, settled
+* reference.spice   Self-biased threshold-referred reference with ready flag
 * ============================================================================
 
-.subckt reference vdd vref vbias ready settled gnd
+.subckt reference vdd vref vbias ready gnd
 
 * ----------------------------------------------------------------------------
 * Bias core
@@ -95,7 +95,8 @@ XSK1     ptat1      vbias      gnd        gnd   sg13_hv_nmos  w=5u l=20u ng=5   
 XPA2     step2      pbias      vdd        vdd   sg13_hv_pmos  w=1u l=32u
 XMA2     step2      step2      ptat1      gnd   sg13_hv_nmos  w=2u l=60u
 XMB2     vdd        step2      ptat2      gnd   sg13_hv_nmos  w=40u l=4u ng=4
-XSK2     ptat2      vbias      gnd        gnd   sg13_hv_nmos  w=5u l=20u ng=5 m=2     $ two units, the second for XMO
+XSK2     ptat2      vbias      gnd        gnd   sg13_hv_nmos  w=5u l=20u ng=5         $ two units, the second for XMO
+XSK2B    ptat2      vbias      gnd        gnd   sg13_hv_nmos  w=5u l=20u ng=5
 
 * ----------------------------------------------------------------------------
 * Output
@@ -106,20 +107,10 @@ XSK2     ptat2      vbias      gnd        gnd   sg13_hv_nmos  w=5u l=20u ng=5 m=
 * and two steps of ladder cancel it. An NMOS diode nulls the drift at least
 * 70 mV lower (design log, entry 29) and four steps under the PMOS about
 * 70 mV higher, so the length of XMO sets the drift and the centre together.
-XPO      vref       pbias      vdd        vdd   sg13_hv_pmos  w=2u l=16u m=2          $ I/2 for XMO and I/2 for its copy XMD below
+XPO      vref       pbias      vdd        vdd   sg13_hv_pmos  w=2u l=16u              $ I/2
 XMO      ptat2      ptat2      vref       vref  sg13_hv_pmos  w=1u l=275u             $ body on source, vref near 0.985 V at tt
 XCref    gnd        vref       cap_cmim      w=18u l=18u                              $ 0.5 pF
-* While the node ramps up, vref rises on XPO's current and pulls ptat2 up
-* through the gate capacitance of XMO and of its copy XMD, before the
-* sinks under ptat2 carry their current. Without XCp2 ptat2 rode up to
-* 1.09 V at fs and 70 C, vref_low released the start-up injection early,
-* and vref was still 2.1% low 1 ms after the ramp. A larger XCp2 holds
-* vref nearer its value through the power-up, which leaves the limiter's
-* knee higher while the node first rises: with 0.4 pF the node peaked at
-* 1.625 V at -8 dBm (design log entry 109).
-XCp2     gnd        ptat2      cap_cmim      w=8u l=8u                                $ 0.1 pF
 Cbp_ref  vref       gnd        7f                                                     $ bottom plate estimate
-Cbp_p2   ptat2      gnd        2f                                                     $ bottom plate estimate
 
 * ----------------------------------------------------------------------------
 * Ready timer
@@ -150,35 +141,9 @@ XRI1     ready      ready_b    vdd        vdd   sg13_hv_pmos  w=0.45u l=2u      
 XRI2     ready      ready_b    gnd        gnd   sg13_hv_nmos  w=0.45u l=2u
 
 * ----------------------------------------------------------------------------
-* Regulation sense
-* ----------------------------------------------------------------------------
-* settled is ready with vref in regulation. vref is in regulation only
-* while XMO carries its I/2. In a dropout XPO leaves saturation, and on the
-* way back XPO's current charges vref's capacitance while XMO is off, so
-* in both cases XMO's current falls. XMD is a copy of XMO at the same
-* source-gate voltage, and the second unit of XPO supplies its current, so
-* XMO keeps its I/2 and vref its value. XMD's drain sits on the diode XNE,
-* so XMD stays in saturation and its long channel never swings. XNF
-* mirrors its current against 0.85 of I/2 from XPU2, so unreg is low only
-* while XMO carries more than 0.85 of its current, which puts vref within
-* about 6 mV of its settled value (n Ut ln 0.85).
-XMD      dsense     ptat2      vref       vref  sg13_hv_pmos  w=1u l=275u             $ copy of XMO
-XNE      dsense     dsense     gnd        gnd   sg13_hv_nmos  w=2u l=16u              $ area for a 1:1 mirror within a few percent
-XNF      unreg      dsense     gnd        gnd   sg13_hv_nmos  w=2u l=16u
-XPU2     unreg      pbias      vdd        vdd   sg13_hv_pmos  w=1.7u l=16u            $ 0.425 I, 0.85 of I/2
-* While ready is low XPG holds unreg high, so settled follows ready down
-* whatever the core does, and a dead core leaves no node afloat.
-XPG      unreg      ready      vdd        vdd   sg13_hv_pmos  w=0.45u l=0.5u
-XSI1     settled    unreg      vdd        vdd   sg13_hv_pmos  w=0.45u l=2u            $ long, to limit crowbar current
-XSI2     settled    unreg      gnd        gnd   sg13_hv_nmos  w=0.45u l=2u
-
-* ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
 Cw_rdyb  ready_b    gnd        2f                                                     $ wire load estimate
 Cw_rdy   ready      gnd        5f                                                     $ wire load estimate
-Cw_dsn   dsense     gnd        2f                                                     $ wire load estimate
-Cw_unrg  unreg      gnd        2f                                                     $ wire load estimate
-Cw_set   settled    gnd        3f                                                     $ wire load estimate
 
 .ends reference

@@ -2198,124 +2198,77 @@ feed.
 109. Regulation sense in the reference
 ======================================
 
-Attempt 2 for the dips of entry 106 senses vref's output device itself.
-vref is in regulation only while XMO carries XPO's I/2: in a dropout XPO
-leaves saturation, and on the way back XPO's current charges vref while
-XMO is off. XMD, a copy of XMO at the same source-gate voltage, takes the
-same current from vref, and a second unit of XPO supplies it, so XMO keeps
-its I/2. XMD's drain sits on the diode XNE, which XNF mirrors against 0.85
-of I/2 from XPU2, and settled, ready with that current above 0.85 of its
-value, readies the upper comparator in place of ready. The lower
-comparator keeps ready, since the lower threshold at ff_hot (1.0506 V)
-lies at vref's dropout, and gating it would take hysteresis from
-hysteresis_mismatch, which had 158.94 mV against its 150 mV in entry
-108's run.
+Attempt 2 for the dips of entry 106, a sense on vref's output device, is
+not kept. vref is in regulation only while XMO carries XPO's I/2: in a
+dropout XPO leaves saturation, and on the way back XPO's current charges
+vref while XMO is off. XMD, a copy of XMO (1u x 275u) at the same
+source-gate voltage, took the same current from vref, and a second unit
+of XPO supplied it, so XMO kept its I/2. XMD's drain sat on a diode whose
+mirror met 0.85 of I/2 from pbias at a node unreg, held high while ready
+was low, and settled, the inverse of unreg, readied the upper comparator
+in place of ready. The lower comparator kept ready, since at ff_hot the
+lower threshold (1.0506 V) lies at vref's dropout.
 
-The first cut put XMD's drain on a sink of 0.8 of its current, with the
-drain node as the flag. XMD then ran in triode in regulation, and its
-275 um channel put about 100 fF on that node, which the sink's 1 nA took
-60 us to swing: at ff_hot settled rose with vref still 17 mV low, and the
-load turned on after the dip to 0.75 V at 1.1885 uA (ngspice on the
-brownout bench's deck). It also raised vref by 2.5 mV at tt, because the
-PMOS source and NMOS sink of the same nominal current differ. With XMD in
-saturation on a diode and its source from a unit of XPO, vref at the end
-of the brownout bench moved by at most 0.01 mV (0.98677 V, 1.03666 V and
-0.93192 V at tt, ss_cold and ff_hot, against 0.98676 V, 1.03665 V and
-0.93191 V in entry 108's run), and signoff sim of the
-brownout and sag benches held the load off after both dips and the sag
-at each corner and at 0 C and 70 C (at most 2.23e-05 uA).
+- With XMD's drain on a sink of 0.8 of its current as the flag, XMD ran in
+  triode, its channel put about 100 fF on the flag, and at ff_hot settled
+  rose with vref still 17 mV low: the load turned on after the dip to
+  0.75 V at 1.1885 uA (ngspice on the brownout bench's deck). That cut
+  also raised vref by 2.5 mV at tt.
+- With the diode and mirror, vref at the end of the brownout bench moved
+  by at most 0.01 mV at tt, ss_cold and ff_hot, and the clean-clone CI
+  run of commit a226ba1 met gap_dip_load_off, gap_dip_load_off_crossed
+  and sag_load_off at every corner and temperature, with every other row
+  outside the pending list met: hoorf SIGNOFF OPEN, rectifier and skewed
+  SIGNOFF PASS, 133.3 CPU-minutes over 350 runs with 4.1 for the main
+  job's cycle, cycle at ss_cold the longest at 6.3 minutes. pmu_quiescent
+  rose from 39.79 nA to 42.71 nA at tt (signoff sim).
+- On the reference alone (ngspice, node down from 1.2 V at 50 mV/ms to
+  0.9 V, back to 1.2 V in 40 us) settled fell at a node of 1.011 V,
+  1.058 V and 0.960 V at tt, ss_cold and ff_hot, where the ladder under
+  XMO had already taken vref 19 mV to 23 mV low, and rose 150 us, 204 us
+  and 101 us after the return with vref 0.92 mV, 1.11 mV and 0.23 mV
+  under its settled value.
 
-On the reference alone (ngspice, node from 1.2 V down at 50 mV/ms to
-0.9 V, then back to 1.2 V in 40 us), settled fell with the node at
-1.011 V, 1.058 V and 0.960 V at tt, ss_cold and ff_hot. There vref was
-already 19 mV to 23 mV low, because the ladder under XMO leaves regulation
-first while XMO keeps its current, and the upper tap lay 174 mV to 209 mV
-under vref. On the return settled rose 150 us, 204 us and 101 us after
-the node was back, with vref 0.93 mV, 1.12 mV and 0.25 mV under its
-settled value. The sense draws I/2 through XMD and 0.425 I in XPU2:
-pmu_quiescent rose from 39.79 nA to 42.71 nA at tt, and node_leakage,
-which includes the PMU, from 97.07 nA to 100.46 nA at ff_hot (signoff sim).
-slow_charge at ff_hot still gives 1.16673 uA and 0.571 us.
+It is not kept because make crossings on commit a226ba1 broke three
+items that commit 231d2b1 met. At ss and 70 C with a 10 ms ramp ready
+was still low at the end of the run (vref 1.01428 V against 1.02459 V):
+through the ramp the core sat at a part of its current (vbias 0.22 V),
+and the two units of XPO held vref at 0.76 V at a node of 1.08 V, against
+0.61 V with one, so XPK never raised vref_low to restart the injection,
+which on the earlier circuit happened near 9 ms (ngspice on the deck of
+each commit). weak_powerup_peak gave 1.85572 V at ff and 0 C with a 4 uA
+feed. And the quiescent bench withheld its figure at one more point
+(5 of 8). The same two units and XMD's gate capacitance on ptat2 had
+already failed the skewed configuration's reference_startup at fs and
+70 C in the CI run of commit 23154f4 (2.069%; vref pulled ptat2 up to
+1.09 V at the ramp and vref_low released the injection early). A MIM on
+ptat2 cured that (0.0308% with 8 um square) but, by keeping vref near its
+value through the power-up, raised powerup_peak: 1.62461 V at tt with
+16 um square in the CI run of commit 41b811e, 1.58529 V with 8 um square,
+against 1.56634 V (entry 108), and the -5 dBm empty-node peak to
+1.64331 V. A next attempt needs the sense's current supplied so that vref
+and ptat2 see no more current and capacitance at the start-up than now,
+for example a sense whose supply follows XMD's own current.
 
-The eight devices of the sense cost simulation time, which the budget of
-one make test (149.7 of 150 CPU-minutes in entry 108) had little room for.
-Parallel units are now written as one instance with m: XSK2 and XSK2B,
-XPO and its new unit, and two of the three tail units of each comparator.
-The arrival and power-up benches average the rectifier current over 150
-to 300 periods in place of 300 to 500: from one 500-period run at each
-corner, the arrival bench's current into 1.2 V at -8 and -12 dBm lies
-0.01% to 0.10% under the longer average, and the power-up bench's Norton
-currents at 0.8 V and 1.6 V and the current they give at 1.566 V within
-0.05%. The limiter bench averages over 200 to 400 periods in place of 400
-to 700, 0.016% under it at tt (entry 57). The rectifier_drive bench,
-which the rectifier configuration runs as well, averages over 200 to 600
-periods in place of 400 to 1100: from one 1100-period run at each corner
-the shorter average lies 0.035%, 0.059% and 0.010% under the longer at
-tt, ss_cold and ff_hot, and its halves differ by at most 0.066% against
-the 1% that withholds the figure. With signoff sim beside each
-other on the same machine, thresholds at ff_hot took 451.1 s against
-385.5 s on the earlier circuit; a run of that bench alone in ngspice took
-12532 Newton iterations against 11448, the extra ones at ready's rise and
-where settled falls on the slow fall.
+Found on the way, with the sense in place:
 
-The clean-clone CI run of commit 23154f4 failed on three counts, fixed as
-below, and moved a pending row:
+- The storage's twenty MOS blocks written as one instance with m=20 made
+  slow_charge stop with 'timestep too small' at tt and ss_cold where the
+  upper comparator decides (every node NaN under ngdebug); with twenty
+  instances the deck ran through. With the sense and its 0.1 pF MIM the
+  same stop came back at tt, and went with the comparator's output
+  inverter XIA 2 um long, with 10 fF on the latch's decision and hold
+  nodes, or with 10 fF on o2, not with 10 fF on o1 (ngspice on the deck).
+- The soa bench's DC operating point of step 2, the reference and limiter
+  on the current-fed node, failed gmin and source stepping at ss_cold and
+  ff_hot and stopped at a node of 0.64 V and 0.94 V with vref near 0 V
+  and 0.70 V, so the stress runs had no seeds; a nodeset on the node
+  moved the failure to tt. Charging the empty node from the feed and
+  taking the seeds 1.5 ms later gave the figures of entry 108 at all
+  three corners (signoff sim).
+- The RF windows of the arrival and power-up benches (150 to 300 periods
+  against 300 to 500) move the current by at most 0.10% and 0.05%, that
+  of rectifier_drive (200 to 600 against 400 to 1100) by at most 0.059%,
+  from one long run at each corner.
 
-- The storage's twenty MOS blocks had also been written as one instance
-  with m=20, which cut cycle to 14.7 CPU-minutes. With it slow_charge
-  stopped with 'timestep too small' at tt and ss_cold where the upper
-  comparator decides (4.568 ms at tt, every node NaN under ngdebug), and
-  with the twenty blocks back, and every other change kept, the same deck
-  ran through (ngspice). The blocks are twenty instances again, and
-  signoff sim of slow_charge at tt gives 1.24037 uA and 0.53 us.
-- The soa bench took its step-2 operating point from a DC solution of the
-  reference and limiter on the current-fed node. At ss_cold and ff_hot
-  gmin and source stepping failed and the solution stopped at a node of
-  0.64 V and 0.94 V with vref at 0.057 V and 0.70 V, so the stress runs
-  had no seeds; a nodeset on the node moved the failure to tt. Step 2 now
-  charges the empty node from the feed and takes the seeds 1.5 ms later,
-  and signoff sim at ss_cold gives the figures of entry 108 (lv_gate_stress
-  0.6394 V, max_power_node 1.55356 V against 1.55353 V).
-- The skewed configuration's reference_startup gave 2.069% at fs and 70 C,
-  with vref at 0.98689 V 1 ms after the ramp against 1.00774 V settled.
-  vref, now charged by two units of XPO, pulled ptat2 up to 1.09 V through
-  the gate capacitance of XMO and XMD before the ladder's sinks carried
-  their current (0.27 V before), so vref_low released the start-up
-  injection while the core still ran at a part of its current. A
-  capacitor XCp2 from ptat2 to gnd holds it: ngspice on the deck gave
-  0.039%, 0.024%, 0.012%, 0.021% and 0.016% with MIM of 6, 8, 10, 12 and
-  23 um square, against 2.269% without.
-- model_threshold_yield, which stays pending, fell to 0.861446 at ff_hot
-  (0.915529 in entry 104's run): the new devices move the mismatch draws
-  of every device after them.
-
-The clean-clone CI run of commit 41b811e, with XCp2 16 um square (0.4 pF),
-met every row outside the pending list but one and summed 131.9 CPU-minutes over 350 runs, of which
-4.4 are the main job's cycle, with cycle at ss_cold the longest at 6.4
-minutes. powerup_peak failed at 1.624612 V at tt (1.6047 V to 1.6246 V,
-against 1.56634 V in entry 108). Without XCp2, vref at the power-up rose
-to 1.006 V at 40 us, fell to 0.807 V at 60 us with ptat2, and came back
-over 150 us; the limiter's knee, referred to vref, followed it down, so
-the shunt took part of the feed while the node was still low and the node
-peaked at 1.56761 V at 194 us (ngspice on the power-up deck with the CI
-run's Norton feed, tt). XCp2 keeps vref near its value, the knee stays
-near 1.5 V while the node rises at 19 mV/us, and the peak grows with the
-capacitor: 1.57826 V, 1.58581 V, 1.59464 V, 1.60421 V and 1.62461 V with
-6, 8, 10, 12 and 16 um square at tt, and 1.56946 V to 1.58672 V at
-ss_cold and ff_hot with 6 to 10 um square. With 7 um square signoff sim
-gave reference_startup 0.2193% at fs and 70 C, vref still climbing 1 ms
-after the ramp, so XCp2 is 8 um square (0.1 pF), the size of the
-limiter's MIM units: signoff sim gives powerup_peak 1.58529 V, 1.5768 V
-and 1.57639 V at tt, ss_cold and ff_hot, and reference_startup 0.0308% at
-fs and 0.0334% at sf, both at 70 C.
-
-The clean-clone CI run of commit fe89d52 met every row outside the pending
-list but slow_charge at tt, which stopped with 'timestep too small' at
-4.56827 ms, again as o2 of the upper comparator crossed its output
-inverter, and summed 136.3 CPU-minutes over 350 runs. On that deck
-(ngspice) the run went through with XIA 2 um long in place of 0.5 um,
-with 10 fF on the latch's decision and hold nodes, or with 10 fF on o2,
-and not with 10 fF on o1. XIA is now 2 um long, like the reference's
-output inverters, which also limits its crowbar current while o2 slews;
-signoff sim of slow_charge gives 1.24065 uA, 1.30352 uA and 1.16742 uA
-at tt, ss_cold and ff_hot.
+The circuits and benches are back to those of commit 45aac68.

@@ -457,7 +457,6 @@ that showed it (entries 82 to 97).
      - A dip into vref's dropout above the brown-out trip turns the load
        on below the upper threshold on the return.
      - serious
-     - A copy of vref's output device senses its current, and settled,
-       ready with that current above 0.85 of its value, readies the upper
-       comparator (entries 106 and 109).
+     - Open: two mends held the load off but broke other rows (entries
+       106 and 109).
      - gap_dip_load_off, sag_load_off

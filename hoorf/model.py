@@ -560,7 +560,7 @@ STACKED = ("storage",)
 
 
 def device_areas(netlist: str, exclude: Sequence[str] = ()) -> dict[str, float]:
-    """Gate and capacitor area of each subcircuit, W x L x m summed, in um2."""
+    """Gate and capacitor area of each subcircuit, W x L summed, in um2."""
     areas: dict[str, float] = {}
     for found in re.finditer(r"(?ims)^\.subckt\s+(\S+)(.*?)^\.ends", netlist):
         name = found[1].lower()
@@ -575,7 +575,7 @@ def device_areas(netlist: str, exclude: Sequence[str] = ()) -> dict[str, float]:
             sizes = dict(re.findall(r"(\w+)\s*=\s*(\S+)", line))
             if "w" not in sizes or "l" not in sizes:
                 continue
-            area = si_value(sizes["w"]) * si_value(sizes["l"]) * si_value(sizes.get("m", "1")) * 1e12
+            area = si_value(sizes["w"]) * si_value(sizes["l"]) * 1e12
             names = [word for word in words[1:] if "=" not in word]
             if names and "cap" in names[-1]:
                 mim += area

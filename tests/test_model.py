@@ -925,14 +925,6 @@ def test_device_areas_ignore_comment_sizes():
     assert model.device_areas(netlist)["comparator"] == pytest.approx(8.0, rel=1e-12)
 
 
-def test_device_areas_count_the_multiplier():
-    netlist = (".subckt comparator vdd tail gnd\n"
-               "XMT1  tail  b  gnd  gnd  sg13_hv_nmos  w=1u  l=4u\n"
-               "XMT2  tail  b  gnd  gnd  sg13_hv_nmos  w=1u  l=4u  m=2\n"
-               ".ends comparator\n")
-    assert model.device_areas(netlist)["comparator"] == pytest.approx(12.0, rel=1e-12)
-
-
 def test_device_areas_ignore_comment_words():
     netlist = AREA_NETLIST.replace("ng=2\n", "ng=2  $ MOS capacitor\n").replace("l=5u\nXC1", "l=5u  $ MOS capacitor\nXC1")
     assert model.device_areas(netlist)["storage"] == pytest.approx(128.0, rel=1e-12)
