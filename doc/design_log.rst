@@ -2212,17 +2212,20 @@ lower threshold (1.0506 V) lies at vref's dropout.
 - With XMD's drain on a sink of 0.8 of its current as the flag, XMD ran in
   triode, its channel put about 100 fF on the flag, and at ff_hot settled
   rose with vref still 17 mV low: the load turned on after the dip to
-  0.75 V at 1.1885 uA (ngspice on the brownout bench's deck). That cut
-  also raised vref by 2.5 mV at tt.
+  0.75 V at 1.1885 uA (ngspice on the brownout bench's deck, schematic).
+  That cut also raised vref by 2.5 mV at tt (signoff sim of the same
+  bench).
 - With the diode and mirror, vref at the end of the brownout bench moved
-  by at most 0.01 mV at tt, ss_cold and ff_hot, and the clean-clone CI
+  by at most 0.01 mV at tt, ss_cold and ff_hot (signoff sim, schematic),
+  and the clean-clone CI
   run of commit a226ba1 met gap_dip_load_off, gap_dip_load_off_crossed
-  and sag_load_off at every corner and temperature, with every other row
+  and sag_load_off at every corner and temperature (rectifier extracted,
+  every other block schematic), with every other row
   outside the pending list met: hoorf SIGNOFF OPEN, rectifier and skewed
   SIGNOFF PASS, 133.3 CPU-minutes over 350 runs with 4.1 for the main
   job's cycle, cycle at ss_cold the longest at 6.3 minutes. pmu_quiescent
   rose from 39.79 nA to 42.71 nA at tt (signoff sim).
-- On the reference alone (ngspice, node down from 1.2 V at 50 mV/ms to
+- On the reference schematic alone (ngspice, node down from 1.2 V at 50 mV/ms to
   0.9 V, back to 1.2 V in 40 us) settled fell at a node of 1.011 V,
   1.058 V and 0.960 V at tt, ss_cold and ff_hot, where the ladder under
   XMO had already taken vref 19 mV to 23 mV low, and rose 150 us, 204 us
@@ -2230,7 +2233,8 @@ lower threshold (1.0506 V) lies at vref's dropout.
   under its settled value.
 
 It is not kept because make crossings on commit a226ba1 broke three
-items that commit 231d2b1 met. At ss and 70 C with a 10 ms ramp ready
+items that commit 231d2b1 met (rectifier extracted, every other block
+schematic). At ss and 70 C with a 10 ms ramp ready
 was still low at the end of the run (vref 1.01428 V against 1.02459 V):
 through the ramp the core sat at a part of its current (vbias 0.22 V),
 and the two units of XPO held vref at 0.76 V at a node of 1.08 V, against
@@ -2242,11 +2246,13 @@ feed. And the quiescent bench withheld its figure at one more point
 already failed the skewed configuration's reference_startup at fs and
 70 C in the CI run of commit 23154f4 (2.069%; vref pulled ptat2 up to
 1.09 V at the ramp and vref_low released the injection early). A MIM on
-ptat2 cured that (0.0308% with 8 um square) but, by keeping vref near its
-value through the power-up, raised powerup_peak: 1.62461 V at tt with
-16 um square in the CI run of commit 41b811e, 1.58529 V with 8 um square,
-against 1.56634 V (entry 108), and the -5 dBm empty-node peak to
-1.64331 V. A next attempt needs the sense's current supplied so that vref
+ptat2 cured that (0.0308% with 8 um square, signoff sim of the skewed
+startup bench, schematic) but, by keeping vref near its value through the
+power-up, raised powerup_peak: 1.62461 V at tt with 16 um square in the
+CI run of commit 41b811e, and 1.58529 V at tt with 8 um square (signoff
+sim, schematic), against 1.56634 V (entry 108); with 8 um square the
+arrival bench with fullpower set gave a -5 dBm empty-node peak of
+1.64331 V at tt (signoff sim, rectifier extracted). A next attempt needs the sense's current supplied so that vref
 and ptat2 see no more current and capacitance at the start-up than now,
 for example a sense whose supply follows XMD's own current.
 
@@ -2254,21 +2260,23 @@ Found on the way, with the sense in place:
 
 - The storage's twenty MOS blocks written as one instance with m=20 made
   slow_charge stop with 'timestep too small' at tt and ss_cold where the
-  upper comparator decides (every node NaN under ngdebug); with twenty
-  instances the deck ran through. With the sense and its 0.1 pF MIM the
-  same stop came back at tt, and went with the comparator's output
+  upper comparator decides, in the CI run of commit 23154f4 (every node
+  NaN under ngdebug); with twenty instances the deck ran through
+  (ngspice, schematic). With the sense and its 0.1 pF MIM the same stop
+  came back at tt in the CI run of commit fe89d52, and went with the comparator's output
   inverter XIA 2 um long, with 10 fF on the latch's decision and hold
   nodes, or with 10 fF on o2, not with 10 fF on o1 (ngspice on the deck).
-- The soa bench's DC operating point of step 2, the reference and limiter
-  on the current-fed node, failed gmin and source stepping at ss_cold and
-  ff_hot and stopped at a node of 0.64 V and 0.94 V with vref near 0 V
+- In the CI run of commit 23154f4 the soa bench's DC operating point of
+  step 2, the reference and limiter on the current-fed node, failed gmin
+  and source stepping at ss_cold and ff_hot and stopped at a node of 0.64 V and 0.94 V with vref near 0 V
   and 0.70 V, so the stress runs had no seeds; a nodeset on the node
   moved the failure to tt. Charging the empty node from the feed and
   taking the seeds 1.5 ms later gave the figures of entry 108 at all
-  three corners (signoff sim).
+  three corners (signoff sim, rectifier extracted).
 - The RF windows of the arrival and power-up benches (150 to 300 periods
   against 300 to 500) move the current by at most 0.10% and 0.05%, that
   of rectifier_drive (200 to 600 against 400 to 1100) by at most 0.059%,
-  from one long run at each corner.
+  from one long run of each bench's deck at each corner (ngspice,
+  rectifier extracted).
 
 The circuits and benches are back to those of commit 45aac68.
