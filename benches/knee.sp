@@ -13,7 +13,7 @@ HOORF limiter knee against a slow node ramp, reference and limiter only
 * Up to 1.30 V in 100 us, settled until 1.5 ms, then 0.1 V/ms to 1.65 V.
 Vsup     vsup   0      pwl(0 0 100u 1.30 1.5m 1.30 5m 1.65)
 Vlim     vlim   0      pwl(0 0 100u 1.30 1.5m 1.30 5m 1.65)
-Xref     vsup   vref   vbias  ready  0  reference
+Xref     vsup   vref   vbias  ready  settled  0  reference
 Xlim     vlim   vlim   vref   vbias  gate   gate   0  limiter
 
 Cw_vref  vref   0      15f       $ wire load estimate

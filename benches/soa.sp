@@ -31,7 +31,7 @@ Rrect    rout   rhold  10
 .elseif (step == 2)
 In       0      vst    {ifeed}
 Xstore   vst    0      storage
-Xref     vst    vref   vbias  ready  0  reference
+Xref     vst    vref   vbias  ready  settled  0  reference
 Xlim     vst    vst    vref   vbias  gate   gate   0  limiter
 Cw_vst   vst    0      120f      $ wire load estimate
 Cw_vref  vref   0      15f       $ wire load estimate
@@ -45,7 +45,7 @@ Xant     antp   antn   rfp    rfn    env    antenna  pdbm={pin}
 xrect    antp   antn   rfp    rfn    vst    0        rectifier
 Venv     env    0      pwl(0 0 1n 0 5n 1)
 Xstore   vst    0      storage
-Xref     vst    vref   vbias  ready  0  reference
+Xref     vst    vref   vbias  ready  settled  0  reference
 Xlim     vst    vst    vref   vbias  gate   gate   0  limiter
 Cw_vst   vst    0      120f      $ wire load estimate
 Cw_vref  vref   0      15f       $ wire load estimate

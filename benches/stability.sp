@@ -46,7 +46,7 @@ In       0      vst    {inorton}
 Istep    vst    0      pwl(0 0 200u 0 300u {istep})
 Rn       vst    0      {rnorton}
 Xstore   vst    0      storage
-Xref     vst    vref   vbias  ready  0  reference
+Xref     vst    vref   vbias  ready  settled  0  reference
 Xlim     vst    vst    vref   vbias  ctrl   gate   0  limiter
 
 Cw_vst   vst    0      120f      $ wire load estimate

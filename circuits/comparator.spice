@@ -33,8 +33,11 @@ XMO3     o2         ready_b    gnd        gnd   sg13_hv_nmos  w=2u l=0.5u
 XMH      o1         ready      vdd        vdd   sg13_hv_pmos  w=0.45u l=0.5u          $ small, to keep o1 light
 XRB1     ready_b    ready      vdd        vdd   sg13_hv_pmos  w=0.45u l=0.5u
 XRB2     ready_b    ready      gnd        gnd   sg13_hv_nmos  w=0.45u l=0.5u
-XIA1     out_b      o2         vdd        vdd   sg13_hv_pmos  w=0.45u l=0.5u
-XIA2     out_b      o2         gnd        gnd   sg13_hv_nmos  w=0.45u l=0.5u
+* XIA is long, to limit its crowbar current while o2 slews through it. At
+* 0.5 um, the cycle bench at ss_cold stopped with 'timestep too small' as
+* o2 of the upper comparator crossed it, with the nanoampere tolerances.
+XIA1     out_b      o2         vdd        vdd   sg13_hv_pmos  w=0.45u l=2u
+XIA2     out_b      o2         gnd        gnd   sg13_hv_nmos  w=0.45u l=2u
 XIB1     out        out_b      vdd        vdd   sg13_hv_pmos  w=0.45u l=0.5u
 XIB2     out        out_b      gnd        gnd   sg13_hv_nmos  w=0.45u l=0.5u
 

@@ -39,10 +39,14 @@ Cw_hold  hold       gnd        2f                                               
 * ----------------------------------------------------------------------------
 * PMU
 * ----------------------------------------------------------------------------
+* The upper comparator is readied by settled, which is ready with vref in
+* regulation, so a node back from a dip below vref's regulation meets a
+* settled vref. The lower comparator keeps ready, so the lower threshold
+* does not depend on the sense.
 .subckt pmu vdd vload vref vbias ready gnd
-Xref     vdd  vref  vbias  ready  gnd                               reference
+Xref     vdd  vref  vbias  ready  settled  gnd                      reference
 Xdiv     vdd  tap_upper  tap_lower  gnd                             divider
-Xcmpu    vdd  tap_upper  vref  vbias  ready  above_upper  gnd       comparator
+Xcmpu    vdd  tap_upper  vref  vbias  settled  above_upper  gnd     comparator
 Xcmpl    vdd  tap_lower  vref  vbias  ready  above_lower  gnd       comparator
 Xdrv     vdd  above_upper  above_lower  gate  gnd                   load_driver
 Xsw      vdd  gate  vload                                           load_switch

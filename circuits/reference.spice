@@ -1,8 +1,8 @@
 * ============================================================================
-* reference.spice   Self-biased threshold-referred reference with ready flag
+* reference.spice   Self-biased threshold-referred reference, ready, settled
 * ============================================================================
 
-.subckt reference vdd vref vbias ready gnd
+.subckt reference vdd vref vbias ready settled gnd
 
 * ----------------------------------------------------------------------------
 * Bias core
@@ -95,7 +95,7 @@ XSK1     ptat1      vbias      gnd        gnd   sg13_hv_nmos  w=5u l=20u ng=5   
 XPA2     step2      pbias      vdd        vdd   sg13_hv_pmos  w=1u l=32u
 XMA2     step2      step2      ptat1      gnd   sg13_hv_nmos  w=2u l=60u
 XMB2     vdd        step2      ptat2      gnd   sg13_hv_nmos  w=40u l=4u ng=4
-XSK2     ptat2      vbias      gnd        gnd   sg13_hv_nmos  w=5u l=20u ng=5         $ two units, the second for XMO
+XSK2     ptat2      vbias      gnd        gnd   sg13_hv_nmos  w=5u l=20u ng=5         $ two units, the second for XMO's returned current
 XSK2B    ptat2      vbias      gnd        gnd   sg13_hv_nmos  w=5u l=20u ng=5
 
 * ----------------------------------------------------------------------------
@@ -108,7 +108,7 @@ XSK2B    ptat2      vbias      gnd        gnd   sg13_hv_nmos  w=5u l=20u ng=5
 * 70 mV lower (design log, entry 29) and four steps under the PMOS about
 * 70 mV higher, so the length of XMO sets the drift and the centre together.
 XPO      vref       pbias      vdd        vdd   sg13_hv_pmos  w=2u l=16u              $ I/2
-XMO      ptat2      ptat2      vref       vref  sg13_hv_pmos  w=1u l=275u             $ body on source, vref near 0.985 V at tt
+XMO      mo_sense   ptat2      vref       vref  sg13_hv_pmos  w=1u l=275u             $ body on source, vref near 0.985 V at tt
 XCref    gnd        vref       cap_cmim      w=18u l=18u                              $ 0.5 pF
 Cbp_ref  vref       gnd        7f                                                     $ bottom plate estimate
 
@@ -141,9 +141,53 @@ XRI1     ready      ready_b    vdd        vdd   sg13_hv_pmos  w=0.45u l=2u      
 XRI2     ready      ready_b    gnd        gnd   sg13_hv_nmos  w=0.45u l=2u
 
 * ----------------------------------------------------------------------------
+* Regulation sense
+* ----------------------------------------------------------------------------
+* settled is ready with vref in regulation. vref is in regulation only
+* while XMO carries all of XPO's I/2: in a dropout XPO leaves saturation,
+* and on the way back XPO's current charges vref's capacitance while XMO
+* is off, so in both cases XMO's current falls. XMO's drain sits on the
+* diode XNE, which keeps it in saturation, and XNG with the PMOS mirror
+* XPE, XPF returns that current into ptat2. So the ladder carries the
+* same currents as with XMO's drain on ptat2, through a power-up as in
+* regulation, and the sense adds no current to vref and only XPF's drain
+* to ptat2. Without the return, ptat2 rode up to 0.80 V as the core left
+* its low-current state on a 10 ms ramp at ss and 70 C, and vref was 2.6%
+* low 1 ms after the ramp (design log entry 110).
+XNE      mo_sense   mo_sense   gnd        gnd   sg13_hv_nmos  w=2u l=16u              $ area for 1:1 mirrors within a few percent
+XNG      mo_return  mo_sense   gnd        gnd   sg13_hv_nmos  w=2u l=16u
+XPE      mo_return  mo_return  vdd        vdd   sg13_hv_pmos  w=2u l=16u
+XPF      ptat2      mo_return  vdd        vdd   sg13_hv_pmos  w=2u l=16u              $ XMO's current back into ptat2
+
+* XPH copies XMO's current against about 0.85 of it from XNU, so in_reg
+* is high only while XMO carries more than 0.85 of XPO's current. XNU is a
+* vbias sink of small area: a PMOS copy of pbias for this comparison
+* loaded pbias and delayed the core through the power-up, so that -5 dBm
+* into an empty node peaked 11 mV higher at ss_cold, and a sink drawn as
+* the ladder's units loaded vbias and left vref 4.8% low 1 ms after a
+* 10 ms ramp at ss and 70 C (design log entry 110). At 2u x 16.6u XNU
+* carried 1.06 to 1.10 of XMO's settled current over tt, ss_cold and
+* ff_hot, so it is drawn 21 um long.
+XPH      in_reg     mo_return  vdd        vdd   sg13_hv_pmos  w=2u l=16u              $ XMO's current
+XNU      in_reg     vbias      gnd        gnd   sg13_hv_nmos  w=2u l=21u              $ about 0.85 of XMO's current
+* While ready is low, ready_b holds in_reg low through XNR, so settled
+* follows ready down whatever the core does, and a dead core leaves no
+* node afloat.
+XNR      in_reg     ready_b    gnd        gnd   sg13_hv_nmos  w=0.45u l=0.5u
+XSI1     unreg      in_reg     vdd        vdd   sg13_hv_pmos  w=0.45u l=2u            $ long, to limit crowbar current
+XSI2     unreg      in_reg     gnd        gnd   sg13_hv_nmos  w=0.45u l=2u
+XSJ1     settled    unreg      vdd        vdd   sg13_hv_pmos  w=0.45u l=0.5u
+XSJ2     settled    unreg      gnd        gnd   sg13_hv_nmos  w=0.45u l=0.5u
+
+* ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
 Cw_rdyb  ready_b    gnd        2f                                                     $ wire load estimate
 Cw_rdy   ready      gnd        5f                                                     $ wire load estimate
+Cw_mos   mo_sense   gnd        2f                                                     $ wire load estimate
+Cw_mort  mo_return  gnd        2f                                                     $ wire load estimate
+Cw_inrg  in_reg     gnd        2f                                                     $ wire load estimate
+Cw_unrg  unreg      gnd        2f                                                     $ wire load estimate
+Cw_set   settled    gnd        3f                                                     $ wire load estimate
 
 .ends reference

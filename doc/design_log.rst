@@ -2280,3 +2280,72 @@ Found on the way, with the sense in place:
   rectifier extracted).
 
 The circuits and benches are back to those of commit 45aac68.
+
+110. Regulation sense on the output device's own current
+========================================================
+
+Attempt 3 for the dips of entry 106 is kept. XMO's drain no longer sits on
+ptat2 but on the diode XNE, so XMO's current, which equals XPO's I/2 only
+while vref is in regulation, is sensed directly, with no copy of XMO and
+no second unit of XPO. XNG and the PMOS mirror XPE, XPF return that current
+into ptat2, so the ladder and its two sinks carry what they carried with
+XMO's drain on ptat2. XPH, a second copy from XPE, meets XNU, a 2 um x
+21 um vbias sink of about 0.85 of XMO's settled current, at in_reg; XNR
+holds in_reg low while ready_b is high, and two inverters give settled.
+settled readies the upper comparator and ready the lower one. The
+comparator's output inverter XIA is 2 um long, as in entry 109. The
+figures below are from signoff sim of single benches at one corner
+(schematic, rectifier extracted where a bench has it) and from ngspice on
+decks taken from those runs, on the working tree before the commit.
+
+- A first cut without the return, and with ptat2 sinking 1.5 units
+  (a second sink 5 um x 43 um long, which put vref within 0.04 mV of its
+  value at tt; 5 um x 40 um left it 0.65 mV low), met the dips and the
+  sag at tt, ss_cold and ff_hot and at 0 C and 70 C, but left vref 2.6%
+  low 1 ms after the crossings' 10 ms ramp at ss and 70 C (0.40% on
+  commit 231d2b1, signoff run of the crossings configuration): as the
+  core left its low-current state near the end of the ramp, ptat2 rode up
+  to 0.80 V and vref overshot and then dipped to 0.93 V (ngspice on the
+  crossings deck). powerup_peak at ss_cold rose from 1.56395 V to
+  1.57111 V.
+- With the return and both sinks back, the same deck gave 0.30%. The
+  comparison current then came from pbias, as XPU2 of entry 109 (1.7 um x
+  16 um), and -5 dBm into an empty node peaked at 1.63517 V at ss_cold
+  against 1.62841 V (ngspice on the arrival deck with fullpower set), and
+  at 1.62445 V with XPU2's gate taken off pbias: its gate loads pbias
+  while the core starts. powerup_peak at tt was 1.57204 V against
+  1.56634 V. The cycle bench at ss_cold stopped with 'timestep too small'
+  at 4.38 ms, as the upper comparator decided on the bench's first ramp,
+  and ran through with XIA 2 um long (1.14791 V; 1.09262 V at tt and
+  1.03071 V at ff_hot).
+- The comparison current is therefore a vbias sink. XPO's settled current
+  lies within 1.5% of half a ladder unit (0.989 at ff_hot, 1.005 at tt,
+  1.015 at ss_cold, ngspice on the reference alone), so the sink tracks it
+  over the corners. Drawn as the ladder's units (5 um x 47 um, five
+  fingers) it loaded vbias, and the 10 ms ramp at ss and 70 C left vref
+  4.8% low. With 1 um x 8.7 um the same deck gave 0.48%, with 2 um x
+  16.6 um 0.64%, and with the kept 2 um x 21 um 0.71%. At 2 um x 16.6 um
+  the sink carried 1.061 to 1.098 of XMO's settled current over tt,
+  ss_cold and ff_hot, so at 21 um it carries about 0.84 to 0.87; the
+  2 um width keeps its mismatch near that of the mirrors.
+
+With the kept circuit, signoff sim at tt, ss_cold and ff_hot (each with
+its 0 C and 70 C runs for the brownout bench) held the load off after the
+dips and the sag (gap_dip_load_off at most 2.23e-05 uA, sag_load_off
+1.76e-05 uA at ss_cold and 1.70e-05 uA at tt), with vref at the end of
+the brownout bench within 0.05 mV of its value on commit 7e34383 at each
+run. pmu_quiescent rose from 39.79 nA to 44.29 nA at tt, powerup_peak fell
+to 1.56398 V at tt, and the -5 dBm empty-node arrival at ss_cold to
+1.62333 V (arrival configuration, fullpower set). The thresholds at tt
+gave 1.28883 V and 1.11344 V, and each of the 30 mismatch samples and 20
+crossed samples gave a figure. The crossings configuration (signoff run)
+met 10 of its 12 items as on commit 231d2b1: vref 1 ms after the 10 ms
+ramp was 30.09% off at ff and 0 C and 0.712% at ss and 70 C, the quiescent
+bench withheld its figure at the same 4 of 8 points, and the weak-field
+power-ups peaked at 1.5242 V at most with ready at 1.1698 V at least.
+
+On the reference alone (ngspice, node down from 1.2 V at 50 mV/ms to
+0.9 V, back to 1.2 V in 40 us) settled fell at a node of 1.012 V, 1.061 V
+and 0.958 V at tt, ss_cold and ff_hot, with vref already 19.8 mV, 17.2 mV
+and 24.2 mV low, and rose 200 us, 287 us and 120 us after the return with
+vref 2.72 mV, 2.30 mV and 2.76 mV under its settled value.

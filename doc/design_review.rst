@@ -457,6 +457,7 @@ that showed it (entries 82 to 97).
      - A dip into vref's dropout above the brown-out trip turns the load
        on below the upper threshold on the return.
      - serious
-     - Open: two mends held the load off but broke other rows (entries
-       106 and 109).
+     - settled, ready with vref's output device carrying over 0.85 of
+       its current, readies the upper comparator (entries 106, 109 and
+       110).
      - gap_dip_load_off, sag_load_off

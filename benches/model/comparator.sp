@@ -24,7 +24,7 @@ HOORF model: comparator offset and delay against the reference
 .param level     = 80m
 
 Vstore   vstore  0      pwl(0 0 100u {vdd})
-Xref     vstore  vref   vbias  ready  0      reference
+Xref     vstore  vref   vbias  ready  settled  0  reference
 Xcmp     vstore  inp    vref   vbias  ready  decision  0  comparator
 Xdrv     vstore  decision  0     gate  0     load_driver
 

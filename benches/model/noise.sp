@@ -22,7 +22,7 @@ HOORF model: reference and comparator noise, an estimate from .noise
 .param pbias0  = 0.7
 
 Vstore   vstore  0      dc {vdd}  ac 1
-Xref     vstore  vref   vbias  ready  0      reference
+Xref     vstore  vref   vbias  ready  settled  0  reference
 Xcmp     vstore  inp    vref   vbias  ready  decision  0  comparator
 Xdrv     vstore  decision  0     gate  0     load_driver
 

@@ -13,7 +13,9 @@ drives a comparator of its own against vref. Its seventeen diode-connected
 sg13_lv PMOS restore the taps within milliseconds at every corner, so the
 thresholds hold over many load cycles. The upper comparator sets a
 latch that turns the load on, and the lower one resets it. Reset wins, so a
-comparator that is not yet ready holds the load off.
+comparator that is not yet ready holds the load off. The upper comparator is
+readied by settled, which is ready with vref in regulation, so a node that
+comes back from a dip below vref's regulation meets a settled vref.
 
 In each rectifier stage the gates of the NMOS and PMOS pairs are driven by the
 opposite RF phase, so a conducting device sees twice the RF amplitude on its
@@ -30,7 +32,7 @@ stage suffers body effect.
                                                      |
             +-----------+  vref  +------------+  upper +------------+
             | reference |---+--->| comparator |<-------| divider    |
-            | + start-up|   |    +------------+        | (fixed     |
+            | + start-up|settled +------------+        | (fixed     |
             |           |   +--->| comparator |<-------|  taps)     |
             +-----------+  ready +-----+------+  lower +------------+
                                        | set, reset
