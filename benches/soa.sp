@@ -29,7 +29,7 @@ Rrect    rout   rhold  10
 * Step 2: limiter operating point at that current, RF off
 * ----------------------------------------------------------------------------
 .elseif (step == 2)
-In       0      vst    {ifeed}
+In       0      vst    pwl(0 0 1u {ifeed})
 Xstore   vst    0      storage
 Xref     vst    vref   vbias  ready  settled  0  reference
 Xlim     vst    vst    vref   vbias  gate   gate   0  limiter
@@ -79,21 +79,32 @@ set ifeed = $&iheld
 
 * The loop's operating point at that feed. The rectifier's current moves
 * little between the held 1.5 V and the clamped node, so the feed is taken
-* as constant, and the node's drift in step 3 checks it.
+* as constant, and the node's drift in step 3 checks it. The feed charges
+* the empty node and the loop settles in a transient: a DC operating point
+* of the self-biased reference and the limiter on a current-fed node
+* failed to converge at some corners and then stopped at a node of 0.64 V
+* with vref near 0 V (design log entry 110).
 alterparam step = 2
 alterparam ifeed = $ifeed
 reset
-op
-let vnode = v(vst)
-echo "vnode_op_v = $&vnode"
-echo "vref_op_v = $&v(vref)"
+save v(vst) v(vref) v(vbias) v(xref.pbias) v(gate) v(xlim.tap) v(xlim.ad)
+tran 1u 1.5m
+meas tran vnode find v(vst) at=1.5m
+meas tran vref_set find v(vref) at=1.5m
+meas tran vbias_set find v(vbias) at=1.5m
+meas tran pbias_set find v(xref.pbias) at=1.5m
+meas tran gate_set find v(gate) at=1.5m
+meas tran tap_set find v(xlim.tap) at=1.5m
+meas tran ad_set find v(xlim.ad) at=1.5m
+echo "vnode_set_v = $&vnode"
+echo "vref_set_v = $&vref_set"
 set vnode = $&vnode
-set seed_vref = $&v(vref)
-set seed_vbias = $&v(vbias)
-set seed_pbias = $&v(xref.pbias)
-set seed_gate = $&v(gate)
-set seed_tap = $&v(xlim.tap)
-set seed_ad = $&v(xlim.ad)
+set seed_vref = $&vref_set
+set seed_vbias = $&vbias_set
+set seed_pbias = $&pbias_set
+set seed_gate = $&gate_set
+set seed_tap = $&tap_set
+set seed_ad = $&ad_set
 
 * RF run with the node free
 alterparam step = 3

@@ -34,6 +34,14 @@ XC2      gate       decision   gnd        gnd   sg13_hv_nmos  w=0.45u l=100u    
 Cw_reset reset      gnd        2f                                                     $ wire load estimate
 Cw_dec   decision   gnd        3f                                                     $ wire load estimate
 Cw_hold  hold       gnd        2f                                                     $ wire load estimate
+* With only their wire loads, the latch nodes flipped from off to on in
+* one simulator step with both inputs low, as ready released the reset:
+* one mismatch sample of the model's thresholds run at tt turned the load
+* on at 1.15 V (design log entries 106 and 110). A MIM on each node holds
+* its state through such a step; the latch's 0.45 um devices still switch
+* it within nanoseconds.
+XCdec    gnd        decision   cap_cmim      w=7u l=7u                                $ 75 fF
+XChold   gnd        hold       cap_cmim      w=7u l=7u                                $ 75 fF
 .ends load_driver
 
 * ----------------------------------------------------------------------------

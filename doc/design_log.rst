@@ -2349,3 +2349,20 @@ On the reference alone (ngspice, node down from 1.2 V at 50 mV/ms to
 and 0.958 V at tt, ss_cold and ff_hot, with vref already 19.8 mV, 17.2 mV
 and 24.2 mV low, and rose 200 us, 287 us and 120 us after the return with
 vref 2.72 mV, 2.30 mV and 2.76 mV under its settled value.
+
+The clean-clone CI run of commit df7283b, which carried this circuit,
+failed on two counts. The soa bench's DC operating point of step 2 failed
+at ss_cold and stopped at a node of 0.639 V with vref at 0.057 V, so the
+stress runs had no seeds, as with the sense of entry 109; the bench now
+charges the empty node from the feed and takes its seeds 1.5 ms later, as
+tried there. And one of the ten mismatch samples of the model's thresholds
+run at tt (seed 1010) turned the load on at 1.15 V, with both of the load
+driver's latch inputs low, as ready released the latch's reset: the
+latch's nodes flipped from off to on in one step, as in entry 106. The
+same deck gave 1.29118 V with a 0.2 us step limit and 1.29114 V with 10 fF
+on the latch's decision and hold nodes, and 1.29115 V with a 7 um square
+MIM (about 75 fF) on each, which the load driver now has (ngspice on the
+run's deck). With that sample the run gave model_threshold_yield 0.930 at
+tt (upper sigma 44.9 mV); at ss_cold and ff_hot, where no sample flipped,
+it gave 0.970 and 0.854 against 0.995 and 0.915 in the CI run of commit
+3fef657, with sample sigmas of 8.45 mV and 8.40 mV.
