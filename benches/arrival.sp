@@ -22,6 +22,9 @@ HOORF node peak when the RF arrives on a charged node
 .param vcharged = 1.2
 .param fullpower = 0
 .csparam fullpower = {fullpower}
+.param rested = 0
+.csparam rested = {rested}
+.param trf = 3.2m
 
 .if (rfon == 1)
 
@@ -57,19 +60,19 @@ Cw_vbias vbias  0      15f       $ wire load estimate
 * ----------------------------------------------------------------------------
 * Up to 1.2 V in 100 us and held there until ready is up. A node charged
 * for the load-on case then rises to vcharged over 100 us, through the
-* upper threshold. The bench switch opens as the RF arrives, so the node
-* is then free. An empty node is held at 0 V.
+* upper threshold. The bench switch opens as the RF arrives at trf, so the
+* node is then free. An empty node is held at 0 V.
 Vcharge  charge 0      pwl(0 0 100u {vhold} 3m {vhold} 3.1m {vcharged} 9 {vcharged})
 Rcharge  charge charge_r  1k
 Scharge  charge_r vst  connect 0  bench_switch
-Vconnect connect 0     pwl(0 1 3.2m 1 3.2001m 0)
+Vconnect connect 0     pwl(0 1 {trf} 1 {trf+0.1u} 0)
 .model bench_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
 * ----------------------------------------------------------------------------
 * RF arrival
 * ----------------------------------------------------------------------------
 * The rectifier's current at this corner and power, on over 1 us
-Venv     env    0      pwl(0 0 3.2m 0 3.201m 1)
+Venv     env    0      pwl(0 0 {trf} 0 {trf+1u} 1)
 Bfeed    0      vst    I = v(env)*{ifeed}
 
 .endif
@@ -85,7 +88,11 @@ let worst  = 0
 let missing = 0
 
 * The stated maximum input power also arrives on an empty node, which then
-* powers up, so those runs are longer.
+* powers up, so those runs are longer. A rested node has sat at 1.45 V with
+* the load on for 3.1 ms before the RF arrives, so that every node inside
+* the limiter has settled from the ramp.
+let trf = 3.2m
+set figure = peak_v
 if fullpower = 1
   set powers = ( -5 )
   set cases  = ( 0 1.2 1.45 )
@@ -95,6 +102,17 @@ else
   set cases  = ( 1.2 1.45 )
   let tpmu   = 3.45m
 end
+if rested = 1
+  set powers = ( -8 -10 -12 )
+  if fullpower = 1
+    set powers = ( -5 )
+  end
+  set cases  = ( 1.45 )
+  let trf    = 6.2m
+  let tpmu   = 6.45m
+  set figure = rested_peak_v
+end
+let tpre = trf - 10u
 
 foreach power $powers
   * The rectifier's current into a held 1.2 V, a little more than it
@@ -119,17 +137,18 @@ foreach power $powers
     alterparam ifeed = $ifeed
     alterparam vhold = $&vhold
     alterparam vcharged = $charged
+    alterparam trf = $&trf
     reset
     save v(vst) v(ready) v(vload)
     tran 0.5u $&tpmu
-    meas tran ready_rel find v(ready) at=3.19m
-    meas tran load_rel find v(vload) at=3.19m
-    meas tran node_rel find v(vst) at=3.19m
-    meas tran peak max v(vst) from=3.2m to=$&tpmu
+    meas tran ready_rel find v(ready) at=$&tpre
+    meas tran load_rel find v(vload) at=$&tpre
+    meas tran node_rel find v(vst) at=$&tpre
+    meas tran peak max v(vst) from=$&trf to=$&tpmu
     let near_peak = peak - 0.5m
-    meas tran t_peak when v(vst)=near_peak rise=1 from=3.2m
+    meas tran t_peak when v(vst)=near_peak rise=1 from=$&trf
     meas tran node_end find v(vst) at=$&tpmu
-    let after_us = (t_peak - 3.2m)*1e6
+    let after_us = (t_peak - trf)*1e6
 
     * A charged case counts only if ready was up, and the load off at 1.2 V
     * and on at 1.45 V, when the RF arrived. An empty node must be empty.
@@ -161,7 +180,7 @@ foreach power $powers
 end
 
 if missing = 0
-  echo "peak_v = $&worst"
+  echo "$figure = $&worst"
 end
 .endc
 

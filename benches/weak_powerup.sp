@@ -43,11 +43,15 @@ meas tran weak_peak_v max v(vst)
 meas tran weak_ready_v find v(ready) at=4.5m
 meas tran weak_end_v find v(vst) at=4.5m
 meas tran load_end find v(vload) at=4.5m
+meas tran load_peak max v(vload)
+* 1 Mohm, so the load's volts are its microamps
 let weak_load_ua = load_end
+let weak_load_peak_ua = load_peak
 echo "weak_peak_v = $&weak_peak_v"
 echo "weak_ready_v = $&weak_ready_v"
 echo "weak_end_v = $&weak_end_v"
 echo "weak_load_ua = $&weak_load_ua"
+echo "weak_load_peak_ua = $&weak_load_peak_ua"
 .endc
 
 .end
