@@ -174,6 +174,14 @@ XNU      in_reg     vbias      gnd        gnd   sg13_hv_nmos  w=2u l=21u        
 * follows ready down whatever the core does, and a dead core leaves no
 * node afloat.
 XNR      in_reg     ready_b    gnd        gnd   sg13_hv_nmos  w=0.45u l=0.5u
+* Once unreg falls, XSW adds an eighth of XMO's current to in_reg, so in_reg
+* snaps through XSI's threshold and settled falls again only below about
+* 0.75 of XMO's settled current. Without it in_reg crossed XSI's threshold
+* at picoamperes over tens of microseconds, and in one mismatch sample of
+* the thresholds bench (ff, 0 C) the load driver's latch flipped to on in
+* that crossing with both of its inputs low (design log entry 110).
+XSF      in_fb      mo_return  vdd        vdd   sg13_hv_pmos  w=2u l=128u             $ XMO's current / 8
+XSW      in_reg     unreg      in_fb      vdd   sg13_hv_pmos  w=0.45u l=0.5u
 XSI1     unreg      in_reg     vdd        vdd   sg13_hv_pmos  w=0.45u l=2u            $ long, to limit crowbar current
 XSI2     unreg      in_reg     gnd        gnd   sg13_hv_nmos  w=0.45u l=2u
 XSJ1     settled    unreg      vdd        vdd   sg13_hv_pmos  w=0.45u l=0.5u
@@ -187,6 +195,7 @@ Cw_rdy   ready      gnd        5f                                               
 Cw_mos   mo_sense   gnd        2f                                                     $ wire load estimate
 Cw_mort  mo_return  gnd        2f                                                     $ wire load estimate
 Cw_inrg  in_reg     gnd        2f                                                     $ wire load estimate
+Cw_infb  in_fb      gnd        2f                                                     $ wire load estimate
 Cw_unrg  unreg      gnd        2f                                                     $ wire load estimate
 Cw_set   settled    gnd        3f                                                     $ wire load estimate
 

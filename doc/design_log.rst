@@ -2366,3 +2366,18 @@ run's deck). With that sample the run gave model_threshold_yield 0.930 at
 tt (upper sigma 44.9 mV); at ss_cold and ff_hot, where no sample flipped,
 it gave 0.970 and 0.854 against 0.995 and 0.915 in the CI run of commit
 3fef657, with sample sigmas of 8.45 mV and 8.40 mV.
+
+In the clean-clone CI run of commit 2375235, with those MIMs, the
+soa bench ran at every corner and hoorf ended SIGNOFF OPEN on the pending
+rows alone, but sample 4 of the thresholds bench at ff and 0 C turned the
+load on at 1.15 V: the latch flipped from off to on in one 0.7 us step
+with both inputs low, 36 us after ready rose, while in_reg crossed XSI's
+threshold at a few picoamperes (ngspice on the run's deck, in_reg at
+0.46 V). XSF and XSW now add an eighth of XMO's current to in_reg once
+unreg falls, so in_reg snaps through the threshold, and settled falls
+again only below about 0.75 of XMO's settled current. The same deck then
+ran through with the latch off until the threshold, and so did sample 1010
+of the model's deck (1.29484 V; the two added devices draw their own
+mismatch, so the later devices of that sample take other draws). The dips
+and the sag still held the load off at tt, ss_cold and ff_hot with their
+0 C and 70 C runs (signoff sim, at most 2.23e-05 uA).
