@@ -47,7 +47,7 @@ Rrect    rout   rhold  10
 * ----------------------------------------------------------------------------
 Xstore   vst    0      storage
 Xpmu     vst    vload  vref   vbias  ready  0  pmu
-Xlim     vst    vst    vref   vbias  gate   gate   0  limiter
+Xlim     vst    vst    vref   vbias  ready  gate   gate   0  limiter
 Rload    vload  0      1meg
 Cload    vload  0      10p       $ sensor capacitance
 

@@ -35,7 +35,7 @@ Vlim     vlim    0  pwl(0 0 100u {vhold} {tdip} {vhold} {tdip+10u} {vdip}
 Rload    vload   0  1Meg
 Cload    vload   0  10p
 Xpmu     vstore  vload  vref  vbias  ready  0  pmu
-Xlim     vlim    vlim   vref  vbias  lim_gate  lim_gate  0  limiter
+Xlim     vlim    vlim   vref  vbias  ready  lim_gate  lim_gate  0  limiter
 Cw_vref  vref    0      15f                        $ wire load estimate
 Cw_vbias vbias   0      15f                        $ wire load estimate
 

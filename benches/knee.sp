@@ -14,7 +14,7 @@ HOORF limiter knee against a slow node ramp, reference and limiter only
 Vsup     vsup   0      pwl(0 0 100u 1.30 1.5m 1.30 5m 1.65)
 Vlim     vlim   0      pwl(0 0 100u 1.30 1.5m 1.30 5m 1.65)
 Xref     vsup   vref   vbias  ready  settled  0  reference
-Xlim     vlim   vlim   vref   vbias  gate   gate   0  limiter
+Xlim     vlim   vlim   vref   vbias  ready  gate   gate   0  limiter
 
 Cw_vref  vref   0      15f       $ wire load estimate
 Cw_vbias vbias  0      15f       $ wire load estimate

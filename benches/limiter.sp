@@ -34,7 +34,7 @@ Rrect    rout   rhold  10
 Vlim     vlim   0      pwl(0 0 100u {vrect})
 Vsup     vsup   0      pwl(0 0 100u {vrect})
 Xref     vsup   vref   vbias  ready  settled  0  reference
-Xlim     vlim   vlim   vref   vbias  gate   gate   0  limiter
+Xlim     vlim   vlim   vref   vbias  ready  gate   gate   0  limiter
 
 Cw_vref  vref   0      15f       $ wire load estimate
 Cw_vbias vbias  0      15f       $ wire load estimate

@@ -39,7 +39,7 @@ Bstore   vstore  0  V = time < {treturn} ? v(shape) :
 Rload    vload   0  1Meg
 Cload    vload   0  10p
 Xpmu     vstore  vload  vref  vbias  ready  0  pmu
-Xlim     vstore  vstore vref  vbias  lim_gate  lim_gate  0  limiter
+Xlim     vstore  vstore vref  vbias  ready  lim_gate  lim_gate  0  limiter
 Cw_vref  vref    0      15f                        $ wire load estimate
 Cw_vbias vbias   0      15f                        $ wire load estimate
 

@@ -32,7 +32,7 @@ Rrect    rout   rhold  10
 In       0      vst    pwl(0 0 1u {ifeed})
 Xstore   vst    0      storage
 Xref     vst    vref   vbias  ready  settled  0  reference
-Xlim     vst    vst    vref   vbias  gate   gate   0  limiter
+Xlim     vst    vst    vref   vbias  ready  gate   gate   0  limiter
 Cw_vst   vst    0      120f      $ wire load estimate
 Cw_vref  vref   0      15f       $ wire load estimate
 Cw_vbias vbias  0      15f       $ wire load estimate
@@ -46,7 +46,7 @@ xrect    antp   antn   rfp    rfn    vst    0        rectifier
 Venv     env    0      pwl(0 0 1n 0 5n 1)
 Xstore   vst    0      storage
 Xref     vst    vref   vbias  ready  settled  0  reference
-Xlim     vst    vst    vref   vbias  gate   gate   0  limiter
+Xlim     vst    vst    vref   vbias  ready  gate   gate   0  limiter
 Cw_vst   vst    0      120f      $ wire load estimate
 Cw_vref  vref   0      15f       $ wire load estimate
 Cw_vbias vbias  0      15f       $ wire load estimate

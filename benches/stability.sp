@@ -47,7 +47,7 @@ Istep    vst    0      pwl(0 0 200u 0 300u {istep})
 Rn       vst    0      {rnorton}
 Xstore   vst    0      storage
 Xref     vst    vref   vbias  ready  settled  0  reference
-Xlim     vst    vst    vref   vbias  ctrl   gate   0  limiter
+Xlim     vst    vst    vref   vbias  ready  ctrl   gate   0  limiter
 
 Cw_vst   vst    0      120f      $ wire load estimate
 Cw_vref  vref   0      15f       $ wire load estimate

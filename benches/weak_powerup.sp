@@ -24,7 +24,7 @@ In       0      vst    pwl(0 0 1u {ifeed})
 Rn       vst    0      1g
 Xstore   vst    0      storage
 Xpmu     vst    vload  vref   vbias  ready  0  pmu
-Xlim     vst    vst    vref   vbias  gate   gate   0  limiter
+Xlim     vst    vst    vref   vbias  ready  gate   gate   0  limiter
 Rload    vload  0      1meg
 Cload    vload  0      10p       $ sensor capacitance
 

@@ -10,7 +10,7 @@
 * ----------------------------------------------------------------------------
 Xrect    antp antn rfp rfn vstore gnd    rectifier
 Xstore   vstore gnd                      storage
-Xlim     vstore vstore vref vbias lim_gate lim_gate gnd  limiter
+Xlim     vstore vstore vref vbias  ready lim_gate lim_gate gnd  limiter
 
 * ----------------------------------------------------------------------------
 * Power management

@@ -2,7 +2,7 @@
 * limiter.spice   Shunt limiter with adaptive bias and start-up clamp
 * ============================================================================
 
-.subckt limiter vdd sense vref vbias ctrl gate gnd
+.subckt limiter vdd sense vref vbias ready ctrl gate gnd
 
 * ----------------------------------------------------------------------------
 * Sense divider
@@ -90,15 +90,33 @@ XMg    tail  vref  tg    gnd   sg13_hv_nmos w=2u l=0.45u
 * Below the knee the tail is the floor alone, a few nA, which cannot swing
 * the shunt gate before a node rising at the rectifier's full current passes
 * 1.6 V. While the node rises, the rise capacitor's current (19 nA at the
-* 19 mV/us of -8 dBm) is mirrored fivefold into the tail. It is zero at any
-* DC point, so the knee, the idle current and the loop are unchanged. A
-* ratio of 20 also turned the shunt on during a fast power-up ramp, and ad
-* then held that charge for tens of milliseconds.
+* 19 mV/us of -8 dBm) is mirrored fivefold into the tail. A ratio of 20
+* also turned the shunt on during a fast power-up ramp, and ad then held
+* that charge for tens of milliseconds.
 XCr1   sense  rise   cap_cmim w=15u l=15u                  $ 3 x 0.34 pF
 XCr2   sense  rise   cap_cmim w=15u l=15u
 XCr3   sense  rise   cap_cmim w=15u l=15u
 XMrd   rise   rise   gnd   gnd   sg13_hv_nmos w=1u l=4u
-XMrb   tg     rise   gnd   gnd   sg13_hv_nmos w=5u l=4u    $ 5 x XMrd
+XMrb   tg     rise   rbs   gnd   sg13_hv_nmos w=5u l=4u    $ 5 x XMrd
+
+* XMbr holds about a third of a nanoampere in XMrd, so rise rests near
+* 0.41 V whatever the node did before, and the boost answers an arrival
+* within about 0.1 V of the node's rise. With XMrd alone, rise decayed
+* logarithmically after a ramp, to 0.29 V after 3 ms at 1.45 V, and -8 dBm
+* then took the node to 1.635 V at tt (design log entry 111). The bias
+* branch, the rest current and its fivefold copy in the tail raise the
+* limiter's own current below the knee from 4.1 nA to 7.3 nA at tt.
+XMbn   pb     vbias  gnd   gnd   sg13_hv_nmos w=1u l=28u   $ about 0.14 of a unit
+XMbd   pb     pb     vdd   vdd   sg13_hv_pmos w=1u l=4u
+XMbr   rise   pb     vdd   vdd   sg13_hv_pmos w=1u l=4u
+
+* The boost passes only once ready is up. During a slow power-up the rise
+* current boosted the tail while vref had not settled (0.675 V with the
+* node at 1.04 V at tt), so the shunt turned on below the knee and held the
+* node near 0.77 V, with 1.2 uA feeding it (design log entry 111).
+XMrg   rbs    ready  gnd   gnd   sg13_hv_nmos w=2u l=0.45u
+Cw_pb  pb     gnd    2f        $ wire load estimate
+Cw_rbs rbs    gnd    2f        $ wire load estimate
 
 * ----------------------------------------------------------------------------
 * Shunt

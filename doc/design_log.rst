@@ -2381,3 +2381,62 @@ of the model's deck (1.29484 V; the two added devices draw their own
 mismatch, so the later devices of that sample take other draws). The dips
 and the sag still held the load off at tt, ss_cold and ff_hot with their
 0 C and 70 C runs (signoff sim, at most 2.23e-05 uA).
+
+111. Rise boost at rest and before ready
+========================================
+
+Two faults of the rise boost of entry 105 came from its rise node, which
+held its charge for milliseconds. After a ramp the rise node decays
+through XMrd's own diode current, logarithmically in time, so after a rest
+of milliseconds at 1.45 V it sat near 0.29 V instead of the 0.40 V it had
+100 us after the ramp. When the RF then arrived, the node had to climb
+well over 0.1 V before the boost carried current. And in a slow power-up
+the rise current kept the boost on while vref had not settled (0.675 V
+with the node at 1.04 V at tt): the shunt turned on below the knee, the
+adaptive bias followed it, and the limiter held the node near 0.77 V with
+1.2 uA feeding it.
+
+The arrival bench now also rests the node at 1.45 V with the load on for
+3.1 ms before -8, -10 or -12 dBm arrives (row arrival_rested_peak), and
+the weak_powerup bench runs the 1.2 uA feed into the empty node at each
+corner and at 0 C and 70 C (rows weak_powerup_load_on and
+weak_powerup_load_on_crossed). On the circuits of commit df7283b (signoff
+sim, schematic) -8 dBm on the rested node peaked at 1.63477 V at tt,
+1.61826 V at ss_cold and 1.64389 V at ff_hot (1.62347 V and 1.60155 V at
+ff_hot at -10 dBm and -12 dBm), and at tt the 1.2 uA feed left the node at
+0.764 V with the load off; at 0 C and 70 C at tt the load came on.
+
+Attempt 1 is kept. XMbr, a PMOS copy of a 1 um x 28 um vbias sink, holds
+about a third of a nanoampere in XMrd, so the rise node rests near 0.41 V
+whatever the node did before (0.4125 V at tt after the rest, against
+0.285 V, ngspice on the rested deck). Its fivefold copy adds to the tail
+floor. And the boost's copy passes through XMrg, whose gate is ready, so
+before ready the tail is the floor alone, as in the limiter of commit
+7d093d4. The limiter gains a ready port for it. Figures from signoff sim
+on the working tree before the commit (rectifier extracted where the bench
+has it, every other block schematic):
+
+- arrival_rested_peak: -8 dBm peaked at 1.55034 V at tt (ngspice on the
+  rested deck), 1.54756 V at ss_cold and 1.55115 V at ff_hot; -10 dBm
+  at 1.53362 V and 1.54222 V and -12 dBm at 1.51982 V and 1.53351 V at
+  ss_cold and ff_hot. arrival_peak gave 1.5466 V at ss_cold and 1.55103 V
+  at ff_hot, against 1.54965 V and 1.56728 V in the CI run of commit
+  231d2b1 (entry 108).
+- weak_powerup_load_on: the load came on with 1.2 uA at tt, ss_cold and
+  ff_hot and at 0 C and 70 C at each, at 1.392 uA to 1.475 uA.
+- threshold_walk at ss_cold fell from 2.224 mV to 0.608 mV, and
+  limiter_phase_margin at ff_hot was 58.6 degrees (59.13 in entry 108).
+- The limiter's own current below the knee rose from 4.13 nA to 7.35 nA
+  at tt (quiescent bench; the first figure from the CI run of commit
+  2375235, the second from the copy with the load latched on by .ic,
+  below, whose load stayed off).
+- With fullpower set (arrival configuration), -5 dBm on an empty node
+  peaked at 1.60971 V at tt, 1.61675 V at ss_cold and 1.59286 V at ff_hot,
+  against 1.62844 V at ss_cold on commit 231d2b1 and 1.62333 V on the
+  circuits of commit df7283b (entry 110), and on charged nodes, rested or
+  not, at 1.57057 V at most.
+- In a copy of the quiescent bench started with the load latched on by
+  .ic, the operating point now came out with ready low, so the latch was
+  reset and the case did not start load-on; the test that plants that
+  case now also sets the ready timer and its flags by .ic, as the
+  leakage case does.

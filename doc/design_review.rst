@@ -461,3 +461,10 @@ that showed it (entries 82 to 97).
        its current, readies the upper comparator (entries 106, 109 and
        110).
      - gap_dip_load_off, sag_load_off
+   * - X10
+     - -8 dBm on a node resting at 1.45 V passes 1.6 V, and a 1.2 uA
+       power-up stalls near 0.77 V with the shunt on.
+     - minor
+     - A rest current holds the rise node, and the boost waits for ready
+       (entry 111).
+     - arrival_rested_peak, weak_powerup_load_on

@@ -680,10 +680,11 @@ GROUPS = [
                                              "gap_dip_load_off_crossed", "sag_load_off", "brownout_trip",
                                              "brownout_trip_crossed", "slow_charge_load_on",
                                              "slow_charge_partial"]),
-    ("Whole circuit", ["cycle_typical", "cycle", "powerup_peak", "powerup_ready"]),
+    ("Whole circuit", ["cycle_typical", "cycle", "powerup_peak", "powerup_ready", "weak_powerup_load_on",
+                       "weak_powerup_load_on_crossed"]),
     ("Limiter and leakage", ["limiter_knee", "limiter_sink", "limiter_phase_margin", "arrival_peak",
-                             "max_power_node", "hv_stress", "limiter_lv_gate_stress", "limiter_lv_ds_stress",
-                             "node_leakage"]),
+                             "arrival_rested_peak", "max_power_node", "hv_stress", "limiter_lv_gate_stress",
+                             "limiter_lv_ds_stress", "node_leakage"]),
     ("Model rows", ["comparator_delay", "comparator_offset", "model_threshold_yield", "model_held_out"]),
 ]
 
@@ -875,6 +876,9 @@ def prose_figures(inputs: Inputs) -> dict:
     arrivals = [value.value for value in values_of(inputs.values, "arrival_peak")]
     if not arrivals:
         raise DatasheetError(f"{inputs.values_path}: no value of arrival_peak")
+    rested = [value.value for value in values_of(inputs.values, "arrival_rested_peak")]
+    if not rested:
+        raise DatasheetError(f"{inputs.values_path}: no value of arrival_rested_peak")
     knee = None
     if values_of(inputs.values, "limiter_knee"):
         _, knee, _ = summary(values_of(inputs.values, "limiter_knee"), inputs.corners)
@@ -907,6 +911,7 @@ def prose_figures(inputs: Inputs) -> dict:
         "clamp": f"{clamp:g}",
         "powerup_peak": figure(max(peaks)),
         "arrival_peak": figure(max(arrivals)),
+        "arrival_rested_peak": figure(max(rested)),
         "trip_low": figure(min(trips)),
         "trip_high": figure(max(trips)),
         "iq": figure(nominal(inputs.values, "pmu_quiescent", typical, inputs.values_path)),

@@ -13,7 +13,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 
-LOAD_ON_QUIESCENT = ".ic v(xpmu.xdrv.decision)=1.2 v(xpmu.xdrv.hold)=0 v(xpmu.gate)=0 v(vload)=1.2\n"
+LOAD_ON_QUIESCENT = (".ic v(xpmu.xdrv.decision)=1.2 v(xpmu.xdrv.hold)=0 v(xpmu.gate)=0 v(vload)=1.2"
+                     " v(xpmu.xref.timer)=1.2 v(xpmu.xref.ready_b)=0 v(xpmu.xref.running)=1.2"
+                     " v(xpmu.xref.supply_ok)=1.2 v(xpmu.xref.supply_low)=0\n")
 LOAD_ON_LEAKAGE = (".ic v(xdut.xpmu.xdrv.decision)=1.2 v(xdut.xpmu.xdrv.hold)=0 v(xdut.xpmu.gate)=0 v(vload)=1.2"
                    " v(xdut.xpmu.xref.timer)=1.2 v(xdut.xpmu.xref.ready_b)=0 v(xdut.xpmu.xref.running)=1.2"
                    " v(xdut.xpmu.xref.supply_ok)=1.2 v(xdut.xpmu.xref.supply_low)=0\n")
