@@ -182,6 +182,13 @@ XNR      in_reg     ready_b    gnd        gnd   sg13_hv_nmos  w=0.45u l=0.5u
 * that crossing with both of its inputs low (design log entry 110).
 XSF      in_fb      mo_return  vdd        vdd   sg13_hv_pmos  w=2u l=128u             $ XMO's current / 8
 XSW      in_reg     unreg      in_fb      vdd   sg13_hv_pmos  w=0.45u l=0.5u
+* in_reg and unreg carry a MIM each, so that the loop through XSI and XSW
+* switches at a pace the simulator can follow. With their wire loads
+* alone, the weak_powerup bench at tt and 70 C and the cycle bench at
+* ss_cold stopped with 'timestep too small' as in_reg crossed XSI's
+* threshold (design log entry 111).
+XCinr    gnd        in_reg     cap_cmim      w=7u l=7u                                $ 75 fF
+XCunr    gnd        unreg      cap_cmim      w=7u l=7u                                $ 75 fF
 XSI1     unreg      in_reg     vdd        vdd   sg13_hv_pmos  w=0.45u l=2u            $ long, to limit crowbar current
 XSI2     unreg      in_reg     gnd        gnd   sg13_hv_nmos  w=0.45u l=2u
 XSJ1     settled    unreg      vdd        vdd   sg13_hv_pmos  w=0.45u l=0.5u

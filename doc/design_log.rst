@@ -2377,8 +2377,9 @@ threshold at a few picoamperes (ngspice on the run's deck, in_reg at
 unreg falls, so in_reg snaps through the threshold, and settled falls
 again only below about 0.75 of XMO's settled current. The same deck then
 ran through with the latch off until the threshold, and so did sample 1010
-of the model's deck (1.29484 V; the two added devices draw their own
-mismatch, so the later devices of that sample take other draws). The dips
+of the model's deck (1.29484 V and 1.11628 V, against 1.29115 V and
+1.12002 V before the two devices were added; the thresholds moved apart
+by 3.7 mV each, so the sample's mismatch draws differ). The dips
 and the sag still held the load off at tt, ss_cold and ff_hot with their
 0 C and 70 C runs (signoff sim, at most 2.23e-05 uA).
 
@@ -2440,3 +2441,19 @@ has it, every other block schematic):
   reset and the case did not start load-on; the test that plants that
   case now also sets the ready timer and its flags by .ic, as the
   leakage case does.
+
+The clean-clone CI run of commit 0d5b645 met every row outside the
+pending list but two runs, which stopped with 'timestep too small' as
+in_reg of the regulation sense (entry 110) crossed XSI's threshold with
+the feedback of XSW in place: the weak_powerup bench at tt and 70 C at
+2.684 ms and the cycle bench at ss_cold at 2.166 ms. in_reg and unreg
+each carry a 7 um square MIM (about 75 fF) now, and the two decks ran
+through (the weak power-up with the load on at 1.46589 uA), as did the
+deck of sample 4 of the thresholds bench at ff and 0 C (1.23235 V;
+ngspice on the runs' decks). In that run arrival_rested_peak gave
+1.55114 V at most, arrival_peak 1.55104 V, weak_powerup_load_on 1.436 uA
+at least, powerup_peak 1.553582 V at most, limiter_phase_margin 56.92
+degrees at ff_hot, limiter_knee 1.4652 V to 1.517 V over its 90 samples,
+node_leakage 106.236 nA at ff_hot, pmu_quiescent 44.2913 nA and
+threshold_walk 0.592 mV to 2.208 mV (2.208 mV at tt, against 0.416 mV at
+tt in entry 108).
