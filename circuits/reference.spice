@@ -174,19 +174,13 @@ XNU      in_reg     vbias      gnd        gnd   sg13_hv_nmos  w=2u l=21u        
 * follows ready down whatever the core does, and a dead core leaves no
 * node afloat.
 XNR      in_reg     ready_b    gnd        gnd   sg13_hv_nmos  w=0.45u l=0.5u
-* Once unreg falls, XSW adds an eighth of XMO's current to in_reg, so in_reg
-* snaps through XSI's threshold and settled falls again only below about
-* 0.75 of XMO's settled current. Without it in_reg crossed XSI's threshold
-* at picoamperes over tens of microseconds, and in one mismatch sample of
-* the thresholds bench (ff, 0 C) the load driver's latch flipped to on in
-* that crossing with both of its inputs low (design log entry 110).
-XSF      in_fb      mo_return  vdd        vdd   sg13_hv_pmos  w=2u l=128u             $ XMO's current / 8
-XSW      in_reg     unreg      in_fb      vdd   sg13_hv_pmos  w=0.45u l=0.5u
-* in_reg and unreg carry a MIM each, so that the loop through XSI and XSW
-* switches at a pace the simulator can follow. With their wire loads
-* alone, the weak_powerup bench at tt and 70 C and the cycle bench at
-* ss_cold stopped with 'timestep too small' as in_reg crossed XSI's
-* threshold (design log entry 111).
+* in_reg and unreg carry a MIM each, so that in_reg, which crosses XSI's
+* threshold at picoamperes, and XSI's high-gain output move at a pace the
+* simulator follows. With their wire loads alone, one mismatch sample of
+* the thresholds bench (ff, 0 C) flipped the load driver's latch to on in
+* that crossing with both latch inputs low, and a feedback from unreg to
+* in_reg that made the crossing snap stopped the weak_powerup and cycle
+* benches with 'timestep too small' there (design log entry 111).
 XCinr    gnd        in_reg     cap_cmim      w=7u l=7u                                $ 75 fF
 XCunr    gnd        unreg      cap_cmim      w=7u l=7u                                $ 75 fF
 XSI1     unreg      in_reg     vdd        vdd   sg13_hv_pmos  w=0.45u l=2u            $ long, to limit crowbar current
@@ -202,7 +196,6 @@ Cw_rdy   ready      gnd        5f                                               
 Cw_mos   mo_sense   gnd        2f                                                     $ wire load estimate
 Cw_mort  mo_return  gnd        2f                                                     $ wire load estimate
 Cw_inrg  in_reg     gnd        2f                                                     $ wire load estimate
-Cw_infb  in_fb      gnd        2f                                                     $ wire load estimate
 Cw_unrg  unreg      gnd        2f                                                     $ wire load estimate
 Cw_set   settled    gnd        3f                                                     $ wire load estimate
 

@@ -2457,3 +2457,14 @@ degrees at ff_hot, limiter_knee 1.4652 V to 1.517 V over its 90 samples,
 node_leakage 106.236 nA at ff_hot, pmu_quiescent 44.2913 nA and
 threshold_walk 0.592 mV to 2.208 mV (2.208 mV at tt, against 0.416 mV at
 tt in entry 108).
+
+In the clean-clone CI run of commit 793c65a, with those MIMs, the
+weak_powerup bench at tt and 0 C stopped with 'timestep too small' at
+2.654 ms, again as unreg fell and XSW began to feed in_reg, and sample 4
+of the thresholds bench at ff and 0 C turned the load on at 1.15 V (the
+same on ngspice with the run's deck). The feedback of XSF and XSW is
+therefore gone, and in_reg and unreg keep their MIMs: without the
+feedback the weak_powerup decks at tt and 0 C and at tt and 70 C ran
+through with the load on (1.42413 uA and 1.46477 uA), and the deck of
+that sample gave 1.22779 V (ngspice on the runs' decks with XSF and XSW
+removed). settled now falls and rises at 0.85 of XMO's settled current.
