@@ -2468,3 +2468,16 @@ feedback the weak_powerup decks at tt and 0 C and at tt and 70 C ran
 through with the load on (1.42413 uA and 1.46477 uA), and the deck of
 that sample gave 1.22779 V (ngspice on the runs' decks with XSF and XSW
 removed). settled now falls and rises at 0.85 of XMO's settled current.
+
+The clean-clone CI run of commit f65be40 ran every bench through, with
+no latch flip and no 'timestep too small'. Its only miss outside the
+pending list was upper_threshold_mismatch: sample 2 at ss_cold gave
+1.37096 V against at most 1.37 V, while the nominal upper threshold at
+ss_cold was 1.35408 V, as on commit 231d2b1 (1.354 V). In that sample's
+deck settled rose at 2.23 ms, 0.19 ms after ready and well before the
+ramp at 5 ms (ngspice on the run's deck), so the sense does not delay the
+decision; the sample is one of the draws that the reference's added
+devices reshuffle, and the window at ss_cold is the one that
+model_threshold_yield waits on (0.991232 at ss_cold, 0.905419 at ff_hot in
+that run). The row is listed in signoff/pending with that figure.
+
