@@ -2481,3 +2481,17 @@ devices reshuffle, and the window at ss_cold is the one that
 model_threshold_yield waits on (0.991232 at ss_cold, 0.905419 at ff_hot in
 that run). The row is listed in signoff/pending with that figure.
 
+The clean-clone CI run of commit 0715b5f (empty HOME) exited 0 with
+"ci: wall time 2084 s": hoorf SIGNOFF OPEN on the pending rows alone,
+rectifier and skewed SIGNOFF PASS. By ../shared/tools/run-times its run
+folders summed 187.4 CPU-minutes over 362 runs, of which 5.2 are the main
+job's cycle, so one make test took 182.2 against the limit of 150, and the
+longest run was cycle at ss_cold at 8.5 minutes against 8. The arrival
+bench took 23.8 CPU-minutes over its six runs (9.8 in entry 108), the
+thresholds bench 30.4 and the cycle bench 20.6; the run began while the
+CI run of commit f65be40 still had its rectifier and skewed
+configurations running. The budget is not met: the rested arrival repeats
+the RF runs of the arrival bench, whose windows of 150 to 300 periods
+moved the current by at most 0.10% (entry 109), and the cycle at ss_cold
+needs its time measured on an idle machine.
+

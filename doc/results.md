@@ -2,7 +2,7 @@
 
 # HOORF sign-off results
 
-These tables come from signoff run of every configuration in signoff/ on commit 231d2b1. Rows on the drawn rectifier use the netlist extracted from its layout, and every other row the schematic.
+These tables come from signoff run of every configuration in signoff/ on commit 0715b5f. Rows on the drawn rectifier use the netlist extracted from its layout, and every other row the schematic.
 ## hoorf
 
 The run ended SIGNOFF OPEN. Each row gives its worst figure and where it was found.
@@ -10,52 +10,55 @@ The run ended SIGNOFF OPEN. Each row gives its worst figure and where it was fou
 | Row | Status | Figure |
 |---|---|---|
 | rectifier_current | met | 7.44103 uA (at least 1.25) at ss_cold; 3 values from 7.441 to 9.5126 |
-| cycle_typical | met | 1.09409 V (at least 0.9) at tt |
-| cycle | met | 1.03193 V (at least 0.9) at ff_hot; 3 values from 1.0319 to 1.1497 |
-| upper_threshold | met | 1.354 V (at least 1.13, at most 1.37) at ss_cold; 3 values from 1.2157 to 1.354 |
-| hysteresis | met | 165.146 mV (at least 150) at ff_hot; 3 values from 165.15 to 184.25 |
-| lower_threshold | met | 1.0506 V (at least 0.94) at ff_hot; 3 values from 1.0506 to 1.1698 |
-| upper_threshold_mismatch | met | 1.36454 V (at least 1.13, at most 1.37) at ss_cold sample 3; 90 values from 1.2016 to 1.3645 |
-| hysteresis_mismatch | met | 158.942 mV (at least 150) at ff_hot sample 4; 90 values from 158.94 to 192.8 |
-| lower_threshold_mismatch | met | 1.03727 V (at least 0.94) at ff_hot sample 6; 90 values from 1.0373 to 1.1782 |
-| pmu_quiescent | met | 39.7853 nA (at most 60) at tt |
-| reference_startup | met | 0.025437 % (at most 2) at tt; 3 values from 0.020258 to 0.025437 |
-| startup_load_off | met | 2.5803e-05 uA (at most 0.12) at ff_hot; 3 values from 2.3912e-05 to 2.5803e-05 |
-| limiter_sink | met | 2.69032 (at least 1) at ss_cold; 3 values from 2.6903 to 4.2983 |
-| limiter_phase_margin | met | 59.13 deg (at least 45) at ff_hot; 3 values from 59.13 to 79.83 |
-| node_leakage | met | 97.0719 nA (at most 200) at ff_hot |
+| cycle_typical | met | 1.09287 V (at least 0.9) at tt |
+| cycle | met | 1.03109 V (at least 0.9) at ff_hot; 3 values from 1.0311 to 1.1481 |
+| upper_threshold | met | 1.35408 V (at least 1.13, at most 1.37) at ss_cold; 3 values from 1.2158 to 1.3541 |
+| hysteresis | met | 165.31 mV (at least 150) at ff_hot; 3 values from 165.31 to 184.41 |
+| lower_threshold | met | 1.05052 V (at least 0.94) at ff_hot; 3 values from 1.0505 to 1.1697 |
+| upper_threshold_mismatch | not met | 1.37096 V (at least 1.13, at most 1.37) at ss_cold sample 2; 90 values from 1.2039 to 1.371, 1 outside |
+| hysteresis_mismatch | met | 158.884 mV (at least 150) at ff_hot sample 5; 90 values from 158.88 to 190.06 |
+| lower_threshold_mismatch | met | 1.03678 V (at least 0.94) at ff_hot sample 6; 90 values from 1.0368 to 1.181 |
+| pmu_quiescent | met | 44.2917 nA (at most 60) at tt |
+| reference_startup | met | 0.0212222 % (at most 2) at ss_cold; 3 values from 0.011052 to 0.021222 |
+| startup_load_off | met | 2.58026e-05 uA (at most 0.12) at ff_hot; 3 values from 2.3896e-05 to 2.5803e-05 |
+| limiter_sink | met | 2.68891 (at least 1) at ss_cold; 3 values from 2.6889 to 4.2929 |
+| limiter_phase_margin | met | 58.55 deg (at least 45) at ff_hot; 3 values from 58.55 to 77.57 |
+| node_leakage | met | 106.236 nA (at most 200) at ff_hot |
 | model_agreement | met | 0.4512 dB (at most 1) at ff_hot; 3 values from 0.02103 to 0.4512 |
 | lv_gate_stress | met | 0.6394 V (at most 1.65) at ss_cold; 3 values from 0.4842 to 0.6394 |
 | lv_ds_stress | met | 0.5352 V (at most 1.5) at ss_cold; 3 values from 0.3808 to 0.5352 |
-| hv_stress | met | 1.55353 V (at most 3.3) at ss_cold; 3 values from 1.5292 to 1.5535 |
-| max_power_node | met | 1.55353 V (at most 1.6) at ss_cold; 3 values from 1.5292 to 1.5535 |
-| powerup_peak | met | 1.56634 V (at most 1.6) at tt; 5 values from 1.556 to 1.5663 |
-| powerup_ready | met | 1.51687 V (at least 1) at ff_hot; 6 values from 1.5169 to 1.5241 |
-| arrival_peak | met | 1.56728 V (at most 1.6) at ff_hot; 3 values from 1.5496 to 1.5673 |
-| slow_charge_load_on | met | 1.16699 uA (at least 1.1) at ff_hot; 3 values from 1.167 to 1.3037 |
-| slow_charge_partial | met | 0.571 us (at most 10) at ff_hot; 3 values from 0.514 to 0.571 |
-| brownout_load_off | met | 3.30215e-05 uA (at most 0.12) at ff_hot; 3 values from 3.0418e-05 to 3.3022e-05 |
-| gap_dip_load_off | not met | 1.18847 uA (at most 0.12) at ff_hot; 3 values from 1.9965e-05 to 1.1885, 2 outside |
-| sag_load_off | not met | 1.31053 uA (at most 0.12) at ss_cold; 3 values from 1.9553e-05 to 1.3105, 2 outside |
-| limiter_knee | met | 1.526847 V (at least 1.42, at most 1.55) at ff_hot sample 3; 90 values from 1.4676 to 1.5268 |
-| comparator_delay | met | 14.08 us (at most 20) at ss_cold; 3 values from 9.934 to 14.08 |
-| model_threshold_yield | not met | 0.915296 (at least 0.99) at ff_hot; 3 values from 0.9153 to 1, 1 outside |
-| comparator_offset | met | 2.303 mV (at least -5, at most 5) at tt |
+| hv_stress | met | 1.55361 V (at most 3.3) at ss_cold; 3 values from 1.5293 to 1.5536 |
+| max_power_node | met | 1.55361 V (at most 1.6) at ss_cold; 3 values from 1.5293 to 1.5536 |
+| powerup_peak | met | 1.56149 V (at most 1.6) at tt; 6 values from 1.5526 to 1.5615 |
+| powerup_ready | met | 1.517 V (at least 1) at ff_hot; 6 values from 1.517 to 1.5242 |
+| arrival_peak | met | 1.55105 V (at most 1.6) at ff_hot; 3 values from 1.5466 to 1.5511 |
+| arrival_rested_peak | met | 1.55116 V (at most 1.6) at ff_hot rested=1; 3 values from 1.5476 to 1.5512 |
+| weak_powerup_load_on | met | 1.436 uA (at least 1) at ff_hot ifeed=1.2u; 3 values from 1.436 to 1.4441 |
+| slow_charge_load_on | met | 1.16729 uA (at least 1.1) at ff_hot; 3 values from 1.1673 to 1.3035 |
+| slow_charge_partial | met | 0.572 us (at most 10) at ff_hot; 3 values from 0.515 to 0.572 |
+| brownout_load_off | met | 3.30216e-05 uA (at most 0.12) at ff_hot; 3 values from 3.0418e-05 to 3.3022e-05 |
+| gap_dip_load_off | met | 2.23426e-05 uA (at most 0.12) at ff_hot; 3 values from 1.9437e-05 to 2.2343e-05 |
+| sag_load_off | met | 1.95593e-05 uA (at most 0.12) at ff_hot; 3 values from 1.6975e-05 to 1.9559e-05 |
+| limiter_knee | met | 1.516943 V (at least 1.42, at most 1.55) at tt sample 14; 90 values from 1.4647 to 1.5169 |
+| comparator_delay | met | 14.25 us (at most 20) at ss_cold; 3 values from 10.15 to 14.25 |
+| model_threshold_yield | not met | 0.905419 (at least 0.99) at ff_hot; 3 values from 0.90542 to 1, 1 outside |
+| comparator_offset | met | 2.324 mV (at least -5, at most 5) at tt |
 | model_held_out | met | 0.1712 dB (at most 0.25) at ff_hot; 3 values from 0.05849 to 0.1712 |
-| upper_threshold_crossed | met | 1.21574 V (at least 1.207, at most 1.37) at ff_hot temp=70; 6 values from 1.2157 to 1.354 |
-| hysteresis_crossed | met | 165.146 mV (at least 150) at ff_hot temp=70; 6 values from 165.15 to 184.25 |
-| lower_threshold_crossed | met | 1.0506 V (at least 0.94) at ff_hot temp=70; 6 values from 1.0506 to 1.1698 |
-| reference_startup_crossed | met | 0.0429444 % (at most 2) at ss_cold temp=70; 6 values from 0.020258 to 0.042944 |
-| startup_load_off_crossed | met | 2.5803e-05 uA (at most 0.12) at ff_hot temp=70; 6 values from 2.2868e-05 to 2.5803e-05 |
-| upper_threshold_crossed_mismatch | not met | 1.20163 V (at least 1.207, at most 1.37) at ff_hot temp=70 sample 6; 40 values from 1.2016 to 1.3645, 3 outside |
-| brownout_load_off_crossed | met | 3.30215e-05 uA (at most 0.12) at ff_hot temp=70; 6 values from 2.9239e-05 to 3.3022e-05 |
-| gap_dip_load_off_crossed | not met | 1.18981 uA (at most 0.12) at ff_hot temp=0; 6 values from 1.9309e-05 to 1.1898, 4 outside |
-| reference_startup_mismatch | met | 0.0438682 % (at most 2) at ss_cold sample 6; 30 values from 0.011502 to 0.043868 |
-| brownout_trip | met | 0.797959 V (at least 0.5, at most 0.9) at ss_cold; 3 values from 0.64152 to 0.79796 |
-| brownout_trip_crossed | met | 0.797959 V (at least 0.5, at most 0.9) at ss_cold temp=0; 6 values from 0.64152 to 0.79796 |
-| limiter_lv_gate_stress | met | 1.037 V (at most 1.65) at ss_cold; 3 values from 1.019 to 1.037 |
-| limiter_lv_ds_stress | met | 0.5179 V (at most 1.5) at ss_cold; 3 values from 0.51 to 0.5179 |
-| threshold_walk | met | 2.224 mV (at most 3) at ss_cold; 3 values from 0.416 to 2.224 |
+| upper_threshold_crossed | met | 1.21583 V (at least 1.207, at most 1.37) at ff_hot temp=70; 6 values from 1.2158 to 1.3541 |
+| hysteresis_crossed | met | 165.31 mV (at least 150) at ff_hot temp=70; 6 values from 165.31 to 184.41 |
+| lower_threshold_crossed | met | 1.05052 V (at least 0.94) at ff_hot temp=70; 6 values from 1.0505 to 1.1697 |
+| reference_startup_crossed | met | 0.0331834 % (at most 2) at ss_cold temp=70; 6 values from 0.011052 to 0.033183 |
+| startup_load_off_crossed | met | 2.58026e-05 uA (at most 0.12) at ff_hot temp=70; 6 values from 2.2844e-05 to 2.5803e-05 |
+| upper_threshold_crossed_mismatch | not met | 1.20391 V (at least 1.207, at most 1.37) at ff_hot temp=70 sample 6; 40 values from 1.2039 to 1.371, 3 outside |
+| brownout_load_off_crossed | met | 3.30216e-05 uA (at most 0.12) at ff_hot temp=70; 6 values from 2.9239e-05 to 3.3022e-05 |
+| gap_dip_load_off_crossed | met | 2.23426e-05 uA (at most 0.12) at ff_hot temp=70; 6 values from 1.8682e-05 to 2.2343e-05 |
+| weak_powerup_load_on_crossed | met | 1.39243 uA (at least 1) at ff_hot ifeed=1.2u temp=0; 6 values from 1.3924 to 1.4757 |
+| reference_startup_mismatch | met | 0.0428816 % (at most 2) at ss_cold sample 6; 30 values from 0.01054 to 0.042882 |
+| brownout_trip | met | 0.797969 V (at least 0.5, at most 0.9) at ss_cold; 3 values from 0.64157 to 0.79797 |
+| brownout_trip_crossed | met | 0.797969 V (at least 0.5, at most 0.9) at ss_cold temp=0; 6 values from 0.64157 to 0.79797 |
+| limiter_lv_gate_stress | met | 1.038 V (at most 1.65) at ss_cold; 3 values from 1.019 to 1.038 |
+| limiter_lv_ds_stress | met | 0.5179 V (at most 1.5) at ss_cold; 3 values from 0.5101 to 0.5179 |
+| threshold_walk | met | 2.224 mV (at most 3) at tt; 3 values from 1.008 to 2.224 |
 
 The other checks of that configuration gave these results.
 
@@ -98,11 +101,11 @@ The run ended SIGNOFF PASS. Each row gives its worst figure and where it was fou
 
 | Row | Status | Figure |
 |---|---|---|
-| upper_threshold | met | 1.23783 V (at least 1.207, at most 1.37) at sf temp=70; 6 values from 1.2378 to 1.331 |
-| hysteresis | met | 168.417 mV (at least 150) at sf temp=70; 6 values from 168.42 to 181.57 |
-| lower_threshold | met | 1.06942 V (at least 0.94) at sf temp=70; 6 values from 1.0694 to 1.1495 |
-| reference_startup | met | 0.0398461 % (at most 2) at sf temp=70; 6 values from 0.011785 to 0.039846 |
-| startup_load_off | met | 2.50978e-05 uA (at most 0.12) at sf temp=70; 6 values from 2.3275e-05 to 2.5098e-05 |
+| upper_threshold | met | 1.23798 V (at least 1.207, at most 1.37) at sf temp=70; 6 values from 1.238 to 1.3311 |
+| hysteresis | met | 168.619 mV (at least 150) at sf temp=70; 6 values from 168.62 to 181.77 |
+| lower_threshold | met | 1.06936 V (at least 0.94) at sf temp=70; 6 values from 1.0694 to 1.1494 |
+| reference_startup | met | 0.0421633 % (at most 2) at sf temp=70; 6 values from 0.013749 to 0.042163 |
+| startup_load_off | met | 2.50868e-05 uA (at most 0.12) at sf temp=70; 6 values from 2.3249e-05 to 2.5087e-05 |
 
 The other checks of that configuration gave these results.
 
