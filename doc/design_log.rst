@@ -2495,3 +2495,11 @@ the RF runs of the arrival bench, whose windows of 150 to 300 periods
 moved the current by at most 0.10% (entry 109), and the cycle at ss_cold
 needs its time measured on an idle machine.
 
+With the MIMs on in_reg and unreg and no feedback, the reference alone
+(ngspice, the cells of the CI run of commit 0715b5f, node down from 1.2 V
+at 50 mV/ms to 0.9 V and back to 1.2 V in 40 us) dropped settled at a node
+of 0.994 V, 1.039 V and 0.943 V at tt, ss_cold and ff_hot, with vref
+already 29.0 mV, 28.5 mV and 31.9 mV low, and raised it 398 us, 572 us and
+255 us after the return, with vref within 0.5 mV of its settled value.
+The slower in_reg moved both edges later than the figures of entry 110.
+
