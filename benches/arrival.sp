@@ -82,8 +82,8 @@ Bfeed    0      vst    I = v(env)*{ifeed}
 * ----------------------------------------------------------------------------
 .control
 let period = 1/915e6
-let tstop  = 500*period
-let tfrom  = 300*period
+let tstop  = 300*period
+let tfrom  = 150*period
 let worst  = 0
 let missing = 0
 
@@ -116,7 +116,9 @@ let tpre = trf - 10u
 
 foreach power $powers
   * The rectifier's current into a held 1.2 V, a little more than it
-  * delivers nearer the clamp, feeds the node as a current source.
+  * delivers nearer the clamp, feeds the node as a current source. Its
+  * average over 150 to 300 periods lies within 0.10% of that over 300 to
+  * 500 (design log entry 109).
   alterparam rfon = 1
   alterparam pdbm = $power
   alterparam vrect = 1.2
@@ -140,7 +142,7 @@ foreach power $powers
     alterparam trf = $&trf
     reset
     save v(vst) v(ready) v(vload)
-    tran 0.5u $&tpmu
+    tran 10u $&tpmu
     meas tran ready_rel find v(ready) at=$&tpre
     meas tran load_rel find v(vload) at=$&tpre
     meas tran node_rel find v(vst) at=$&tpre

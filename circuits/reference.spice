@@ -154,39 +154,41 @@ XRI2     ready      ready_b    gnd        gnd   sg13_hv_nmos  w=0.45u l=2u
 * to ptat2. Without the return, ptat2 rode up to 0.80 V as the core left
 * its low-current state on a 10 ms ramp at ss and 70 C, and vref was 2.6%
 * low 1 ms after the ramp (design log entry 110).
-XNE      mo_sense   mo_sense   gnd        gnd   sg13_hv_nmos  w=2u l=16u              $ area for 1:1 mirrors within a few percent
-XNG      mo_return  mo_sense   gnd        gnd   sg13_hv_nmos  w=2u l=16u
+XNE      mo_sense   mo_sense   gnd        gnd   sg13_hv_nmos  w=4u l=32u              $ matched to XNC
+XNG      mo_return  mo_sense   gnd        gnd   sg13_hv_nmos  w=4u l=32u
 XPE      mo_return  mo_return  vdd        vdd   sg13_hv_pmos  w=2u l=16u
 XPF      ptat2      mo_return  vdd        vdd   sg13_hv_pmos  w=2u l=16u              $ XMO's current back into ptat2
 
-* XPH copies XMO's current against about 0.85 of it from XNU, so in_reg
-* is high only while XMO carries more than 0.85 of XPO's current. XNU is a
-* vbias sink of small area: a PMOS copy of pbias for this comparison
-* loaded pbias and delayed the core through the power-up, so that -5 dBm
-* into an empty node peaked 11 mV higher at ss_cold, and a sink drawn as
-* the ladder's units loaded vbias and left vref 4.8% low 1 ms after a
-* 10 ms ramp at ss and 70 C (design log entry 110). At 2u x 16.6u XNU
-* carried 1.06 to 1.10 of XMO's settled current over tt, ss_cold and
-* ff_hot, so it is drawn 21 um long.
-XPH      in_reg     mo_return  vdd        vdd   sg13_hv_pmos  w=2u l=16u              $ XMO's current
-XNU      in_reg     vbias      gnd        gnd   sg13_hv_nmos  w=2u l=21u              $ about 0.85 of XMO's current
-* While ready is low, ready_b holds in_reg low through XNR, so settled
-* follows ready down whatever the core does, and a dead core leaves no
-* node afloat.
-XNR      in_reg     ready_b    gnd        gnd   sg13_hv_nmos  w=0.45u l=0.5u
-* in_reg and unreg carry a MIM each, so that in_reg, which crosses XSI's
-* threshold at picoamperes, and XSI's high-gain output move at a pace the
-* simulator follows. With their wire loads alone, one mismatch sample of
-* the thresholds bench (ff, 0 C) flipped the load driver's latch to on in
-* that crossing with both latch inputs low, and a feedback from unreg to
-* in_reg that made the crossing snap stopped the weak_powerup and cycle
-* benches with 'timestep too small' there (design log entry 111).
+* XNC sinks a copy of XMO's current from dropout, and XPD, a copy of pbias
+* beside XPO, sources 0.8 of XPO's current into it, so dropout is low
+* while XMO carries more than 0.8 of XPO's current. Both sides of the
+* comparison come from pbias through one PMOS pair and one NMOS pair, so
+* over mismatch the 20% margin spreads with a sigma of about 3.4% of XMO's
+* current at ss_cold. A lower ratio would leave settled up through a slow
+* dropout at ff_hot, where XPO still carries about 0.63 of its current at
+* a node of 0.90 V (design log entry 112).
+XNC      dropout    mo_sense   gnd        gnd   sg13_hv_nmos  w=4u l=32u              $ XMO's current
+XPD      dropout    pbias      vdd        vdd   sg13_hv_pmos  w=2u l=20u              $ 0.8 of XPO's current
+* While ready is low, XPN holds dropout high, so settled follows ready
+* down whatever the core does, and a dead core leaves no node afloat.
+XPN      dropout    ready      vdd        vdd   sg13_hv_pmos  w=0.45u l=0.5u
+* dropout and in_reg carry a MIM each, so that dropout, which crosses
+* XSI's threshold at picoamperes, and XSI's high-gain output move at a
+* pace the simulator follows. With their wire loads alone, one mismatch
+* sample of the thresholds bench (ff, 0 C) flipped the load driver's latch
+* to on in that crossing with both latch inputs low, and a feedback that
+* made the crossing snap stopped the weak_powerup and cycle benches with
+* 'timestep too small' there (design log entry 111). XSJ is long as well,
+* since with it 0.5 um long the weak_powerup bench at ss_cold stopped with
+* 'timestep too small' as in_reg crossed its threshold (entry 112).
+XCdrop   gnd        dropout    cap_cmim      w=7u l=7u                                $ 75 fF
 XCinr    gnd        in_reg     cap_cmim      w=7u l=7u                                $ 75 fF
-XCunr    gnd        unreg      cap_cmim      w=7u l=7u                                $ 75 fF
-XSI1     unreg      in_reg     vdd        vdd   sg13_hv_pmos  w=0.45u l=2u            $ long, to limit crowbar current
-XSI2     unreg      in_reg     gnd        gnd   sg13_hv_nmos  w=0.45u l=2u
-XSJ1     settled    unreg      vdd        vdd   sg13_hv_pmos  w=0.45u l=0.5u
-XSJ2     settled    unreg      gnd        gnd   sg13_hv_nmos  w=0.45u l=0.5u
+XSI1     in_reg     dropout    vdd        vdd   sg13_hv_pmos  w=0.45u l=2u            $ long, to limit crowbar current
+XSI2     in_reg     dropout    gnd        gnd   sg13_hv_nmos  w=0.45u l=2u
+XSJ1     unreg      in_reg     vdd        vdd   sg13_hv_pmos  w=0.45u l=2u            $ long, as XSI
+XSJ2     unreg      in_reg     gnd        gnd   sg13_hv_nmos  w=0.45u l=2u
+XSL1     settled    unreg      vdd        vdd   sg13_hv_pmos  w=0.45u l=0.5u
+XSL2     settled    unreg      gnd        gnd   sg13_hv_nmos  w=0.45u l=0.5u
 
 * ----------------------------------------------------------------------------
 * Wire loads
@@ -195,6 +197,7 @@ Cw_rdyb  ready_b    gnd        2f                                               
 Cw_rdy   ready      gnd        5f                                                     $ wire load estimate
 Cw_mos   mo_sense   gnd        2f                                                     $ wire load estimate
 Cw_mort  mo_return  gnd        2f                                                     $ wire load estimate
+Cw_drop  dropout    gnd        2f                                                     $ wire load estimate
 Cw_inrg  in_reg     gnd        2f                                                     $ wire load estimate
 Cw_unrg  unreg      gnd        2f                                                     $ wire load estimate
 Cw_set   settled    gnd        3f                                                     $ wire load estimate

@@ -2503,3 +2503,137 @@ already 29.0 mV, 28.5 mV and 31.9 mV low, and raised it 398 us, 572 us and
 255 us after the return, with vref within 0.5 mV of its settled value.
 The slower in_reg moved both edges later than the figures of entry 110.
 
+
+112. Regulation sense over mismatch
+===================================
+
+The regulation sense of entry 110 compared XPH, XMO's current after two
+mirrors, with XNU, a vbias sink of about 0.85 of it. One mismatch part in
+thirty never raised settled, so its load never turned on. The
+regulation_sense testbench now holds 25 reference instances in a run,
+each with its own mismatch, with the node at 1.2 V, and draws a swept load
+from vref, which takes that current from XMO's share of XPO's current.
+Four runs give 100 parts at each corner. In its first cut, which read the
+load at which settled fell, the circuit of commit 88b0d4b had settled low
+with no load on 1 to 4 of the 25 parts of every run at ss_cold, on up to 2
+parts in three of the four runs at tt and on one part at ff_hot, and the
+least part of each run kept 0 pA to 75 pA (signoff sim, schematic).
+
+Drawing mismatch on one group of devices at a time (mm_ok=0 on all
+others, 25 parts at tt, ngspice DC sweep of the load on the reference
+alone) gave the spread of the sense's margin, taken as the load at which
+settled fell over the load at which vref had fallen 150 mV. Its sigma was
+9.1 points with every device drawn (mean 14, two parts low), 4.9 points
+from XNE and XNG, 3.0 from XNU, 2.7 from XPE and XPH, 2.3 from the bias
+core and 2.1 from XPO. The margin of 15 points was therefore under two
+sigma.
+
+A first attempt drew the mirrors 4 um x 32 um and XNU 2 um x 30 um, about
+0.62 of XMO's current. Over 100 parts at ss_cold its least margin was
+about 31 points, but on the reference alone (ngspice, node down from 1.2 V
+at 50 mV/ms to 0.90 V) settled no longer fell at ff_hot, since in a slow
+dropout XPO's current falls only to about 0.63 of its value at a node of
+0.90 V there. It is not kept.
+
+In the kept circuit both sides of the comparison come from pbias. XNC, a
+copy of XMO's current from the diode XNE, sinks from the comparison node
+dropout, and XPD, a 2 um x 20 um copy of pbias beside XPO, sources 0.8 of
+XPO's current into it. XNE, XNG and XNC are 4 um x 32 um. XPH and XNU are
+gone, so the return mirror XPE, XPF carries only the return, and vbias no
+longer loads the sense. While ready is low XPN holds dropout high, and
+three inverters give settled. Figures from the working tree before the
+commit:
+
+- On the reference alone without mismatch (ngspice, a 0 V source in a
+  copy of the cell in XPO's drain), XPO carries 1.568 nA, 1.364 nA and
+  1.819 nA at tt, ss_cold and ff_hot, and the comparison turns at a load
+  of 0.31 nA, 0.27 nA and 0.37 nA, 0.198 to 0.203 of XPO's current.
+- Over 300 parts at each corner (signoff sim of regulation_sense with 12
+  runs), the margin averaged 316 pA, 274 pA and 364 pA with sigmas of
+  49 pA, 47 pA and 50 pA, 5.8 to 7.3 sigma from zero, and the 100 parts of
+  the row's four runs gave at least 167.8 pA, 133.2 pA and 213.2 pA, with
+  settled up on every part. vref's sigma over those parts was 4.39 mV,
+  4.33 mV and 4.42 mV.
+- On the reference alone (ngspice, node down from 1.2 V at 50 mV/ms to
+  0.90 V and back to 1.2 V in 40 us) settled fell at a node of 0.978 V,
+  1.022 V and 0.929 V at tt, ss_cold and ff_hot, with vref 38.7 mV,
+  39.0 mV and 40.0 mV low, and rose 329 us, 450 us and 230 us after the
+  return, with vref within 0.4 mV of its settled value.
+- signoff sim (schematic, rectifier extracted where the bench has it):
+  brownout_load_off, gap_dip_load_off and their crossed rows at most
+  3.30e-05 uA and 2.23e-05 uA, sag_load_off at most 1.96e-05 uA,
+  reference_startup_mismatch at most 0.0439%, powerup_peak 1.5573 V to
+  1.5655 V, arrival_peak 1.5499 V and arrival_rested_peak 1.55061 V at
+  tt, and weak_powerup_load_on and its crossed row at least 1.39276 uA.
+
+XPD's gate loads pbias while the core starts, so -5 dBm on an empty node
+now peaks at 1.63298 V at ss_cold, 1.62777 V at tt and 1.60978 V at
+ff_hot, against 1.61675 V, 1.60971 V and 1.59286 V in entry 111, and on
+charged nodes, rested or not, at 1.57102 V at most (signoff sim of the
+arrival configuration with fullpower set, rectifier extracted). XPD at
+1 um x 10 um gave 1.62063 V at ss_cold but would double its share of the
+comparison's spread, and XNE, XNG and XNC back at 2 um x 16 um gave
+1.63585 V, so the sizes above are kept and arrival_max_power stays in
+signoff/pending with these figures.
+
+The testbench's DC sweep needed two aids, neither of which moves what it
+measures. An operating point taken from zero, or from nodesets that left
+out the comparison nodes, failed in some runs and fell back to a transient
+one that left the ready timer low, so each part carries nodesets for the
+held node. And at the comparison's step the sweep stopped in gmin stepping
+in some runs, so Rprobe, 2 Gohm from dropout to mid-supply, turns the step
+into a slope, and the margin is the load at which dropout crosses
+mid-supply, where Rprobe carries no current. With both, 36 runs of 25
+parts converged at their first operating point, at 0.45 CPU-minutes a
+run. The sweep starts below zero load, because meas misread a crossing in
+the first interval of a sweep.
+
+With XSJ 0.5 um long, the weak_powerup bench at ss_cold stopped with
+'timestep too small' at 3.07 ms, as in_reg crossed XSJ's threshold while
+the node sat at 1.47 V. XSJ is now 2 um long, as XSI, and the same deck
+ran through with the load on at 1.444 uA (ngspice on the run's deck), as
+did every run of the bench (signoff sim).
+
+upper_threshold_mismatch, pending since entry 111, gives 1.3388 V to
+1.36555 V over its 30 samples at ss_cold, mean 1.35348 V and sigma
+5.85 mV, with the nominal threshold at 1.35407 V (signoff sim of the
+thresholds bench on the working tree). The reference gained two devices
+ahead of the divider and the comparators, so these are other draws, and
+the mean lies only 2.8 sigma under 1.37 V: a run of 30 samples still holds
+a part above the limit about one time in fourteen. vref carries most of the
+spread. Its sigma of about 4.4 mV over the parts of the regulation_sense
+testbench is 5.7 mV at the node, and by group (25 parts at tt, as above)
+XP1 gave 3.0 mV of it, XPO 2.2 mV, XN3 1.7 mV, XN1 and XN2 1.5 mV, the
+ladder 1.3 mV and XP3 1.0 mV. Three attempts to shrink it are recorded,
+none kept:
+
+- XP1 and XP3 10 um x 40 um and XPO 4.1 um x 32 um, which kept the mean
+  of vref at ss_cold within 0.1 mV over 50 parts: the ss_cold sigma fell to 4.8 mV (1.345 V to
+  1.3655 V, 1.28 V to 1.3013 V at tt, 1.2077 V to 1.2295 V at ff_hot),
+  but powerup_peak rose to 1.7711 V to 1.8331 V, because pbias, four
+  times heavier, delays the reference's start and with it the limiter.
+  XP1 and XP3 at 7 um x 28 um alone gave 1.6094 V at tt.
+- XPO 4.1 um x 32 um alone: sigma 5.75 mV, 1.3404 V to 1.3642 V at
+  ss_cold, with powerup_peak up to 1.5898 V, 10 mV under its limit,
+  against 1.5531 V at tt without it.
+- The comparator's mirror XML1, XML2 at 16 um x 8 um: 1.3428 V to
+  1.3712 V at ss_cold, no gain. The pair, whose gates load the trimmed
+  taps, was left as it is.
+
+(signoff sim of the thresholds bench at ss_cold with 30 samples and of
+the powerup bench, schematic.) A smaller spread therefore needs the bias
+core's PMOS devices larger without slowing the start-up, for example a
+start-up that charges pbias harder, and the window of entries 97 and 99
+waits on the same work.
+
+The arrival bench, whose rested runs of entry 111 repeat the RF runs,
+now averages the rectifier's current over 150 to 300 periods (within
+0.10% of 300 to 500, entry 109) and lets its node runs take steps of up
+to 10 us, since the RF edge at the arrival is a breakpoint. With the
+longer steps alone, the peaks at tt moved by at most 0.1 mV (1.55 V and
+1.55061 V against 1.5499 V and 1.55061 V) and the two runs took 7.75
+CPU-minutes against 10.0. With both changes the six runs at the three
+corners took 16.5 CPU-minutes, against 23.8 in the CI run of entry 111,
+with arrival_peak at most 1.55122 V and arrival_rested_peak at most
+1.55118 V (signoff sim on a loaded machine). The regulation_sense
+testbench adds about 5.4 CPU-minutes to a make test.

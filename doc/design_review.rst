@@ -457,9 +457,9 @@ that showed it (entries 82 to 97).
      - A dip into vref's dropout above the brown-out trip turns the load
        on below the upper threshold on the return.
      - serious
-     - settled, ready with vref's output device carrying over 0.85 of
-       its current, readies the upper comparator (entries 106, 109 and
-       110).
+     - settled, ready with vref's output device carrying over 0.8 of
+       XPO's current, readies the upper comparator (entries 106, 109,
+       110 and 112).
      - gap_dip_load_off, sag_load_off
    * - X10
      - -8 dBm on a node resting at 1.45 V passes 1.6 V, and a 1.2 uA
@@ -468,3 +468,10 @@ that showed it (entries 82 to 97).
      - A rest current holds the rise node, and the boost waits for ready
        (entry 111).
      - arrival_rested_peak, weak_powerup_load_on
+   * - X11
+     - One mismatch part in thirty never raises settled, so its load
+       never turns on.
+     - serious
+     - Both sides of the comparison come from pbias through one pair
+       each (entry 112).
+     - regulation_settled, regulation_sense_margin
