@@ -22,6 +22,7 @@ HOORF limiter loop phase margin while clamping near 1.6 V
 .param seed_scm_gate=0 seed_scm_mid=0 seed_starved=0 seed_step1=0 seed_step2=0
 .param seed_supply_low=0 seed_supply_ok=0 seed_timer=0 seed_vref_low=0
 .param seed_ready=0 seed_ready_fb=0
+.param seed_settled=0 seed_mo_sense=0 seed_mo_return=0 seed_dropout=0 seed_in_reg=0 seed_unreg=0
 
 .if (rfon == 1)
 
@@ -65,7 +66,9 @@ Iinj     0      gate   dc 0 ac 0
 * transient from an empty node gives (stepping the feed down from the full
 * feed for 1 uA), because a bare operating point of the self-biased
 * reference can land on its dead state (vref 0.13 V at tt, design log
-* entry 103).
+* entry 103). The regulation sense's nodes are seeded as well, since
+* without them the operating point at ss_cold fell back to that state
+* (entry 112).
 .if (seeded == 1)
 .nodeset v(vst)={seed_vst} v(vref)={seed_vref} v(vbias)={seed_vbias}
 + v(gate)={seed_gate} v(ctrl)={seed_gate} v(xlim.tap)={seed_tap}
@@ -77,6 +80,8 @@ Iinj     0      gate   dc 0 ac 0
 + v(xref.supply_low)={seed_supply_low} v(xref.supply_ok)={seed_supply_ok}
 + v(xref.timer)={seed_timer} v(xref.vref_low)={seed_vref_low}
 + v(ready)={seed_ready} v(xref.ready_fb)={seed_ready_fb}
++ v(settled)={seed_settled} v(xref.mo_sense)={seed_mo_sense} v(xref.mo_return)={seed_mo_return}
++ v(xref.dropout)={seed_dropout} v(xref.in_reg)={seed_in_reg} v(xref.unreg)={seed_unreg}
 .endif
 
 .endif
@@ -144,7 +149,7 @@ foreach feed high low
   reset
   tran 2u 3m
   let last = length(v(vst)) - 1
-  foreach node vst vref vbias gate ready
+  foreach node vst vref vbias gate ready settled
     let seed = v($node)[last]
     alterparam seed_$node = $&seed
   end
@@ -152,7 +157,7 @@ foreach feed high low
     let seed = v(xlim.$node)[last]
     alterparam seed_$node = $&seed
   end
-  foreach node pbias ptat1 ptat2 ready_b ready_fb running scm_gate scm_mid starved step1 step2 supply_low supply_ok vref_low
+  foreach node pbias ptat1 ptat2 ready_b ready_fb running scm_gate scm_mid starved step1 step2 supply_low supply_ok vref_low mo_sense mo_return dropout in_reg unreg
     let seed = v(xref.$node)[last]
     alterparam seed_$node = $&seed
   end

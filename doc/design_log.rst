@@ -2588,6 +2588,20 @@ parts converged at their first operating point, at 0.45 CPU-minutes a
 run. The sweep starts below zero load, because meas misread a crossing in
 the first interval of a sweep.
 
+The clean-clone CI run of commit 0dfc34e failed on limiter_phase_margin at
+ss_cold: the stability bench seeds its operating points from a transient
+through a list of the reference's nodes, which left out the sense's
+nodes, and at ss_cold the seeded operating point of the 1 uA feed fell
+back to a transient one in the reference's dead state (loop gain 6.84e-07
+at 10 Hz). With mo_sense, mo_return, dropout, in_reg, unreg and settled
+seeded as well, the bench gave 63.8, 77.91 and 56.91 degrees at tt,
+ss_cold and ff_hot (signoff sim). That run met every other row outside
+the pending list, and by ../shared/tools/run-times its run folders summed
+225.3 CPU-minutes over 374 runs, with cycle at ss_cold the longest at
+10.4 minutes: the arrival bench fell from 23.8 to 11.7 CPU-minutes, but
+thresholds took 37.4, cycle 26.4 and startup 13.4, against 30.4, 20.6
+and less in the run of commit 0715b5f. No other run shared the machine.
+
 With XSJ 0.5 um long, the weak_powerup bench at ss_cold stopped with
 'timestep too small' at 3.07 ms, as in_reg crossed XSJ's threshold while
 the node sat at 1.47 V. XSJ is now 2 um long, as XSI, and the same deck
