@@ -2599,8 +2599,21 @@ ss_cold and ff_hot (signoff sim). That run met every other row outside
 the pending list, and by ../shared/tools/run-times its run folders summed
 225.3 CPU-minutes over 374 runs, with cycle at ss_cold the longest at
 10.4 minutes: the arrival bench fell from 23.8 to 11.7 CPU-minutes, but
-thresholds took 37.4, cycle 26.4 and startup 13.4, against 30.4, 20.6
-and less in the run of commit 0715b5f. No other run shared the machine.
+thresholds took 37.4 and cycle 26.4, against 30.4 and 20.6 in the run of
+commit 0715b5f. A signoff sim of the stability bench shared the machine
+in the run's last three minutes.
+
+The clean-clone CI run of commit 8998a52 (empty HOME) exited 0 with "ci:
+wall time 2282 s": hoorf SIGNOFF OPEN on the pending rows alone,
+rectifier and skewed SIGNOFF PASS, limiter_phase_margin 56.91 degrees at
+least, regulation_sense_margin 133.241 pA at least (ss_cold) and
+regulation_settled 0 in every run. By ../shared/tools/run-times its run
+folders summed 200.3 CPU-minutes over 374 runs, of which 5.7 are the main
+job's cycle, so one make test took 194.6 against the limit of 150, and the
+longest run was cycle at ss_cold at 8.9 minutes against 8. thresholds took
+31.6, cycle 21.1, arrival 13.0 and regulation_sense 5.4 CPU-minutes, so
+the larger figures of the run of commit 0dfc34e were not the circuit's.
+The budget is not met.
 
 With XSJ 0.5 um long, the weak_powerup bench at ss_cold stopped with
 'timestep too small' at 3.07 ms, as in_reg crossed XSJ's threshold while
@@ -2650,4 +2663,4 @@ CPU-minutes against 10.0. With both changes the six runs at the three
 corners took 16.5 CPU-minutes, against 23.8 in the CI run of entry 111,
 with arrival_peak at most 1.55122 V and arrival_rested_peak at most
 1.55118 V (signoff sim on a loaded machine). The regulation_sense
-testbench adds about 5.4 CPU-minutes to a make test.
+testbench took 5.4 CPU-minutes in the CI run of commit 8998a52.

@@ -2,7 +2,7 @@
 
 # HOORF sign-off results
 
-These tables come from signoff run of every configuration in signoff/ on commit 0715b5f. Rows on the drawn rectifier use the netlist extracted from its layout, and every other row the schematic.
+These tables come from signoff run of every configuration in signoff/ on commit 8998a52. Rows on the drawn rectifier use the netlist extracted from its layout, and every other row the schematic.
 ## hoorf
 
 The run ended SIGNOFF OPEN. Each row gives its worst figure and where it was found.
@@ -10,55 +10,57 @@ The run ended SIGNOFF OPEN. Each row gives its worst figure and where it was fou
 | Row | Status | Figure |
 |---|---|---|
 | rectifier_current | met | 7.44103 uA (at least 1.25) at ss_cold; 3 values from 7.441 to 9.5126 |
-| cycle_typical | met | 1.09287 V (at least 0.9) at tt |
-| cycle | met | 1.03109 V (at least 0.9) at ff_hot; 3 values from 1.0311 to 1.1481 |
-| upper_threshold | met | 1.35408 V (at least 1.13, at most 1.37) at ss_cold; 3 values from 1.2158 to 1.3541 |
-| hysteresis | met | 165.31 mV (at least 150) at ff_hot; 3 values from 165.31 to 184.41 |
-| lower_threshold | met | 1.05052 V (at least 0.94) at ff_hot; 3 values from 1.0505 to 1.1697 |
-| upper_threshold_mismatch | not met | 1.37096 V (at least 1.13, at most 1.37) at ss_cold sample 2; 90 values from 1.2039 to 1.371, 1 outside |
-| hysteresis_mismatch | met | 158.884 mV (at least 150) at ff_hot sample 5; 90 values from 158.88 to 190.06 |
-| lower_threshold_mismatch | met | 1.03678 V (at least 0.94) at ff_hot sample 6; 90 values from 1.0368 to 1.181 |
-| pmu_quiescent | met | 44.2917 nA (at most 60) at tt |
-| reference_startup | met | 0.0212222 % (at most 2) at ss_cold; 3 values from 0.011052 to 0.021222 |
-| startup_load_off | met | 2.58026e-05 uA (at most 0.12) at ff_hot; 3 values from 2.3896e-05 to 2.5803e-05 |
-| limiter_sink | met | 2.68891 (at least 1) at ss_cold; 3 values from 2.6889 to 4.2929 |
-| limiter_phase_margin | met | 58.55 deg (at least 45) at ff_hot; 3 values from 58.55 to 77.57 |
-| node_leakage | met | 106.236 nA (at most 200) at ff_hot |
+| cycle_typical | met | 1.09289 V (at least 0.9) at tt |
+| cycle | met | 1.03106 V (at least 0.9) at ff_hot; 3 values from 1.0311 to 1.1481 |
+| upper_threshold | met | 1.35407 V (at least 1.13, at most 1.37) at ss_cold; 3 values from 1.2158 to 1.3541 |
+| hysteresis | met | 165.304 mV (at least 150) at ff_hot; 3 values from 165.3 to 184.4 |
+| lower_threshold | met | 1.05051 V (at least 0.94) at ff_hot; 3 values from 1.0505 to 1.1697 |
+| upper_threshold_mismatch | met | 1.36555 V (at least 1.13, at most 1.37) at ss_cold sample 2; 90 values from 1.1998 to 1.3656 |
+| hysteresis_mismatch | met | 157.952 mV (at least 150) at ff_hot sample 8; 90 values from 157.95 to 191.66 |
+| lower_threshold_mismatch | met | 1.03859 V (at least 0.94) at ff_hot sample 6; 90 values from 1.0386 to 1.1805 |
+| pmu_quiescent | met | 44.1685 nA (at most 60) at tt |
+| reference_startup | met | 0.0316549 % (at most 2) at ff_hot; 3 values from 0.016721 to 0.031655 |
+| startup_load_off | met | 2.58024e-05 uA (at most 0.12) at ff_hot; 3 values from 2.39e-05 to 2.5802e-05 |
+| limiter_sink | met | 2.68919 (at least 1) at ss_cold; 3 values from 2.6892 to 4.2949 |
+| limiter_phase_margin | met | 56.91 deg (at least 45) at ff_hot; 3 values from 56.91 to 77.91 |
+| node_leakage | met | 106.117 nA (at most 200) at ff_hot |
 | model_agreement | met | 0.4512 dB (at most 1) at ff_hot; 3 values from 0.02103 to 0.4512 |
 | lv_gate_stress | met | 0.6394 V (at most 1.65) at ss_cold; 3 values from 0.4842 to 0.6394 |
 | lv_ds_stress | met | 0.5352 V (at most 1.5) at ss_cold; 3 values from 0.3808 to 0.5352 |
-| hv_stress | met | 1.55361 V (at most 3.3) at ss_cold; 3 values from 1.5293 to 1.5536 |
-| max_power_node | met | 1.55361 V (at most 1.6) at ss_cold; 3 values from 1.5293 to 1.5536 |
-| powerup_peak | met | 1.56149 V (at most 1.6) at tt; 6 values from 1.5526 to 1.5615 |
-| powerup_ready | met | 1.517 V (at least 1) at ff_hot; 6 values from 1.517 to 1.5242 |
-| arrival_peak | met | 1.55105 V (at most 1.6) at ff_hot; 3 values from 1.5466 to 1.5511 |
-| arrival_rested_peak | met | 1.55116 V (at most 1.6) at ff_hot rested=1; 3 values from 1.5476 to 1.5512 |
-| weak_powerup_load_on | met | 1.436 uA (at least 1) at ff_hot ifeed=1.2u; 3 values from 1.436 to 1.4441 |
+| hv_stress | met | 1.55359 V (at most 3.3) at ss_cold; 3 values from 1.5293 to 1.5536 |
+| max_power_node | met | 1.55359 V (at most 1.6) at ss_cold; 3 values from 1.5293 to 1.5536 |
+| powerup_peak | met | 1.565453 V (at most 1.6) at tt; 6 values from 1.5573 to 1.5655 |
+| powerup_ready | met | 1.516969 V (at least 1) at ff_hot; 6 values from 1.517 to 1.5242 |
+| arrival_peak | met | 1.55122 V (at most 1.6) at ff_hot; 3 values from 1.5471 to 1.5512 |
+| arrival_rested_peak | met | 1.55118 V (at most 1.6) at ff_hot rested=1; 3 values from 1.5479 to 1.5512 |
+| weak_powerup_load_on | met | 1.437 uA (at least 1) at ff_hot ifeed=1.2u; 3 values from 1.437 to 1.4442 |
 | slow_charge_load_on | met | 1.16729 uA (at least 1.1) at ff_hot; 3 values from 1.1673 to 1.3035 |
-| slow_charge_partial | met | 0.572 us (at most 10) at ff_hot; 3 values from 0.515 to 0.572 |
-| brownout_load_off | met | 3.30216e-05 uA (at most 0.12) at ff_hot; 3 values from 3.0418e-05 to 3.3022e-05 |
-| gap_dip_load_off | met | 2.23426e-05 uA (at most 0.12) at ff_hot; 3 values from 1.9437e-05 to 2.2343e-05 |
-| sag_load_off | met | 1.95593e-05 uA (at most 0.12) at ff_hot; 3 values from 1.6975e-05 to 1.9559e-05 |
-| limiter_knee | met | 1.516943 V (at least 1.42, at most 1.55) at tt sample 14; 90 values from 1.4647 to 1.5169 |
+| slow_charge_partial | met | 0.572 us (at most 10) at ff_hot; 3 values from 0.514 to 0.572 |
+| brownout_load_off | met | 3.30215e-05 uA (at most 0.12) at ff_hot; 3 values from 3.0419e-05 to 3.3022e-05 |
+| gap_dip_load_off | met | 2.23427e-05 uA (at most 0.12) at ff_hot; 3 values from 1.9437e-05 to 2.2343e-05 |
+| sag_load_off | met | 1.95531e-05 uA (at most 0.12) at ff_hot; 3 values from 1.6978e-05 to 1.9553e-05 |
+| limiter_knee | met | 1.513268 V (at least 1.42, at most 1.55) at tt sample 25; 90 values from 1.4694 to 1.5133 |
 | comparator_delay | met | 14.25 us (at most 20) at ss_cold; 3 values from 10.15 to 14.25 |
-| model_threshold_yield | not met | 0.905419 (at least 0.99) at ff_hot; 3 values from 0.90542 to 1, 1 outside |
+| model_threshold_yield | not met | 0.90116 (at least 0.99) at ff_hot; 3 values from 0.90116 to 1, 1 outside |
 | comparator_offset | met | 2.324 mV (at least -5, at most 5) at tt |
 | model_held_out | met | 0.1712 dB (at most 0.25) at ff_hot; 3 values from 0.05849 to 0.1712 |
-| upper_threshold_crossed | met | 1.21583 V (at least 1.207, at most 1.37) at ff_hot temp=70; 6 values from 1.2158 to 1.3541 |
-| hysteresis_crossed | met | 165.31 mV (at least 150) at ff_hot temp=70; 6 values from 165.31 to 184.41 |
-| lower_threshold_crossed | met | 1.05052 V (at least 0.94) at ff_hot temp=70; 6 values from 1.0505 to 1.1697 |
-| reference_startup_crossed | met | 0.0331834 % (at most 2) at ss_cold temp=70; 6 values from 0.011052 to 0.033183 |
-| startup_load_off_crossed | met | 2.58026e-05 uA (at most 0.12) at ff_hot temp=70; 6 values from 2.2844e-05 to 2.5803e-05 |
-| upper_threshold_crossed_mismatch | not met | 1.20391 V (at least 1.207, at most 1.37) at ff_hot temp=70 sample 6; 40 values from 1.2039 to 1.371, 3 outside |
-| brownout_load_off_crossed | met | 3.30216e-05 uA (at most 0.12) at ff_hot temp=70; 6 values from 2.9239e-05 to 3.3022e-05 |
-| gap_dip_load_off_crossed | met | 2.23426e-05 uA (at most 0.12) at ff_hot temp=70; 6 values from 1.8682e-05 to 2.2343e-05 |
-| weak_powerup_load_on_crossed | met | 1.39243 uA (at least 1) at ff_hot ifeed=1.2u temp=0; 6 values from 1.3924 to 1.4757 |
-| reference_startup_mismatch | met | 0.0428816 % (at most 2) at ss_cold sample 6; 30 values from 0.01054 to 0.042882 |
-| brownout_trip | met | 0.797969 V (at least 0.5, at most 0.9) at ss_cold; 3 values from 0.64157 to 0.79797 |
-| brownout_trip_crossed | met | 0.797969 V (at least 0.5, at most 0.9) at ss_cold temp=0; 6 values from 0.64157 to 0.79797 |
+| upper_threshold_crossed | met | 1.21581 V (at least 1.207, at most 1.37) at ff_hot temp=70; 6 values from 1.2158 to 1.3541 |
+| hysteresis_crossed | met | 165.304 mV (at least 150) at ff_hot temp=70; 6 values from 165.3 to 184.4 |
+| lower_threshold_crossed | met | 1.05051 V (at least 0.94) at ff_hot temp=70; 6 values from 1.0505 to 1.1697 |
+| reference_startup_crossed | met | 0.0361113 % (at most 2) at ss_cold temp=70; 6 values from 0.013549 to 0.036111 |
+| startup_load_off_crossed | met | 2.58024e-05 uA (at most 0.12) at ff_hot temp=70; 6 values from 2.2847e-05 to 2.5802e-05 |
+| upper_threshold_crossed_mismatch | not met | 1.19982 V (at least 1.207, at most 1.37) at ff_hot temp=70 sample 6; 40 values from 1.1998 to 1.3656, 1 outside |
+| brownout_load_off_crossed | met | 3.30215e-05 uA (at most 0.12) at ff_hot temp=70; 6 values from 2.9239e-05 to 3.3022e-05 |
+| gap_dip_load_off_crossed | met | 2.23427e-05 uA (at most 0.12) at ff_hot temp=70; 6 values from 1.8682e-05 to 2.2343e-05 |
+| weak_powerup_load_on_crossed | met | 1.39276 uA (at least 1) at ff_hot ifeed=1.2u temp=0; 6 values from 1.3928 to 1.476 |
+| reference_startup_mismatch | met | 0.0438592 % (at most 2) at ss_cold sample 6; 30 values from 0.0115 to 0.043859 |
+| regulation_settled | met | 0 (at most 0) at tt sample 1; 12 values from 0 to 0 |
+| regulation_sense_margin | met | 133.241 pA (at least 100) at ss_cold sample 4; 12 values from 133.24 to 292.07 |
+| brownout_trip | met | 0.797982 V (at least 0.5, at most 0.9) at ss_cold; 3 values from 0.6416 to 0.79798 |
+| brownout_trip_crossed | met | 0.797982 V (at least 0.5, at most 0.9) at ss_cold temp=0; 6 values from 0.6416 to 0.79798 |
 | limiter_lv_gate_stress | met | 1.038 V (at most 1.65) at ss_cold; 3 values from 1.019 to 1.038 |
 | limiter_lv_ds_stress | met | 0.5179 V (at most 1.5) at ss_cold; 3 values from 0.5101 to 0.5179 |
-| threshold_walk | met | 2.224 mV (at most 3) at tt; 3 values from 1.008 to 2.224 |
+| threshold_walk | met | 2.304 mV (at most 3) at tt; 3 values from 0.656 to 2.304 |
 
 The other checks of that configuration gave these results.
 
@@ -101,11 +103,11 @@ The run ended SIGNOFF PASS. Each row gives its worst figure and where it was fou
 
 | Row | Status | Figure |
 |---|---|---|
-| upper_threshold | met | 1.23798 V (at least 1.207, at most 1.37) at sf temp=70; 6 values from 1.238 to 1.3311 |
-| hysteresis | met | 168.619 mV (at least 150) at sf temp=70; 6 values from 168.62 to 181.77 |
-| lower_threshold | met | 1.06936 V (at least 0.94) at sf temp=70; 6 values from 1.0694 to 1.1494 |
-| reference_startup | met | 0.0421633 % (at most 2) at sf temp=70; 6 values from 0.013749 to 0.042163 |
-| startup_load_off | met | 2.50868e-05 uA (at most 0.12) at sf temp=70; 6 values from 2.3249e-05 to 2.5087e-05 |
+| upper_threshold | met | 1.23796 V (at least 1.207, at most 1.37) at sf temp=70; 6 values from 1.238 to 1.3311 |
+| hysteresis | met | 168.613 mV (at least 150) at sf temp=70; 6 values from 168.61 to 181.77 |
+| lower_threshold | met | 1.06935 V (at least 0.94) at sf temp=70; 6 values from 1.0694 to 1.1494 |
+| reference_startup | met | 0.0447989 % (at most 2) at sf temp=70; 6 values from 0.013749 to 0.044799 |
+| startup_load_off | met | 2.50868e-05 uA (at most 0.12) at sf temp=70; 6 values from 2.325e-05 to 2.5087e-05 |
 
 The other checks of that configuration gave these results.
 
